@@ -1,0 +1,47 @@
+# ==============================================================================
+# Makefile  -  Bazora receive lane build, benches and tests
+# ==============================================================================
+
+CELLS   := rx_pad rx_term rx_ctle rx_th rx_ladder rx_cmp rx_clkbuf rx_bias
+PYTHON  ?= python3
+CORNER  ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all setup netlist channel build test lane signoff plots clean
+
+all: build
+
+# tools and packages
+setup:
+	command -v tclsh >/dev/null || (apt-get update && apt-get install -y tcl)
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+# leaf netlists and the bench channel
+netlist:
+	tclsh scripts/netlist.tcl build/xschem $(CELLS)
+
+channel:
+	$(PYTHON) -m channel.build build/channel
+
+build: netlist channel
+
+# project tests
+test: setup build
+	$(PYTHON) -m pytest -q tests
+
+# the whole transistor lane at one corner
+lane: setup build
+	signoff sim signoff/lane.toml lane --corner $(CORNER)
+
+# every configuration, whole
+signoff: build
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# datasheet plots; the eye comes from the tt lane run of the last signoff run
+RUN ?= build/signoff/lane/spec/lane/tt
+plots: channel
+	$(PYTHON) -m channel.plot
+	$(PYTHON) benches/eye_plot.py $(RUN) doc/eye_tt.png "run lane-ci at tt: schematic against the model, 132 bits"
+
+clean:
+	rm -rf build

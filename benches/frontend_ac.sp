@@ -1,0 +1,117 @@
+front end response from source to CTLE output
+* ==============================================================================
+* frontend_ac.sp  -  pads, termination and CTLE into their load
+* ==============================================================================
+
+* supplies, CTLE on its own source for its power
+Vdd    vdd   0  {vdd}
+Vddc   vddc  0  {vdd}
+
+* 100 ohm differential source, 1.2 V CM, 1 V ac open circuit
+Vdrive drive 0  dc 0 ac 1
+Bp     srcp  0  V = 1.2 + v(drive)/2
+Bn     srcn  0  V = 1.2 - v(drive)/2
+Rsp    srcp  rxp  50
+Rsn    srcn  rxn  50
+
+* pads and termination, mid code unless the bench script sets it
+.param tcode = 32
+Xpadp  rxp   corep  vdd 0  rx_pad
+Xpadn  rxn   coren  vdd 0  rx_pad
+Vcode0 code0 0  {vdd*(floor(tcode/1)  - 2*floor(tcode/2))}
+Vcode1 code1 0  {vdd*(floor(tcode/2)  - 2*floor(tcode/4))}
+Vcode2 code2 0  {vdd*(floor(tcode/4)  - 2*floor(tcode/8))}
+Vcode3 code3 0  {vdd*(floor(tcode/8)  - 2*floor(tcode/16))}
+Vcode4 code4 0  {vdd*(floor(tcode/16) - 2*floor(tcode/32))}
+Vcode5 code5 0  {vdd*(floor(tcode/32) - 2*floor(tcode/64))}
+Xterm  corep coren ctap code0 code1 code2 code3 code4 code5 vdd 0  rx_term
+
+* CTLE, bias current and power-down
+Ibias  vddc  ibias  100u
+Vpd    pd    0      0
+Ivcm   vcm   0      0
+Xctle  corep coren outp outn vcm ibias pd vddc 0  rx_ctle
+
+* real load: two track-and-holds tracking, two holding, seven comparators each
+Vtrk   trk   0  {vdd}
+Vtrkb  trkb  0  0
+Xth0   outp outn h0p h0n trk  trkb vdd 0  rx_th
+Xth1   outp outn h1p h1n trk  trkb vdd 0  rx_th
+Xth2   outp outn h2p h2n trkb trk  vdd 0  rx_th
+Xth3   outp outn h3p h3n trkb trk  vdd 0  rx_th
+Xc00   h0p h0n vcm vcm 0 q00 qb00 vdd 0  rx_cmp
+Xc01   h0p h0n vcm vcm 0 q01 qb01 vdd 0  rx_cmp
+Xc02   h0p h0n vcm vcm 0 q02 qb02 vdd 0  rx_cmp
+Xc03   h0p h0n vcm vcm 0 q03 qb03 vdd 0  rx_cmp
+Xc04   h0p h0n vcm vcm 0 q04 qb04 vdd 0  rx_cmp
+Xc05   h0p h0n vcm vcm 0 q05 qb05 vdd 0  rx_cmp
+Xc06   h0p h0n vcm vcm 0 q06 qb06 vdd 0  rx_cmp
+Xc10   h1p h1n vcm vcm 0 q10 qb10 vdd 0  rx_cmp
+Xc11   h1p h1n vcm vcm 0 q11 qb11 vdd 0  rx_cmp
+Xc12   h1p h1n vcm vcm 0 q12 qb12 vdd 0  rx_cmp
+Xc13   h1p h1n vcm vcm 0 q13 qb13 vdd 0  rx_cmp
+Xc14   h1p h1n vcm vcm 0 q14 qb14 vdd 0  rx_cmp
+Xc15   h1p h1n vcm vcm 0 q15 qb15 vdd 0  rx_cmp
+Xc16   h1p h1n vcm vcm 0 q16 qb16 vdd 0  rx_cmp
+
+* wire, as in the lane
+Cwp    outp  0  40f
+Cwn    outn  0  40f
+Cw0p   h0p   0  15f
+Cw0n   h0n   0  15f
+Cw1p   h1p   0  15f
+Cw1n   h1n   0  15f
+
+.control
+set num_threads=1
+set wr_singlescale
+
+* operating point
+op
+let ctle_cm_v = (v(outp) + v(outn))/2
+let frontend_power_mw = -i(vddc)*v(vddc)*1000
+let vcm_rest = v(vcm)
+echo "ctle_cm_v = $&ctle_cm_v"
+echo "frontend_power_mw = $&frontend_power_mw"
+
+* vcm against 5 uA drawn by the ladder
+alter Ivcm dc = 5u
+op
+let ctle_vcm_shift_mv = (op1.vcm_rest - v(vcm))*1000
+echo "ctle_vcm_shift_mv = $&ctle_vcm_shift_mv"
+alter Ivcm dc = 0
+
+* response, normalised to the incident wave
+* The file holds the response at a tracking hold capacitor, which is what
+* the comparators see, so the tracking switch is inside it. The CTLE's
+* figures are taken at its own output.
+ac dec 40 10meg 10g
+let h = (v(h0p) - v(h0n))/0.5
+wrdata frontend.txt h
+let hctle = (v(outp) - v(outn))/0.5
+let hmag = mag(hctle)
+meas ac hlow find hmag at=10meg
+meas ac hnyq find hmag at=500meg
+meas ac hpeak max hmag
+let ctle_dc_gain = hlow
+let ctle_boost_db = 20*log10(hnyq/hlow)
+let lim_peak = hpeak/sqrt(2)
+meas ac fbw when hmag=lim_peak fall=last
+let ctle_bw_ghz = fbw/1e9
+echo "ctle_dc_gain = $&ctle_dc_gain"
+echo "ctle_boost_db = $&ctle_boost_db"
+echo "ctle_bw_ghz = $&ctle_bw_ghz"
+
+* compression at 300 mV differential out
+dc Vdrive -1.6 1.6 0.01
+let vout = v(outp) - v(outn)
+let slope = deriv(vout)
+meas dc gain0 find slope at=0
+let vin300 = 0.3/gain0
+meas dc vout300 find vout at=vin300
+let vinm300 = -0.3/gain0
+meas dc voutm300 find vout at=vinm300
+let ctle_compression_db = 20*log10(min(vout300, -voutm300)/0.3)
+echo "ctle_compression_db = $&ctle_compression_db"
+.endc
+.end

@@ -1,0 +1,254 @@
+#!/usr/bin/env tclsh
+# ==============================================================================
+# lane.tcl  -  block characterisation, training and the transistor lane
+# ==============================================================================
+# usage: tclsh benches/lane.tcl lane|model
+# Runs at the corner that signoff gives through SIGNOFF_HEADER, SIGNOFF_NETLIST
+# and SIGNOFF_DIR. Figures go to stdout as 'name = number', nothing else does.
+
+set root [pwd]
+source [file join [file dirname [file normalize [info script]]] lanelib.tcl]
+
+set mode [lindex $argv 0]
+if {$mode ni {lane model}} {
+    puts stderr "usage: lane.tcl lane|model"
+    exit 2
+}
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD} {
+    if {![info exists ::env($name)]} {
+        fail "$name is not set; run this bench through signoff"
+    }
+}
+set header  $::env(SIGNOFF_HEADER)
+set netlist $::env(SIGNOFF_NETLIST)
+set work    $::env(SIGNOFF_DIR)
+set corner  $::env(SIGNOFF_CORNER)
+set vdd     $::env(SIGNOFF_VDD)
+set channel [file join $root build channel]
+set python  [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
+if {![file exists [file join $channel channel.spice]]} {
+    fail "no bench channel in $channel; build it first (make channel)"
+}
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+set ui_ns       1.0
+set tx_start_ns 2.0
+set skip        16       ;# symbols before the compared ones (equaliser fill, start-up)
+set compared    132      ;# at least 127 compared bits
+set tail        12       ;# symbols sent after the last compared one
+set step_ns     0.010    ;# linearised grid of the lane waveforms
+
+# ------------------------------------------------------------------------------
+# ngspice runs
+# ------------------------------------------------------------------------------
+# A deck is its title line, the corner header and cells, then its own body.
+# ngspice starts in the run folder, where the deck writes its data files.
+proc run_deck {name deck {extra {}} {may_fail {}}} {
+    global work header netlist root
+    set folder [file join $work $name]
+    file mkdir $folder
+    set lines [split $deck "\n"]
+    set text [lindex $lines 0]\n
+    append text ".include \"$header\"\n.include \"$netlist\"\n"
+    foreach path $extra {
+        append text ".include \"$path\"\n"
+    }
+    append text [join [lrange $lines 1 end] "\n"]
+    spit [file join $folder deck.sp] $text
+
+    set log [file join $folder ngspice.log]
+    cd $folder
+    set status [catch {exec ngspice -b deck.sp >& $log}]
+    cd $root
+    set output [slurp $log]
+    if {$status} {
+        fail "ngspice failed on $name; see $log"
+    }
+    set problem [spice_problem $output $may_fail]
+    if {$problem ne ""} {
+        fail "ngspice reported on $name: $problem; see $log"
+    }
+    return $output
+}
+
+proc deck {name} {
+    return [slurp [file join $::root benches $name]]
+}
+
+proc json_list {values} {
+    return "\[[join $values {, }]\]"
+}
+
+# ------------------------------------------------------------------------------
+# Block characterisation at the corner
+# ------------------------------------------------------------------------------
+# The calibration loop is not in the lane yet. The ladder deck finds the code
+# that sets rx_term nearest 100 ohm at this corner, and the lane runs at it.
+set output [run_deck ladder [deck ladder_op.sp]]
+set term_code [expr {int([figure $output term_code])}]
+set thresholds {}
+for {set j 0} {$j < 7} {incr j} {
+    lappend thresholds [figure $output thr${j}_mv]
+}
+puts "term_code = $term_code"
+
+set frontend [deck frontend_ac.sp]
+regsub -line {^\.param\s+tcode\s*=.*$} $frontend ".param tcode=$term_code" frontend
+set output [run_deck frontend $frontend]
+foreach name {ctle_boost_db ctle_bw_ghz ctle_dc_gain} {
+    puts "$name = [figure $output $name]"
+}
+lassign [read_table [file join $work frontend frontend.txt] 3] names rows
+set freqs {}
+set reals {}
+set imags {}
+foreach row $rows {
+    lassign $row f re im
+    lappend freqs $f
+    lappend reals $re
+    lappend imags $im
+}
+if {[llength $rows] < 40} {
+    fail "frontend.txt has [llength $rows] rows, too few for a response"
+}
+
+set output [run_deck clock_hold [deck clock_hold.sp] {} {up down}]
+set clock_to_hold [figure $output clk_to_hold_ns]
+puts "clk_to_hold_ns = $clock_to_hold"
+puts "track_tau_ns = [figure $output track_tau_ns]"
+
+# The front-end response is taken at a tracking hold capacitor, so the model
+# applies no tracking pole of its own.
+set fe [file join $work fe.json]
+spit $fe "{\n  \"corner\": \"$corner\",\n  \"freq_hz\": [json_list $freqs],\n  \"h_re\": [json_list $reals],\n  \"h_im\": [json_list $imags],\n  \"thresholds_mv\": [json_list $thresholds],\n  \"clock_to_hold_ns\": $clock_to_hold,\n  \"track_tau_ns\": 0,\n  \"term_code\": $term_code\n}\n"
+
+# ------------------------------------------------------------------------------
+# Model: pulse response, sampling phase and trained taps
+# ------------------------------------------------------------------------------
+set taps [file join $work taps.json]
+if {[catch {exec $python -m model train --channel $channel --fe $fe --out $taps 2>@stderr} trained]} {
+    fail "model training failed: $trained"
+}
+foreach line [split $trained "\n"] {
+    if {[regexp {^\s*\w+\s*=\s*\S+\s*$} $line]} {
+        puts $line
+    }
+}
+if {$mode eq "model"} {
+    exit 0
+}
+set delay_ns [json_number $taps sample_delay_ns]
+
+# ------------------------------------------------------------------------------
+# Transistor lane: PRBS7 through TX pad, channel, RX pads and the analog path
+# ------------------------------------------------------------------------------
+set symbols [expr {$skip + $compared + $tail}]
+if {[catch {exec $python -m model prbs $symbols} bits]} {
+    fail "no PRBS7 from the model: $bits"
+}
+set bits [split [string trim $bits] ""]
+if {[llength $bits] != $symbols || [regexp {[^01]} [join $bits ""]]} {
+    fail "the model gave no PRBS7 of $symbols bits"
+}
+
+set phase [bench_phase $tx_start_ns $delay_ns $clock_to_hold]
+set stop_ns [expr {$tx_start_ns + $delay_ns + ($skip + $compared + 1) * $ui_ns + 4.5}]
+set window_from [expr {$tx_start_ns + $delay_ns + $skip * $ui_ns}]
+set window_to   [expr {$window_from + $compared * $ui_ns}]
+lassign [tx_pwl $bits $tx_start_ns $ui_ns 0.060 1.2 0.4] pwl_p pwl_n
+
+set therm {}
+for {set k 0} {$k < 4} {incr k} {
+    for {set j 0} {$j < 7} {incr j} {
+        lappend therm t${k}_$j
+    }
+}
+set probes {}
+foreach node $therm {
+    lappend probes v($node)
+}
+for {set k 0} {$k < 4} {incr k} {
+    lappend probes v(xlane.h${k}p) v(xlane.h${k}n)
+}
+lappend probes v(xlane.ctlp) v(xlane.ctln)
+
+set body "bazora lane, PRBS7 through pads and channel\n"
+append body "\n* supply, bias and controls\n"
+append body "vsupply  vdd 0 {vdd}\n"
+append body "iref     vdd iref 100u\n"
+append body "vpd      pd  0 0\n"
+for {set b 0} {$b < 6} {incr b} {
+    append body "vtc$b     tcs$b 0 [expr {($term_code >> $b) & 1 ? "{vdd}" : 0}]\n"
+    append body "rtc$b     tcs$b tc$b 100\n"
+}
+append body "\n* bench clocks, 250 MHz, 100 ps edges, 50 ohm\n"
+for {set k 0} {$k < 4} {incr k} {
+    append body "vclk$k    clks$k 0 PULSE(0 {vdd} [format %.4fn [expr {$phase + $k}]] 100p 100p 1.9n 4n)\n"
+    append body "rclk$k    clks$k clk$k 50\n"
+}
+append body "\n* transmitter, 800 mVppd into 100 ohm, 60 ps edges, 250 fF pads\n"
+append body "vtxp     txsp 0 PWL([join $pwl_p { }])\n"
+append body "vtxn     txsn 0 PWL([join $pwl_n { }])\n"
+append body "rtxp     txsp txp 50\nrtxn     txsn txn 50\n"
+append body "ctxp     txp 0 250f\nctxn     txn 0 250f\n"
+append body "xchannel txp txn rxp rxn bench_channel\n"
+append body "\n* lane and its logic loads\n"
+append body "xlane rxp rxn clk0 clk1 clk2 clk3 iref pd tc0 tc1 tc2 tc3 tc4 tc5\n+ [join $therm { }]\n+ clk250 vdd 0 bazora_lane\n"
+foreach node $therm {
+    append body "cl_$node $node 0 5f\n"
+}
+append body "cl_clk250 clk250 0 30f\n"
+append body "\n* supply energy over the compared symbols\n"
+append body ".tran [format %.3fn $step_ns] [format %.3fn $stop_ns]\n"
+append body ".meas tran charge integ i(vsupply) from=[format %.4fn $window_from] to=[format %.4fn $window_to]\n"
+append body ".save [join $probes { }] i(vsupply)\n"
+append body ".control\nset num_threads=1\nrun\nlinearize [join $probes { }]\n"
+append body "set wr_singlescale\nset wr_vecnames\nwrdata lane.txt [join $probes { }]\nquit\n.endc\n.end\n"
+
+set output [run_deck lane $body [list [file join $channel channel.spice] [file join $root spice bazora_lane.spice]]]
+set energy [energy_pj_bit [figure $output charge] $vdd $compared]
+
+# ------------------------------------------------------------------------------
+# Codes and held voltages at each sampling instant
+# ------------------------------------------------------------------------------
+# Sub-ADC k holds at phase + k + 2 + 4m + clock_to_hold, decides 1 ns later,
+# and its latches are read 2.5 ns after that.
+lassign [read_table [file join $work lane lane.txt] [expr {1 + [llength $probes]}]] names rows
+set found {}
+for {set m -2} {4 * $m < $symbols + 8} {incr m} {
+    for {set k 0} {$k < 4} {incr k} {
+        set edge_ns [expr {$phase + $k + 2.0 + 4.0 * $m}]
+        set n [symbol_at [expr {$edge_ns + $clock_to_hold}] $tx_start_ns $delay_ns $ui_ns]
+        if {$n < 0 || $n > $skip + $compared} continue
+        set hold_s [expr {($edge_ns + $clock_to_hold + 0.4) * 1e-9}]
+        set read_s [expr {($edge_ns + 3.5) * 1e-9}]
+        set levels {}
+        for {set j 0} {$j < 7} {incr j} {
+            lappend levels [sample $rows $read_s [expr {1 + 7 * $k + $j}]]
+        }
+        set column [expr {29 + 2 * $k}]
+        set held [expr {1000.0 * ([sample $rows $hold_s $column] - [sample $rows $hold_s [expr {$column + 1}]])}]
+        lappend found [list $n [thermometer_code $levels $vdd] [format %.3f $held]]
+    }
+}
+set samples "n,code,held_mv\n"
+foreach row [lsort -integer -index 0 $found] {
+    append samples [join $row ,]\n
+}
+spit [file join $work samples.csv] $samples
+
+# ------------------------------------------------------------------------------
+# Frozen-tap equaliser on the transistor codes, against the bits sent
+# ------------------------------------------------------------------------------
+if {[catch {exec $python -m model judge --channel $channel --fe $fe --taps $taps \
+        --samples [file join $work samples.csv] --skip $skip 2>@stderr} judged]} {
+    fail "judging the lane failed: $judged"
+}
+foreach line [split $judged "\n"] {
+    if {[regexp {^\s*\w+\s*=\s*\S+\s*$} $line]} {
+        puts $line
+    }
+}
+puts [format "energy_pj_bit = %.3f" $energy]

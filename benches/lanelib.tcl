@@ -1,0 +1,196 @@
+# ==============================================================================
+# lanelib.tcl  -  measurements and file handling of the lane bench
+# ==============================================================================
+
+proc fail {message} {
+    puts stderr "lane: $message"
+    exit 1
+}
+
+proc slurp {path} {
+    if {[catch {open $path} handle]} {
+        fail "can't read $path"
+    }
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc spit {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+# the last 'name = number' line of an ngspice output
+proc figure {output name} {
+    set found {}
+    foreach line [split $output "\n"] {
+        if {[regexp -nocase "^\\s*$name\\s*=\\s*(\\S+)" $line -> value]} {
+            lappend found $value
+        }
+    }
+    if {![llength $found]} {
+        fail "no figure '$name' in the ngspice output"
+    }
+    set value [lindex $found end]
+    if {![is_number $value]} {
+        fail "figure '$name' is not a number: $value"
+    }
+    return $value
+}
+
+# a finite decimal number, as SPICE prints it
+proc is_number {word} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $word]
+}
+
+proc json_number {path key} {
+    set text [slurp $path]
+    if {![regexp "\"$key\"\\s*:\\s*(\[-+0-9.eE]+)" $text -> value] || ![is_number $value]} {
+        fail "$path has no number '$key'"
+    }
+    return $value
+}
+
+# ------------------------------------------------------------------------------
+# Waveform table written by wrdata on a uniform grid
+# ------------------------------------------------------------------------------
+# Returns {names rows}, each row a list of numbers, time first.
+proc read_table {path columns} {
+    if {[catch {open $path} handle]} {
+        fail "can't read $path"
+    }
+    gets $handle head
+    set names [regexp -all -inline {\S+} $head]
+    if {[llength $names] != $columns} {
+        close $handle
+        fail "$path has [llength $names] columns, not $columns"
+    }
+    set rows {}
+    while {[gets $handle line] >= 0} {
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words]} continue
+        if {[llength $words] != $columns} {
+            close $handle
+            fail "$path: a row of [llength $words] values"
+        }
+        foreach word $words {
+            if {![is_number $word]} {
+                close $handle
+                fail "$path: '$word' is not a number"
+            }
+        }
+        lappend rows $words
+    }
+    close $handle
+    if {[llength $rows] < 2} {
+        fail "$path holds fewer than two rows"
+    }
+    return [list $names $rows]
+}
+
+# value of a column at a time, from the nearest point of the uniform grid
+proc sample {rows time column} {
+    set first [lindex $rows 0 0]
+    set grid [expr {([lindex $rows end 0] - $first) / ([llength $rows] - 1)}]
+    set index [expr {int(round(($time - $first) / $grid))}]
+    if {$index < 0 || $index >= [llength $rows]} {
+        fail "sample at $time s lies outside the run"
+    }
+    return [lindex $rows $index $column]
+}
+
+# ------------------------------------------------------------------------------
+# Timing of the quarter-rate lane (ns)
+# ------------------------------------------------------------------------------
+# Bench delay of clk0 so that a hold instant lands on the model's sampling
+# instant. Sub-ADC k holds at phase + k + 2 + 4m + clock_to_hold.
+proc bench_phase {tx_start delay clock_to_hold} {
+    set phase [expr {fmod($tx_start + $delay - $clock_to_hold - 2.0, 4.0)}]
+    if {$phase < 0} {
+        set phase [expr {$phase + 4.0}]
+    }
+    return $phase
+}
+
+# TX symbol whose sampling instant is this hold instant
+proc symbol_at {hold tx_start delay ui} {
+    set position [expr {($hold - $tx_start - $delay) / $ui}]
+    set n [expr {round($position)}]
+    if {abs($position - $n) > 0.01} {
+        fail "hold instant $hold ns lies [expr {$position - $n}] UI off a symbol"
+    }
+    return $n
+}
+
+# ------------------------------------------------------------------------------
+# Converter and energy
+# ------------------------------------------------------------------------------
+# code = number of SR-latch outputs above half the supply
+proc thermometer_code {levels vdd} {
+    set code 0
+    foreach level $levels {
+        if {$level > $vdd / 2.0} {
+            incr code
+        }
+    }
+    return $code
+}
+
+# Supply charge is ngspice's branch current integral: negative while the
+# supply delivers.
+proc energy_pj_bit {charge vdd bits} {
+    if {$bits <= 0} {
+        fail "no bits for the energy"
+    }
+    if {$charge > 0} {
+        fail "the supply took charge in ($charge C), a sign or probe error"
+    }
+    return [expr {-$charge * $vdd / $bits * 1e12}]
+}
+
+# ------------------------------------------------------------------------------
+# Bench transmitter
+# ------------------------------------------------------------------------------
+# PWL lists (ns) of both sides: common mode, swing a side, linear edges
+proc tx_pwl {bits start ui edge common swing} {
+    set level [lindex $bits 0]
+    set side [expr {$level ? $swing : -$swing}]
+    set p [list 0 [format %.4f [expr {$common + $side}]]]
+    set n [list 0 [format %.4f [expr {$common - $side}]]]
+    for {set index 1} {$index < [llength $bits]} {incr index} {
+        set next [lindex $bits $index]
+        if {$next == $level} continue
+        set t [expr {$start + $index * $ui}]
+        set from [expr {$level ? $swing : -$swing}]
+        set to [expr {-$from}]
+        set after [expr {$t + $edge}]
+        lappend p [format %.4fn $t] [format %.4f [expr {$common + $from}]] [format %.4fn $after] [format %.4f [expr {$common + $to}]]
+        lappend n [format %.4fn $t] [format %.4f [expr {$common - $from}]] [format %.4fn $after] [format %.4f [expr {$common - $to}]]
+        set level $next
+    }
+    return [list $p $n]
+}
+
+# ------------------------------------------------------------------------------
+# ngspice output
+# ------------------------------------------------------------------------------
+# First line of an ngspice log that reports an error or a failed measure, or
+# "" when there is none. A search that ends on a failed measure names that
+# measure in may_fail.
+proc spice_problem {output {may_fail {}}} {
+    foreach line [split $output "\n"] {
+        if {[regexp -nocase {^\s*error: measure\s+(\w+)|^\s*meas\w*\s+\w+\s+(\w+)\s.*failed!} $line -> first second]
+                && [string tolower "$first$second"] in $may_fail} {
+            continue
+        }
+        if {[regexp -nocase {^\s*error|\merror:|\mfailed\M|out of interval|no such vector|can't find|timestep too small} $line]} {
+            return [string trim $line]
+        }
+    }
+    return ""
+}

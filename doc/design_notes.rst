@@ -1,0 +1,203 @@
+=====================================
+Bazora receive lane, design notes
+=====================================
+
+Each note records a design failure met while building the lane, its cause and
+its fix. Notes are grouped by block.
+
+1 Channel
+=========
+
+1.1 Singular operating point behind the T lines
+-----------------------------------------------
+The coupled T-line pair has a common node with no DC path when the far end is
+capacitive, as the termination's decoupled centre tap is. The operating point
+was singular. Each common node now has 1 MΩ to ground.
+
+1.2 Constant loss tangent shifted the pulse
+-------------------------------------------
+A constant tan δ with a constant capacitance is not causal, so the pulse from
+the Touchstone data and the pulse from the ladder drifted apart in time. The
+dielectric is now five Debye poles, shared by the Touchstone writer and the
+ladder, with tan δ between 0.018 and 0.022 from 10 MHz to 20 GHz.
+
+1.3 Lumped L and C beside the T lines
+-------------------------------------
+With 20 % of the line's L and C kept lumped beside the T lines, the periodic
+mismatch put SDD21 2.5 dB off at 1 GHz. The T lines now carry all of L and C,
+and the lumped loss sits between half-segment T lines.
+
+1.4 Ringing of the pulse builder
+--------------------------------
+A spectrum cut sharply at its top, or rolled off over its upper half only,
+rang by 7 to 9 % at each pulse edge. The pulse builder now rolls off with a
+raised cosine over the whole band, which costs 0.24 % at 1 GHz.
+
+2 Front end
+===========
+
+2.1 Termination switches load the pad
+-------------------------------------
+A PMOS switch at about 1.2 V of gate drive needs about 9 kΩ·µm, so a switch
+that is a small share of its leg is wide, and the off legs load the pad with
+their drain capacitance through their resistors. The legs use 0.35 µm
+resistors, about 3.5 times less capacitance than 0.69 µm, and the switch
+bodies sit on the centre tap, which lowers their resistance by 20 %. The
+switch is still about a quarter of each leg, and the legs present 157 to
+170 fF a side at 1.2 V, over the planned 100 fF. The return loss still meets
+its limit at mid code (section 4 of the datasheet).
+
+2.2 CTLE common-mode replica in triode
+--------------------------------------
+A replica with a diode-connected half device let its sink enter triode at ss,
+so ``vcm`` read 100 mV above the CTLE's output common mode. The two replica
+half devices are now driven from ``inp`` and ``inn``, so the replica's sink
+sees the main sinks' drain voltage.
+
+2.3 CTLE pair device
+--------------------
+A regular-threshold pair pushed the sinks into triode at an input common mode
+of 1.1 V and gave 1.4 dB of gain expansion at ss. A low-threshold pair fixed
+that, at the cost of drain headroom at ss with 1.3 V in, where the
+compression at ±300 mV is 0.91 dB against the 1 dB budget.
+
+2.4 CTLE tuned into a stand-in load
+-----------------------------------
+The CTLE was first tuned into 1.9 pF of MIM capacitance a side and gave
+9.5 dB of boost at 500 MHz at tt. Into its real load, the tracking switches
+in series with their 1.17 pF hold capacitors, the holding track-and-holds'
+switch junctions and dummies, the comparator inputs and wire, it gave 6.6 dB.
+The degeneration capacitance was doubled to about 6.7 pF between the sources,
+which moves the zero down, and the boost is now 8.9 to 9.4 dB over the
+corners, measured into the real load, at unchanged power.
+
+2.5 CTLE output common mode at ss
+---------------------------------
+With a fixed tail current the output common mode follows the load resistors,
+0.89 V at ss against 1.12 V at tt. At ss with 1.3 V at the input the pair's
+low side reaches triode and the compression at ±300 mV is 0.91 dB against the
+1 dB budget. This is a known margin item, not yet fixed.
+
+3 Converter
+===========
+
+3.1 Comparator latch hysteresis
+-------------------------------
+The first NAND latch had its set and reset devices at the top of the stack,
+so the latch state changed the load on the StrongARM's outputs and 1 mV
+inputs repeated the last decision. The set and reset devices now sit at the
+ground end, so both sides see the same load.
+
+3.2 Comparator cross-coupled pair mismatch
+------------------------------------------
+The cross-coupled NMOS pair refers to the input with a weight of 0.34 to
+0.40, and at L = 0.15 µm it added about 9 mV of offset sigma. It is now
+2/0.3 µm, which costs about 50 ps of decision time at ss.
+
+3.3 Reference pair geometry
+---------------------------
+A reference pair with a different length from the input pair, at the same
+W/L, gave a 15 mV trip error at the 75 mV threshold through the gm ratio.
+All four input devices are now identical.
+
+3.4 Ladder segments did not track the termination
+-------------------------------------------------
+The first ladder used wide segments, whose corner ratio (ss 1.185, ff 0.833)
+differs from the termination's narrow leg (1.139, 0.867), and put the outer
+threshold 9 mV off at ss. The segments are now built from the termination's
+own unit leg, so a change to that leg must be repeated in the ladder.
+
+3.5 Ladder current bank headroom
+--------------------------------
+A regular-threshold PMOS bank needs about 1.0 V of source-to-gate voltage,
+so the coded bank and its cascoded sink ran out of room at ss and the units
+went into triode, a 2 to 5 % current error. The bank units, their cascodes
+and the CTLE reference mirror use low-threshold PMOS devices.
+
+3.6 Ladder current away from mid code
+-------------------------------------
+Away from mid code the output cascode carried a different current from the
+diode side, which moved the units' drain voltage and gave a ±0.5 % error at
+the ss and ff codes. The units are now longer (L = 4 µm) and the cascode is
+twice as wide.
+
+3.7 Pedestal read on the edge
+----------------------------
+The first pedestal check sampled when the track clock was already at 90 %
+and caught the overlap feedthrough, 17 mV. The "before" point is now taken
+50 ps before the clock starts to fall.
+
+3.8 Time step too small at a shared clock edge
+----------------------------------------------
+With ``pd`` as a PWL source, ngspice stopped on a too-small time step at a
+clock edge shared by two phases. The ``clock_hold`` deck caps the step at
+10 ps, and it fails when its record ends early.
+
+3.9 Comparator reset kick on a tracking node
+--------------------------------------------
+The comparator's tail node keeps recharging for about 1 ns after reset, which
+leaves about 3 mV differential on the hold capacitor at the hold instant with
+a tracking time constant of 0.26 ns. The held error is 5.6 mV at ff against a
+5 mV budget. A faster recovery in rx_cmp or a shorter tracking time constant
+would fix it, and neither is done yet.
+
+3.10 Tracking time constant against the clock power
+---------------------------------------------------
+The planned 120 ps tracking time constant conflicts with the other budgets.
+C_hold of at least 70 times the comparator's 14.5 fF input behind the CTLE's
+output resistance already gives 95 ps with an ideal switch, and a switch six
+times wider would cost several milliwatts of clock power over the 4 mW budget.
+The switch is sized to the power budget, for 0.26 ns at tt, and the front-end
+response that the model uses is taken at the hold capacitor, so the tracking
+response is part of what the model sees.
+
+3.11 Ladder current tracks the resistors, the code tracks the legs
+-----------------------------------------------------------------
+The ladder current is proportional to 1/(F + code), so that it falls as the
+resistance rises. The termination's code, however, corrects each leg's
+resistor together with its switch, about a quarter of the leg, and the
+switch does not vary as the resistor does. At the code that sets the
+termination nearest 100 Ω, the outer threshold is 8 to 9 mV off at ss and ff
+against the 3 mV budget (``ladder`` deck). Not fixed yet. Segments that carry
+the same share of switch would track, but the ladder sits at the CTLE's
+output common mode, 0.89 to 1.33 V over the corners, where such a switch has
+other gate drive than at the pad.
+
+4 Model and equaliser
+=====================
+
+4.1 Post tap and first DFE tap move together
+--------------------------------------------
+With no decision errors the votes of the FFE post tap and the first DFE tap
+are the same, so sign-sign LMS from a zero reset keeps post equal to −h1. The
+two act as one tap that moves by 1 + |x| a step, and a fast gear of 4 jumps
+about 56 mV a word. The fast gear lasts 64 words only.
+
+4.2 Sampling phase next to a quantisation cliff
+-----------------------------------------------
+The 3-bit flash rounds the threshold that the equaliser asks for to the
+nearest comparator level, so the margin jumps as the phase moves. The first
+phase search chose an instant 0.03 UI from such a step. The model now trains
+at every candidate phase and scores the worst margin over ±0.1 UI.
+
+4.3 Pre-cursor symbols ignored
+------------------------------
+With 6.7 ns of channel delay, about seven symbols are launched after symbol
+n before it is sampled. The first sample builder left them out. It now
+includes them and refuses a bit stream that ends too early.
+
+5 Lane bench
+============
+
+5.1 Transient run twice
+-----------------------
+ngspice in batch mode ran the deck's transient again after its control
+block, with all node voltages kept, and used 2 GB and twice the time. The
+lane deck now keeps only its probes and the supply current, and its control
+block ends with ``quit``.
+
+5.2 CTLE bandwidth measure outside the sweep
+--------------------------------------------
+Into the real load the CTLE's response peaks near 1.3 GHz and stays within
+3 dB of the peak beyond 4 GHz, so the bandwidth measure of the front-end deck
+found no crossing and failed. The sweep now runs to 10 GHz.

@@ -1,0 +1,50 @@
+#!/usr/bin/env tclsh
+# ==============================================================================
+# netlist.tcl  -  xschem leaf schematics to SPICE subcircuits
+# ==============================================================================
+# usage: tclsh scripts/netlist.tcl OUTDIR CELL ...
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
+if {$argc < 2} {
+    puts stderr "usage: netlist.tcl OUTDIR CELL ..."
+    exit 2
+}
+set outdir [file normalize [lindex $argv 0]]
+file mkdir $outdir
+
+# xschem exits 1 with no netlist when HOME has no .xschem
+file mkdir [file join $::env(HOME) .xschem]
+
+foreach cell [lrange $argv 1 end] {
+    set schematic [file join $root xschem $cell.sch]
+    set netlist [file join $outdir $cell.spice]
+    if {![file exists $schematic]} {
+        puts stderr "netlist: no schematic $schematic"
+        exit 1
+    }
+    file delete -force $netlist
+
+    # top_is_subckt keeps the kit's junction areas, which the LVS format drops
+    if {[catch {exec xschem -n -s -q -x --rcfile $rcfile \
+            --tcl {set undo_type memory; set top_is_subckt 1} \
+            -o $outdir $schematic 2>@1} message]} {
+        puts stderr "netlist: xschem failed on $cell: $message"
+        exit 1
+    }
+    if {![file exists $netlist]} {
+        puts stderr "netlist: xschem wrote no netlist for $cell"
+        exit 1
+    }
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line "^\\.subckt $cell " $text] || ![regexp -line {^\.ends} $text]} {
+        puts stderr "netlist: $netlist holds no .subckt $cell"
+        exit 1
+    }
+
+    # xschem starts that come too close together can fail
+    after 150
+    puts "netlist: $cell"
+}

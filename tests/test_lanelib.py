@@ -1,0 +1,101 @@
+# ==============================================================================
+# test_lanelib.py  -  measurements of the lane bench
+# ==============================================================================
+import pathlib
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIBRARY = ROOT / "benches" / "lanelib.tcl"
+
+
+def tcl(script, tmp_path):
+    path = tmp_path / "case.tcl"
+    path.write_text(f"source {{{LIBRARY}}}\n{script}\n")
+    return subprocess.run(["tclsh", str(path)], capture_output=True, text=True, cwd=tmp_path)
+
+
+def value(script, tmp_path):
+    done = tcl(f"puts [{script}]", tmp_path)
+    assert done.returncode == 0, done.stderr
+    return done.stdout.strip()
+
+
+# energy
+def test_energy_per_bit_known_answer(tmp_path):
+    assert float(value("energy_pj_bit -1.0e-9 1.8 100", tmp_path)) == pytest.approx(18.0)
+    assert float(value("energy_pj_bit -2.0e-9 1.8 100", tmp_path)) == pytest.approx(36.0)
+
+
+def test_energy_refuses_charge_into_the_supply_and_no_bits(tmp_path):
+    assert tcl("energy_pj_bit 1.0e-9 1.8 100", tmp_path).returncode != 0
+    assert tcl("energy_pj_bit -1.0e-9 1.8 0", tmp_path).returncode != 0
+
+
+# converter
+def test_thermometer_code_counts_levels_above_half_supply(tmp_path):
+    assert value("thermometer_code {1.8 1.8 1.7 0.1 0.0 0.0 0.0} 1.8", tmp_path) == "3"
+    assert value("thermometer_code {0.0 0.0 0.0 0.0 0.0 0.0 1.8} 1.8", tmp_path) == "1"
+    assert value("thermometer_code {0.89 0.91 0 0 0 0 0} 1.8", tmp_path) == "1"
+
+
+# timing
+def test_bench_phase_places_the_hold_on_the_sampling_instant(tmp_path):
+    # 2 + 7.86 - 0.4 - 2 = 7.46, modulo 4
+    assert float(value("bench_phase 2.0 7.86 0.4", tmp_path)) == pytest.approx(3.46)
+    assert float(value("bench_phase 2.0 0.1 0.4", tmp_path)) == pytest.approx(3.7)
+
+
+def test_symbol_at_maps_hold_instants_to_symbols(tmp_path):
+    assert value("symbol_at 19.86 2.0 7.86 1.0", tmp_path) == "10"
+    assert value("symbol_at 9.86 2.0 7.86 1.0", tmp_path) == "0"
+    assert tcl("symbol_at 10.36 2.0 7.86 1.0", tmp_path).returncode != 0
+
+
+def test_tx_pwl_edges_and_levels(tmp_path):
+    done = value("tx_pwl {0 0 1 0} 2.0 1.0 0.06 1.2 0.4", tmp_path)
+    p, n = done.split("} {")
+    p = p.strip("{}").split()
+    n = n.strip("{}").split()
+    assert p[:2] == ["0", "0.8000"] and n[:2] == ["0", "1.6000"]
+    # rise of p at symbol 2, fall at symbol 3, each 60 ps long
+    assert p[2:6] == ["4.0000n", "0.8000", "4.0600n", "1.6000"]
+    assert p[6:10] == ["5.0000n", "1.6000", "5.0600n", "0.8000"]
+    assert n[2:6] == ["4.0000n", "1.6000", "4.0600n", "0.8000"]
+
+
+# tables and figures
+def test_sample_takes_the_nearest_grid_point(tmp_path):
+    table = tmp_path / "t.txt"
+    table.write_text(" time v(a) v(b)\n0 0 5\n1e-11 1 6\n2e-11 2 7\n3e-11 3 8\n")
+    script = f"lassign [read_table {table} 3] names rows\nputs [sample $rows 1.9e-11 1]\nputs [sample $rows 1.1e-11 2]"
+    done = tcl(script, tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.split() == ["2", "6"]
+    assert tcl(script.replace("1.9e-11 1]", "9e-11 1]"), tmp_path).returncode != 0
+
+
+def test_garbled_or_missing_tables_fail(tmp_path):
+    short = tmp_path / "short.txt"
+    short.write_text(" time v(a) v(b)\n0 0 5\n1e-11 1\n")
+    text = tmp_path / "text.txt"
+    text.write_text(" time v(a) v(b)\n0 0 5\n1e-11 1 nan?\n")
+    for path in (short, text, tmp_path / "absent.txt"):
+        assert tcl(f"read_table {path} 3", tmp_path).returncode != 0
+    assert tcl(f"read_table {short} 4", tmp_path).returncode != 0
+
+
+def test_figure_takes_the_last_value_and_fails_when_absent(tmp_path):
+    output = "clk_to_hold_ns = 0.5\\nother = 2\\nclk_to_hold_ns = 0.404\\n"
+    assert value(f'figure "{output}" clk_to_hold_ns', tmp_path) == "0.404"
+    assert tcl(f'figure "{output}" track_tau_ns', tmp_path).returncode != 0
+    assert tcl('figure "charge = nan" charge', tmp_path).returncode != 0
+
+
+def test_spice_problems_are_found_unless_a_search_expects_them(tmp_path):
+    failed = "Error: measure  up  when(WHEN) : out of interval"
+    assert value(f'spice_problem "ok\\n{failed}" {{up down}}', tmp_path) == ""
+    assert value(f'spice_problem "ok\\n{failed}"', tmp_path) == failed
+    assert value('spice_problem "Warning: gmin stepping"', tmp_path) == ""
+    assert "Timestep too small" in value('spice_problem "doAnalyses: TRAN:  Timestep too small"', tmp_path)

@@ -1,0 +1,240 @@
+# ==============================================================================
+# test_link.py  -  front end, link pulse, samples and the commands
+# ==============================================================================
+import json
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from model import link
+from model import prbs
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+THRESHOLDS_MV = [-225.0, -150.0, -75.0, 0.0, 75.0, 150.0, 225.0]
+
+
+def write_front_end(path, h_of_f, track_tau_ns=0.1, **changes):
+    freq = np.linspace(0.0, 20e9, 801)
+    h = h_of_f(freq)
+    data = {"corner": "tt", "freq_hz": freq.tolist(), "h_re": h.real.tolist(),
+            "h_im": h.imag.tolist(), "thresholds_mv": THRESHOLDS_MV,
+            "clock_to_hold_ns": 0.5, "track_tau_ns": track_tau_ns}
+    data.update(changes)
+    path.write_text(json.dumps(data))
+    return path
+
+
+def ctle(freq):
+    # zero 200 MHz, poles 560 MHz and 2 GHz, DC gain 0.8, pad pole
+    s = 2j * np.pi * freq
+    return (0.8 * (1 + s / (2 * np.pi * 200e6)) / (1 + s / (2 * np.pi * 560e6))
+            / (1 + s / (2 * np.pi * 2e9)) / (1 + s * 25 * 250e-15))
+
+
+def flat(freq):
+    return np.ones_like(freq, dtype=complex)
+
+
+# ------------------------------------------------------------------------------
+# Front-end file
+# ------------------------------------------------------------------------------
+def test_front_end_reads_and_adds_tracking_pole(tmp_path):
+    front_end = link.read_front_end(write_front_end(tmp_path / "fe.json", flat, track_tau_ns=0.1))
+    corner = 1.0 / (2 * np.pi * 0.1e-9)
+    h = link.front_end_response(front_end, np.array([0.0, corner]))
+    assert abs(h[0]) == pytest.approx(1.0)
+    assert abs(h[1]) == pytest.approx(2 ** -0.5, rel=1e-3)
+    assert np.angle(h[1]) == pytest.approx(-np.pi / 4, rel=1e-3)
+
+
+@pytest.mark.parametrize("changes", [
+    {"thresholds_mv": THRESHOLDS_MV[::-1]},
+    {"thresholds_mv": THRESHOLDS_MV[:6]},
+    {"h_re": [1.0, 2.0]},
+    {"freq_hz": "none"},
+    {"track_tau_ns": "fast"},
+    {"clock_to_hold_ns": None},
+    {"corner": 3},
+])
+def test_front_end_garbled_fails(tmp_path, changes):
+    path = write_front_end(tmp_path / "fe.json", flat, **changes)
+    with pytest.raises(ValueError):
+        link.read_front_end(path)
+
+
+def test_front_end_missing_or_truncated_fails(tmp_path):
+    with pytest.raises(ValueError):
+        link.read_front_end(tmp_path / "absent.json")
+    path = write_front_end(tmp_path / "fe.json", flat)
+    path.write_text(path.read_text()[:-40])
+    with pytest.raises(ValueError):
+        link.read_front_end(path)
+
+
+# ------------------------------------------------------------------------------
+# Pulse and samples
+# ------------------------------------------------------------------------------
+def test_tx_pad_pole():
+    corner = 1.0 / (2 * np.pi * 25.0 * 250e-15)
+    assert abs(link.tx_response(np.array([corner]))[0]) == pytest.approx(2 ** -0.5)
+
+
+def test_lossless_delay_pulse(tmp_path):
+    # 2 ns delay, flat front end: 400 mV for one UI from 2 ns
+    front_end = link.read_front_end(write_front_end(tmp_path / "fe.json", flat, track_tau_ns=0.0))
+    freq = np.linspace(0.0, 20e9, 2001)
+    pulse = link.link_pulse(freq, np.exp(-2j * np.pi * freq * 2e-9), front_end)
+    assert pulse.at(2.5e-9) == pytest.approx(400.0, rel=0.02)
+    assert abs(pulse.at(1.6e-9)) < 8.0
+    assert abs(pulse.at(3.4e-9)) < 8.0
+    above = pulse.t_s[pulse.p_mv > 200.0]
+    assert above[0] == pytest.approx(2.0e-9, abs=0.03e-9)
+    assert above[-1] == pytest.approx(3.0e-9, abs=0.03e-9)
+
+
+def test_samples_known_answer():
+    # cursors at lags -2..3 of a sample 4 UI after launch
+    t = np.arange(-2e-9, 12e-9, link.UI_S / link.SAMPLES_PER_UI)
+    cursors = {-2: 5.0, -1: 20.0, 0: 100.0, 1: 30.0, 3: 7.0}
+    p = np.zeros_like(t)
+    for lag, value in cursors.items():
+        p[int(np.argmin(np.abs(t - (4 + lag) * 1e-9)))] = value
+    pulse = link.Pulse(t, p)
+
+    bits = np.array([1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0])
+    held = link.samples(pulse, bits, 4e-9, np.arange(8))
+    assert held.tolist() == pytest.approx([48, -52, 78, 112, -92, -108, 62, -52])
+    with pytest.raises(ValueError):
+        link.samples(pulse, bits, 4e-9, np.arange(9))
+
+
+# ------------------------------------------------------------------------------
+# Commands on the bench channel
+# ------------------------------------------------------------------------------
+def command(*args, cwd=ROOT):
+    return subprocess.run([sys.executable, "-m", "model", *map(str, args)], cwd=cwd,
+                          capture_output=True, text=True, timeout=300)
+
+
+def figures(stdout):
+    values = {}
+    for line in stdout.splitlines():
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    return values
+
+
+@pytest.fixture(scope="module")
+def trained(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("link")
+    subprocess.run([sys.executable, "-m", "channel.build", str(folder / "channel")],
+                   cwd=ROOT, check=True, capture_output=True, timeout=300)
+    fe = write_front_end(folder / "fe.json", ctle)
+    result = command("train", "--channel", folder / "channel", "--fe", fe,
+                     "--out", folder / "taps.json")
+    assert result.returncode == 0, result.stderr
+    return folder, figures(result.stdout)
+
+
+def write_samples(path, taps_path, folder, scale=1.0, drop=None):
+    front_end = link.read_front_end(folder / "fe.json")
+    freq, sdd21, _ = link.channel_sdd21(folder / "channel")
+    pulse = link.link_pulse(freq, sdd21, front_end)
+    delay = json.loads(taps_path.read_text())["sample_delay_ns"] * 1e-9
+    index = np.arange(200)
+    held = link.samples(pulse, prbs.prbs7(400), delay, index)
+    codes = link.quantise(held, front_end.thresholds_mv)
+    rows = [f"{n},{c},{v * scale:.4f}" for n, c, v in zip(index, codes, held) if n != drop]
+    path.write_text("n,code,held_mv\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def test_train_on_bench_channel(trained):
+    folder, values = trained
+    assert values["model_errors"] == 0 and values["model_bits"] > 2000
+    assert values["training_us"] < 100.0
+    assert values["settled_us"] < values["training_us"]
+    assert 6.0 < values["sample_delay_ns"] < 10.0
+    assert values["eye_adc_mv"] > 0
+    taps = json.loads((folder / "taps.json").read_text())
+    assert set(("sample_delay_ns", "pre", "post", "h1", "h2", "dlev", "model_errors",
+                "model_bits", "training_us")) <= set(taps)
+
+
+def test_judge_counts_and_eye_error(trained):
+    folder, _ = trained
+    samples = write_samples(folder / "samples.csv", folder / "taps.json", folder, scale=1.1)
+    result = command("judge", "--channel", folder / "channel", "--fe", folder / "fe.json",
+                     "--taps", folder / "taps.json", "--samples", samples, "--skip", 20)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["errors"] == 0 and values["bits"] == 179
+    assert values["eye_transistor_mv"] == pytest.approx(1.1 * values["eye_model_mv"], rel=1e-3)
+    assert values["eye_error_pct"] == pytest.approx(10.0, abs=0.05)
+
+
+def test_judge_counts_inverted_bits(trained):
+    folder, _ = trained
+    samples = write_samples(folder / "inverted.csv", folder / "taps.json", folder)
+    lines = samples.read_text().splitlines()
+    flipped = [lines[0]] + [f"{n},{7 - int(c)},{v}" for n, c, v in
+                            (line.split(",") for line in lines[1:])]
+    samples.write_text("\n".join(flipped) + "\n")
+    result = command("judge", "--channel", folder / "channel", "--fe", folder / "fe.json",
+                     "--taps", folder / "taps.json", "--samples", samples, "--skip", 20)
+    values = figures(result.stdout)
+    assert values["errors"] > 150
+
+
+@pytest.mark.parametrize("damage", ["gap", "header", "code", "text", "missing"])
+def test_judge_bad_samples_fail(trained, damage):
+    folder, _ = trained
+    path = folder / f"{damage}.csv"
+    if damage == "gap":
+        write_samples(path, folder / "taps.json", folder, drop=50)
+    elif damage != "missing":
+        write_samples(path, folder / "taps.json", folder)
+        text = path.read_text()
+        text = {"header": text.replace("held_mv", "volts", 1),
+                "code": text.replace("\n30,", "\n30,9", 1),
+                "text": text.replace("\n40,", "\n40,x", 1)}[damage]
+        path.write_text(text)
+    result = command("judge", "--channel", folder / "channel", "--fe", folder / "fe.json",
+                     "--taps", folder / "taps.json", "--samples", path)
+    assert result.returncode != 0
+    assert result.stderr.strip() and "Traceback" not in result.stderr
+
+
+def test_train_missing_or_truncated_input_fails(trained, tmp_path):
+    folder, _ = trained
+    result = command("train", "--channel", tmp_path / "absent", "--fe", folder / "fe.json",
+                     "--out", tmp_path / "taps.json")
+    assert result.returncode != 0 and "not found" in result.stderr
+
+    shutil.copytree(folder / "channel", tmp_path / "channel")
+    measured = tmp_path / "channel" / "measured.s4p"
+    measured.write_text(measured.read_text()[:-5000])
+    result = command("train", "--channel", tmp_path / "channel", "--fe", folder / "fe.json",
+                     "--out", tmp_path / "taps.json")
+    assert result.returncode != 0 and "Traceback" not in result.stderr
+    assert not (tmp_path / "taps.json").exists()
+
+    result = command("judge", "--channel", folder / "channel", "--fe", folder / "fe.json",
+                     "--taps", tmp_path / "absent.json", "--samples", folder / "samples.csv")
+    assert result.returncode != 0
+
+
+def test_deembedding_checked_against_bare_channel(trained, tmp_path):
+    folder, _ = trained
+    shutil.copytree(folder / "channel", tmp_path / "channel")
+    shutil.copy(tmp_path / "channel" / "fixture.s4p", tmp_path / "channel" / "channel.s4p")
+    with pytest.raises(ValueError, match="differs from channel.s4p"):
+        link.channel_sdd21(tmp_path / "channel")
+    freq, sdd21, check = link.channel_sdd21(folder / "channel")
+    assert check["deembed_error_db"] < 0.1
+    at_500 = abs(np.interp(500e6, freq, np.abs(sdd21)))
+    assert 20 * np.log10(at_500) == pytest.approx(-14.0, abs=0.5)
