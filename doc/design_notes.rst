@@ -157,8 +157,8 @@ The ladder current is proportional to 1/(F + code), so that it falls as the
 resistance rises. The termination's code, however, corrects each leg's
 resistor together with its switch, about a quarter of the leg, and the
 switch does not vary as the resistor does. At the code that sets the
-termination nearest 100 Ω, the outer threshold is 8 to 9 mV off at ss and ff
-against the 3 mV budget (``ladder`` deck). Not fixed yet. Segments that carry
+termination nearest 100 Ω, the outer threshold is 5.2 mV off at ss and
+12.2 mV at ff against the 3 mV budget (``ladder`` deck). Not fixed yet. Segments that carry
 the same share of switch would track, but the ladder sits at the CTLE's
 output common mode, 0.89 to 1.33 V over the corners, where such a switch has
 other gate drive than at the pad.
@@ -201,3 +201,27 @@ block ends with ``quit``.
 Into the real load the CTLE's response peaks near 1.3 GHz and stays within
 3 dB of the peak beyond 4 GHz, so the bandwidth measure of the front-end deck
 found no crossing and failed. The sweep now runs to 10 GHz.
+
+5.3 Eye agreement at ss
+-----------------------
+The eye height at the ADC input agrees with the model within 20 % at tt and
+ff and not at ss. Three runs led here. With the front-end response taken at
+the CTLE output and the tracking response as a separate pole, the held
+samples on a draft track-and-hold came out at 0.74 times the model's. With
+the response taken at a tracking hold capacitor, the first lane gave 19.95 %
+at tt. With the CTLE retuned into its real load, the lane gives 0.9 % at tt,
+37.2 % at ss and 5.6 % at ff. A least-squares fit of the held samples
+against the bits sent shows the cause: the transistor samples carry about
+α·(V(n−3) − V(n−1)), with α of 0.19 at tt, 0.22 at ss and 0.13 at ff, that
+the model lacks. The track-and-hold that reconnects 0.73 ns before a sample
+still holds symbol n−3, and it shares charge with a CTLE output that then
+carries symbol n−1. The fix is open (design review, L1).
+
+5.4 Design runs without the sign-off start-up settings
+------------------------------------------------------
+Runs made outside signoff, with the same corner header and netlists but
+without its ngspice start-up file (``ngbehavior=hsa`` among its settings),
+chose another termination code at ss and ff (39 and 25 against 40 and 26)
+and moved the lane's figures by up to a few percent. The figures in the
+README are those of the signoff run, and design runs should read the same
+start-up file.

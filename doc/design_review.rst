@@ -155,8 +155,8 @@ shortest run that could show it where the part exists.
      - ``ladder`` bench, a row of the project's own configuration, at tt,
        ss and ff. The current now falls as resistance rises, but the
        termination's code also carries its switches, which vary apart from
-       the resistors, so the outer threshold is 8 to 9 mV off at ss and ff
-       against 3 mV (pending).
+       the resistors, so the worst threshold is 5.2 mV off at ss and
+       12.2 mV at ff against 3 mV (pending).
 
 3 Findings of the lane runs
 ===========================
@@ -177,9 +177,9 @@ The first transistor lane runs showed one fault that neither review found.
        of the phase before and the reconnection of the phase after, still
        holding the symbol three back, both kick that node inside the
        tracking window. A fit of the held samples at tt against the bits
-       sent gives −14 mV at lag 1 and +25 mV at lag 3, where the model has
-       +28 mV and −21 mV. The eye heights agree at tt by chance of the
-       worst samples (0.1 %) but not at ss (39.5 %).
+       sent gives −14 mV at lag 1 and +26 mV at lag 3, where the model has
+       +29 mV and −21 mV. The eye heights agree at tt by chance of the
+       worst samples (0.9 %) but not at ss (37.2 %).
      - margin
      - Open. Either the model takes these interleaving terms from a
        characterised transient, or the tracking windows stop overlapping so

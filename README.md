@@ -8,7 +8,7 @@ reference ladder. Equalisation is digital. A 3-tap FFE and a 2-tap DFE work on
 the ADC codes, and sign-sign LMS trains their taps on a model of the link built
 from the channel's S-parameters. This converter-based receiver with trained
 digital taps is the design's own technique, and it is present from the first
-lane. The logic that runs the equaliser in hardware is not built yet; a
+lane. The logic that runs the equaliser in hardware is not built yet, and a
 bit-exact model of it stands in.
 
 ## 1 Block diagram
@@ -35,30 +35,30 @@ phase, and trains a bit-exact copy of the FFE, DFE and LMS.
 The figures below come from one run of `.ci/run` on a clean clone on
 2026-12-19, which runs `signoff run signoff/lane.toml` (run `lane-ci`). Every
 transistor figure is from the schematic netlists, with junction areas and
-estimated wire loads; no block is drawn yet. Each lane run sends 160 PRBS7
+estimated wire loads, since no block is drawn yet. Each lane run sends 160 PRBS7
 symbols and compares 132 bits after 16 settling symbols, at each corner.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, trained taps | 0 | 0 | 0 | 0 | schematic, 132 bits a corner |
 | bits compared | ≥ 127 | 132 | 132 | 132 | schematic |
-| energy, analog path with clock buffers (pJ/bit) | ≤ 28 | 16.3 | 15.3 | 17.4 | schematic, over the 132 compared bits |
-| eye height at the ADC input, model against transistors (%) | ≤ 20 | 0.1 | 39.5 | 12.7 | model and schematic, same bits and instants |
+| energy, analog path with clock buffers (pJ/bit) | ≤ 28 | 16.3 | 15.2 | 17.5 | schematic, over the 132 compared bits |
+| eye height at the ADC input, model against transistors (%) | ≤ 20 | 0.9 | 37.2 | 5.6 | model and schematic, same bits and instants |
 | comparator offset sigma (mV) | ≤ 8 | 6.28 | | | schematic, 30 mismatch samples at tt |
-| ADC threshold error at the termination's code (mV) | ≤ 3 (project row) | 0.3 | 8.1 | 9.0 | schematic |
-| timing margin at 1e-12 (UI), stretch | ≥ 0.2 | 0.219 | 0.103 | 0.230 | model estimate |
+| ADC threshold error at the termination's code (mV) | ≤ 3 (project row) | 0.26 | 5.2 | 12.2 | schematic |
+| timing margin at 1e-12 (UI), stretch | ≥ 0.2 | 0.196 | 0.110 | 0.238 | model estimate |
 
 The eye height row is met at tt and ff and not at ss. The eye heights agree
-better than the single samples do: at tt the held samples differ from the
-model's by 66 mV RMS, because the track-and-holds that share the CTLE output
+better than the single samples do. At tt the held samples differ from the
+model's by 68 mV RMS, because the track-and-holds that share the CTLE output
 disturb each other's samples (design review, section 3). The timing margin is
-a model estimate with 2 mV RMS noise, 2 ps RMS jitter and 8 mV comparator
-offset sigma at 3σ, from peak-distortion analysis; it is no measured error
+a model estimate from peak-distortion analysis with 2 mV RMS noise, 2 ps RMS
+jitter and 8 mV comparator offset sigma at 3σ, and it is no measured error
 rate.
 
 The calibration loop is not built. Each lane run sets the termination code
 that brings rx_term nearest 100 Ω at its corner by a search on the schematic
-(32 at tt, 39 at ss, 25 at ff), which stands in for calibration without its
+(32 at tt, 40 at ss, 26 at ff), which stands in for calibration without its
 comparator offset. The termination rows of the specification stay open until
 the calibration replica and its logic exist. At mid code 32 the `term` deck
 gives the figures below (schematic, pads and CTLE input included).
@@ -74,12 +74,12 @@ each corner are listed below (run `lane-ci`, schematic).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| CTLE boost at 500 MHz into its real load (dB) | 9.42 | 8.92 | 9.20 |
-| CTLE −3 dB bandwidth (GHz) | 2.81 | 1.61 | 2.13 |
-| CTLE DC gain | 0.68 | 0.71 | 0.63 |
-| bench clock edge to hold instant (ns) | 0.404 | 0.497 | 0.321 |
-| sampling instant after launch, from the model (ns) | 7.938 | 7.984 | 7.875 |
-| trained taps pre, post, h1, h2, dlev | −1, −1, 1, −5, 97 | 0, −2, 2, −5, 96 | 0, 0, 0, −13, 95 |
+| CTLE boost at 500 MHz into its real load (dB) | 9.39 | 8.71 | 9.50 |
+| CTLE −3 dB bandwidth (GHz) | 2.74 | 1.71 | 1.97 |
+| CTLE DC gain | 0.69 | 0.73 | 0.63 |
+| bench clock edge to hold instant (ns) | 0.404 | 0.497 | 0.320 |
+| sampling instant after launch, from the model (ns) | 7.938 | 7.984 | 7.812 |
+| trained taps pre, post, h1, h2, dlev | −1, −3, 3, −7, 98 | 0, −1, 1, −6, 96 | 0, −2, 2, −14, 97 |
 
 The taps are trained by the model's bit-exact sign-sign LMS on the model's own
 codes over 1024 words (16.4 µs), and then frozen for the transistor codes.
@@ -107,7 +107,8 @@ make test
 ```
 
 `make lane CORNER=ss` runs another corner. `.ci/run` runs the tests and then
-`signoff run` on each configuration in `signoff/`.
+`signoff run` on each configuration in `signoff/`. `make plots` writes the two
+PNGs in `doc/` again, the eye from the tt lane run of the last signoff run.
 
 ## 4 Tools
 
