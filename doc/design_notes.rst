@@ -3,7 +3,11 @@ Bazora receive lane, design notes
 =====================================
 
 Each note records a design failure met while building the lane, its cause and
-its fix. Notes are grouped by block.
+its fix. Notes are grouped by block. Their figures come from design runs of
+the block decks on the schematic netlists, made outside signoff (note 5.4),
+except where a note names the signoff run ``lane-ci``, whose figures the
+README quotes. The eye-agreement and threshold figures of notes 3.11 and 5.3
+are from ``lane-ci``.
 
 1 Channel
 =========

@@ -162,6 +162,7 @@ shortest run that could show it where the part exists.
 ===========================
 
 The first transistor lane runs showed one fault that neither review found.
+Its figures are from the signoff run ``lane-ci`` on the schematic netlists.
 
 .. list-table::
    :header-rows: 1

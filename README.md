@@ -83,7 +83,8 @@ each corner are listed below (run `lane-ci`, schematic).
 
 The taps are trained by the model's bit-exact sign-sign LMS on the model's own
 codes over 1024 words (16.4 µs), and then frozen for the transistor codes.
-The channel loses 14.0 dB at 500 MHz (`doc/channel_loss.png`). The eye at the
+The channel loses 14.0 dB at 500 MHz (`python3 -m channel.build` in the same
+run, from the channel description, `doc/channel_loss.png`). The eye at the
 ADC input at tt, transistors against the model, is in `doc/eye_tt.png`.
 
 ![channel loss](doc/channel_loss.png)
