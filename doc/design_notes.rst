@@ -49,7 +49,7 @@ resistors, about 3.5 times less capacitance than 0.69 µm, and the switch
 bodies sit on the centre tap, which lowers their resistance by 20 %. The
 switch is still about a quarter of each leg, and the legs present 157 to
 170 fF a side at 1.2 V, over the planned 100 fF. The return loss still meets
-its limit at mid code (section 4 of the datasheet).
+its limit at mid code (README, section 2).
 
 2.2 CTLE common-mode replica in triode
 --------------------------------------

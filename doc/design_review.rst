@@ -49,7 +49,7 @@ a fault that fails a limit of the specification or stops the lane, and
    * - R3
      - IDLE gated ``clk250``, stopping the logic's own clock.
      - breaks
-     - ``clk250`` is never gated; track and compare clocks are gated
+     - ``clk250`` is never gated. Track and compare clocks are gated
        glitch-free by ``pd``, each by its own phase.
      - rx_clkbuf gates only the track and compare chains (``clock_hold``
        deck). The ``pd`` toggle at every phase offset is open.
@@ -71,7 +71,7 @@ a fault that fails a limit of the specification or stops the lane, and
        to 0.7 UI late.
      - breaks
      - The bench measures the delay from clock edge to hold instant and the
-       tracking response at each corner; the model uses both.
+       tracking response at each corner, and the model uses both.
      - ``lane`` bench: ``clock_hold`` deck feeds ``clk_to_hold_ns`` and
        ``track_tau_ns`` to the model, and the held voltages are compared
        with the model's samples (``eye_error_pct``). The ±0.1 UI repeat at
@@ -86,7 +86,7 @@ a fault that fails a limit of the specification or stops the lane, and
        side, so 8 mW gives a −3 dB point near 0.7 GHz.
      - margin
      - C_hold at least ten times the input capacitance of its seven
-       comparators; CTLE budget 14 mW.
+       comparators, and a CTLE budget of 14 mW.
      - Comparator input measured at 14.5 fF (``cmp_decide`` deck), C_hold
        sized from it. The CTLE lost 3 dB of boost into the real load and was
        retuned into it (``frontend_ac`` deck, run in the ``lane`` bench).
@@ -103,7 +103,7 @@ a fault that fails a limit of the specification or stops the lane, and
      - Falling-edge capture with ``clk250`` delayed by its tree leaves hold
        near 0 ns at slow.
      - breaks
-     - Capture windows count the ``clk250`` path; SDC input delays from the
+     - Capture windows count the ``clk250`` path, with SDC input delays from the
        block benches.
      - Logic and flow not built (pending).
 
@@ -124,25 +124,26 @@ shortest run that could show it where the part exists.
      - covered by
    * - S1
      - Only ``term_code`` crosses to the analog path. Held at mid code
-       during the search, the replica never changes and CAL times out; if it
+       during the search, the replica never changes and CAL times out. If it
        carries the search, the live termination steps through ±40 %.
      - breaks
      - A net ``cal_code[5:0]`` from the calibration logic to the replica
-       alone; ``term_code`` keeps driving rx_term and the ladder. One
+       alone, while ``term_code`` keeps driving rx_term and the ladder. One
        calibration check drives the transistor rx_termcal from the logic's
        ports.
-     - rx_termcal and the calibration logic are not built; the rule is part
-       of their description (datasheet, section 3) and the case is pending.
+     - rx_termcal and the calibration logic are not built. The rule is kept
+       here and in the pending entry for rx_termcal, and the case is
+       pending.
    * - S2
      - ``rref`` and the replica return to vdd, so the replica's switches see
        0.8 V of overdrive at ss against 0.3 V in the termination: the lane
        settles near 108 Ω at 1.2 V and 115 Ω at 1.1 V.
      - breaks
      - ``rref`` and the replica's switch end return to a shared node at the
-       pad common mode; the ``term`` bench uses the code the transistor
+       pad common mode, and the ``term`` bench uses the code the transistor
        replica picks and runs at 1.1 and 1.3 V too.
-     - rx_termcal is not built; the rule is part of its description and the
-       case is pending. The mid-code termination moves from 85 to 116 Ω over
+     - rx_termcal is not built. The rule is kept here and in the pending
+       entry for rx_termcal, and the case is pending. The mid-code termination moves from 85 to 116 Ω over
        1.1 to 1.3 V and the corners (``term`` deck), which confirms that
        the replica must see the termination's gate drive.
    * - S3
