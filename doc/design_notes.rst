@@ -6,8 +6,8 @@ Each note records a design failure met while building the lane, its cause and
 its fix. Notes are grouped by block. Their figures come from design runs of
 the block decks on the schematic netlists, made outside signoff (note 5.4),
 except where a note names the signoff run ``lane-ci``, whose figures the
-README quotes. The eye-agreement and threshold figures of notes 3.11 and 5.3
-are from ``lane-ci``.
+README quotes. The threshold figures of note 3.11 and the last three
+eye-agreement figures of note 5.3 are from ``lane-ci``.
 
 1 Channel
 =========
@@ -161,9 +161,9 @@ The ladder current is proportional to 1/(F + code), so that it falls as the
 resistance rises. The termination's code, however, corrects each leg's
 resistor together with its switch, about a quarter of the leg, and the
 switch does not vary as the resistor does. At the code that sets the
-termination nearest 100 Ω, the outer threshold is 5.2 mV off at ss and
-12.2 mV at ff against the 3 mV budget (``ladder`` deck). Not fixed yet. Segments that carry
-the same share of switch would track, but the ladder sits at the CTLE's
+termination nearest 100 Ω, the worst threshold is 5.2 mV off at ss and
+12.2 mV at ff against the 3 mV budget (``ladder`` deck). Not fixed yet.
+Segments that carry the same share of switch would track, but the ladder sits at the CTLE's
 output common mode, 0.89 to 1.33 V over the corners, where such a switch has
 other gate drive than at the pad.
 
@@ -226,6 +226,7 @@ carries symbol n−1. The fix is open (design review, L1).
 Runs made outside signoff, with the same corner header and netlists but
 without its ngspice start-up file (``ngbehavior=hsa`` among its settings),
 chose another termination code at ss and ff (39 and 25 against 40 and 26)
-and moved the lane's figures by up to a few percent. The figures in the
-README are those of the signoff run, and design runs should read the same
+and moved the figures that rest on that code. At ff the threshold error
+went from 9.0 to 12.2 mV and the eye agreement from 12.7 % to 5.6 %. The
+figures in the README are those of the signoff run, and design runs should read the same
 start-up file.

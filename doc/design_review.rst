@@ -143,8 +143,8 @@ shortest run that could show it where the part exists.
        pad common mode, and the ``term`` bench uses the code the transistor
        replica picks and runs at 1.1 and 1.3 V too.
      - rx_termcal is not built. The rule is kept here and in the pending
-       entry for rx_termcal, and the case is pending. The mid-code termination moves from 85 to 116 Ω over
-       1.1 to 1.3 V and the corners (``term`` deck), which confirms that
+       entry for rx_termcal, and the case is pending. The mid-code
+       termination moves from 85 to 116 Ω over 1.1 to 1.3 V and the corners (``term`` deck), which confirms that
        the replica must see the termination's gate drive.
    * - S3
      - Scaling the ladder current with the leg weights multiplies the
