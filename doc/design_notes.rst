@@ -163,9 +163,9 @@ resistor together with its switch, about a quarter of the leg, and the
 switch does not vary as the resistor does. At the code that sets the
 termination nearest 100 Ω, the worst threshold is 5.2 mV off at ss and
 12.2 mV at ff against the 3 mV budget (``ladder`` deck). Not fixed yet.
-Segments that carry the same share of switch would track, but the ladder sits at the CTLE's
-output common mode, 0.89 to 1.33 V over the corners, where such a switch has
-other gate drive than at the pad.
+Segments that carry the same share of switch would track, but the ladder
+sits at the CTLE's output common mode, 0.89 to 1.33 V over the corners,
+where such a switch has other gate drive than at the pad.
 
 4 Model and equaliser
 =====================
