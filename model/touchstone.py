@@ -69,10 +69,11 @@ def _option_line(tokens, path):
 def read_network(path):
     """Strict Touchstone 1.0 reader.
 
-    Raises ValueError on a garbled number, an option line missing or
-    repeated, a record cut short, a frequency out of order or a last line
-    without its newline. A file cut exactly at the end of a frequency record
-    reads as a shorter valid file, so every other cut is what it catches.
+    Raises ValueError on an empty file, a garbled number, an option line
+    missing or repeated, a record cut short, a frequency out of order or a
+    last line without its newline. A file cut exactly at the end of a
+    frequency record reads as a shorter valid file, so the band it covers is
+    checked where the pulse is built.
     """
     match = re.search(r"\.s(\d+)p$", str(path).lower())
     if not match:
@@ -86,6 +87,8 @@ def read_network(path):
         text = raw.decode("ascii")
     except UnicodeDecodeError:
         raise ValueError(f"{path}: file is not plain text") from None
+    if not text.strip():
+        raise ValueError(f"{path}: file is empty")
     if not text.endswith("\n"):
         raise ValueError(f"{path}: last line has no newline, file is truncated")
 
@@ -113,7 +116,7 @@ def read_network(path):
     if option is None:
         raise ValueError(f"{path}: no option line")
     if not lines:
-        raise ValueError(f"{path}: no data")
+        raise ValueError(f"{path}: option line but no frequency records")
     scale, form, z0 = option
 
     # records, each opened by a line with the frequency and an odd count

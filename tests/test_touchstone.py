@@ -88,6 +88,20 @@ def test_missing_option_line_and_file_fail(channel_dir, tmp_path):
         touchstone.read_network(str(tmp_path / "absent.s4p"))
 
 
+def test_empty_file_says_empty(channel_dir, tmp_path):
+    empty = tmp_path / "empty.s4p"
+    for text in ("", "\n\n"):
+        empty.write_text(text)
+        with pytest.raises(ValueError, match="file is empty"):
+            touchstone.read_network(str(empty))
+
+    # option line and comments but no record
+    header = tmp_path / "header.s4p"
+    short_copy(channel_dir / "channel.s4p", header, 0)
+    with pytest.raises(ValueError, match="no frequency records"):
+        touchstone.read_network(str(header))
+
+
 # ------------------------------------------------------------------------------
 # Port maps
 # ------------------------------------------------------------------------------
