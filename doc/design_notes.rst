@@ -190,6 +190,28 @@ With 6.7 ns of channel delay, about seven symbols are launched after symbol
 n before it is sampled. The first sample builder left them out. It now
 includes them and refuses a bit stream that ends too early.
 
+4.4 Records too far apart
+-------------------------
+The bench channel kept at 100 MHz steps turns its phase by about 250° between
+records, because of its 7 ns delay. The unwrap and the interpolation along
+the arc took the shorter way round, which reversed the delay, so the pulse
+peaked at −2 ns and the training stopped on an index error. A file whose
+SDD21 phase turns more than 90° between adjacent records is now refused, and
+the message names the file. Steps beside a record below 1 % of the peak
+magnitude are passed over, because the stub's notches flip the phase however
+finely they are sampled. A pulse that peaks before time zero is refused as
+well.
+
+4.5 Band short of the pulse
+---------------------------
+A file cut cleanly between two records read as a valid shorter file. The
+pulse builder held the magnitude of the last record up to 32 GHz, which
+carried 9 % of the pulse's peak at a 1.5 GHz cut and changed the trained
+taps without a warning. The records must now start at or below the pulse
+grid's first step (10.4 MHz), and the part held above the last record may
+carry at most 1 % of the pulse's peak, bounded by 2·Δf·Σ|X| over the held
+bins. An empty file is reported as empty.
+
 5 Lane bench
 ============
 
