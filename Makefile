@@ -7,7 +7,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlist channel build test lane signoff plots clean
+.PHONY: all setup netlist channel build synth test lane signoff plots clean
 
 all: build
 
@@ -25,8 +25,12 @@ channel:
 
 build: netlist channel
 
+# logic synthesis check: no latch, no width or driver warning
+synth:
+	sh scripts/synth_check.sh
+
 # project tests
-test: setup build
+test: setup build synth
 	$(PYTHON) -m pytest -q tests
 
 # the whole transistor lane at one corner
