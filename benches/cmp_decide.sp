@@ -4,7 +4,6 @@ rx_cmp decision time, energy and input capacitance
 * ==============================================================================
 
 * operating point
-.param vcm    = 1.05
 .param od     = 0.001
 .param chold  = 700f
 .param ctap   = 2p
@@ -13,21 +12,51 @@ rx_cmp decision time, energy and input capacitance
 Vdd   vdd   0     {vdd}
 Vload vload 0     {vdd}
 Vss   vss   0     0
+Vfe   vfe   0     {vdd}
+Vaux  vaux  0     {vdd}
+
+* front end as in the lane, pads at 1.2 V, mid code
+.param tcode = 32
+Vtx   tx    0     1.2
+Rtxp  tx    rxp   50
+Rtxn  tx    rxn   50
+Xpadp rxp   corep vfe 0  rx_pad
+Xpadn rxn   coren vfe 0  rx_pad
+Vc0   code0 0     {vdd*(floor(tcode/1)  - 2*floor(tcode/2))}
+Vc1   code1 0     {vdd*(floor(tcode/2)  - 2*floor(tcode/4))}
+Vc2   code2 0     {vdd*(floor(tcode/4)  - 2*floor(tcode/8))}
+Vc3   code3 0     {vdd*(floor(tcode/8)  - 2*floor(tcode/16))}
+Vc4   code4 0     {vdd*(floor(tcode/16) - 2*floor(tcode/32))}
+Vc5   code5 0     {vdd*(floor(tcode/32) - 2*floor(tcode/64))}
+Xterm corep coren ctap code0 code1 code2 code3 code4 code5 vfe 0  rx_term
+
+* bias, CTLE and ladder; vcm is the CTLE replica output
+Iref  vaux  iref  100u
+Vpd   pd    0     0
+Xbias iref code0 code1 code2 code3 code4 code5 pd ictle isrc isnk vfe 0  rx_bias
+Xctle corep coren ctlp ctln vcm ictle pd vfe 0  rx_ctle
+Xlad  lm3 lm2 lm1 l0 lp1 lp2 lp3 vcm isrc isnk vfe 0  rx_ladder
+Cwcp  ctlp  0     40f
+Cwcn  ctln  0     40f
+
+* stimulus levels follow vcm through a copy, so that the comparator kick
+* returns to the bench and not into the CTLE replica
+Ecm   vcmf  0     vcm 0  1
 
 * clock, 60 ps edges through 50 ohm
 Vclk  clks  0     PULSE(0 {vdd} 1n 60p 60p 1.94n 4n)
 Rclk  clks  clk   50
 
 * held samples, sign changing every second cycle as in random data
-Vinp  sinp  0     PULSE('vcm - od/2' 'vcm + od/2' 3.5n 50p 50p 7.95n 16n)
-Vinn  sinn  0     PULSE('vcm + od/2' 'vcm - od/2' 3.5n 50p 50p 7.95n 16n)
+Vinp  sinp  vcmf  PULSE('-od/2' 'od/2'  3.5n 50p 50p 7.95n 16n)
+Vinn  sinn  vcmf  PULSE('od/2'  '-od/2' 3.5n 50p 50p 7.95n 16n)
 Rinp  sinp  inp   1k
 Rinn  sinn  inn   1k
 Chp   inp   0     {chold}
 Chn   inn   0     {chold}
 
 * ladder tap at the centre, both references
-Vref  sref  0     {vcm}
+Vref  sref  vcmf  0
 Rrp   sref  refp  500
 Rrn   sref  refn  500
 Crp   refp  0     {ctap}
@@ -49,8 +78,8 @@ Xn    y a vss vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.121
 Vdd4  vdd4  0     {vdd}
 Vclk4 clks4 0     PULSE(0 {vdd} 1n 60p 60p 1.94n 4n)
 Rclk4 clks4 clk4  50
-Vinp4 sinp4 0     PULSE('vcm - od/2' 'vcm + od/2' 3.5n 50p 50p 3.95n 8n)
-Vinn4 sinn4 0     PULSE('vcm + od/2' 'vcm - od/2' 3.5n 50p 50p 3.95n 8n)
+Vinp4 sinp4 vcmf  PULSE('-od/2' 'od/2'  3.5n 50p 50p 3.95n 8n)
+Vinn4 sinn4 vcmf  PULSE('od/2'  '-od/2' 3.5n 50p 50p 3.95n 8n)
 Rinp4 sinp4 inp4  1k
 Rinn4 sinn4 inn4  1k
 Chp4  inp4  0     {chold}
@@ -62,11 +91,11 @@ Cwq4  q4  0    2f
 Cwqb4 qb4 0    2f
 
 * input capacitance, one copy in reset and one held after a decision
-Vtri  tri   0     PWL(0 'vcm - 0.005' 12n 'vcm - 0.005' 14n 'vcm + 0.005' 16n 'vcm - 0.005')
+Vtri  tri   vcmf  PWL(0 -0.005 12n -0.005 14n 0.005 16n -0.005)
 Vamr  tri   inr   0
 Vame  tri   ine   0
-Vcm   cm    0     {vcm}
-Vlow  cml   0     'vcm - 20m'
+Vcm   cm    vcmf  0
+Vlow  cml   vcmf  -20m
 Vhold clkh  0     PWL(0 0 1n 0 1.06n {vdd})
 X2    inr cm  cm  cm  vss  q2 qb2 vdd vss rx_cmp
 X3    ine cml cm  cm  clkh q3 qb3 vdd vss rx_cmp
@@ -104,6 +133,12 @@ end
 echo "decide_rise_ns = $&decide_rise_ns"
 echo "decide_fall_ns = $&decide_fall_ns"
 echo "decide_ns = $&decide_ns"
+
+* common mode the comparators saw
+let vcm_at = -1
+meas tran vcm_at find v(vcm) at=13n
+let vcm_v = vcm_at
+echo "vcm_v = $&vcm_v"
 
 * supply energy over four decisions, two of them flipping q
 let charge = 0

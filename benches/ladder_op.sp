@@ -2,17 +2,19 @@ ladder_op  reference ladder and bias at the termination's code
 * ==============================================================================
 * ladder_op.sp  -  ladder thresholds, currents and power
 * ==============================================================================
-* The calibration loop is not in this deck. It stands in with a search for the
-* code that brings rx_term nearest 100 ohm at the corner, with no comparator
-* offset, and takes the thresholds at that code.
+* A code from 0 to 63 in tcode is taken as the calibrated one. With tcode at
+* -1 the deck searches for the code that brings rx_term nearest 100 ohm at
+* the corner, with no comparator offset, and takes the thresholds there.
 
-.param tcode = 32
+.param tcode = -1
 
-* supplies and controls
+* supplies and controls, CTLE and front end on their own supply
 Vdd    vdd    0      {vdd}
+Vfe    vfe    0      {vdd}
 Vaux   vaux   0      {vdd}
 Iref   vaux   iref   100u
 Vpd    pd     0      0
+Vgiven tgiven 0      {tcode}
 
 * term code bits
 Vc0    code0  0      {vdd*(floor(tcode/1)  - 2*floor(tcode/2))}
@@ -22,9 +24,9 @@ Vc3    code3  0      {vdd*(floor(tcode/8)  - 2*floor(tcode/16))}
 Vc4    code4  0      {vdd*(floor(tcode/16) - 2*floor(tcode/32))}
 Vc5    code5  0      {vdd*(floor(tcode/32) - 2*floor(tcode/64))}
 
-* bias, ictle into a CTLE tail diode
+* bias
 Xbias  iref code0 code1 code2 code3 code4 code5 pd ictle isrc_b isnk_b vdd 0  rx_bias
-XMtail ictle ictle 0 0  sky130_fd_pr__nfet_01v8  W=10 L=1 nf=1 m=1
+Vctl   ictle_b ictle 0
 Vsrc   isrc_b isrc   0
 Vsnk   isnk   isnk_b 0
 
@@ -33,33 +35,49 @@ Vtp    tp     0      1.25
 Vtn    tn     0      1.15
 Xterm  tp tn tctap code0 code1 code2 code3 code4 code5 vdd 0  rx_term
 
+* front end as in the lane, pads at 1.2 V; vcm is the CTLE replica output
+Vtx    tx     0      1.2
+Rtxp   tx     rxp    50
+Rtxn   tx     rxn    50
+Xpadp  rxp    corep  vfe 0  rx_pad
+Xpadn  rxn    coren  vfe 0  rx_pad
+Xtfe   corep coren ctap code0 code1 code2 code3 code4 code5 vfe 0  rx_term
+Xctle  corep coren ctlp ctln vcm ictle_b pd vfe 0  rx_ctle
+Cwcp   ctlp   0      40f
+Cwcn   ctln   0      40f
+
 * ladder
 Xlad   lm3 lm2 lm1 l0 lp1 lp2 lp3 vcm isrc isnk vdd 0  rx_ladder
-
-* CTLE common mode stand-in, 1.05 V behind 1 kohm, and an unloaded twin
-XRat   vaux   vcm    0  sky130_fd_pr__res_high_po  W=1.41 L=6.23 m=1
-XRab   vcm    0      0  sky130_fd_pr__res_high_po  W=1.41 L=9.21 m=1
-XRbt   vaux   vcm0   0  sky130_fd_pr__res_high_po  W=1.41 L=6.23 m=1
-XRbb   vcm0   0      0  sky130_fd_pr__res_high_po  W=1.41 L=9.21 m=1
 
 .control
 set num_threads=1
 
-* code search
+* given code, or the search
+let given = -1
 let best = -1
 let besterr = 1e9
 let code = 0
-while code < 64
-  alterparam tcode = $&code
-  reset
-  op
-  let rdiff = 0.1/i(vtn)
-  let err = abs(rdiff - 100)
-  if err < besterr
-    let besterr = err
-    let best = code
+op
+let given = v(tgiven)
+if given >= 0
+  if given > 63 | given - floor(given) > 0
+    echo "error: tcode must be an integer from 0 to 63"
+    quit 1
   end
-  let code = code + 1
+  let best = given
+else
+  while code < 64
+    alterparam tcode = $&code
+    reset
+    op
+    let rdiff = 0.1/i(vtn)
+    let err = abs(rdiff - 100)
+    if err < besterr
+      let besterr = err
+      let best = code
+    end
+    let code = code + 1
+  end
 end
 if best < 0
   echo "error: no termination code found"
@@ -97,20 +115,26 @@ let e6 = abs(thr6 - 225)
 let thr_error_mv = max(max(max(e0, e1), max(e2, e4)), max(e5, e6))
 echo "thr_error_mv = $&thr_error_mv"
 
-* centre pull, currents and power
+* centre against the CTLE output, currents and power
 * The power is all that rx_bias draws from vdd, the CTLE tail reference included.
-let cm    = 1000*(v(l0) - v(vcm0))
+let ctle_cm_v = (v(ctlp) + v(ctln))/2
+let vcm_v = v(vcm)
+let cm    = 1000*(v(l0) - ctle_cm_v)
 let power = -1000*v(vdd)*i(vdd)
 let isrc  = 1e6*i(vsrc)
 let isnk  = 1e6*i(vsnk)
 let ilad  = (isrc + isnk)/2
 let skew  = 100*(isrc - isnk)/ilad
+let ictle = -1e6*i(vctl)
+echo "ctle_cm_v = $&ctle_cm_v"
+echo "vcm_v = $&vcm_v"
 echo "ladder_cm_mv = $&cm"
 echo "ladder_power_mw = $&power"
 echo "ilad_ua = $&ilad"
 echo "isrc_ua = $&isrc"
 echo "isnk_ua = $&isnk"
 echo "ilad_mismatch_pct = $&skew"
+echo "ictle_ua = $&ictle"
 .endc
 
 .end

@@ -159,13 +159,57 @@ response is part of what the model sees.
 -----------------------------------------------------------------
 The ladder current is proportional to 1/(F + code), so that it falls as the
 resistance rises. The termination's code, however, corrects each leg's
-resistor together with its switch, about a quarter of the leg, and the
-switch does not vary as the resistor does. At the code that sets the
-termination nearest 100 Ω, the worst threshold is 5.2 mV off at ss and
-12.2 mV at ff against the 3 mV budget (``ladder`` deck). Not fixed yet.
-Segments that carry the same share of switch would track, but the ladder
-sits at the CTLE's output common mode, 0.89 to 1.33 V over the corners,
-where such a switch has other gate drive than at the pad.
+resistor together with its switch, about a quarter of the leg. At a 1.2 V
+pad common mode one leg's switch reads 945 Ω at tt and ss and 969 Ω at ff,
+because ss is hot and ff is cold, while the resistor moves by ±14 %. With
+the diode side's fixed weight equal to the termination's 40 fixed legs, the
+worst threshold was 5.2 mV off at ss and 12.4 mV at ff.
+
+The diode side's fixed weight is now 19 units, the 40 fixed legs less the
+switches' share in code LSBs, so that F + code follows the resistor alone.
+A weight of 21, from the switch share of one leg, left 2.7 mV at ss and
+5.3 mV at ff. At 19 the three corners sit within 1.8 % of each other and all
+below k × 75 mV, so the segments are 1 % longer (L = 1.57 µm) to centre them.
+The worst threshold is 2.33 mV at tt, 1.20 mV at ss and 1.66 mV at ff
+(``ladder`` bench, schematic, searched code).
+
+The weight is fixed and the switch is not. At a pad common mode of 1.1 or
+1.3 V a switch reads 1227 or 778 Ω at tt, and at ss and −40 °C it reads
+1423 Ω. There the worst threshold is 15 to 38 mV off, against 5 to 38 mV
+with the old weight, and at ss −40 °C and ff 105 °C with 1.71 V the new
+weight is the worse of the two (33 and 22 mV against 22 and 7 mV). A ladder
+that follows the switch needs a replica switch at the pad common mode, which
+neither rx_bias nor rx_ladder can reach. Switches in the segments can't get
+that gate drive, because the ladder sits at the CTLE output common mode,
+0.90 to 1.32 V, and a degenerated mirror with replica legs would need tens
+of megohms of res_high_po.
+
+3.12 Block benches at a fixed common mode
+-----------------------------------------
+The comparator and ladder benches held their inputs at 1.05 V, while the
+CTLE output common mode is 0.90 V at ss and 1.32 V at ff. At ss the
+comparator decided in 0.71 ns at 1.05 V and takes 0.80 ns at 0.90 V. The
+offset, decision and ladder benches now take their common mode from the
+replica output of an rx_ctle, biased by rx_bias from the bench's iref, with
+pads and termination at 1.2 V as in the lane. The stimulus follows that node
+through a copy. Driven from the replica itself, the comparator's kick moved
+the replica output and read as a third of the input capacitance.
+
+3.13 CTLE boost at slow and cold
+--------------------------------
+The boost is set by gm × Rs of the pair, the product of a transistor figure
+and a res_high_po figure. At ss, −40 °C and high resistance both are high,
+and the front end boosts 16.1 dB at 500 MHz with a peak at 0.84 GHz, against
+9 ±1 dB (``frontend_ac`` deck, schematic, a one-time crossed-corner run).
+The input node stays flat, so the peak is the CTLE's own. Not fixed. A tail
+current from a constant-gm bias, with its resistor of res_high_po, would make
+the boost a resistor ratio.
+
+3.14 Comparator decision at slow and cold
+-----------------------------------------
+At ss, −40 °C and 1.71 V the comparator decides 1 mV in 0.90 ns at the
+replica's 1.01 V common mode, against the 0.8 ns budget at ss (``cmp_decide``
+deck, schematic, a one-time crossed-corner run). Not fixed.
 
 4 Model and equaliser
 =====================

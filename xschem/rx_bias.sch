@@ -18,8 +18,10 @@ C {opin.sym} -400 -200 0 0 {name=p11 lab=isnk}
 C {iopin.sym} -400 -160 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -400 -120 0 0 {name=p13 lab=vss}
 T {rx_bias.sch  -  iref mirrors and code-scaled ladder currents} -400 -760 0 0 0.4 0.4 {}
-C {code_shown.sym} -400 0 0 0 {name=s1 only_toplevel=false value=".param legs_fixed=40"}
-T {termination fixed leg in code LSBs} -400 40 0 0 0.2 0.2 {}
+C {code_shown.sym} -400 0 0 0 {name=s1 only_toplevel=false value=".param units_fixed=19"}
+T {40 fixed termination legs less 21 LSBs of switch} -400 40 0 0 0.2 0.2 {}
+T {The code corrects each leg's switch as well as its resistor. The fixed weight leaves} -400 80 0 0 0.2 0.2 {}
+T {out the switches' share at a 1.2 V pad common mode, so the ladder follows the resistor.} -400 100 0 0 0.2 0.2 {}
 T {control inverters} 0 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=Mipdp W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -600 0 0 {name=l1 lab=pd}
@@ -196,13 +198,13 @@ C {lab_pin.sym} 1820 -400 0 1 {name=l112 lab=vdd}
 C {lab_pin.sym} 1820 -430 0 1 {name=l113 lab=dsum}
 C {lab_pin.sym} 1820 -370 0 1 {name=l114 lab=pg}
 T {wide cascode, low overdrive} 1860 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -260 0 0 {name=Mwf W=1 L=0.15 nf=1 mult='legs_fixed' ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -260 0 0 {name=Mwf W=1 L=0.15 nf=1 mult='units_fixed' ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 -260 0 0 {name=l115 lab=pd}
 C {lab_pin.sym} 1820 -260 0 1 {name=l116 lab=vdd}
 C {lab_pin.sym} 1820 -290 0 1 {name=l117 lab=vdd}
 C {lab_pin.sym} 1820 -230 0 1 {name=l118 lab=sf}
 T {fixed leg switch, one per unit} 1860 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -190 0 0 {name=Muf W=8 L=4 nf=1 mult='legs_fixed' ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -190 0 0 {name=Muf W=8 L=4 nf=1 mult='units_fixed' ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1780 -190 0 0 {name=l119 lab=pg}
 C {lab_pin.sym} 1820 -190 0 1 {name=l120 lab=vdd}
 C {lab_pin.sym} 1820 -220 0 1 {name=l121 lab=sf}
@@ -281,13 +283,13 @@ C {lab_pin.sym} 1820 740 0 1 {name=l169 lab=s5}
 C {lab_pin.sym} 1820 800 0 1 {name=l170 lab=dsum}
 T {bit 5 units, long for low CLM} 1860 760 0 0 0.2 0.2 {}
 T {ladder outputs} 2400 -700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -600 0 0 {name=Mwa W=1 L=0.15 nf=1 mult='legs_fixed+32' ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -600 0 0 {name=Mwa W=1 L=0.15 nf=1 mult='units_fixed+32' ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2380 -600 0 0 {name=l171 lab=pd}
 C {lab_pin.sym} 2420 -600 0 1 {name=l172 lab=vdd}
 C {lab_pin.sym} 2420 -630 0 1 {name=l173 lab=vdd}
 C {lab_pin.sym} 2420 -570 0 1 {name=l174 lab=sa}
 T {unit switches, off in pd} 2460 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -530 0 0 {name=Mua W=8 L=4 nf=1 mult='legs_fixed+32' ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -530 0 0 {name=Mua W=8 L=4 nf=1 mult='units_fixed+32' ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2380 -530 0 0 {name=l175 lab=pg}
 C {lab_pin.sym} 2420 -530 0 1 {name=l176 lab=vdd}
 C {lab_pin.sym} 2420 -560 0 1 {name=l177 lab=sa}
@@ -299,13 +301,13 @@ C {lab_pin.sym} 2420 -460 0 1 {name=l180 lab=vdd}
 C {lab_pin.sym} 2420 -490 0 1 {name=l181 lab=da}
 C {lab_pin.sym} 2420 -430 0 1 {name=l182 lab=isrc}
 T {cascode as in the bank} 2460 -470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -340 0 0 {name=Mwb W=1 L=0.15 nf=1 mult='legs_fixed+32' ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -340 0 0 {name=Mwb W=1 L=0.15 nf=1 mult='units_fixed+32' ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2380 -340 0 0 {name=l183 lab=pd}
 C {lab_pin.sym} 2420 -340 0 1 {name=l184 lab=vdd}
 C {lab_pin.sym} 2420 -370 0 1 {name=l185 lab=vdd}
 C {lab_pin.sym} 2420 -310 0 1 {name=l186 lab=sb}
 T {unit switches, off in pd} 2460 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -270 0 0 {name=Mub W=8 L=4 nf=1 mult='legs_fixed+32' ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -270 0 0 {name=Mub W=8 L=4 nf=1 mult='units_fixed+32' ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2380 -270 0 0 {name=l187 lab=pg}
 C {lab_pin.sym} 2420 -270 0 1 {name=l188 lab=vdd}
 C {lab_pin.sym} 2420 -300 0 1 {name=l189 lab=sb}
