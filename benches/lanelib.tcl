@@ -182,8 +182,14 @@ proc tx_pwl {bits start ui edge common swing} {
 # First line of an ngspice log that reports an error or a failed measure, or
 # "" when there is none. A search that ends on a failed measure names that
 # measure in may_fail.
+# The warnings of gmin and source stepping are passed over where ngspice then
+# found the operating point by its transient ramp.
 proc spice_problem {output {may_fail {}}} {
+    set ramped [regexp -line {^Note: Transient op finished successfully} $output]
     foreach line [split $output "\n"] {
+        if {$ramped && [regexp {^Warning: ((Dynamic|True) gmin|source) stepping failed\s*$} $line]} {
+            continue
+        }
         if {[regexp -nocase {^\s*error: measure\s+(\w+)|^\s*meas\w*\s+\w+\s+(\w+)\s.*failed!} $line -> first second]
                 && [string tolower "$first$second"] in $may_fail} {
             continue

@@ -101,8 +101,8 @@ set tables {
     stuck0   {--stuck 0}
     stuck1   {--stuck 1}
     open     {--open}
-    edge     {--threshold 30 --offset 4}
-    spread   {--threshold 32 --offset 6}
+    edge     {--threshold 30 --offset 12}
+    spread   {--threshold 32 --offset 13}
     rail     {--threshold 60 --offset 3}
 }
 foreach {name arguments} $tables {
@@ -167,9 +167,9 @@ case calibration {
     set high [logic_calibrate $work $table(high)]
     check {[dict get $high term_code] == 45 && [dict get $high cal_ok] == 1} "second replica calibrated to [dict get $high term_code], not 45"
 
-    # searches 8 codes apart, the widest split taken
+    # searches 24 codes apart, the widest split taken
     set edge [logic_calibrate $work $table(edge)]
-    check {[dict get $edge term_code] == 30 && [dict get $edge cal_ok] == 1} "searches 8 codes apart gave [dict get $edge term_code] and cal_ok [dict get $edge cal_ok]"
+    check {[dict get $edge term_code] == 30 && [dict get $edge cal_ok] == 1} "searches 24 codes apart gave [dict get $edge term_code] and cal_ok [dict get $edge cal_ok]"
     puts "cal_us = [dict get $good cal_us]"
 }
 

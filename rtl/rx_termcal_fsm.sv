@@ -2,7 +2,7 @@
 // rx_termcal_fsm.sv  -  termination search with and without swap
 // =============================================================================
 module rx_termcal_fsm #(
-  parameter int MaxSpread = 8
+  parameter int MaxSpread = 24
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -30,10 +30,11 @@ module rx_termcal_fsm #(
   // swap 0: 1 means the replica reads above rref, so the code is too low
   assign keep = cal_swap ? !cal_out : cal_out;
 
-  // The two searches sit two comparator offsets apart. MaxSpread of 8 codes
-  // takes four codes of offset each way, about 5% of rref at 1.25% a code.
-  // A wider split, or a search on a rail, is a fault and the attempt is
-  // retried.
+  // The two searches sit two comparator offsets apart. The replica moves 2 to
+  // 2.8 mV a code near its crossing, so a 3 sigma offset of 19 mV moves each
+  // search by up to 10 codes at ss; MaxSpread of 24 codes takes that with two
+  // codes to spare. A wider split, or a search on a rail, is a fault and the
+  // attempt is retried.
   assign spread = plain > found ? 7'(plain) - 7'(found) : 7'(found) - 7'(plain);
   assign usable = plain != 6'd0 && plain != 6'd63 && found != 6'd0 && found != 6'd63
                   && spread <= 7'(MaxSpread);

@@ -99,3 +99,12 @@ def test_spice_problems_are_found_unless_a_search_expects_them(tmp_path):
     assert value(f'spice_problem "ok\\n{failed}"', tmp_path) == failed
     assert value('spice_problem "Warning: gmin stepping"', tmp_path) == ""
     assert "Timestep too small" in value('spice_problem "doAnalyses: TRAN:  Timestep too small"', tmp_path)
+
+
+def test_stepping_failures_pass_only_after_a_transient_operating_point(tmp_path):
+    stepping = "Warning: source stepping failed"
+    ramped = "Note: Transient op finished successfully"
+    assert value(f'spice_problem "{stepping}\\n{ramped}"', tmp_path) == ""
+    assert value(f'spice_problem "{stepping}"', tmp_path) == stepping
+    assert value(f'spice_problem "Warning: True gmin stepping failed\\nNote: Transient op started"',
+                 tmp_path) == "Warning: True gmin stepping failed"
