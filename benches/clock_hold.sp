@@ -29,22 +29,33 @@ Vpd    pd  0  PWL(0 0
 +      70.910n 0  71.010n {vdd}  74.975n {vdd}  75.075n 0)
 
 Xclk   clk0 clk1 clk2 clk3 pd trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3
-+      cmp0 cmp1 cmp2 cmp3 clk250 vddclk vss  rx_clkbuf
++      cmp0 cmp1 cmp2 cmp3 clk250 eq0 eq1 eq2 eq3 eqb0 eqb1 eqb2 eqb3 vddclk vss  rx_clkbuf
 
 * clk250 load, logic plus wire
 XLk    vss clk250 vss vss  sky130_fd_pr__nfet_01v8  W=5 L=0.8 nf=1 mult=1 m=1
 
-* inputs from a 70 ohm source at 1.05 V common mode
-* phase 0 steps from -150 mV to +150 mV differential while tracking,
+* common mode from the CTLE's replica at the corner, its input at 1.2 V
+Vcmi   cmi   0  1.2
+Rcmp   cmi   ctip  50
+Rcmn   cmi   ctin  50
+Ibias  vdd   ibias  100u
+Xctle  ctip ctin ctop cton vcm ibias vss vdd vss  rx_ctle
+Ccop   ctop  0  2p
+Ccon   cton  0  2p
+Ecm    cm    0  vcm 0  1
+
+* inputs from a 70 ohm source about that common mode
+* phase 0 steps from -150 mV to +150 mV differential 0.75 ns into tracking,
+* after its equaliser has let go,
 * phases 1 and 2 hold +-300 mV, phase 3 ramps slowly
-Vi0p   u0p 0  PWL(0 0.975 6.0n 0.975 6.01n 1.125)
-Vi0n   u0n 0  PWL(0 1.125 6.0n 1.125 6.01n 0.975)
-Vi1p   u1p 0  1.2
-Vi1n   u1n 0  0.9
-Vi2p   u2p 0  0.9
-Vi2n   u2n 0  1.2
-Vi3p   u3p 0  PWL(0 0.9 14n 1.2)
-Vi3n   u3n 0  PWL(0 1.2 14n 0.9)
+Vi0p   u0p cm  PWL(0 -0.075 6.5n -0.075 6.51n 0.075)
+Vi0n   u0n cm  PWL(0 0.075 6.5n 0.075 6.51n -0.075)
+Vi1p   u1p cm  0.15
+Vi1n   u1n cm  -0.15
+Vi2p   u2p cm  -0.15
+Vi2n   u2n cm  0.15
+Vi3p   u3p cm  PWL(0 -0.15 14n 0.15)
+Vi3n   u3n cm  PWL(0 0.15 14n -0.15)
 Ri0p   u0p in0p  70
 Ri0n   u0n in0n  70
 Ri1p   u1p in1p  70
@@ -55,19 +66,19 @@ Ri3p   u3p in3p  70
 Ri3n   u3n in3n  70
 
 * track-and-holds
-Xth0   in0p in0n out0p out0n trk0 trkb0 vdd vss  rx_th
-Xth1   in1p in1n out1p out1n trk1 trkb1 vdd vss  rx_th
-Xth2   in2p in2n out2p out2n trk2 trkb2 vdd vss  rx_th
-Xth3   in3p in3n out3p out3n trk3 trkb3 vdd vss  rx_th
+Xth0   in0p in0n out0p out0n trk0 trkb0 eq0 eqb0 vdd vss  rx_th
+Xth1   in1p in1n out1p out1n trk1 trkb1 eq1 eqb1 vdd vss  rx_th
+Xth2   in2p in2n out2p out2n trk2 trkb2 eq2 eqb2 vdd vss  rx_th
+Xth3   in3p in3n out3p out3n trk3 trkb3 eq3 eqb3 vdd vss  rx_th
 
 * ladder taps at 37.5 mV steps around the common mode
-Vlp3   lp3 0  1.1625
-Vlp2   lp2 0  1.125
-Vlp1   lp1 0  1.0875
-Vl0    l0  0  1.05
-Vlm1   lm1 0  1.0125
-Vlm2   lm2 0  0.975
-Vlm3   lm3 0  0.9375
+Vlp3   lp3 cm  0.1125
+Vlp2   lp2 cm  0.075
+Vlp1   lp1 cm  0.0375
+Vl0    l0  cm  0
+Vlm1   lm1 cm  -0.0375
+Vlm2   lm2 cm  -0.075
+Vlm3   lm3 cm  -0.1125
 
 * seven comparators on every track-and-hold
 Xc00   out0p out0n lm3 lp3 cmp0 q00 qb00 vdd vss  rx_cmp
@@ -144,12 +155,26 @@ foreach k 0 1 2 3
   let missing = missing + (reset_$k = unset) + (rgap_$k = unset)
 end
 
-* tracking step, differential 10 % and 90 %
+* equaliser: opens after the compare edge, closes before tracking starts
+foreach k 0 1 2 3
+  let open_at = (3.5 + $k) * 1e-9
+  let rise_at = (4.5 + $k) * 1e-9
+  let open_$k = unset
+  let ngap_$k = unset
+  let pgap_$k = unset
+  meas tran open_$k trig v(cmp$k) val=$&half rise=1 td=$&open_at targ v(eq$k) val=$&half rise=1 td=$&open_at
+  meas tran ngap_$k trig v(eq$k) val=$&half fall=1 td=$&rise_at targ v(trk$k) val=$&half rise=1 td=$&rise_at
+  meas tran pgap_$k trig v(eqb$k) val=$&half rise=1 td=$&rise_at targ v(trk$k) val=$&half rise=1 td=$&rise_at
+  let missing = missing + (open_$k = unset) + (ngap_$k = unset) + (pgap_$k = unset)
+end
+
+* tracking step between -90 and +90 mV, ln 4 time constants apart whatever
+* level the step starts from
 let t10 = unset
 let t90 = unset
 let step0 = v(out0p) - v(out0n)
-meas tran t10 when step0=-0.12 rise=1 td=5.9n
-meas tran t90 when step0=0.12 rise=1 td=5.9n
+meas tran t10 when step0=-0.09 rise=1 td=6.45n
+meas tran t90 when step0=0.09 rise=1 td=6.45n
 let missing = missing + (t10 = unset) + (t90 = unset)
 
 * step across the hold instant, from 50 ps before trk leaves 90 % to 300 ps after
@@ -262,6 +287,20 @@ let rgaps[0] = rgap_0
 let rgaps[1] = rgap_1
 let rgaps[2] = rgap_2
 let rgaps[3] = rgap_3
+let opens = vector(4)
+let opens[0] = open_0
+let opens[1] = open_1
+let opens[2] = open_2
+let opens[3] = open_3
+let eqgaps = vector(8)
+let eqgaps[0] = ngap_0
+let eqgaps[1] = ngap_1
+let eqgaps[2] = ngap_2
+let eqgaps[3] = ngap_3
+let eqgaps[4] = pgap_0
+let eqgaps[5] = pgap_1
+let eqgaps[6] = pgap_2
+let eqgaps[7] = pgap_3
 let resets = vector(4)
 let resets[0] = reset_0
 let resets[1] = reset_1
@@ -275,10 +314,12 @@ let bbm_track_ps   = vecmin(tracks) * 1e12
 let bbm_reset_ps   = vecmin(resets) * 1e12
 let bbm_track_hold_ps = vecmin(gaps) * 1e12
 let bbm_reset_hold_ps = vecmin(rgaps) * 1e12
+let eq_after_compare_ns = vecmin(opens) * 1e9
+let eq_track_gap_ps = vecmin(eqgaps) * 1e12
 let gate_min_pulse_ns = narrowest * 1e9
 let gate_pulses    = pulses
 let clk250_missing = refs - ticks
-let track_tau_ns   = (t90 - t10) / ln(9) * 1e9
+let track_tau_ns   = (t90 - t10) / ln(4) * 1e9
 let pedestal_mv    = max(abs(post1 - pre1), abs(post2 - pre2)) * 1e3
 let track_error_mv = max(abs(pre1 - 0.3), abs(pre2 + 0.3)) * 1e3
 let held_error_mv  = max(abs(post1 - 0.3), abs(post2 + 0.3)) * 1e3
@@ -306,6 +347,8 @@ echo "held_error_mv = $&held_error_mv"
 echo "clkbuf_power_mw = $&clkbuf_power_mw"
 echo "bbm_track_hold_ps = $&bbm_track_hold_ps"
 echo "bbm_reset_hold_ps = $&bbm_reset_hold_ps"
+echo "eq_after_compare_ns = $&eq_after_compare_ns"
+echo "eq_track_gap_ps = $&eq_track_gap_ps"
 echo "gate_min_pulse_ns = $&gate_min_pulse_ns"
 echo "gate_pulses = $&gate_pulses"
 echo "clk250_missing = $&clk250_missing"

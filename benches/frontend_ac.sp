@@ -35,10 +35,10 @@ Xctle  corep coren outp outn vcm ibias pd vddc 0  rx_ctle
 * real load: two track-and-holds tracking, two holding, seven comparators each
 Vtrk   trk   0  {vdd}
 Vtrkb  trkb  0  0
-Xth0   outp outn h0p h0n trk  trkb vdd 0  rx_th
-Xth1   outp outn h1p h1n trk  trkb vdd 0  rx_th
-Xth2   outp outn h2p h2n trkb trk  vdd 0  rx_th
-Xth3   outp outn h3p h3n trkb trk  vdd 0  rx_th
+Xth0   outp outn h0p h0n trk  trkb trkb trk vdd 0  rx_th
+Xth1   outp outn h1p h1n trk  trkb trkb trk vdd 0  rx_th
+Xth2   outp outn h2p h2n trkb trk  trkb trk vdd 0  rx_th
+Xth3   outp outn h3p h3n trkb trk  trkb trk vdd 0  rx_th
 Xc00   h0p h0n vcm vcm 0 q00 qb00 vdd 0  rx_cmp
 Xc01   h0p h0n vcm vcm 0 q01 qb01 vdd 0  rx_cmp
 Xc02   h0p h0n vcm vcm 0 q02 qb02 vdd 0  rx_cmp

@@ -8,6 +8,8 @@
 
 set root [pwd]
 source [file join [file dirname [file normalize [info script]]] lanelib.tcl]
+source [file join [file dirname [file normalize [info script]]] logiclib.tcl]
+source [file join [file dirname [file normalize [info script]]] termlib.tcl]
 
 set mode [lindex $argv 0]
 if {$mode ni {lane model}} {
@@ -36,7 +38,7 @@ if {![file exists [file join $channel channel.spice]]} {
 set ui_ns       1.0
 set tx_start_ns 2.0
 set skip        16       ;# symbols before the compared ones (equaliser fill, start-up)
-set compared    132      ;# at least 127 compared bits
+set compared    144      ;# at least 127 compared bits, whole words of the logic
 set tail        12       ;# symbols sent after the last compared one
 set step_ns     0.010    ;# linearised grid of the lane waveforms
 
@@ -84,10 +86,22 @@ proc json_list {values} {
 # ------------------------------------------------------------------------------
 # Block characterisation at the corner
 # ------------------------------------------------------------------------------
-# The calibration loop is not in the lane yet. The ladder deck finds the code
-# that sets rx_term nearest 100 ohm at this corner, and the lane runs at it.
-set output [run_deck ladder [deck ladder_op.sp]]
-set term_code [expr {int([figure $output term_code])}]
+# termination code from the replica and the logic's calibration
+set table [file join $work decisions.txt]
+replica_decisions [file join $work replica] $header $netlist $vdd $table
+set calibration [logic_calibrate [file join $work logic] $table]
+if {![dict get $calibration cal_ok]} {
+    fail "the logic's calibration failed at this corner; see [dict get $calibration run]"
+}
+set term_code [dict get $calibration term_code]
+
+# ADC thresholds at that code
+set ladder [deck ladder_op.sp]
+if {![regsub -line {^\.param\s+tcode\s*=.*$} $ladder ".param tcode = $term_code" ladder]} {
+    fail "ladder_op.sp has no tcode parameter"
+}
+set output [run_deck ladder $ladder]
+puts "thr_error_mv = [figure $output thr_error_mv]"
 set thresholds {}
 for {set j 0} {$j < 7} {incr j} {
     lappend thresholds [figure $output thr${j}_mv]
@@ -120,26 +134,97 @@ puts "clk_to_hold_ns = $clock_to_hold"
 puts "track_tau_ns = [figure $output track_tau_ns]"
 
 # The front-end response is taken at a tracking hold capacitor, so the model
-# applies no tracking pole of its own.
+# applies no tracking pole of its own. The track-and-hold residue is fitted
+# against this response, and fe.json is the response with the residue.
+set response [file join $work response.json]
+spit $response "{\n  \"corner\": \"$corner\",\n  \"freq_hz\": [json_list $freqs],\n  \"h_re\": [json_list $reals],\n  \"h_im\": [json_list $imags],\n  \"thresholds_mv\": [json_list $thresholds],\n  \"clock_to_hold_ns\": $clock_to_hold,\n  \"track_tau_ns\": 0,\n  \"term_code\": $term_code\n}\n"
+
+# ------------------------------------------------------------------------------
+# Track-and-hold residue at the corner
+# ------------------------------------------------------------------------------
+set memory_symbols 48
+set memory_skip    8          ;# holds before the hold capacitors have settled
+set memory_edge_ns 0.25
+set memory_swing   0.08       ;# incident wave a side, CTLE output within its linear range
+set memory_peak_ns 0.6        ;# front-end pulse peak after the half-height of its edge
+
+if {[catch {exec $python -m model prbs $memory_symbols} pattern]} {
+    fail "no PRBS7 from the model: $pattern"
+}
+lassign [tx_pwl [split [string trim $pattern] ""] $tx_start_ns $ui_ns $memory_edge_ns 1.2 $memory_swing] memory_p memory_n
+set memory_phase [bench_phase $tx_start_ns [expr {$memory_edge_ns / 2 + $memory_peak_ns}] $clock_to_hold]
+set memory [deck th_memory.sp]
+foreach {line text} [list \
+        {^\.param\s+tcode\s*=.*$}    ".param tcode = $term_code" \
+        {^\.param\s+clkphase\s*=.*$} ".param clkphase = [format %.4f $memory_phase]" \
+        {^\.param\s+tstop\s*=.*$}    ".param tstop = [expr {$tx_start_ns + $memory_symbols + 4}]n" \
+        {^Vdp\s.*$}                 "Vdp    dp  0  PWL([join $memory_p { }])" \
+        {^Vdn\s.*$}                 "Vdn    dn  0  PWL([join $memory_n { }])"] {
+    if {![regsub -line $line $memory $text memory]} {
+        fail "th_memory.sp has no line matching $line"
+    }
+}
+set output [run_deck th_memory $memory]
+puts "clkbuf_power_mw = [figure $output clkbuf_power_mw]"
+
 set fe [file join $work fe.json]
-spit $fe "{\n  \"corner\": \"$corner\",\n  \"freq_hz\": [json_list $freqs],\n  \"h_re\": [json_list $reals],\n  \"h_im\": [json_list $imags],\n  \"thresholds_mv\": [json_list $thresholds],\n  \"clock_to_hold_ns\": $clock_to_hold,\n  \"track_tau_ns\": 0,\n  \"term_code\": $term_code\n}\n"
+if {[catch {exec $python -m model.hold --response $response \
+        --record [file join $work th_memory th_memory.txt] --symbols $memory_symbols \
+        --start-ns $tx_start_ns --edge-ns $memory_edge_ns --swing $memory_swing \
+        --vdd $vdd --skip $memory_skip --out $fe 2>@stderr} fitted]} {
+    fail "track-and-hold residue fit failed: $fitted"
+}
+foreach line [split $fitted "\n"] {
+    if {[regexp {^\s*\w+\s*=\s*\S+\s*$} $line]} {
+        puts $line
+    }
+}
 
 # ------------------------------------------------------------------------------
 # Model: pulse response, sampling phase and trained taps
 # ------------------------------------------------------------------------------
+# The model's own taps choose the phase and are printed as model_*; the taps
+# in force are those that the logic trains below.
 set taps [file join $work taps.json]
 if {[catch {exec $python -m model train --channel $channel --fe $fe --out $taps 2>@stderr} trained]} {
     fail "model training failed: $trained"
 }
 foreach line [split $trained "\n"] {
-    if {[regexp {^\s*\w+\s*=\s*\S+\s*$} $line]} {
-        puts $line
+    if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} continue
+    if {$name in {pre post h1 h2 dlev training_us}} {
+        set name model_$name
     }
+    puts "$name = $value"
+}
+set delay_ns [json_number $taps sample_delay_ns]
+
+# ------------------------------------------------------------------------------
+# Logic closed around the model: reset to frozen taps
+# ------------------------------------------------------------------------------
+set logic_dir [file join $work logic]
+set codes [file join $work model_codes.txt]
+if {[catch {exec $python -m model stimulus --channel $channel --fe $fe --out $codes \
+        --delay $delay_ns 2>@stderr} written]} {
+    fail "no model codes for the logic: $written"
+}
+set trained [logic_train $logic_dir $codes $table]
+if {[dict get $trained state] ne "FROZEN"} {
+    fail "the logic ended training in [dict get $trained state], flags [dict get $trained flags]"
+}
+foreach name {decision_mismatches tap_mismatches code_mismatches pass_mismatches prbs_mismatches} {
+    if {[dict get $trained $name] != 0} {
+        fail "the logic's training differs from the model's equaliser: $name = [dict get $trained $name]"
+    }
+}
+if {[dict get $trained term_code] != $term_code} {
+    fail "the logic trained at term_code [dict get $trained term_code], the blocks at $term_code"
+}
+foreach name {training_us pre post h1 h2 dlev} {
+    puts "$name = [dict get $trained $name]"
 }
 if {$mode eq "model"} {
     exit 0
 }
-set delay_ns [json_number $taps sample_delay_ns]
 
 # ------------------------------------------------------------------------------
 # Transistor lane: PRBS7 through TX pad, channel, RX pads and the analog path
@@ -195,13 +280,24 @@ append body "rtxp     txsp txp 50\nrtxn     txsn txn 50\n"
 append body "ctxp     txp 0 250f\nctxn     txn 0 250f\n"
 append body "xchannel txp txn rxp rxn bench_channel\n"
 append body "\n* lane and its logic loads\n"
-append body "xlane rxp rxn clk0 clk1 clk2 clk3 iref pd tc0 tc1 tc2 tc3 tc4 tc5\n+ [join $therm { }]\n+ clk250 vdd 0 bazora_lane\n"
+append body "xlane rxp rxn clk0 clk1 clk2 clk3 iref pd tc0 tc1 tc2 tc3 tc4 tc5\n+ [join $therm { }]\n+ clk250 vdd 0\n+ cal_code0 cal_code1 cal_code2 cal_code3 cal_code4 cal_code5 cal_en cal_swap cal_clk cal_out\n+ rref rref_return bazora_lane\n"
+
+# calibration replica idle, bench rref to its return pin
+foreach node {cal_code0 cal_code1 cal_code2 cal_code3 cal_code4 cal_code5 cal_en cal_swap cal_clk} {
+    append body "r_$node $node 0 100\n"
+}
+append body "rref rref rref_return 50.0\ncl_cal_out cal_out 0 5f\n"
 foreach node $therm {
     append body "cl_$node $node 0 5f\n"
 }
 append body "cl_clk250 clk250 0 30f\n"
+# KLU factors the lane matrix about five times faster than Sparse 1.3, and the
+# deck runs no .noise, which KLU breaks. Without its own maximum, the .tran step
+# caps ngspice's time step at the 10 ps output grid, so the cap is set apart at
+# 25 ps, below the channel's shortest T-line delay (40 ps).
 append body "\n* supply energy over the compared symbols\n"
-append body ".tran [format %.3fn $step_ns] [format %.3fn $stop_ns]\n"
+append body ".options klu\n"
+append body ".tran [format %.3fn $step_ns] [format %.3fn $stop_ns] 0 25p\n"
 append body ".meas tran charge integ i(vsupply) from=[format %.4fn $window_from] to=[format %.4fn $window_to]\n"
 append body ".save [join $probes { }] i(vsupply)\n"
 append body ".control\nset num_threads=1\nrun\nlinearize [join $probes { }]\n"
@@ -240,15 +336,54 @@ foreach row [lsort -integer -index 0 $found] {
 spit [file join $work samples.csv] $samples
 
 # ------------------------------------------------------------------------------
-# Frozen-tap equaliser on the transistor codes, against the bits sent
+# Logic with frozen taps on the transistor codes, against the bits sent
 # ------------------------------------------------------------------------------
-if {[catch {exec $python -m model judge --channel $channel --fe $fe --taps $taps \
+set ordered [lsort -integer -index 0 $found]
+set first [lindex $ordered 0 0]
+set lane_codes [file join $work lane_codes.txt]
+set lines {}
+foreach row $ordered {
+    lappend lines [lindex $row 1]
+}
+spit $lane_codes [join $lines "\n"]\n
+set taps_in_force [dict create]
+foreach name {pre post h1 h2 dlev} {
+    dict set taps_in_force $name [dict get $trained $name]
+}
+set frozen [logic_frozen $logic_dir $lane_codes $taps_in_force]
+foreach name {decision_mismatches tap_mismatches code_mismatches} {
+    if {[dict get $frozen $name] != 0} {
+        fail "the logic and the model's equaliser disagree on the lane codes: $name = [dict get $frozen $name]"
+    }
+}
+set decided [dict get $frozen decisions]
+set errors 0
+set bits_compared 0
+for {set i $skip} {$i < [string length $decided]} {incr i} {
+    incr bits_compared
+    if {[string index $decided $i] != [lindex $bits [expr {$first + $i}]]} {
+        incr errors
+    }
+}
+
+# the model's equaliser on the same codes, with the logic's taps
+set logic_taps [file join $work logic_taps.json]
+set text "\{\n  \"sample_delay_ns\": $delay_ns"
+dict for {name value} $taps_in_force {
+    append text ",\n  \"$name\": $value"
+}
+spit $logic_taps "$text\n\}\n"
+if {[catch {exec $python -m model judge --channel $channel --fe $fe --taps $logic_taps \
         --samples [file join $work samples.csv] --skip $skip 2>@stderr} judged]} {
     fail "judging the lane failed: $judged"
 }
-foreach line [split $judged "\n"] {
-    if {[regexp {^\s*\w+\s*=\s*\S+\s*$} $line]} {
-        puts $line
-    }
+if {[figure $judged errors] != $errors || [figure $judged bits] != $bits_compared} {
+    fail "the model's equaliser counts [figure $judged errors] errors in [figure $judged bits] bits, the logic $errors in $bits_compared"
+}
+puts "errors = $errors"
+puts "bits = $bits_compared"
+puts "prbs_checker_errors = [dict get $frozen prbs_errors]"
+foreach name {eye_model_mv eye_transistor_mv eye_error_pct sample_error_mv} {
+    puts "$name = [figure $judged $name]"
 }
 puts [format "energy_pj_bit = %.3f" $energy]

@@ -82,6 +82,54 @@ With a fixed tail current the output common mode follows the load resistors,
 low side reaches triode and the compression at ±300 mV is 0.91 dB against the
 1 dB budget. This is a known margin item, not yet fixed.
 
+2.6 Calibration follower collapsed
+----------------------------------
+The follower that returns ``rref`` and the replica to the pad common mode
+first had regular-threshold PMOS mirror loads, which needed about 1.46 V of
+gate drive at 34 µA, so the return node sat at 1.60 V instead of 1.2 V. The
+mirror loads and the pass device are now low-threshold devices, the pass
+device at L = 0.35 µm.
+
+2.7 Replica read with its own current
+-------------------------------------
+With I_cal flowing, the replica's switches lose half of the replica's drop
+in gate drive, which the termination's switches don't. The replica read
+63 Ω against the termination's 55 Ω a side at ff and 1.1 V, and the
+calibrated termination came out at 91.8 Ω. The follower now holds a tap at
+one eighth of the replica's drop at the centre tap, half the switch drop,
+with a matching divider across ``rref``. The replica then matches the
+termination within 0.4 % from 1.1 to 1.3 V at tt, ss and ff.
+
+2.8 Calibration at one common mode
+----------------------------------
+Calibrated at 1.2 V and measured at 1.1 and 1.3 V, the termination read
+107.3 and 94.8 Ω at tt, because the legs' switches follow the pad common
+mode. The logic calibrates at the common mode the lane runs at, so the
+``term`` bench calibrates at each of the three common modes it measures.
+
+2.9 Kickback on the replica's comparator inputs
+-----------------------------------------------
+The comparator pulled its inputs down by up to 190 mV through minimum
+transmission gates, and decisions changed with the simulator settings. Each
+comparator input now carries 0.5 pF of MIM capacitance, and the input
+gates are low-threshold devices (n 4/0.15 µm, p 8/0.35 µm), because
+regular-threshold gates barely conducted at ss with about 1.06 V on them.
+
+2.10 Replica operating point
+----------------------------
+With the idle replica's nodes floating, ngspice's gmin and source stepping
+failed. The return node is now clamped to ground outside CAL, the deck
+starts the latch with a ``.nodeset``, and the operating point is found by
+ngspice's transient ramp where stepping fails. The bench accepts the
+stepping warnings only when that ramp reports success.
+
+2.11 Replica decision time
+--------------------------
+With ngspice's default step control one replica run of 128 decisions took
+613 CPU s at tt. With KLU, a 5 ns maximum step and ``trtol=20`` it takes 41
+to 357 s. Looser tolerances or Gear integration changed decisions, so
+neither is used.
+
 3 Converter
 ===========
 
@@ -211,6 +259,38 @@ At ss, −40 °C and 1.71 V the comparator decides 1 mV in 0.90 ns at the
 replica's 1.01 V common mode, against the 0.8 ns budget at ss (``cmp_decide``
 deck, schematic, a one-time crossed-corner run). Not fixed.
 
+3.15 Track-and-hold memory at reconnection
+------------------------------------------
+The pair that reconnected 0.62 to 0.78 ns before the next hold still held
+symbol n−3, and it shared that charge with the CTLE output, whose time
+constant is about 0.6 ns into the tracking capacitors. Each sample carried
+α·(V(n−3) − V(n−1)). A transmission gate now shorts each hold pair between
+the decision and tracking, which leaves the n−3 term below 0.01 at tt, ss
+and ff. What remains is linear in the CTLE output and is fitted at each
+corner by the ``th_memory`` deck (note 5.3).
+
+3.16 Equaliser in the weak region of its gate
+---------------------------------------------
+The first equaliser (16/48 µm, pulsed from c1 to dx) left 34 to 44 % of the
+held voltage, because at hold common modes of 0.88 to 1.26 V neither of its
+devices is strongly on and the pulse lasted 150 to 260 ps. The switch is now
+48/128 µm and the pulse runs from c0 to dd, 264 to 414 ps, which leaves
+1.9 to 4.8 %.
+
+3.17 Equaliser pulse overlapped tracking
+----------------------------------------
+Ending the pulse from a3, the inverse of the heavily loaded c2, through a
+2 µm NAND pull-up kept the equaliser on 63 to 97 ps into tracking at ss.
+The pulse now ends from dd through an 8 µm pull-up, and it is off 59 to
+100 ps before tracking starts.
+
+3.18 Tracking step after the equaliser
+--------------------------------------
+Once phase 0 started tracking from 0 V differential, the clock deck's
+tracking step no longer started below −120 mV and its measure failed. The
+step now comes at 6.5 ns and is measured between ±90 mV with ln 4, which
+holds whatever level it starts from.
+
 4 Model and equaliser
 =====================
 
@@ -296,3 +376,51 @@ and moved the figures that rest on that code. At ff the threshold error
 went from 9.0 to 12.2 mV and the eye agreement from 12.7 % to 5.6 %. The
 figures in the README are those of the signoff run, and design runs should read the same
 start-up file.
+
+5.5 Lane transient time
+-----------------------
+The lane transient took about 30 CPU minutes at tt and more than 50 at ss.
+The ``.tran`` line gave only the 10 ps output grid, and ngspice then also caps
+its time step at that grid, so most steps were 10 ps where the truncation
+error allowed more. At ss, Sparse 1.3 added Newton failures and steps below
+1 fs, 15.7 iterations a time point against 10.4 with KLU. The lane deck now
+uses KLU and a 25 ps maximum step, below the channel's shortest T-line delay
+(40 ps). In design runs of the lane deck on the schematic netlists of the
+first lane, with the sign-off start-up file, the first 35 ns at ss took
+1,793 CPU s before and 171 s after, and the whole lane took 602 s at ss,
+616 s at tt and 749 s at ff. The codes were unchanged at tt and ff. At ss one
+sample that sits on its comparator's trip point changed code, as it also does
+when only the solver changes, and a run at reltol 1e-4 with a 5 ps step
+agrees with the new codes. Held voltages moved by less than 0.9 mV. Device
+bypass would halve the remaining cost but stops at ss with a too-small time
+step at a pad diode, so it is not used. The remaining cost is 6 to 8 Newton
+iterations a time point once the clocks run.
+
+6 Logic
+=======
+
+6.1 PRBS7 checker locked on zeros
+---------------------------------
+The self-synchronising checker locked on an all-zero stream, because zeros
+satisfy its recurrence, so a dead lane could have passed ADAPT. A word of
+all zeros is never clean and drops the lock, since PRBS7 has no run of 16
+zeros.
+
+6.2 Reset never fired in the testbench
+--------------------------------------
+The testbench's reset line started low at its declaration, so Icarus raised
+no falling edge and the asynchronous resets never fired, and every output
+was X. The testbenches now drive a falling edge on ``rst_n``.
+
+6.3 Stimulus files read silently short
+--------------------------------------
+Icarus 13 has no string arrays, and ``$fscanf`` with ``%d`` stopped at a
+garbled line without an error. Actions are stored as integers, and code and
+table files are read line by line with a check of each line.
+
+6.4 Calibration spread against the replica's offset
+---------------------------------------------------
+The calibration first accepted searches at most 8 codes apart. The replica
+moves 2.0 to 2.8 mV a code near its crossing, so a 3σ comparator offset of
+19 mV puts the two searches up to 20 codes apart at ss, and a calibration
+would have timed out above about 1.3σ. The limit is now 24 codes.

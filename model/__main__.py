@@ -1,5 +1,5 @@
 # ==============================================================================
-# __main__.py  -  link model commands: train, judge and prbs
+# __main__.py  -  link model commands and the logic bench files
 # ==============================================================================
 import argparse
 import csv
@@ -12,6 +12,7 @@ import numpy as np
 from model import budget
 from model import equaliser as eq
 from model import link
+from model import logic
 from model import prbs
 
 CHECK_SYMBOLS  = 16 * prbs.PERIOD     # frozen-tap error count after ADAPT
@@ -37,15 +38,20 @@ def settled_word(history):
     return int(np.nonzero(outside)[0][-1] + SMOOTH_WORDS) if outside.any() else SMOOTH_WORDS - 1
 
 
+def stream(pulse, front_end, t_main_s, count):
+    """Bits sent, held samples and codes of symbols 0 .. count - 1."""
+    bits = link.sent_bits(count + link.launched_ahead(t_main_s))
+    held = link.samples(pulse, bits, t_main_s, np.arange(count))
+    codes = link.quantise(held, front_end.thresholds_mv, link.comparator_offsets(),
+                          link.NOISE_RMS_MV)
+    return bits[:count], held, codes
+
+
 def adapt(pulse, front_end, t_main_s):
     """Model codes at one instant, ADAPT from reset, then the frozen check."""
     adapt_symbols = eq.ADAPT_WORDS * eq.WORD + 1
     count = adapt_symbols + CHECK_SYMBOLS
-    bits = link.sent_bits(count + link.launched_ahead(t_main_s))
-    held = link.samples(pulse, bits, t_main_s, np.arange(count))
-    bits = bits[:count]
-    codes = link.quantise(held, front_end.thresholds_mv, link.comparator_offsets(),
-                          link.NOISE_RMS_MV)
+    bits, held, codes = stream(pulse, front_end, t_main_s, count)
     trained = eq.train(codes)
 
     # frozen taps over the rest of the stream
@@ -56,16 +62,25 @@ def adapt(pulse, front_end, t_main_s):
             "compared": int(len(decided)), "held": held[start:], "bits": bits[start:]}
 
 
-def train(channel_dir, fe_path):
+def operating_point(channel_dir, fe_path, delay_ns=None):
+    """Front end, pulse, channel check and the sampling instant, chosen
+    unless `delay_ns` gives it."""
     front_end = link.read_front_end(fe_path)
     freq, sdd21, check = link.channel_sdd21(channel_dir)
-    pulse = link.link_pulse(freq, sdd21, front_end)
-    thresholds = front_end.thresholds_mv
-    widen = budget.allowance_mv()
+    pulse = link.link_pulse(freq, sdd21, front_end, os.path.join(channel_dir, "measured.s4p"))
+    if delay_ns is not None:
+        return front_end, pulse, check, delay_ns * 1e-9
 
     # sampling instant, ADAPT at each candidate
     t_main, _, _ = budget.choose_phase(
-        pulse, thresholds, widen, lambda t: adapt(pulse, front_end, t)["trained"].taps)
+        pulse, front_end.thresholds_mv, budget.allowance_mv(),
+        lambda t: adapt(pulse, front_end, t)["trained"].taps)
+    return front_end, pulse, check, t_main
+
+
+def train(channel_dir, fe_path):
+    front_end, pulse, check, t_main = operating_point(channel_dir, fe_path)
+    thresholds = front_end.thresholds_mv
     run = adapt(pulse, front_end, t_main)
     taps = run["trained"].taps
     settled = settled_word(run["trained"].history)
@@ -181,7 +196,7 @@ def judge(channel_dir, fe_path, taps_path, samples_path, skip=0):
     # eye at the ADC input over the same rows
     front_end = link.read_front_end(fe_path)
     freq, sdd21, _ = link.channel_sdd21(channel_dir)
-    pulse = link.link_pulse(freq, sdd21, front_end)
+    pulse = link.link_pulse(freq, sdd21, front_end, os.path.join(channel_dir, "measured.s4p"))
     sent = prbs.prbs7(index[-1] + 1 + link.launched_ahead(delay_ns * 1e-9))
     model = link.samples(pulse, sent, delay_ns * 1e-9, index[skip:])
     eye_model = link.eye_height(model, bits[skip:])
@@ -189,9 +204,38 @@ def judge(channel_dir, fe_path, taps_path, samples_path, skip=0):
     if eye_model == 0:
         raise ValueError("model eye height is zero, no relative error")
 
+    # held against modelled samples over the compared symbols
+    difference = held[skip:skip + compared] - model[:compared]
+
     return {"errors": errors, "bits": compared,
             "eye_model_mv": eye_model, "eye_transistor_mv": eye_transistor,
-            "eye_error_pct": abs(eye_transistor - eye_model) / abs(eye_model) * 100.0}
+            "eye_error_pct": abs(eye_transistor - eye_model) / abs(eye_model) * 100.0,
+            "sample_error_mv": float(np.sqrt(np.mean(difference ** 2)))}
+
+
+# ------------------------------------------------------------------------------
+# Logic bench: codes, replica tables and the per-word log
+# ------------------------------------------------------------------------------
+def stimulus(channel_dir, fe_path, out, periods, delay_ns=None):
+    """Codes at the sampling instant, a whole number of PRBS7 periods, so that
+    the bench can repeat the file without a break in the pattern."""
+    if periods < 1:
+        raise ValueError("stimulus needs at least one PRBS7 period")
+    front_end, pulse, _, t_main = operating_point(channel_dir, fe_path, delay_ns)
+    _, _, codes = stream(pulse, front_end, t_main, periods * prbs.PERIOD)
+    logic.write_lines(out, codes)
+    return {"codes": len(codes), "sample_delay_ns": t_main * 1e9}
+
+
+def check_logic(log_path, sent_path, actions_path=None):
+    rows, _, _ = logic.read_log(log_path)
+    sent = logic.read_codes(sent_path)
+    result = logic.check(rows, sent, logic.read_clears(actions_path))
+    cycles = logic.training_cycles(rows)
+    if cycles is not None:
+        result["training_cycles"] = cycles
+        result["training_us"] = cycles * logic.WORD_NS / 1000.0
+    return result
 
 
 # ------------------------------------------------------------------------------
@@ -216,11 +260,42 @@ def main(argv=None):
     command = commands.add_parser("prbs", help="the PRBS7 bits that the bench transmitter sends")
     command.add_argument("count", type=int)
 
+    command = commands.add_parser("stimulus", help="ADC codes for the logic bench")
+    command.add_argument("--channel", required=True)
+    command.add_argument("--fe", required=True)
+    command.add_argument("--out", required=True)
+    command.add_argument("--periods", type=int, default=320)
+    command.add_argument("--delay", type=float, help="sampling instant (ns), chosen if absent")
+
+    command = commands.add_parser("table", help="replica decision table for the logic bench")
+    command.add_argument("--out", required=True)
+    command.add_argument("--threshold", type=int, default=32)
+    command.add_argument("--offset", type=int, default=0)
+    command.add_argument("--open", action="store_true", help="rref open")
+    command.add_argument("--stuck", type=int, choices=(0, 1))
+
+    command = commands.add_parser("check-logic", help="per-word log of the logic against the model")
+    command.add_argument("--log", required=True)
+    command.add_argument("--sent", required=True)
+    command.add_argument("--actions")
+
     args = parser.parse_args(argv)
     if args.command == "prbs":
         print("".join(str(bit) for bit in prbs.prbs7(args.count)))
         return 0
     try:
+        if args.command == "table":
+            logic.write_lines(args.out, logic.decision_table(args.threshold, args.offset,
+                                                             args.open, args.stuck))
+            return 0
+        if args.command in ("stimulus", "check-logic"):
+            if args.command == "stimulus":
+                result = stimulus(args.channel, args.fe, args.out, args.periods, args.delay)
+            else:
+                result = check_logic(args.log, args.sent, args.actions)
+            for name, value in result.items():
+                print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+            return 0
         if args.command == "train":
             result = train(args.channel, args.fe)
             with open(args.out, "w") as handle:

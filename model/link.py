@@ -10,7 +10,7 @@ import numpy as np
 
 from model import prbs
 from model import touchstone
-from model.pulse import pulse_response
+from model.pulse import check_phase_steps, pulse_response
 
 # ------------------------------------------------------------------------------
 # Bench transmitter and analysis grid
@@ -24,6 +24,7 @@ TX_PAD_F        = 250e-15    # per side
 TX_SOURCE_OHM   = 50.0       # per side
 DEEMBED_TOL_DB  = 0.5        # de-embedded against channel.s4p, up to 2 GHz
 DEEMBED_BAND_HZ = 2.0e9
+BAND_SHARE      = 0.01       # of the pulse peak, held above the last record
 
 # ------------------------------------------------------------------------------
 # Flash converter and stated impairments
@@ -35,6 +36,7 @@ OFFSET_SEED     = 1207
 NOISE_RMS_MV    = 2.0        # random noise at the ADC input
 NOISE_SEED      = 4099
 JITTER_RMS_PS   = 2.0        # sampling clock, random
+HOLD_TERMS      = 4          # symbols back in the track-and-hold residue
 
 
 # ------------------------------------------------------------------------------
@@ -42,12 +44,15 @@ JITTER_RMS_PS   = 2.0        # sampling clock, random
 # ------------------------------------------------------------------------------
 @dataclass
 class FrontEnd:
-    corner:           str
-    freq_hz:          np.ndarray
-    h:                np.ndarray
-    thresholds_mv:    np.ndarray
-    clock_to_hold_ns: float
-    track_tau_ns:     float
+    corner:            str
+    freq_hz:           np.ndarray
+    h:                 np.ndarray
+    thresholds_mv:     np.ndarray
+    clock_to_hold_ns:  float
+    track_tau_ns:      float
+    hold_reconnect_ns: float    # next track-and-hold reconnects this long before
+    hold_beta:         float    # share of the response at that instant
+    hold_alpha:        tuple    # shares of symbols n-1 .. n-4
 
 
 def _finite_list(data, key, path):
@@ -107,7 +112,19 @@ def read_front_end(path):
     if track_tau < 0:
         raise ValueError(f"{path}: track_tau_ns is negative")
 
-    return FrontEnd(corner, freq, h_re + 1j * h_im, thresholds, clock_to_hold, track_tau)
+    # track-and-hold residue from the block transient
+    reconnect = _finite_number(data, "hold_reconnect_ns", path)
+    if not 0 < reconnect < SUB_ADCS * UI_S * 1e9:
+        raise ValueError(f"{path}: hold_reconnect_ns must lie between 0 and {SUB_ADCS} UI")
+    beta = _finite_number(data, "hold_beta", path)
+    alpha = _finite_list(data, "hold_alpha", path)
+    if len(alpha) != HOLD_TERMS:
+        raise ValueError(f"{path}: hold_alpha must hold {HOLD_TERMS} values, symbol n-1 first")
+    if abs(beta) >= 1 or np.any(np.abs(alpha) >= 1):
+        raise ValueError(f"{path}: hold_beta and hold_alpha must be shares under 1")
+
+    return FrontEnd(corner, freq, h_re + 1j * h_im, thresholds, clock_to_hold, track_tau,
+                    reconnect, beta, tuple(alpha))
 
 
 def front_end_response(front_end, freq_hz):
@@ -138,13 +155,23 @@ def channel_sdd21(channel_dir):
         if not os.path.isfile(path):
             raise ValueError(f"{path}: Touchstone file not found")
         files[name] = touchstone.read_network(path)
+        check_phase_steps(*touchstone.mixed_mode_sdd21(files[name]), source=f"{path} (SDD21)")
 
     deembedded = touchstone.deembed(files["measured"], files["fixture"])
     freq, sdd21 = touchstone.mixed_mode_sdd21(deembedded)
     freq_ref, sdd21_ref = touchstone.mixed_mode_sdd21(files["channel"])
 
-    # complex error, so a delay or sign slip shows as well as a loss
+    # reference covers the check band
     band = (freq > 0) & (freq <= DEEMBED_BAND_HZ)
+    if not band.any():
+        raise ValueError(f"{channel_dir}: measured.s4p has no record up to "
+                         f"{DEEMBED_BAND_HZ / 1e9:g} GHz")
+    if freq_ref[0] > freq[band][0] or freq_ref[-1] < freq[band][-1]:
+        raise ValueError(f"{channel_dir}: channel.s4p covers {freq_ref[0] / 1e9:.4g} to "
+                         f"{freq_ref[-1] / 1e9:.4g} GHz, short of the de-embedding check "
+                         f"from {freq[band][0] / 1e9:.4g} to {freq[band][-1] / 1e9:.4g} GHz")
+
+    # complex error, so a delay or sign slip shows as well as a loss
     reference = (np.interp(freq[band], freq_ref, sdd21_ref.real)
                  + 1j * np.interp(freq[band], freq_ref, sdd21_ref.imag))
     error_db = 20 * np.log10(1 + np.max(np.abs(sdd21[band] / reference - 1)))
@@ -185,10 +212,27 @@ class Pulse:
         return np.interp(t_s, self.t_s, self.p_mv, left=0.0, right=0.0)
 
 
-def link_pulse(freq_hz, sdd21, front_end):
+def hold_residue(pulse, front_end):
+    """Pulse at the held sample, with the track-and-hold residue:
+
+    p_held(t) = p(t) + beta * p(t - t_rc) + sum_j alpha_j * p(t - j UI)
+
+    t_rc is the time from the next track-and-hold's reconnection to the hold
+    instant, and j = 1 .. HOLD_TERMS.
+    """
+    t_s = pulse.t_s
+    held = pulse.p_mv + front_end.hold_beta * pulse.at(t_s - front_end.hold_reconnect_ns * 1e-9)
+    for back, alpha in enumerate(front_end.hold_alpha, start=1):
+        held = held + alpha * pulse.at(t_s - back * UI_S)
+    return Pulse(t_s, held)
+
+
+def link_pulse(freq_hz, sdd21, front_end, source="channel"):
     h = TX_INCIDENT_V * 1e3 * tx_response(freq_hz) * sdd21 * front_end_response(front_end, freq_hz)
-    t_s, p_mv = pulse_response(freq_hz, h, UI_S, SAMPLES_PER_UI, SPAN_UI, rise_s=TX_RISE_S)
-    return Pulse(np.asarray(t_s, dtype=float), np.asarray(p_mv, dtype=float))
+    t_s, p_mv = pulse_response(freq_hz, h, UI_S, SAMPLES_PER_UI, SPAN_UI, rise_s=TX_RISE_S,
+                               band_share=BAND_SHARE, source=source)
+    pulse = Pulse(np.asarray(t_s, dtype=float), np.asarray(p_mv, dtype=float))
+    return hold_residue(pulse, front_end)
 
 
 def launched_ahead(delay_s):

@@ -22,7 +22,8 @@ def write_front_end(path, h_of_f, track_tau_ns=0.1, **changes):
     h = h_of_f(freq)
     data = {"corner": "tt", "freq_hz": freq.tolist(), "h_re": h.real.tolist(),
             "h_im": h.imag.tolist(), "thresholds_mv": THRESHOLDS_MV,
-            "clock_to_hold_ns": 0.5, "track_tau_ns": track_tau_ns}
+            "clock_to_hold_ns": 0.5, "track_tau_ns": track_tau_ns,
+            "hold_reconnect_ns": 0.8, "hold_beta": 0.0, "hold_alpha": [0.0, 0.0, 0.0, 0.0]}
     data.update(changes)
     path.write_text(json.dumps(data))
     return path
@@ -190,6 +191,27 @@ def test_judge_counts_inverted_bits(trained):
     assert values["errors"] > 150
 
 
+def test_judge_sample_error(trained):
+    folder, _ = trained
+    samples = write_samples(folder / "offset.csv", folder / "taps.json", folder)
+    lines = samples.read_text().splitlines()
+    moved = [lines[0]] + [f"{n},{c},{float(v) + (5.0 if int(n) % 2 else -5.0):.4f}" for n, c, v in
+                          (line.split(",") for line in lines[1:])]
+    samples.write_text("\n".join(moved) + "\n")
+    result = command("judge", "--channel", folder / "channel", "--fe", folder / "fe.json",
+                     "--taps", folder / "taps.json", "--samples", samples, "--skip", 20)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["sample_error_mv"] == pytest.approx(5.0, abs=0.01)
+
+    # a gain error of 10 % gives a tenth of the model's RMS
+    samples = write_samples(folder / "gain.csv", folder / "taps.json", folder, scale=1.1)
+    result = command("judge", "--channel", folder / "channel", "--fe", folder / "fe.json",
+                     "--taps", folder / "taps.json", "--samples", samples, "--skip", 20)
+    held = np.array([float(line.split(",")[2]) for line in samples.read_text().splitlines()[1:]])
+    expected = 0.1 / 1.1 * np.sqrt(np.mean(held[20:199] ** 2))
+    assert figures(result.stdout)["sample_error_mv"] == pytest.approx(expected, rel=2e-3)
+
+
 @pytest.mark.parametrize("damage", ["gap", "header", "code", "text", "missing"])
 def test_judge_bad_samples_fail(trained, damage):
     folder, _ = trained
@@ -238,3 +260,95 @@ def test_deembedding_checked_against_bare_channel(trained, tmp_path):
     assert check["deembed_error_db"] < 0.1
     at_500 = abs(np.interp(500e6, freq, np.abs(sdd21)))
     assert 20 * np.log10(at_500) == pytest.approx(-14.0, abs=0.5)
+
+
+# ------------------------------------------------------------------------------
+# Record spacing and band of the channel files
+# ------------------------------------------------------------------------------
+def keep_records(path, keep):
+    """Rewrite a built Touchstone file with only the records whose frequency passes."""
+    header, blocks = [], []
+    for line in path.read_text().splitlines(keepends=True):
+        if line.startswith(("!", "#")):
+            header.append(line)
+        elif line[0].isspace():
+            blocks[-1].append(line)
+        else:
+            blocks.append([line])
+    kept = [line for block in blocks if keep(float(block[0].split()[0])) for line in block]
+    path.write_text("".join(header + kept))
+
+
+def channel_copy(folder, tmp_path, keep, names):
+    shutil.copytree(folder / "channel", tmp_path / "channel")
+    for name in names:
+        keep_records(tmp_path / "channel" / f"{name}.s4p", keep)
+    return tmp_path / "channel"
+
+
+def train_refused(folder, channel, tmp_path):
+    result = command("train", "--channel", channel, "--fe", folder / "fe.json",
+                     "--out", tmp_path / "taps.json")
+    assert result.returncode != 0
+    assert "Traceback" not in result.stderr
+    assert not (tmp_path / "taps.json").exists()
+    return result.stderr
+
+
+def on_100_mhz(freq):
+    return round(freq / 1e6) % 100 == 0
+
+
+@pytest.mark.parametrize("names, named", [(("channel", "fixture", "measured"), "channel.s4p"),
+                                          (("measured",), "measured.s4p")])
+def test_train_refuses_100_mhz_steps(trained, tmp_path, names, named):
+    folder, _ = trained
+    channel = channel_copy(folder, tmp_path, on_100_mhz, names)
+    stderr = train_refused(folder, channel, tmp_path)
+    assert f"{named} (SDD21): phase turns at least" in stderr
+    assert "between 100 MHz and 200 MHz (limit 90)" in stderr
+
+
+@pytest.mark.parametrize("names", [("channel", "fixture", "measured"), ("measured",)])
+def test_train_refuses_file_cut_at_1_5_ghz(trained, tmp_path, names):
+    folder, _ = trained
+    channel = channel_copy(folder, tmp_path, lambda freq: freq <= 1.5e9, names)
+    stderr = train_refused(folder, channel, tmp_path)
+    assert "measured.s4p: records end at 1.5 GHz" in stderr
+    assert "carries up to 9.3" in stderr and "(limit 1 %)" in stderr
+
+
+@pytest.mark.parametrize("name, message", [("channel", "short of the de-embedding check"),
+                                           ("fixture", "fixture does not cover")])
+def test_reference_or_fixture_cut_at_1_5_ghz_fails(trained, tmp_path, name, message):
+    folder, _ = trained
+    channel = channel_copy(folder, tmp_path, lambda freq: freq <= 1.5e9, (name,))
+    with pytest.raises(ValueError, match=message):
+        link.channel_sdd21(channel)
+
+
+def test_train_refuses_empty_file(trained, tmp_path):
+    folder, _ = trained
+    shutil.copytree(folder / "channel", tmp_path / "channel")
+    (tmp_path / "channel" / "measured.s4p").write_text("")
+    stderr = train_refused(folder, tmp_path / "channel", tmp_path)
+    assert "measured.s4p: file is empty" in stderr
+
+
+@pytest.mark.parametrize("first_hz, last_hz, refused", [
+    (0.0, 2.4e9, "records end at 2.4 GHz"),     # carries 1.4 % above the last record
+    (0.0, 2.7e9, None),                         # 0.7 %
+    (20e6, 20e9, "records start at 20 MHz"),    # first grid step 10.4 MHz
+    (10e6, 20e9, None),
+    (0.0, 20e9, None),
+])
+def test_band_needed_by_the_pulse(trained, first_hz, last_hz, refused):
+    folder, _ = trained
+    front_end = link.read_front_end(folder / "fe.json")
+    freq, sdd21, _ = link.channel_sdd21(folder / "channel")
+    kept = (freq >= first_hz - 1) & (freq <= last_hz + 1)
+    if refused:
+        with pytest.raises(ValueError, match=refused):
+            link.link_pulse(freq[kept], sdd21[kept], front_end)
+    else:
+        link.link_pulse(freq[kept], sdd21[kept], front_end)

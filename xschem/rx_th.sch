@@ -10,9 +10,11 @@ C {opin.sym} -600 -320 0 0 {name=p3 lab=outp}
 C {opin.sym} -600 -280 0 0 {name=p4 lab=outn}
 C {ipin.sym} -600 -240 0 0 {name=p5 lab=trk}
 C {ipin.sym} -600 -200 0 0 {name=p6 lab=trkb}
+C {ipin.sym} -600 -80 0 0 {name=p9 lab=eq}
+C {ipin.sym} -600 -40 0 0 {name=p10 lab=eqb}
 C {iopin.sym} -600 -160 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -600 -120 0 0 {name=p8 lab=vss}
-T {rx_th.sch  -  differential track-and-hold with dummies} -600 -560 0 0 0.4 0.4 {}
+T {rx_th.sch  -  differential track-and-hold with dummies and equaliser} -600 -560 0 0 0.4 0.4 {}
 T {positive side} -300 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 -400 0 0 {name=Mnp L=0.15 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -220 -400 0 0 {name=l1 lab=trk}
@@ -42,6 +44,19 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 -400 0 0 {name=Chp W=24 L=24 MF=1 model=c
 C {lab_pin.sym} 1480 -430 0 0 {name=l17 lab=outp}
 C {lab_pin.sym} 1480 -370 0 0 {name=l18 lab=vss}
 T {1.17 pF, over 70 x comparator input} 1590 -410 0 0 0.2 0.2 {}
+T {equaliser, on between decision and tracking} -300 -300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 -200 0 0 {name=Meqn L=0.15 W=48 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -220 -200 0 0 {name=l37 lab=eq}
+C {lab_pin.sym} -180 -200 0 1 {name=l38 lab=vss}
+C {lab_pin.sym} -180 -230 0 1 {name=l39 lab=outp}
+C {lab_pin.sym} -180 -170 0 1 {name=l40 lab=outn}
+T {about 5 mS at the ss common mode} -90 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 220 -200 0 0 {name=Meqp L=0.15 W=128 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 200 -200 0 0 {name=l41 lab=eqb}
+C {lab_pin.sym} 240 -200 0 1 {name=l42 lab=vdd}
+C {lab_pin.sym} 240 -230 0 1 {name=l43 lab=outp}
+C {lab_pin.sym} 240 -170 0 1 {name=l44 lab=outn}
+T {carries tt and ff, where the nfet is off} 330 -210 0 0 0.2 0.2 {}
 T {negative side} -300 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 0 0 0 {name=Mnn L=0.15 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -220 0 0 0 {name=l19 lab=trk}
