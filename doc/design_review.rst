@@ -187,3 +187,146 @@ Its figures are from the signoff run ``lane-ci`` on the schematic netlists.
        characterised transient, or the tracking windows stop overlapping so
        that one track-and-hold loads the CTLE at a time.
      - ``lane`` bench, ``eye_error_pct`` at every corner (pending at ss).
+
+4 Review of the first transistor lane
+=====================================
+
+The first transistor lane was reviewed after it landed. Its netlists,
+benches and waveforms were read, short decks were run at ss and ff, and the
+model was given channel files that it had not seen. The five faults below
+belong to the lane as built, and each is covered by the run named beside it.
+The sixth finding of that review, the kickback of the comparators on a shared
+hold node, belongs to the drawn sub-ADC and is entered with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The held samples differ from the model's by 68 mV RMS at tt, about
+       0.9 LSB. The track-and-hold that reconnects to the CTLE output still
+       holds the symbol three back, so each sample carries about
+       α·(V(n−3) − V(n−1)), α 0.13 to 0.22. The n−3 term lies beyond the
+       DFE, and the eye heights agree at tt only by chance (37 % apart at
+       ss).
+     - breaks
+     - Each track-and-hold gets a second transmission gate that shorts its
+       hold pair between the comparators' decision and the next tracking
+       window, driven by an equalise pulse per phase from rx_clkbuf. What
+       remains is linear in the CTLE output and is fitted at the corner by
+       the ``th_memory`` deck, and the model adds it to the pulse. A project
+       row holds the RMS sample error to 19 mV, a quarter LSB.
+     - V1_COVER
+   * - V2
+     - The block benches ran at a fixed 1.05 V common mode, while the CTLE
+       output sits at 0.897 V at ss and 1.316 V at ff. At ss the comparator
+       decided in 0.71 ns at 1.05 V against 0.80 ns at 0.897 V.
+     - margin
+     - The offset, decision and ladder decks take their common mode from the
+       replica output of an rx_ctle biased by rx_bias, with pads and
+       termination at the bench's 1.2 V. The clock deck takes it from the
+       same replica.
+     - ``offset`` bench (30 samples at tt), ``cmp_decide`` and ``ladder_op``
+       decks at tt, ss and ff. The decision at ss is now 0.7995 ns against
+       the 0.8 ns budget.
+   * - V3
+     - The bench channel kept at 100 MHz steps was accepted. Its pulse
+       peaked at −2 ns and ``train`` stopped on an index error.
+     - breaks
+     - A file whose SDD21 phase turns more than 90° between adjacent
+       records is refused with a message that names it.
+     - Model tests on the bench channel written at 100 MHz steps, and with
+       steps of 70°, 120° and 250°.
+   * - V4
+     - A Touchstone file cut between two records at 1.5 GHz was accepted,
+       and ``train`` exited 0 with other taps and another margin. An empty
+       file was reported as truncated.
+     - breaks
+     - The records must start at or below the pulse grid's first step, and
+       the part held above the last record may carry at most 1 % of the
+       pulse's peak. An empty file is reported as empty.
+     - Model tests on the bench channel cut at 1.5, 2.4 and 2.7 GHz and on
+       an empty file.
+   * - V5
+     - CI took 34 minutes on 8 cores, 28 of them in the ss lane transient,
+       about 20 CPU seconds a simulated bit at ss.
+     - margin
+     - The lane deck uses KLU and a 25 ps maximum step. The ``.tran`` output
+       grid alone had capped every step at 10 ps, and Sparse 1.3 added
+       Newton failures at ss.
+     - V5_COVER
+
+5 Review of the track-and-hold equaliser
+========================================
+
+The equaliser of V1 adds a clock phase, so the changed plan was reviewed as
+the first plan was, by one reviewer with only the specification, the changed
+plan and the locked limits, working by hand calculation against the kit's
+model files and standard-cell timing tables. The reviewer found no fault in
+the charge injection, the hold leakage, IDLE, the sharing of the CTLE output
+or the model's terms. The five findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - The pulse is a NAND3 of the phase's own clock, a delayed compare
+       clock and the enable. Scaled from the cells' timing tables, a delay
+       set for a 410 ps pulse at ff grows to about 1.4 ns at ss, past 1 ns,
+       and the pulse would then fire just after the sampling edge and short
+       the sample before its comparators decide.
+     - breaks
+     - None needed at the built corners. The built delay line is measured,
+       not scaled: at ss the pulse opens 0.833 ns after the compare edge.
+       A fourth input from the undelayed compare clock would bound the
+       pulse at every corner and is the fix if a slower corner needs it.
+     - ``clock_hold`` deck at tt, ss and ff (``eq_after_compare_ns``) and
+       the ``th_memory`` fit, whose held samples lie within 1.4 mV RMS of
+       the linear response at ss, so no sample is shorted. The crossed
+       corner at ss and −40 °C was not run with the equaliser.
+   * - E2
+     - The window between the 0.8 ns decision at ss and the start of
+       tracking is narrow, and the pulse must end before tracking starts,
+       or the CTLE output is shorted through two track switches.
+     - margin
+     - The pulse ends from a delayed copy of the phase's clock through an
+       8 µm pull-up (design note 3.17).
+     - ``clock_hold`` deck: the equaliser is off 59 to 100 ps before
+       tracking starts and opens 33 ps after the 0.8 ns decision time at
+       ss.
+   * - E3
+     - The equaliser gates load each phase with about 261 fF, and the clock
+       buffers rise above their 4 mW budget.
+     - margin
+     - Kept. The clock buffers draw 4.70 mW at tt (``th_memory`` deck),
+       over the planned 4 mW. The energy limit is 28 pJ/bit.
+     - ``lane`` bench, ``energy_pj_bit`` at tt.
+   * - E4
+     - The new switch adds about 67 fF to each hold node, up to about
+       130 fF on each CTLE output side, which the CTLE bandwidth budget did
+       not count.
+     - margin
+     - The front-end response is measured with the equaliser in place.
+     - ``frontend_ac`` deck in the ``lane`` and ``model`` benches
+       (``ctle_bw_ghz``).
+   * - E5
+     - ``pd`` enters the NAND3 directly, from logic that moves 0.6 to
+       1.2 ns after ``clk250``, inside phase 1's window, so entering or
+       leaving IDLE can give a runt pulse. It can only shorten an
+       equalisation, so at most one sample after wake keeps its memory.
+     - margin
+     - Not fixed. The enable should come from the same retimed per-phase
+       enable that gates the track and compare clocks.
+     - Open, listed in the pending list.
+

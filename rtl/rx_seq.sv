@@ -11,7 +11,8 @@ module rx_seq #(
   parameter int FastWords    = 64,
   parameter int CheckWords   = 64,     // clean PRBS words that end a pass
   parameter int RangeWords   = 16,     // range window, 256 codes
-  parameter int RangeShare   = 32      // codes, 1/8 of the window
+  parameter int RangeShare   = 32,     // codes, 1/8 of the window
+  parameter int RailShare    = 192     // codes, 3/4 of the window
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -69,10 +70,13 @@ module rx_seq #(
   end
 
   // A signal is present when both outer halves of the span are each seen
-  // in a share of the window, and inside the span when the rails are not.
+  // in a share of the window. The equalised levels sit beyond the outer
+  // thresholds, so about 40 % of the codes are on a rail in normal running;
+  // an input too large for the span puts nearly all of them there, and
+  // RailShare must leave a quarter of the window inside the span.
   assign range_good = low_count + 9'(low_word) >= 9'(RangeShare)
                       && high_count + 9'(high_word) >= 9'(RangeShare)
-                      && rail_count + 9'(rail_word) <= 9'(RangeShare);
+                      && rail_count + 9'(rail_word) <= 9'(RailShare);
 
   // the pass succeeds on CheckWords clean words at its end
   assign pass_end  = adapt_word == 10'(AdaptWords - 1);
