@@ -2,24 +2,21 @@
 # test_termlib.py  -  replica decisions and termination figures
 # ==============================================================================
 import pathlib
-import subprocess
 
 import pytest
+
+import tclrun
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "benches" / "termlib.tcl"
 
 
 def tcl(script, tmp_path):
-    path = tmp_path / "case.tcl"
-    path.write_text(f"source {{{LIBRARY}}}\n{script}\n")
-    return subprocess.run(["tclsh", str(path)], capture_output=True, text=True, cwd=tmp_path)
+    return tclrun.tcl(LIBRARY, script, tmp_path)
 
 
 def value(script, tmp_path):
-    done = tcl(f"puts [{script}]", tmp_path)
-    assert done.returncode == 0, done.stderr
-    return done.stdout.strip()
+    return tclrun.value(LIBRARY, script, tmp_path)
 
 
 def decision_lines(levels):
