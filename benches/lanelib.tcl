@@ -183,9 +183,9 @@ proc tx_pwl {bits start ui edge common swing} {
 # "" when there is none. A search that ends on a failed measure names that
 # measure in may_fail.
 # The warnings of gmin and source stepping are passed over where ngspice then
-# found the operating point by its transient ramp.
+# found the operating point by a later stepping or by its transient ramp.
 proc spice_problem {output {may_fail {}}} {
-    set ramped [regexp -line {^Note: Transient op finished successfully} $output]
+    set ramped [regexp -line -nocase {^Note: (true gmin stepping completed|source stepping completed|transient op finished successfully)} $output]
     foreach line [split $output "\n"] {
         if {$ramped && [regexp {^Warning: ((Dynamic|True) gmin|source) stepping failed\s*$} $line]} {
             continue

@@ -103,5 +103,7 @@ def test_stepping_failures_pass_only_after_a_transient_operating_point(tmp_path)
     ramped = "Note: Transient op finished successfully"
     assert value(f'spice_problem "{stepping}\\n{ramped}"', tmp_path) == ""
     assert value(f'spice_problem "{stepping}"', tmp_path) == stepping
+    dynamic = "Warning: Dynamic gmin stepping failed"
+    assert value(f'spice_problem "{dynamic}\\nNote: True gmin stepping completed"', tmp_path) == ""
     assert value(f'spice_problem "Warning: True gmin stepping failed\\nNote: Transient op started"',
                  tmp_path) == "Warning: True gmin stepping failed"
