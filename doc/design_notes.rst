@@ -232,6 +232,15 @@ that gate drive, because the ladder sits at the CTLE output common mode,
 0.90 to 1.32 V, and a degenerated mirror with replica legs would need tens
 of megohms of res_high_po.
 
+At the code that the logic's calibration picks, which lies within one code
+of the searched one, the worst threshold is 6.8 mV at tt (code 31), 8.5 mV
+at ss (code 42) and 1.7 mV at ff (code 26) (``model`` bench, design run on
+the final netlists). With a fixed weight of 19, one code moves the ladder
+current by about 2 % and the outer threshold by about 4.5 mV, more than the
+3 mV budget, so the row is open with these three designs recorded: fixed
+weight 40 (5.2 and 12.4 mV at ss and ff), 21 (2.7 and 5.3 mV) and 19 with
+segments 1 % longer (2.3, 1.2 and 1.7 mV), each at the searched code.
+
 3.12 Block benches at a fixed common mode
 -----------------------------------------
 The comparator and ladder benches held their inputs at 1.05 V, while the

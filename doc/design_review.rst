@@ -34,18 +34,21 @@ a fault that fails a limit of the specification or stops the lane, and
      - Two matched sinks draw I_cal through ``rref`` and the replica, one
        comparator input pair compares the nodes, ``cal_swap`` swaps inputs
        and sinks, code range ±40 %.
-     - The termination's range is built (code 0 to 63 covers −44 % to +43 %
-       of leg resistance, ``term`` deck). rx_termcal and the calibration
-       logic are not built, so the run with them is open and listed as
-       pending.
+     - ``term`` bench at tt, ss and ff: both swap searches end inside the
+       range, and the calibrated termination lies within 94 to 106 Ω at 1.1,
+       1.2 and 1.3 V, and in 30 mismatch samples at tt (run ``lane-ci2``).
+       The calibration accepts searches up to 24 codes apart, the spread of
+       a 3σ offset at ss (design note 6.4).
    * - R2
      - IDLE opened every leg, so the input was an open circuit.
      - breaks
      - The termination stays connected in every mode and from reset, at mid
        code until calibrated.
-     - rx_term has no disable: its fixed leg and coded legs hold the pad in
-       every state. The return loss in the logic's states needs the logic,
-       which is not built (pending).
+     - rx_term has no disable. ``term_code`` is 32 from reset and in CAL
+       and FAIL, and holds in IDLE (logic bench), and the ``term`` bench
+       measures the return loss at that mid code at every corner (README).
+       The logic bench checks that taps, ``dlev`` and ``term_code`` hold
+       across FROZEN, IDLE, wake and CAPTURE.
    * - R3
      - IDLE gated ``clk250``, stopping the logic's own clock.
      - breaks
@@ -59,7 +62,9 @@ a fault that fails a limit of the specification or stops the lane, and
      - breaks
      - CAL succeeds only with both codes strictly inside the range and close
        together, else it retries until its time-out sets a sticky flag.
-     - Logic not built (pending).
+     - Logic bench: ``cal_out`` stuck at 0 and at 1, ``rref`` open, searches
+       26 codes apart and a search on a rail each end in the flagged
+       time-out with ``term_code`` at 32 (``calibration_timeout`` row).
    * - R5
      - Ladder current from a fixed ``iref``: the ADC span follows the sheet
        resistance, +19 % at ss and −17 % at ff.
@@ -80,7 +85,9 @@ a fault that fails a limit of the specification or stops the lane, and
      - The DFE's 16 serial selects miss 16 ns at the slow library.
      - breaks
      - Look-ahead over the word, one select per half.
-     - Logic and flow not built (pending).
+     - rx_dfe is built so, and the logic bench checks it bit for bit
+       against the model's DFE. The flow's slack rows are not built
+       (pending).
    * - R8
      - Comparator inputs of 8 to 13 fF make the CTLE load 1.3 to 2.4 pF a
        side, so 8 mW gives a −3 dB point near 0.7 GHz.
@@ -105,7 +112,8 @@ a fault that fails a limit of the specification or stops the lane, and
      - breaks
      - Capture windows count the ``clk250`` path, with SDC input delays from the
        block benches.
-     - Logic and flow not built (pending).
+     - rx_retime captures as the plan's section 4 says. The SDC and the
+       flow's slack rows are not built (pending).
 
 2 Second review
 ===============
@@ -131,9 +139,10 @@ shortest run that could show it where the part exists.
        alone, while ``term_code`` keeps driving rx_term and the ladder. One
        calibration check drives the transistor rx_termcal from the logic's
        ports.
-     - rx_termcal and the calibration logic are not built. The rule is kept
-       here and in the pending entry for rx_termcal, and the case is
-       pending.
+     - ``cal_code[5:0]`` drives rx_termcal alone and ``term_code`` stays at
+       mid code until a calibration succeeds (logic bench, calibration
+       cases). The ``term`` bench calibrates with the transistor replica and
+       the logic at tt, ss and ff (run ``lane-ci2``).
    * - S2
      - ``rref`` and the replica return to vdd, so the replica's switches see
        0.8 V of overdrive at ss against 0.3 V in the termination: the lane
@@ -142,10 +151,11 @@ shortest run that could show it where the part exists.
      - ``rref`` and the replica's switch end return to a shared node at the
        pad common mode, and the ``term`` bench uses the code the transistor
        replica picks and runs at 1.1 and 1.3 V too.
-     - rx_termcal is not built. The rule is kept here and in the pending
-       entry for rx_termcal, and the case is pending. The mid-code
-       termination moves from 85 to 116 Ω over 1.1 to 1.3 V and the corners (``term`` deck), which confirms that
-       the replica must see the termination's gate drive.
+     - ``term`` bench at tt, ss and ff, calibrated and measured at 1.1, 1.2
+       and 1.3 V: the termination lies within 94 to 106 Ω at every corner
+       and common mode, and within it in 30 mismatch samples at tt (run
+       ``lane-ci2``). The return node follows the centre tap, with a tap
+       at half the switch drop (design note 2.7).
    * - S3
      - Scaling the ladder current with the leg weights multiplies the
        resistor error instead of cancelling it: 15 % high resistance gives a
@@ -221,7 +231,10 @@ hold node, belongs to the drawn sub-ADC and is entered with it.
        remains is linear in the CTLE output and is fitted at the corner by
        the ``th_memory`` deck, and the model adds it to the pulse. A project
        row holds the RMS sample error to 19 mV, a quarter LSB.
-     - V1_COVER
+     - ``lane`` bench at tt, ss and ff: ``sample_error_mv`` (project row,
+       at most 19 mV) and ``eye_error_pct`` (run ``lane-ci2``, figures in the
+       README). The ``th_memory`` deck in the same bench leaves the n−3 term
+       below 0.01 at every corner.
    * - V2
      - The block benches ran at a fixed 1.05 V common mode, while the CTLE
        output sits at 0.897 V at ss and 1.316 V at ff. At ss the comparator
@@ -259,7 +272,12 @@ hold node, belongs to the drawn sub-ADC and is entered with it.
      - The lane deck uses KLU and a 25 ps maximum step. The ``.tran`` output
        grid alone had capped every step at 10 ps, and Sparse 1.3 added
        Newton failures at ss.
-     - V5_COVER
+     - ``lane`` bench at tt, ss and ff. The lane transient now costs about 4
+       to 6 CPU seconds a compared bit in design runs, against 20 before,
+       but the whole ``.ci/run`` still takes longer than 30 minutes on 8
+       cores, because the block decks of the ``lane`` and ``model`` benches
+       and the 30 mismatch samples of the ``term`` bench were added. This
+       is open and listed in the pending list.
 
 5 Review of the track-and-hold equaliser
 ========================================
