@@ -5,84 +5,116 @@ It takes a 1 GBd NRZ signal from the pad to 16-symbol words. The analog path
 runs at quarter rate: a calibrated termination, a CTLE with a fixed boost,
 four interleaved track-and-holds and four 3-bit flash sub-ADCs that share one
 reference ladder. Equalisation is digital. A 3-tap FFE and a 2-tap DFE work on
-the ADC codes, and sign-sign LMS trains their taps on a model of the link built
-from the channel's S-parameters. This converter-based receiver with trained
-digital taps is the design's own technique, and it is present from the first
-lane. The logic that runs the equaliser in hardware is not built yet, and a
-bit-exact model of it stands in.
+the ADC codes, and sign-sign LMS trains their taps. The lane calibrates its
+termination against a bench reference resistor and trains itself from reset,
+and the taps are first trained on a model of the link built from the channel's
+S-parameters. This converter-based receiver with trained digital taps is the
+design's own technique.
 
 ## 1 Block diagram
 
 ```
  bench TX ── TX pad ── channel (coupled RLGC ladder, via stub, package) ──┐ rxp/rxn
  ┌─────────────────────────────── bazora_lane ───────────────────────────┴──────┐
- │ rx_pad ── rx_term ── rx_ctle ──┬── rx_th 0..3 ── 7 × rx_cmp each ── t0..t3   │
- │             ▲ term code        │        ▲ rx_ladder (7 references, vcm)       │
- │ rx_bias (iref mirrors, ladder current ∝ 1/(F + code))                        │
- │ rx_clkbuf: clk0..3 → track, compare (break before make, pd gating), clk250   │
- └──────────────────────────────────────────────────────────────────────────────┘
+ │ rx_pad ── rx_term ── rx_ctle ──┬── rx_th 0..3 ── 7 × rx_cmp each ── therm0..3 ─┼─┐
+ │             ▲ term_code        │        ▲ rx_ladder (7 references, vcm)       │ │
+ │ rx_termcal (replica, rref, rx_cmp) ── cal_out ◄── cal_code, cal_swap, cal_en  │ │
+ │ rx_bias (iref mirrors, ladder current ∝ 1/(F + code))                        │ │
+ │ rx_clkbuf: clk0..3 → track, equalise, compare (break before make), clk250    │ │
+ └──────────────────────────────────────────────────────────────────────────────┘ │
+   rx_logic: retime, deserialise, FFE, DFE, LMS, calibration, sequencer, PRBS7, ◄──┘
+             registers → word[15:0], codes[47:0], clk62
 ```
 
 The leaf cells are xschem schematics in `xschem/`, and the lane above them is
-SPICE (`spice/bazora_lane.spice`). The bench channel (`channel/`) is one RLGC
-description that writes both the Touchstone files and the ngspice ladder. The
-model (`model/`) turns the Touchstone data into causal pulse responses,
-multiplies in the front end measured at the corner, chooses the sampling
-phase, and trains a bit-exact copy of the FFE, DFE and LMS.
+SPICE (`spice/bazora_lane.spice`). The logic (`rtl/`) is synthesisable
+SystemVerilog and is simulated in Icarus. The bench channel (`channel/`) is
+one RLGC description that writes both the Touchstone files and the ngspice
+ladder. The model (`model/`) turns the Touchstone data into causal pulse
+responses, multiplies in the front end measured at the corner, adds the
+track-and-holds' residue fitted at the corner, chooses the sampling phase and
+writes the ADC codes on which the logic trains.
+
+Each lane run measures the blocks at its corner, calibrates the termination
+with the transistor replica and the logic's search, trains the logic in Icarus
+from reset to frozen taps on the model's codes, and then runs the whole
+transistor lane. The transistor codes go through the logic in FROZEN mode, and
+its words are compared with the bits sent. The model's Python equaliser decides
+the same codes with the same taps as a cross-check, and the bench fails unless
+the two agree bit for bit.
 
 ## 2 Results
 
 The figures below come from one run of `.ci/run` on a clean clone on
-2026-12-19, which runs `signoff run signoff/lane.toml` (run `lane-ci`). Every
-transistor figure is from the schematic netlists, with junction areas and
-estimated wire loads, since no block is drawn yet. Each lane run sends 160 PRBS7
-symbols and compares 132 bits after 16 settling symbols, at each corner.
+2026-12-20, which runs `signoff run signoff/lane.toml` (run `lane-ci2`).
+Every transistor figure is from the schematic netlists, with junction areas
+and estimated wire loads, since no block is drawn yet. Each lane run sends 172
+PRBS7 symbols and compares 144 bits after 16 settling symbols, at each corner.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, trained taps | 0 | 0 | 0 | 0 | schematic, 132 bits a corner |
-| bits compared | ≥ 127 | 132 | 132 | 132 | schematic |
-| energy, analog path with clock buffers (pJ/bit) | ≤ 28 | 16.3 | 15.2 | 17.5 | schematic, over the 132 compared bits |
-| eye height at the ADC input, model against transistors (%) | ≤ 20 | 0.9 | 37.2 | 5.6 | model and schematic, same bits and instants |
-| comparator offset sigma (mV) | ≤ 8 | 6.28 | | | schematic, 30 mismatch samples at tt |
-| ADC threshold error at the termination's code (mV) | ≤ 3 (project row) | 0.26 | 5.2 | 12.2 | schematic |
-| timing margin at 1e-12 (UI), stretch | ≥ 0.2 | 0.196 | 0.110 | 0.238 | model estimate |
+| PRBS7 bit errors, logic's trained taps | 0 | 0 | 0 | 0 | schematic, logic in FROZEN mode |
+| bits compared | ≥ 127 | 144 | 144 | 144 | schematic |
+| termination after calibration (Ω), worst of 1.1, 1.2, 1.3 V | 94 to 106 | 102.223 | 94.335 | 100.730 | schematic, code from the logic |
+| termination, 30 mismatch samples (Ω) | 94 to 106 (project row) | — | | | schematic, worst sample |
+| return loss, 50 MHz to 1 GHz (dB) | ≤ −16 | -18.84 | -19.03 | -19.16 | schematic |
+| return loss, stretch (dB) | ≤ −20 | -18.84 | -19.03 | -19.16 | schematic, missed |
+| comparator offset sigma (mV) | ≤ 8 | — | | | schematic, 30 mismatch samples at tt |
+| sub-ADC DNL (LSB) | ≤ 0.5 at ss | | not built | | extracted layout needed |
+| energy, analog path with clock buffers (pJ/bit) | ≤ 28 | 17.49 | | | schematic, over the 144 compared bits |
+| training, reset to frozen taps (µs) | ≤ 100 | 18.22 | 18.22 | 18.22 | logic in Icarus on the model's codes |
+| eye height at the ADC input, model against transistors (%) | ≤ 20 | 2.3 | 0.156 | 8.04 | model and schematic, same bits and instants |
+| held samples against the model, RMS (mV) | ≤ 19 (project row) | 9.91 | 9.93 | 11 | model and schematic, 144 samples |
+| ADC threshold error at the calibrated code (mV) | ≤ 3 (project row) | 6.83 | 8.47 | 1.66 | schematic, missed at tt and ss |
+| timing margin at 1e-12 (UI), stretch | ≥ 0.2 | 0.229 | 0.194 | 0.228 | model estimate |
+| logic bench failed checks, cases | 0, ≥ 9 | 0, 20 | | | logic in Icarus around the model |
+| calibration time-out flagged, unknown outputs after reset | ≥ 1, 0 | 1, 0 | | | logic in Icarus |
+| routed logic: violations, slack at slow and fast | 0, ≥ 0 | | not built | | OpenROAD flow needed |
 
-The eye height row is met at tt and ff and not at ss. The eye heights agree
-better than the single samples do. At tt the held samples differ from the
-model's by 68 mV RMS, because the track-and-holds that share the CTLE output
-disturb each other's samples (design review, section 3). The timing margin is
-a model estimate from peak-distortion analysis with 2 mV RMS noise, 2 ps RMS
-jitter and 8 mV comparator offset sigma at 3σ, and it is no measured error
-rate.
+The timing margin is a model estimate from peak-distortion analysis with
+2 mV RMS noise, 2 ps RMS jitter and 8 mV comparator offset sigma at 3σ, at the
+model's own trained taps. It is no measured error rate, and 144 bits a corner
+prove no low error rate either. The logic's own PRBS7 checker counted
+4, 4 and 4 flips at tt, ss and ff; it counts
+from the load of the taps, so the settling symbols that the comparison skips
+are counted too.
 
-The calibration loop is not built. Each lane run sets the termination code
-that brings rx_term nearest 100 Ω at its corner by a search on the schematic
-(32 at tt, 40 at ss, 26 at ff), which stands in for calibration without its
-comparator offset. The termination rows of the specification stay open until
-the calibration replica and its logic exist. At mid code 32 the `term` deck
-gives the figures below (schematic, pads and CTLE input included).
+The ADC thresholds miss their project row at tt and ss. The ladder's current
+follows the termination code as 1/(F + code), and one code of calibration
+moves the outer threshold by about 4.5 mV, so the row needs a ladder that
+follows the legs' switches as well (design notes, section 3). The lane transient took
+925, 923 and 909 s at tt, ss and ff in this run, about 6.4 s a compared bit.
+These are the wall times of the single-threaded ngspice run with no more jobs
+than cores, so they stand for its CPU time. Design runs of the lane deck on
+the first lane's netlists took 4.6 to 5.7 CPU seconds a bit alone.
 
-| corner | Rdiff (Ω) | worst return loss, 50 MHz to 1 GHz (dB) | Rdiff at code 0 and 63 (Ω) |
-|---|---|---|---|
-| tt | 100.1 | −19.0 | 180.0, 70.0 |
-| ss | 110.5 | −17.9 | 198.6, 77.3 |
-| ff | 90.9 | −19.1 | 163.4, 63.6 |
+The termination is calibrated at each input common mode as the lane would be
+in the field. The codes and figures of the `term` bench are listed below
+(run `lane-ci2`, schematic, pads and CTLE input included).
 
-The block figures that the lane bench measures and passes to the model at
-each corner are listed below (run `lane-ci`, schematic).
+| corner | codes at 1.1, 1.2, 1.3 V | Rdiff at 1.1, 1.2, 1.3 V (Ω) | worst return loss (dB) | mid code 32 from reset (Ω, dB) |
+|---|---|---|---|---|
+| tt | 37, 31, 28 | 101.692, 102.223, 101.784 | -18.839 | 100.806, -19.065 |
+| ss | 44, 42, 42 | 100.207, 97.646, 94.335 | -19.033 | 111.168, -17.877 |
+| ff | 35, 26, 21 | 100.378, 99.870, 100.730 | -19.162 | 91.559, -19.084 |
+
+The block figures that the lane and model benches measure at each corner
+are listed below (run `lane-ci2`, schematic).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| CTLE boost at 500 MHz into its real load (dB) | 9.39 | 8.71 | 9.50 |
-| CTLE −3 dB bandwidth (GHz) | 2.74 | 1.71 | 1.97 |
-| CTLE DC gain | 0.69 | 0.73 | 0.63 |
-| bench clock edge to hold instant (ns) | 0.404 | 0.497 | 0.320 |
-| sampling instant after launch, from the model (ns) | 7.938 | 7.984 | 7.812 |
-| trained taps pre, post, h1, h2, dlev | −1, −3, 3, −7, 98 | 0, −1, 1, −6, 96 | 0, −2, 2, −14, 97 |
+| calibrated termination code at 1.2 V | 31 | 42 | 26 |
+| CTLE boost at 500 MHz into its real load (dB) | 9.1981 | 8.53071 | 9.2823 |
+| CTLE −3 dB bandwidth (GHz) | 2.97776 | 1.91553 | 2.03969 |
+| CTLE DC gain | 0.693582 | 0.718118 | 0.632388 |
+| bench clock edge to hold instant (ns) | 0.420649 | 0.520622 | 0.332223 |
+| tracking time constant (ns) | 0.281887 | 0.318906 | 0.194433 |
+| clock buffer power (mW) | 4.90898 | 4.4562 | 5.39519 |
+| track-and-hold residue β, α₃ | -0.1773, -0.00184 | -0.0379, -0.008794 | 0.07515, -0.007019 |
+| held against linear response, before and after the residue terms (mV RMS) | 25.33, 0.9947 | 29.87, 1.397 | 15.55, 0.4879 |
+| sampling instant after launch, from the model (ns) | 7.953 | 8.016 | 7.625 |
+| logic's taps pre, post, h1, h2, dlev | 0, -1, 1, -15, 91 | 0, -1, 1, -13, 95 | 0, -3, 3, -16, 79 |
 
-The taps are trained by the model's bit-exact sign-sign LMS on the model's own
-codes over 1024 words (16.4 µs), and then frozen for the transistor codes.
 The channel loses 14.0 dB at 500 MHz (`python3 -m channel.build` in the same
 run, from the channel description, `doc/channel_loss.png`). The eye at the
 ADC input at tt, transistors against the model, is in `doc/eye_tt.png`.
@@ -91,47 +123,93 @@ ADC input at tt, transistors against the model, is in `doc/eye_tt.png`.
 
 ![eye at tt](doc/eye_tt.png)
 
-Not yet built or not yet met, and so listed in `signoff/pending`: the
-calibration replica and the SystemVerilog logic (so the termination, return
-loss, training, logic and flow rows), the drawn sub-ADC (DNL), the faults, the
-eye agreement at ss and the ADC thresholds at ss and ff.
+Not yet built or not yet met, and so listed in `signoff/pending`: the drawn
+sub-ADC (DNL), the logic's OpenROAD flow and its five rows, the circuit and
+layout faults, the ADC thresholds at tt and ss, the time of `.ci/run`, one
+finding of the equaliser's review, and the misses at the crossed corners
+(design notes, sections 2 and 3).
 
-## 3 Commands
+## 3 Registers
+
+The register port of rx_logic is synchronous to clk62, and `reg_rdata` is a
+combinational read of `reg_addr`. The registers are listed below.
+
+| address | bits | field | reset | access | meaning |
+|---|---|---|---|---|---|
+| 0x00 | 2:0 | mode | 1 | RW | 0 ADAPT (slow-gear tracking after training), 1 FROZEN, 2 CAPTURE, 3 IDLE; reads 3 while idle; a write of 4 to 7 is ignored |
+| 0x01 | 0 | restart | 0 | W | train again from CAL; clears the flags, the cycle count and IDLE |
+| 0x01 | 1 | load | 0 | W | apply the staged taps, clear the equaliser history, FROZEN without training |
+| 0x01 | 2 | wake | 0 | W | leave IDLE, or cancel a pending IDLE, to the mode held before it |
+| 0x01 | 3 | clear_errors | 0 | W | clear the PRBS error count |
+| 0x02 | 2:0 | state | 0 | R | 0 RESET, 1 CAL, 2 RANGE, 3 ADAPT, 4 FROZEN, 5 FAIL |
+| 0x02 | 3 | cal_timeout | 0 | R, sticky | CAL timed out |
+| 0x02 | 4 | range_timeout | 0 | R, sticky | RANGE timed out |
+| 0x02 | 5 | adapt_timeout | 0 | R, sticky | ADAPT timed out |
+| 0x02 | 6 | cal_ok | 0 | R | a calibration succeeded since reset or restart |
+| 0x02 | 7 | locked | 0 | R | PRBS7 checker in sync |
+| 0x02 | 8 | idle_pending | 0 | R | IDLE requested, waiting for the sequence to end |
+| 0x02 | 9 | idle | 0 | R | IDLE, `pd` high |
+| 0x03 | 5:0 | pre | 0 | R in force, W staged | FFE pre-cursor tap, signed |
+| 0x04 | 5:0 | post | 0 | R in force, W staged | FFE post-cursor tap, signed |
+| 0x05 | 6:0 | h1 | 0 | R in force, W staged | first DFE tap, signed |
+| 0x06 | 6:0 | h2 | 0 | R in force, W staged | second DFE tap, signed |
+| 0x07 | 7:0 | dlev | 64 | R in force, W staged | data level |
+| 0x08 | 5:0, 13:8 | term_code, cal_code | 32, 32 | R | termination code, replica code |
+| 0x09 | 15:0 | errors | 0 | R | PRBS checker flips while locked in FROZEN, saturating |
+| 0x0A | 15:0 | cycles | 0 | R | clk62 cycles from reset or restart to FROZEN or FAIL |
+| other | | | 0 | | reads 0, writes ignored (also writes to 0x02 and 0x08 to 0x0A) |
+
+The sequence from reset is CAL, RANGE and ADAPT. CAL searches `cal_code` with
+and without `cal_swap` and succeeds only when both codes lie inside 1 to 62 and
+at most 24 codes apart, and then applies their mean to `term_code` once.
+RANGE succeeds on a window of 256 codes with at least 32 codes at or below 2,
+at least 32 at or above 5 and at most 192 on a rail. ADAPT runs the
+model's schedule of 1024 words, gear 4 for the first 64, and succeeds when the
+PRBS7 checker is in sync with no error over the last 64 words, else repeats
+in the slow gear. The time-outs are 1024, 1024 and 4160 clk62 cycles, 99.3 µs
+in all, and each sets its sticky flag and stops in FAIL.
+
+## 4 Commands
 
 Two commands do all set-up on a fresh machine (Python packages, and Tcl where
 it is missing) and build everything from source. The first runs the whole
-transistor lane at the typical corner. The second runs the project's tests.
+transistor lane at the typical corner. The second runs the project's tests,
+with the synthesis check of the logic.
 
 ```
 make lane
 make test
 ```
 
-`make lane CORNER=ss` runs another corner. `.ci/run` runs the tests and then
-`signoff run` on each configuration in `signoff/`. `make plots` writes the two
-PNGs in `doc/` again, the eye from the tt lane run of the last signoff run.
+`make lane CORNER=ss` runs another corner. `make synth` runs Yosys on
+rx_logic and fails on any latch or warning. `tclsh benches/logic.tcl` runs the
+logic bench outside signoff. `.ci/run` runs the tests and then `signoff run` on
+each configuration in `signoff/`. `make plots` writes the two PNGs in `doc/`
+again, the eye from the tt lane run of the last signoff run.
 
-## 4 Tools
+## 5 Tools
 
 The project needs ngspice, xschem with the SKY130 kit under `$PDK_ROOT`, Tcl,
-Python 3 with numpy, scipy, scikit-rf, matplotlib and pytest, and the sign-off
-command `signoff`. Only a run of `signoff run signoff/lane.toml` whose last line
-is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
-is listed in `signoff/pending`, which holds every row, cell and fault of the
-specification that is not met or not built yet.
+Icarus Verilog, Yosys with `read_slang`, Python 3 with numpy, scipy,
+scikit-rf, matplotlib and pytest, and the sign-off command `signoff`. Only a
+run of `signoff run signoff/lane.toml` whose last line is `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that every failing item is listed in
+`signoff/pending`, which holds every row, cell and fault of the specification
+that is not met or not built yet.
 
-## 5 Files
+## 6 Files
 
 The files are laid out as listed below.
 
 | path | contents |
 |---|---|
 | `xschem/` | leaf schematics and symbols |
+| `rtl/` | the lane's logic in SystemVerilog and its Yosys script |
 | `spice/bazora_lane.spice` | lane above the leaves, with estimated wire loads |
-| `benches/` | block decks and `lane.tcl`, the lane's characterisation, training and PRBS run |
+| `benches/` | block decks, `lane.tcl` (characterisation, calibration, training and the PRBS run), `term.tcl`, `logic.tcl` and the Icarus testbenches in `benches/logic/` |
 | `channel/` | bench channel description, Touchstone and ladder writer |
 | `model/` | link model, bit-exact equaliser, budget |
-| `scripts/` | netlisting and the device-kind check of the IP netlists |
+| `scripts/` | netlisting, the device-kind check of the IP netlists and the synthesis check |
 | `signoff/` | configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes and plots |
-| `tests/` | project tests and their cases |
+| `tests/` | project tests, their cases and the planted faults |
