@@ -374,7 +374,11 @@ against the bits sent shows the cause: the transistor samples carry about
 α·(V(n−3) − V(n−1)), with α of 0.19 at tt, 0.22 at ss and 0.13 at ff, that
 the model lacks. The track-and-hold that reconnects 0.73 ns before a sample
 still holds symbol n−3, and it shares charge with a CTLE output that then
-carries symbol n−1. The fix is open (design review, L1).
+carries symbol n−1. The track-and-holds now equalise their hold pairs
+before they reconnect (note 3.15), and the model carries the linear residue
+fitted by the ``th_memory`` deck. In run ``lane-ci2`` the eye heights agree
+within 2.3 % at tt, 0.16 % at ss and 8.0 % at ff, and the held samples lie
+within 9.9, 9.9 and 11.0 mV RMS of the model's, over 144 bits a corner.
 
 5.4 Design runs without the sign-off start-up settings
 ------------------------------------------------------
