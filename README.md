@@ -56,15 +56,15 @@ PRBS7 symbols and compares 144 bits after 16 settling symbols, at each corner.
 | PRBS7 bit errors, logic's trained taps | 0 | 0 | 0 | 0 | schematic, logic in FROZEN mode |
 | bits compared | ≥ 127 | 144 | 144 | 144 | schematic |
 | termination after calibration (Ω), worst of 1.1, 1.2, 1.3 V | 94 to 106 | 102.223 | 94.335 | 100.730 | schematic, code from the logic |
-| termination, 30 mismatch samples (Ω) | 94 to 106 (project row) | — | | | schematic, worst sample |
+| termination, 30 mismatch samples (Ω) | 94 to 106 (project row) | 99.4 to 102.7 | | | schematic, range of the samples |
 | return loss, 50 MHz to 1 GHz (dB) | ≤ −16 | -18.84 | -19.03 | -19.16 | schematic |
 | return loss, stretch (dB) | ≤ −20 | -18.84 | -19.03 | -19.16 | schematic, missed |
-| comparator offset sigma (mV) | ≤ 8 | — | | | schematic, 30 mismatch samples at tt |
+| comparator offset sigma (mV) | ≤ 8 | 6.64 | | | schematic, 30 mismatch samples at tt |
 | sub-ADC DNL (LSB) | ≤ 0.5 at ss | | not built | | extracted layout needed |
 | energy, analog path with clock buffers (pJ/bit) | ≤ 28 | 17.49 | | | schematic, over the 144 compared bits |
 | training, reset to frozen taps (µs) | ≤ 100 | 18.22 | 18.22 | 18.22 | logic in Icarus on the model's codes |
 | eye height at the ADC input, model against transistors (%) | ≤ 20 | 2.3 | 0.156 | 8.04 | model and schematic, same bits and instants |
-| held samples against the model, RMS (mV) | ≤ 19 (project row) | 9.91 | 9.93 | 11 | model and schematic, 144 samples |
+| held samples against the model, RMS (mV) | ≤ 19 (project row) | 9.91 | 9.93 | 11.0 | model and schematic, 144 samples |
 | ADC threshold error at the calibrated code (mV) | ≤ 3 (project row) | 6.83 | 8.47 | 1.66 | schematic, missed at tt and ss |
 | timing margin at 1e-12 (UI), stretch | ≥ 0.2 | 0.229 | 0.194 | 0.228 | model estimate |
 | logic bench failed checks, cases | 0, ≥ 9 | 0, 20 | | | logic in Icarus around the model |
