@@ -7,7 +7,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlist channel build synth test lane signoff plots clean
+.PHONY: all setup netlist channel build synth test lane crossed signoff plots clean
 
 all: build
 
@@ -36,6 +36,12 @@ test: setup build synth
 # the whole transistor lane at one corner
 lane: setup build
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
+
+# block benches once at the crossed corners, outside CI; the design notes
+# record the results
+CROSSED := ss_cold,ff_hot,ss_lowres,ff_highres
+crossed: setup build
+	signoff sim benches/crossed.toml cmp_decide clock_hold term model --corner $(CROSSED) --out build/signoff/crossed
 
 # every configuration, whole
 signoff: build

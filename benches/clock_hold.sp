@@ -113,8 +113,10 @@ Xc34   out3p out3n lp1 lm1 cmp3 q34 qb34 vdd vss  rx_cmp
 Xc35   out3p out3n lp2 lm2 cmp3 q35 qb35 vdd vss  rx_cmp
 Xc36   out3p out3n lp3 lm3 cmp3 q36 qb36 vdd vss  rx_cmp
 
-* the 10 ps step limit avoids a time-step failure at 19 ns
-.tran 2p 84n 0 10p
+* KLU, and a 25 ps step cap, below the 100 ps clock edges; with Sparse 1.3
+* a 10 ps cap was needed against a time-step failure at 19 ns
+.options klu
+.tran 10p 84n 0 25p
 
 .control
 set num_threads=1
@@ -168,14 +170,18 @@ foreach k 0 1 2 3
   let missing = missing + (open_$k = unset) + (ngap_$k = unset) + (pgap_$k = unset)
 end
 
-* tracking step between -90 and +90 mV, ln 4 time constants apart whatever
-* level the step starts from
+* tracking step to +150 mV: from whatever level v0 it starts at 6.5 ns, the
+* output crosses v0 + 20 % and v0 + 80 % of the way ln 4 time constants apart
 let t10 = unset
 let t90 = unset
+let v0 = unset
 let step0 = v(out0p) - v(out0n)
-meas tran t10 when step0=-0.09 rise=1 td=6.45n
-meas tran t90 when step0=0.09 rise=1 td=6.45n
-let missing = missing + (t10 = unset) + (t90 = unset)
+meas tran v0 find step0 at=6.5n
+let level20 = v0 + 0.2 * (0.15 - v0)
+let level80 = v0 + 0.8 * (0.15 - v0)
+meas tran t10 when step0=$&level20 rise=1 td=6.5n
+meas tran t90 when step0=$&level80 rise=1 td=6.5n
+let missing = missing + (v0 = unset) + (t10 = unset) + (t90 = unset)
 
 * step across the hold instant, from 50 ps before trk leaves 90 % to 300 ps after
 let out1 = v(out1p) - v(out1n)
@@ -236,6 +242,35 @@ foreach net trk0 trk1 trk2 trk3 cmp0 cmp1 cmp2 cmp3
     let i = i + 1
   end
 end
+
+* equaliser pulses while pd toggles, against a steady pulse of phase 0;
+* a pulse cut short by its enable shows as a ratio below 1
+let eq_up = unset
+let eq_down = unset
+meas tran eq_up when v(eq0)=$&lo rise=1 td=6n
+meas tran eq_down when v(eq0)=$&lo fall=1 td=$&eq_up
+let missing = missing + (eq_up = unset) + (eq_down = unset)
+let eq_narrowest = 1
+let eq_pulses = 0
+foreach net eq0 eq1 eq2 eq3
+  let i = 1
+  while i < 40
+    let up = unset
+    meas tran up when v($net)=$&lo rise=$&i td=14n
+    if up = unset
+      break
+    end
+    let down = unset
+    meas tran down when v($net)=$&lo fall=1 td=$&up
+    if down = unset
+      break
+    end
+    let eq_narrowest = min(eq_narrowest, down - up)
+    let eq_pulses = eq_pulses + 1
+    let i = i + 1
+  end
+end
+let missing = missing + (eq_pulses = 0)
 
 * clk250 keeps running while pd is high
 let ticks = 0
@@ -318,6 +353,9 @@ let eq_after_compare_ns = vecmin(opens) * 1e9
 let eq_track_gap_ps = vecmin(eqgaps) * 1e12
 let gate_min_pulse_ns = narrowest * 1e9
 let gate_pulses    = pulses
+let eq_width_ns    = (eq_down - eq_up) * 1e9
+let eq_min_pulse_ns = eq_narrowest * 1e9
+let eq_gate_ratio  = eq_narrowest / (eq_down - eq_up)
 let clk250_missing = refs - ticks
 let track_tau_ns   = (t90 - t10) / ln(4) * 1e9
 let pedestal_mv    = max(abs(post1 - pre1), abs(post2 - pre2)) * 1e3
@@ -351,6 +389,10 @@ echo "eq_after_compare_ns = $&eq_after_compare_ns"
 echo "eq_track_gap_ps = $&eq_track_gap_ps"
 echo "gate_min_pulse_ns = $&gate_min_pulse_ns"
 echo "gate_pulses = $&gate_pulses"
+echo "eq_width_ns = $&eq_width_ns"
+echo "eq_min_pulse_ns = $&eq_min_pulse_ns"
+echo "eq_gate_ratio = $&eq_gate_ratio"
+echo "eq_gate_pulses = $&eq_pulses"
 echo "clk250_missing = $&clk250_missing"
 echo "trk_fall_ps = $&trk_fall_ps"
 echo "trkb_rise_ps = $&trkb_rise_ps"

@@ -103,7 +103,7 @@ echo "ctle_boost_db = $&ctle_boost_db"
 echo "ctle_bw_ghz = $&ctle_bw_ghz"
 
 * compression at 300 mV differential out
-dc Vdrive -1.6 1.6 0.01
+dc Vdrive -1.6 1.6 0.02
 let vout = v(outp) - v(outn)
 let slope = deriv(vout)
 meas dc gain0 find slope at=0

@@ -128,31 +128,25 @@ if {[llength $rows] < 40} {
     fail "frontend.txt has [llength $rows] rows, too few for a response"
 }
 
-set output [run_deck clock_hold [deck clock_hold.sp] {} {up down}]
-set clock_to_hold [figure $output clk_to_hold_ns]
-puts "clk_to_hold_ns = $clock_to_hold"
-puts "track_tau_ns = [figure $output track_tau_ns]"
-
-# The front-end response is taken at a tracking hold capacitor, so the model
-# applies no tracking pole of its own. The track-and-hold residue is fitted
-# against this response, and fe.json is the response with the residue.
-set response [file join $work response.json]
-spit $response "{\n  \"corner\": \"$corner\",\n  \"freq_hz\": [json_list $freqs],\n  \"h_re\": [json_list $reals],\n  \"h_im\": [json_list $imags],\n  \"thresholds_mv\": [json_list $thresholds],\n  \"clock_to_hold_ns\": $clock_to_hold,\n  \"track_tau_ns\": 0,\n  \"term_code\": $term_code\n}\n"
-
 # ------------------------------------------------------------------------------
-# Track-and-hold residue at the corner
+# Track-and-hold residue and clock to hold instant at the corner
 # ------------------------------------------------------------------------------
+# The pattern's phase against the clocks only places the holds on the pulse;
+# the fit reads each hold instant from the record, so a clock-to-hold near
+# the corners' 0.33 to 0.52 ns serves here. The lane below uses the one that
+# this deck measures.
 set memory_symbols 48
 set memory_skip    8          ;# holds before the hold capacitors have settled
 set memory_edge_ns 0.25
 set memory_swing   0.08       ;# incident wave a side, CTLE output within its linear range
 set memory_peak_ns 0.6        ;# front-end pulse peak after the half-height of its edge
+set memory_hold_ns 0.5        ;# clock to hold instant, placing the pattern only
 
 if {[catch {exec $python -m model prbs $memory_symbols} pattern]} {
     fail "no PRBS7 from the model: $pattern"
 }
 lassign [tx_pwl [split [string trim $pattern] ""] $tx_start_ns $ui_ns $memory_edge_ns 1.2 $memory_swing] memory_p memory_n
-set memory_phase [bench_phase $tx_start_ns [expr {$memory_edge_ns / 2 + $memory_peak_ns}] $clock_to_hold]
+set memory_phase [bench_phase $tx_start_ns [expr {$memory_edge_ns / 2 + $memory_peak_ns}] $memory_hold_ns]
 set memory [deck th_memory.sp]
 foreach {line text} [list \
         {^\.param\s+tcode\s*=.*$}    ".param tcode = $term_code" \
@@ -166,6 +160,14 @@ foreach {line text} [list \
 }
 set output [run_deck th_memory $memory]
 puts "clkbuf_power_mw = [figure $output clkbuf_power_mw]"
+set clock_to_hold [figure $output clk_to_hold_ns]
+puts "clk_to_hold_ns = $clock_to_hold"
+
+# The front-end response is taken at a tracking hold capacitor, so the model
+# applies no tracking pole of its own. The track-and-hold residue is fitted
+# against this response, and fe.json is the response with the residue.
+set response [file join $work response.json]
+spit $response "{\n  \"corner\": \"$corner\",\n  \"freq_hz\": [json_list $freqs],\n  \"h_re\": [json_list $reals],\n  \"h_im\": [json_list $imags],\n  \"thresholds_mv\": [json_list $thresholds],\n  \"clock_to_hold_ns\": $clock_to_hold,\n  \"track_tau_ns\": 0,\n  \"term_code\": $term_code\n}\n"
 
 set fe [file join $work fe.json]
 if {[catch {exec $python -m model.hold --response $response \

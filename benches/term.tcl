@@ -59,13 +59,16 @@ puts "cal_ok = $calibrated"
 # ------------------------------------------------------------------------------
 # Termination at the pads, CTLE input behind it
 # ------------------------------------------------------------------------------
-# Each common mode at its own code, mid code as from reset, then
-# the ends of the range and the largest step, from code 0 to 1.
+# Each common mode at its own code; at the corner itself also mid code as
+# from reset, the ends of the range and the largest step, from code 0 to 1.
+# A mismatch sample judges the calibrated code alone.
 set cases {}
 foreach {name common} $commons {
     lappend cases [list $name [dict get $codes $name] $common]
 }
-lappend cases {mid 32 1.2} {code0 0 1.2} {code1 1 1.2} {code63 63 1.2}
+if {!$sample} {
+    lappend cases {mid 32 1.2} {code0 0 1.2} {code1 1 1.2} {code63 63 1.2}
+}
 
 set deck "termination impedance and return loss at the pads\n"
 append deck ".include \"$header\"\n.include \"$netlist\"\n"
@@ -134,7 +137,11 @@ if {$problem ne ""} {
 # ------------------------------------------------------------------------------
 set resistances [dict create]
 set losses [dict create]
-foreach name [list {*}[dict keys $codes] mid] {
+set named [dict keys $codes]
+if {!$sample} {
+    lappend named mid
+}
+foreach name $named {
     set rdiff [figure $output rdiff_$name]
     set loss [figure $output rl_$name]
     puts [format "rdiff_%s_ohm = %.3f" $name $rdiff]
@@ -147,8 +154,10 @@ foreach name [list {*}[dict keys $codes] mid] {
 puts [format "rdiff_ohm = %.3f" [worst_rdiff $resistances]]
 puts [format "rl_worst_db = %.3f" [worst_return_loss $losses]]
 
-set code0 [figure $output rdiff_code0]
-set code1 [figure $output rdiff_code1]
-puts [format "rdiff_code0_ohm = %.3f" $code0]
-puts [format "rdiff_code63_ohm = %.3f" [figure $output rdiff_code63]]
-puts [format "term_step_pct = %.3f" [expr {100.0 * ($code0 - $code1) / $code0}]]
+if {!$sample} {
+    set code0 [figure $output rdiff_code0]
+    set code1 [figure $output rdiff_code1]
+    puts [format "rdiff_code0_ohm = %.3f" $code0]
+    puts [format "rdiff_code63_ohm = %.3f" [figure $output rdiff_code63]]
+    puts [format "term_step_pct = %.3f" [expr {100.0 * ($code0 - $code1) / $code0}]]
+}

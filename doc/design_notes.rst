@@ -182,8 +182,9 @@ and caught the overlap feedthrough, 17 mV. The "before" point is now taken
 3.8 Time step too small at a shared clock edge
 ----------------------------------------------
 With ``pd`` as a PWL source, ngspice stopped on a too-small time step at a
-clock edge shared by two phases. The ``clock_hold`` deck caps the step at
-10 ps, and it fails when its record ends early.
+clock edge shared by two phases. The ``clock_hold`` deck capped the step at
+10 ps; on KLU it runs with a 25 ps cap (note 5.6). It fails when its record
+ends early.
 
 3.9 Comparator reset kick on a tracking node
 --------------------------------------------
@@ -299,6 +300,20 @@ Once phase 0 started tracking from 0 V differential, the clock deck's
 tracking step no longer started below −120 mV and its measure failed. The
 step now comes at 6.5 ns and is measured between ±90 mV with ln 4, which
 holds whatever level it starts from.
+
+3.19 Equaliser pulse cut by its enable
+--------------------------------------
+The equaliser's NAND3 took the phase's own retimed enable. That latch holds
+only while c0 and its late tap c3 are both high, the tracking interval, and
+the pulse comes before it, from c0 rising to dd, so an edge of ``pd`` there
+cut the pulse short: 0.29 ns against 0.43 ns at ss in the clock deck's
+``pd`` sweep. The pulse of phase k now takes the enable of phase k−1, whose
+latch holds from about 0.9 to 2.0 ns after clk(k−1) rises, across the pulse
+of phase k at 1.4 to 1.8 ns. On entry to IDLE or wake a pulse is whole or
+absent, and a pulse while the phase's own tracking is still off only shorts
+an idle pair. The narrowest pulse while ``pd`` toggles is 0.986, 0.987 and
+0.985 of a steady one at tt, ss and ff (run clock-e5, ``clock_hold`` deck,
+schematic, 8 ``pd`` toggles).
 
 4 Model and equaliser
 =====================

@@ -55,7 +55,10 @@ a fault that fails a limit of the specification or stops the lane, and
      - ``clk250`` is never gated. Track and compare clocks are gated
        glitch-free by ``pd``, each by its own phase.
      - rx_clkbuf gates only the track and compare chains (``clock_hold``
-       deck). The ``pd`` toggle at every phase offset is open.
+       bench at tt, ss and ff: ``clk250_missing`` 0 while ``pd`` toggles, no
+       runt pulse on the track, compare and equaliser clocks, row
+       ``eq_gate``). The sweep steps the ``pd`` edges over 0.52 ns of each
+       phase's cycle, not over the whole cycle.
    * - R4
      - ``cal_out`` stuck: both searches end and a plausible mid code is
        applied with no flag.
@@ -77,10 +80,12 @@ a fault that fails a limit of the specification or stops the lane, and
      - breaks
      - The bench measures the delay from clock edge to hold instant and the
        tracking response at each corner, and the model uses both.
-     - ``lane`` bench: ``clock_hold`` deck feeds ``clk_to_hold_ns`` and
-       ``track_tau_ns`` to the model, and the held voltages are compared
-       with the model's samples (``eye_error_pct``). The ±0.1 UI repeat at
-       ss is open.
+     - ``lane`` bench: the ``th_memory`` deck measures ``clk_to_hold_ns``
+       in the lane's own clock network and feeds it to the model with the
+       response at the tracking hold capacitor (``track_tau_ns`` is printed
+       by the ``clock_hold`` bench), and the held voltages are compared with
+       the model's samples (``eye_error_pct``, ``sample_error_mv``). The
+       ±0.1 UI repeat at ss is open.
    * - R7
      - The DFE's 16 serial selects miss 16 ns at the slow library.
      - breaks
@@ -344,7 +349,11 @@ or the model's terms. The five findings are below.
        leaving IDLE can give a runt pulse. It can only shorten an
        equalisation, so at most one sample after wake keeps its memory.
      - margin
-     - Not fixed. The enable should come from the same retimed per-phase
-       enable that gates the track and compare clocks.
-     - Open, listed in the pending list.
+     - Fixed. Each phase's own retimed enable is held only over its
+       tracking interval, and the pulse comes before it, so the pulse of
+       phase k now takes the retimed enable of phase k−1, which is held
+       across it (design note 3.19). A pulse is now whole or absent.
+     - ``clock_hold`` bench at tt, ss and ff, row ``eq_gate``: the
+       narrowest pulse while ``pd`` toggles is 0.985 to 0.987 of a steady
+       one (0.68 at ss before the change).
 
