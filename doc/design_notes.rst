@@ -424,6 +424,22 @@ bypass would halve the remaining cost but stops at ss with a too-small time
 step at a pad diode, so it is not used. The remaining cost is 6 to 8 Newton
 iterations a time point once the clocks run.
 
+5.6 Block decks repeated in every bench
+---------------------------------------
+In run ``lane-ci2`` the ``lane`` and ``model`` benches each ran the clock
+deck, 84 ns of four track-and-holds with 28 comparators on Sparse 1.3 with
+a 10 ps step cap, which took 11.7 CPU minutes at ss of a 17.7-minute
+``model`` bench. That deck is now a bench of its own, ``clock_hold``, once
+a corner, on KLU with a 25 ps cap: 3.9 minutes at ss with the same hold
+instant to 0.1 ps. The lane and model benches take the clock-to-hold delay
+from the ``th_memory`` deck instead, which runs the lane's own clock network
+and measures it there (0.526 ns at ss against 0.521 ns in the clock deck).
+The front end's compression sweep takes 20 mV steps, and a mismatch sample
+of the ``term`` bench judges the calibrated code alone, without the mid
+code and range-end cases. The ``lane`` bench at ss now takes 22.5 minutes
+(design run): 75 s of replica decisions, 30 s of front end, 235 s of
+``th_memory``, 19 s of training and 978 s of lane transient.
+
 6 Logic
 =======
 
