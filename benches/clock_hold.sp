@@ -114,9 +114,13 @@ Xc35   out3p out3n lp2 lm2 cmp3 q35 qb35 vdd vss  rx_cmp
 Xc36   out3p out3n lp3 lm3 cmp3 q36 qb36 vdd vss  rx_cmp
 
 * KLU, and a 25 ps step cap, below the 100 ps clock edges; with Sparse 1.3
-* a 10 ps cap was needed against a time-step failure at 19 ns
+* a 10 ps cap was needed against a time-step failure at 19 ns.
+* A run to 12 ns gives the hold instant alone, for the lane bench; the whole
+* run adds the pd toggles from 14 ns.
+.param tstop = 84n
+.csparam tstop = {tstop}
 .options klu
-.tran 10p 84n 0 25p
+.tran 10p {tstop} 0 25p
 
 .control
 set num_threads=1
@@ -124,7 +128,7 @@ run
 
 * an aborted run leaves the record short
 let missing = 0
-if vecmax(time) < 83.9e-9
+if vecmax(time) < tstop - 0.1e-9
   let missing = 1
 end
 
@@ -146,6 +150,15 @@ foreach k 0 1 2 3
   meas tran track_$k trig v(clk$k) val=$&half rise=1 td=$&rise_at targ v(trk$k) val=$&half rise=1 td=$&rise_at
   meas tran gap_$k   trig v(trk$&other) val=$&half fall=1 td=$&rise_at targ v(trk$k) val=$&half rise=1 td=$&rise_at
   let missing = missing + (hold_$k = unset) + (track_$k = unset) + (gap_$k = unset)
+end
+if tstop < 80e-9
+  if missing > 0
+    echo "clock_hold_failed = $&missing"
+    quit 1
+  end
+  let clk_to_hold_ns = hold_0 * 1e9
+  echo "clk_to_hold_ns = $&clk_to_hold_ns"
+  quit 0
 end
 foreach k 0 1 2 3
   let j = ($k + 3) % 4

@@ -48,9 +48,7 @@ set step_ns     0.010    ;# linearised grid of the lane waveforms
 # A deck is its title line, the corner header and cells, then its own body.
 # ngspice starts in the run folder, where the deck writes its data files.
 proc run_deck {name deck {extra {}} {may_fail {}}} {
-    global work header netlist root
-    set folder [file join $work $name]
-    file mkdir $folder
+    global work header netlist
     set lines [split $deck "\n"]
     set text [lindex $lines 0]\n
     append text ".include \"$header\"\n.include \"$netlist\"\n"
@@ -58,21 +56,7 @@ proc run_deck {name deck {extra {}} {may_fail {}}} {
         append text ".include \"$path\"\n"
     }
     append text [join [lrange $lines 1 end] "\n"]
-    spit [file join $folder deck.sp] $text
-
-    set log [file join $folder ngspice.log]
-    cd $folder
-    set status [catch {exec ngspice -b deck.sp >& $log}]
-    cd $root
-    set output [slurp $log]
-    if {$status} {
-        fail "ngspice failed on $name; see $log"
-    }
-    set problem [spice_problem $output $may_fail]
-    if {$problem ne ""} {
-        fail "ngspice reported on $name: $problem; see $log"
-    }
-    return $output
+    return [run_ngspice [file join $work $name] deck $text $name $may_fail]
 }
 
 proc deck {name} {
@@ -128,25 +112,36 @@ if {[llength $rows] < 40} {
     fail "frontend.txt has [llength $rows] rows, too few for a response"
 }
 
+# The clock deck to 12 ns gives the hold instant alone; the clock_hold bench
+# runs it whole.
+set clock [deck clock_hold.sp]
+if {![regsub -line {^\.param\s+tstop\s*=.*$} $clock ".param tstop = 12n" clock]} {
+    fail "clock_hold.sp has no tstop parameter"
+}
+set output [run_deck clock_hold $clock]
+set clock_to_hold [figure $output clk_to_hold_ns]
+puts "clk_to_hold_ns = $clock_to_hold"
+
+# The front-end response is taken at a tracking hold capacitor, so the model
+# applies no tracking pole of its own. The track-and-hold residue is fitted
+# against this response, and fe.json is the response with the residue.
+set response [file join $work response.json]
+spit $response "{\n  \"corner\": \"$corner\",\n  \"freq_hz\": [json_list $freqs],\n  \"h_re\": [json_list $reals],\n  \"h_im\": [json_list $imags],\n  \"thresholds_mv\": [json_list $thresholds],\n  \"clock_to_hold_ns\": $clock_to_hold,\n  \"track_tau_ns\": 0,\n  \"term_code\": $term_code\n}\n"
+
 # ------------------------------------------------------------------------------
-# Track-and-hold residue and clock to hold instant at the corner
+# Track-and-hold residue at the corner
 # ------------------------------------------------------------------------------
-# The pattern's phase against the clocks only places the holds on the pulse;
-# the fit reads each hold instant from the record, so a clock-to-hold near
-# the corners' 0.33 to 0.52 ns serves here. The lane below uses the one that
-# this deck measures.
 set memory_symbols 48
 set memory_skip    8          ;# holds before the hold capacitors have settled
 set memory_edge_ns 0.25
 set memory_swing   0.08       ;# incident wave a side, CTLE output within its linear range
 set memory_peak_ns 0.6        ;# front-end pulse peak after the half-height of its edge
-set memory_hold_ns 0.5        ;# clock to hold instant, placing the pattern only
 
 if {[catch {exec $python -m model prbs $memory_symbols} pattern]} {
     fail "no PRBS7 from the model: $pattern"
 }
 lassign [tx_pwl [split [string trim $pattern] ""] $tx_start_ns $ui_ns $memory_edge_ns 1.2 $memory_swing] memory_p memory_n
-set memory_phase [bench_phase $tx_start_ns [expr {$memory_edge_ns / 2 + $memory_peak_ns}] $memory_hold_ns]
+set memory_phase [bench_phase $tx_start_ns [expr {$memory_edge_ns / 2 + $memory_peak_ns}] $clock_to_hold]
 set memory [deck th_memory.sp]
 foreach {line text} [list \
         {^\.param\s+tcode\s*=.*$}    ".param tcode = $term_code" \
@@ -160,14 +155,6 @@ foreach {line text} [list \
 }
 set output [run_deck th_memory $memory]
 puts "clkbuf_power_mw = [figure $output clkbuf_power_mw]"
-set clock_to_hold [figure $output clk_to_hold_ns]
-puts "clk_to_hold_ns = $clock_to_hold"
-
-# The front-end response is taken at a tracking hold capacitor, so the model
-# applies no tracking pole of its own. The track-and-hold residue is fitted
-# against this response, and fe.json is the response with the residue.
-set response [file join $work response.json]
-spit $response "{\n  \"corner\": \"$corner\",\n  \"freq_hz\": [json_list $freqs],\n  \"h_re\": [json_list $reals],\n  \"h_im\": [json_list $imags],\n  \"thresholds_mv\": [json_list $thresholds],\n  \"clock_to_hold_ns\": $clock_to_hold,\n  \"track_tau_ns\": 0,\n  \"term_code\": $term_code\n}\n"
 
 set fe [file join $work fe.json]
 if {[catch {exec $python -m model.hold --response $response \
@@ -303,10 +290,15 @@ append body ".tran [format %.3fn $step_ns] [format %.3fn $stop_ns] 0 25p\n"
 append body ".meas tran charge integ i(vsupply) from=[format %.4fn $window_from] to=[format %.4fn $window_to]\n"
 append body ".save [join $probes { }] i(vsupply)\n"
 append body ".control\nset num_threads=1\nrun\nlinearize [join $probes { }]\n"
-append body "set wr_singlescale\nset wr_vecnames\nwrdata lane.txt [join $probes { }]\nquit\n.endc\n.end\n"
+append body "set wr_singlescale\nset wr_vecnames\nwrdata lane.txt [join $probes { }]\nrusage all\nquit\n.endc\n.end\n"
 
 set output [run_deck lane $body [list [file join $channel channel.spice] [file join $root spice bazora_lane.spice]]]
 set energy [energy_pj_bit [figure $output charge] $vdd $compared]
+# ngspice's analysis time is the wall time of its one thread, which stands for
+# CPU time when no more jobs run than there are cores
+if {![regexp {Total analysis time \(seconds\)\s*=\s*(\S+)} $output -> lane_seconds] || ![is_number $lane_seconds]} {
+    fail "the lane run printed no analysis time"
+}
 
 # ------------------------------------------------------------------------------
 # Codes and held voltages at each sampling instant
@@ -331,8 +323,9 @@ for {set m -2} {4 * $m < $symbols + 8} {incr m} {
         lappend found [list $n [thermometer_code $levels $vdd] [format %.3f $held]]
     }
 }
+set ordered [lsort -integer -index 0 $found]
 set samples "n,code,held_mv\n"
-foreach row [lsort -integer -index 0 $found] {
+foreach row $ordered {
     append samples [join $row ,]\n
 }
 spit [file join $work samples.csv] $samples
@@ -340,7 +333,6 @@ spit [file join $work samples.csv] $samples
 # ------------------------------------------------------------------------------
 # Logic with frozen taps on the transistor codes, against the bits sent
 # ------------------------------------------------------------------------------
-set ordered [lsort -integer -index 0 $found]
 set first [lindex $ordered 0 0]
 set lane_codes [file join $work lane_codes.txt]
 set lines {}
@@ -389,3 +381,5 @@ foreach name {eye_model_mv eye_transistor_mv eye_error_pct sample_error_mv} {
     puts "$name = [figure $judged $name]"
 }
 puts [format "energy_pj_bit = %.3f" $energy]
+puts [format "lane_seconds = %.1f" $lane_seconds]
+puts [format "lane_seconds_per_bit = %.2f" [expr {$lane_seconds / $compared}]]

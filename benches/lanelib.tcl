@@ -200,3 +200,26 @@ proc spice_problem {output {may_fail {}}} {
     }
     return ""
 }
+
+# Writes TEXT to NAME.sp in FOLDER, runs ngspice on it from that folder into
+# NAME.log and returns the log. A non-zero exit or a reported problem fails
+# the bench; WHAT names the deck in the message.
+proc run_ngspice {folder name text what {may_fail {}}} {
+    set folder [file normalize $folder]
+    file mkdir $folder
+    spit [file join $folder $name.sp] $text
+    set log [file join $folder $name.log]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $name.sp >& $log}]
+    cd $here
+    set output [slurp $log]
+    if {$status} {
+        fail "ngspice failed on $what; see $log"
+    }
+    set problem [spice_problem $output $may_fail]
+    if {$problem ne ""} {
+        fail "ngspice reported on $what: $problem; see $log"
+    }
+    return $output
+}

@@ -78,6 +78,7 @@ Xp    y a vdd vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.121
 Xn    y a vss vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 .ends
 
+.options klu
 .tran 10p {tstop} 0 20p
 
 .control

@@ -38,7 +38,7 @@ foreach {name common} $commons {
     set table [file join $work decisions_$name.txt]
     lassign [replica_decisions [file join $work replica_$name] $header $netlist $vdd $table $common] \
         decisions seconds
-    puts stderr "term: replica decisions at $common V took $seconds CPU s"
+    puts stderr "term: replica decisions at $common V took $seconds s of analysis"
 
     set calibration [logic_calibrate [file join $work logic] $table]
     foreach key {term_code cal_ok} {
@@ -116,21 +116,7 @@ foreach case $cases {
 }
 append deck "quit\n.endc\n.end\n"
 
-set folder [file join $work match]
-file mkdir $folder
-spit [file join $folder match.sp] $deck
-set log [file join $folder match.log]
-cd $folder
-set status [catch {exec ngspice -b match.sp >& $log}]
-cd $root
-set output [slurp $log]
-if {$status} {
-    fail "ngspice failed on the termination deck; see $log"
-}
-set problem [spice_problem $output]
-if {$problem ne ""} {
-    fail "ngspice reported on the termination deck: $problem; see $log"
-}
+set output [run_ngspice [file join $work match] match $deck "the termination deck"]
 
 # ------------------------------------------------------------------------------
 # Figures

@@ -177,7 +177,7 @@ Cw250  clk250 0  20f
 + v(xc24.xa) v(xc24.xb) v(xc25.xa) v(xc25.xb) v(xc26.xa) v(xc26.xb)
 + v(xc30.xa) v(xc30.xb) v(xc31.xa) v(xc31.xb) v(xc32.xa) v(xc32.xb) v(xc33.xa) v(xc33.xb)
 + v(xc34.xa) v(xc34.xb) v(xc35.xa) v(xc35.xb) v(xc36.xa) v(xc36.xb)
-+ v(ctlp) v(ctln) v(clk0) i(vclk) i(vdd)
++ v(ctlp) v(ctln) i(vclk) i(vdd)
 
 .control
 set num_threads=1
@@ -205,20 +205,6 @@ let clkbuf_power_mw = -iclk * supply * 1e3
 let analog_power_mw = -iall * supply * 1e3
 echo "clkbuf_power_mw = $&clkbuf_power_mw"
 echo "analog_power_mw = $&analog_power_mw"
-
-* clock to hold instant: bench clock 0 at half supply, falling, to trk0 at
-* half supply, falling, in the last four clock periods
-let clk_fall = unset
-let trk_fall = unset
-let half = supply / 2
-meas tran clk_fall when v(clk0)=$&half fall=1 td=$&from_s
-meas tran trk_fall when v(trk0)=$&half fall=1 td=$&clk_fall
-if (clk_fall = unset) + (trk_fall = unset) > 0
-  echo "th_memory_failed = 3"
-  quit 1
-end
-let clk_to_hold_ns = (trk_fall - clk_fall) * 1e9
-echo "clk_to_hold_ns = $&clk_to_hold_ns"
 
 * record for the held samples and the decision timing
 linearize

@@ -130,6 +130,21 @@ With ngspice's default step control one replica run of 128 decisions took
 to 357 s. Looser tolerances or Gear integration changed decisions, so
 neither is used.
 
+2.12 One comparator clock a calibration step
+--------------------------------------------
+``cal_clk`` ran at half the clk62 rate, so the replica's comparator fired
+four times a step and kicked the replica each time, and the deck needed
+``trtol=20`` to afford 128 steps. At that tolerance one decision far from
+the crossing came out wrong (code 55 with ``cal_swap`` at tt, run
+lane-ci3), and a deck that clocked once a step at the same tolerance
+decided six codes wrongly, one with 131 mV at the comparator's input. The
+logic now holds ``cal_clk`` high for the sixth of a step's eight clk62
+cycles only, after five cycles of settling, and reads ``cal_out`` in the
+seventh; the deck keeps ngspice's default tolerance. In design runs at
+1.2 V every decision lies on its side of the crossing, one run takes 130 to
+174 s with other jobs beside it against 235 to 342 s in run lane-ci3, and
+the calibrated code moves by one, to 32 at tt and 25 at ff.
+
 3 Converter
 ===========
 
@@ -258,7 +273,8 @@ the replica output and read as a third of the input capacitance.
 The boost is set by gm × Rs of the pair, the product of a transistor figure
 and a res_high_po figure. At ss, −40 °C and high resistance both are high,
 and the front end boosts 16.1 dB at 500 MHz with a peak at 0.84 GHz, against
-9 ±1 dB (``frontend_ac`` deck, schematic, a one-time crossed-corner run).
+9 ±1 dB (``frontend_ac`` deck, schematic, a one-time crossed-corner run;
+16.06 dB in run crossed-1).
 The input node stays flat, so the peak is the CTLE's own. Not fixed. A tail
 current from a constant-gm bias, with its resistor of res_high_po, would make
 the boost a resistor ratio.
@@ -267,7 +283,9 @@ the boost a resistor ratio.
 -----------------------------------------
 At ss, −40 °C and 1.71 V the comparator decides 1 mV in 0.90 ns at the
 replica's 1.01 V common mode, against the 0.8 ns budget at ss (``cmp_decide``
-deck, schematic, a one-time crossed-corner run). Not fixed.
+deck, schematic, a one-time crossed-corner run). Run crossed-1 gives
+0.896 ns, and the equaliser, which shorts the hold pair, opens 0.828 ns after
+the compare edge there (note 3.20). Not fixed.
 
 3.15 Track-and-hold memory at reconnection
 ------------------------------------------
@@ -314,6 +332,40 @@ absent, and a pulse while the phase's own tracking is still off only shorts
 an idle pair. The narrowest pulse while ``pd`` toggles is 0.986, 0.987 and
 0.985 of a steady one at tt, ss and ff (run clock-e5, ``clock_hold`` deck,
 schematic, 8 ``pd`` toggles).
+
+3.20 Crossed corners
+--------------------
+``make crossed`` ran the block benches once outside CI (run crossed-1,
+schematic, 2026-12-20): ``cmp_decide``, ``clock_hold``, ``term`` and
+``model`` at ss, 1.71 V, −40 °C; ff, 1.71 V, 105 °C; ss, 1.71 V, 105 °C with
+low resistors and capacitors; and ff, 1.89 V, −40 °C with high ones.
+
+Three crossings hold. The termination calibrates at 1.1, 1.2 and 1.3 V,
+94.6 to 103.0 Ω with return loss −18.7 dB or better. The clock deck meets
+its gaps with the equaliser pulse whole while ``pd`` toggles (0.986 to
+0.992), and the comparator decides 1 mV in 0.41 to 0.70 ns, before the
+equaliser opens 0.83 to 0.88 ns after the compare edge. The model trains the
+logic to FROZEN in 18.22 to 24.11 µs with timing margins of 0.238, 0.254 and
+0.184 UI. The ADC thresholds miss by 33.5 mV at ff and 105 °C and by 3.8 mV
+at ss with low resistors; they are 0.54 mV off at ff with high resistors.
+That run's ``model`` bench placed the ``th_memory`` pattern with a nominal
+0.5 ns hold delay (note 5.6), which moves the fitted residue and the margins
+that rest on it; its replica deck clocked the comparator every second clk62
+cycle (note 2.12).
+
+ss at −40 °C does not work. The track switch, an lvt nfet and a pfet at the
+1.0 V hold common mode, has little gate drive when cold at 1.71 V: in one
+tracking window the clock deck's step covers a fraction of its way, so its
+measure spans later cycles and reads 6.2 ns, and the held samples keep 78 %
+of the previous symbol (``th_memory``), which the model refuses to fit. The
+comparator decides 1 mV in 0.896 ns while the equaliser opens at 0.828 ns,
+the CTLE boosts 16.06 dB (note 3.13), the ADC thresholds are 43.8 mV off, and
+at a 1.1 V pad common mode both calibration searches end on code 63, so the
+logic fails calibration and leaves mid code, 149.5 Ω. At 1.3 V the code that
+calibration picks gives 90.9 Ω. Not fixed; each is listed in the pending
+list. The track switch needs gate drive that follows its input (a
+bootstrapped switch) or a lower hold common mode, and the termination legs
+need more range at a high pad common mode when cold.
 
 4 Model and equaliser
 =====================
@@ -431,14 +483,15 @@ deck, 84 ns of four track-and-holds with 28 comparators on Sparse 1.3 with
 a 10 ps step cap, which took 11.7 CPU minutes at ss of a 17.7-minute
 ``model`` bench. That deck is now a bench of its own, ``clock_hold``, once
 a corner, on KLU with a 25 ps cap: 3.9 minutes at ss with the same hold
-instant to 0.1 ps. The lane and model benches take the clock-to-hold delay
-from the ``th_memory`` deck instead, which runs the lane's own clock network
-and measures it there (0.526 ns at ss against 0.521 ns in the clock deck).
-The front end's compression sweep takes 20 mV steps, and a mismatch sample
-of the ``term`` bench judges the calibrated code alone, without the mid
-code and range-end cases. The ``lane`` bench at ss now takes 22.5 minutes
-(design run): 75 s of replica decisions, 30 s of front end, 235 s of
-``th_memory``, 19 s of training and 978 s of lane transient.
+instant to 0.1 ps. The lane and model benches run it to 12 ns only, for the
+hold instant (about a minute). Taking the hold instant from the
+``th_memory`` deck instead, with a nominal 0.5 ns to place that deck's
+pattern, moved its holds 74 ps along the pulse at tt, and the fitted
+residue then missed the lane's held samples by 28.25 mV RMS against 9.91 mV
+(run lane-ci3), so the pattern is placed with the measured delay again. The
+front end's compression sweep takes 20 mV steps, the offset deck runs on
+KLU, and a mismatch sample of the ``term`` bench judges the calibrated code
+alone, without the mid code and range-end cases.
 
 6 Logic
 =======

@@ -80,12 +80,12 @@ a fault that fails a limit of the specification or stops the lane, and
      - breaks
      - The bench measures the delay from clock edge to hold instant and the
        tracking response at each corner, and the model uses both.
-     - ``lane`` bench: the ``th_memory`` deck measures ``clk_to_hold_ns``
-       in the lane's own clock network and feeds it to the model with the
-       response at the tracking hold capacitor (``track_tau_ns`` is printed
-       by the ``clock_hold`` bench), and the held voltages are compared with
-       the model's samples (``eye_error_pct``, ``sample_error_mv``). The
-       ±0.1 UI repeat at ss is open.
+     - ``lane`` bench: the ``clock_hold`` deck, run to 12 ns, feeds
+       ``clk_to_hold_ns`` to the model with the response at the tracking
+       hold capacitor (``track_tau_ns`` is printed by the ``clock_hold``
+       bench), and the held voltages are compared with the model's samples
+       (``eye_error_pct``, ``sample_error_mv``). The ±0.1 UI repeat at ss is
+       open.
    * - R7
      - The DFE's 16 serial selects miss 16 ns at the slow library.
      - breaks

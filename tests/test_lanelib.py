@@ -107,3 +107,19 @@ def test_stepping_failures_pass_only_after_a_transient_operating_point(tmp_path)
     assert value(f'spice_problem "{dynamic}\\nNote: True gmin stepping completed"', tmp_path) == ""
     assert value(f'spice_problem "Warning: True gmin stepping failed\\nNote: Transient op started"',
                  tmp_path) == "Warning: True gmin stepping failed"
+
+
+# ngspice runner
+def test_run_ngspice_returns_the_log_of_a_good_deck(tmp_path):
+    deck = "divider\\nv1 a 0 2\\nr1 a b 1k\\nr2 b 0 3k\\n.control\\nop\\nprint v(b)\\n.endc\\n.end\\n"
+    done = value(f'run_ngspice run divider "{deck}" divider', tmp_path)
+    assert "v(b) = 1.500000e+00" in done
+    assert (tmp_path / "run" / "divider.sp").exists() and (tmp_path / "run" / "divider.log").exists()
+
+
+def test_run_ngspice_fails_on_an_error_or_a_failed_measure(tmp_path):
+    broken = "broken\\nv1 a 0 2\\nr1 a nowhere\\n.end\\n"
+    done = tcl(f'run_ngspice run broken "{broken}" broken', tmp_path)
+    assert done.returncode != 0 and "broken" in done.stderr
+    missing = "missing\\nv1 a 0 2\\nr1 a 0 1k\\n.control\\nop\\nmeas dc x find v(nope) at=0\\n.endc\\n.end\\n"
+    assert tcl(f'run_ngspice run missing "{missing}" missing', tmp_path).returncode != 0
