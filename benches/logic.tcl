@@ -150,24 +150,19 @@ case calibration {
     set end [logic_field [logic_first $words RANGE] cycle]
     check {[count_rows [rows_of $words 1 [expr {$end - 2}]] term 32] == $end - 2} "term_code left 32 before the searches ended"
 
-    # cal_clk one cycle high in every eight only while cal_en, cal_swap low
-    # without cal_en
-    set pulses 1
-    set highs 0
-    set last {}
+    # cal_clk a square wave only while cal_en, the replica read of cal_swap too
+    set toggles 1
+    set previous {}
     foreach row $words {
-        set index [logic_field $row cycle]
         set clock [logic_field $row cal_clk]
         if {![logic_field $row cal_en]} {
-            if {$clock || [logic_field $row cal_swap]} { set pulses 0 }
-            set last {}
-        } elseif {$clock} {
-            incr highs
-            if {[llength $last] && $index - $last != 8} { set pulses 0 }
-            set last $index
+            if {$clock || [logic_field $row cal_swap]} { set toggles 0 }
+        } elseif {[llength $previous] && $clock == [logic_field $previous cal_clk] && [logic_field $previous cal_en]} {
+            set toggles 0
         }
+        set previous $row
     }
-    check {$pulses && $highs >= 12} "cal_clk or cal_swap moved with cal_en low, or cal_clk left its one pulse in eight cycles"
+    check {$toggles} "cal_clk or cal_swap moved with cal_en low, or cal_clk missed a toggle"
 
     set high [logic_calibrate $work $table(high)]
     check {[dict get $high term_code] == 45 && [dict get $high cal_ok] == 1} "second replica calibrated to [dict get $high term_code], not 45"

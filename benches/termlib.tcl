@@ -10,15 +10,15 @@ if {![llength [info procs spice_problem]]} {
 # ------------------------------------------------------------------------------
 # Calibration timing (ns), as the logic drives the replica
 # ------------------------------------------------------------------------------
-# A step lasts eight clk62 cycles. cal_code or cal_swap changes as it starts,
-# cal_clk is high for its sixth cycle alone (80 to 96 ns), and the logic reads
-# cal_out in its seventh, 112 ns in.
-set term_cycle_ns  16.0
-set term_step_ns   [expr {8 * $term_cycle_ns}]
+# cal_clk is clk62/2. A step changes cal_code or cal_swap on a rising edge of
+# cal_clk, lets two more rising edges settle the replica, decides on the third
+# and reads cal_out two clk62 cycles after it, on the edge that starts the next
+# step.
+set term_clk_ns    32.0
+set term_step_ns   [expr {4 * $term_clk_ns}]
 set term_start_ns  320.0     ;# cal_en high at 20 ns, follower and sinks settled
 set term_edge_ns   0.1
-set term_pulse_ns  [expr {5 * $term_cycle_ns}]
-set term_read_ns   110.0
+set term_read_ns   [expr {3 * $term_clk_ns + 30.0}]
 
 # ------------------------------------------------------------------------------
 # Replica decision deck
@@ -43,7 +43,7 @@ proc step_pwl {levels vdd} {
 # transmitter's common mode (V), OFFSET a voltage in series with the
 # comparator's positive input for design checks (V, 0 in the bench).
 proc replica_deck {vdd {common 1.2} {offset 0}} {
-    global term_start_ns term_step_ns term_cycle_ns term_edge_ns term_pulse_ns term_read_ns
+    global term_start_ns term_step_ns term_clk_ns term_edge_ns term_read_ns
     set codes {}
     set swaps {}
     foreach swap {0 1} {
@@ -76,8 +76,8 @@ proc replica_deck {vdd {common 1.2} {offset 0}} {
         }
         append body "vcode$b   codes$b 0 [step_pwl $bits $vdd]\nrcode$b   codes$b cal_code$b 100\n"
     }
-    append body "vclk     clks 0 PULSE(0 {vdd} [format %.3fn [expr {$term_start_ns + $term_pulse_ns}]] [format %.3fn $term_edge_ns]"
-    append body " [format %.3fn $term_edge_ns] [format %.3fn [expr {$term_cycle_ns - $term_edge_ns}]] [format %.3fn $term_step_ns])\n"
+    append body "vclk     clks 0 PULSE(0 {vdd} [format %.3fn $term_start_ns] [format %.3fn $term_edge_ns]"
+    append body " [format %.3fn $term_edge_ns] [format %.3fn [expr {$term_clk_ns / 2 - $term_edge_ns}]] [format %.3fn $term_clk_ns])\n"
     append body "rclk     clks cal_clk 100\n"
     foreach node {cal_en cal_swap cal_code0 cal_code1 cal_code2 cal_code3 cal_code4 cal_code5 cal_clk} {
         append body "cl_$node $node 0 5f\n"
@@ -98,12 +98,15 @@ proc replica_deck {vdd {common 1.2} {offset 0}} {
     # The idle SR latch is bistable, so its operating point gets a start.
     append body ".nodeset v(cal_out)=0\n"
 
-    # The truncation error is held at its default: with trtol=20 and a clock
-    # each cycle, a decision far from the crossing came out wrong at tt.
+    # The kit's body-resistor nodes in the large switches are stiff. With the
+    # default step control a run took about 600 CPU s at tt, and one clock
+    # pulse a step with it took 783 s at ss (design note 2.12). trtol=20 put
+    # one decision far from the crossing on the wrong side at tt (code 55
+    # with cal_swap), which the logic's search did not visit.
     # Out of CAL the sink and follower nodes float, and 1 Tohm to ground gives
     # the operating point a path. Gmin and source stepping fail at some corners
     # where the transient operating point converges, so that is used directly.
-    append body "\n.options klu rshunt=1e12\n.options optran 0 0 0 100p 2n 0\n"
+    append body "\n.options klu trtol=20 rshunt=1e12\n.options optran 0 0 0 100p 2n 0\n"
     append body ".tran 0.5n [format %.3fn $stop_ns] 0 5n\n"
     append body ".save v(cal_out)\n"
     append body ".control\nset num_threads=1\nrun\nlinearize v(cal_out)\n"

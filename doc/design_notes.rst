@@ -130,20 +130,22 @@ With ngspice's default step control one replica run of 128 decisions took
 to 357 s. Looser tolerances or Gear integration changed decisions, so
 neither is used.
 
-2.12 One comparator clock a calibration step
---------------------------------------------
-``cal_clk`` ran at half the clk62 rate, so the replica's comparator fired
-four times a step and kicked the replica each time, and the deck needed
-``trtol=20`` to afford 128 steps. At that tolerance one decision far from
-the crossing came out wrong (code 55 with ``cal_swap`` at tt, run
-lane-ci3), and a deck that clocked once a step at the same tolerance
-decided six codes wrongly, one with 131 mV at the comparator's input. The
-logic now holds ``cal_clk`` high for the sixth of a step's eight clk62
-cycles only, after five cycles of settling, and reads ``cal_out`` in the
-seventh; the deck keeps ngspice's default tolerance. In design runs at
-1.2 V every decision lies on its side of the crossing, one run takes 130 to
-174 s with other jobs beside it against 235 to 342 s in run lane-ci3, and
-the calibrated code moves by one, to 32 at tt and 25 at ff.
+2.12 Replica decisions against the step control
+-----------------------------------------------
+With ``trtol=20`` and the comparator clocked every second clk62 cycle, one
+decision far from the crossing came out on the wrong side at tt (code 55
+with ``cal_swap``, run lane-ci3); the logic's search did not visit it. Two
+ways out were tried in design runs. Clocking the comparator once a step, for
+one clk62 cycle after five of settling, at the same tolerance put six
+decisions on the wrong side, one with 131 mV at the comparator's input, so
+that tolerance lets the regeneration go either way after a long quiet
+reset. At the default tolerance once a step, every decision lay on its side
+at tt, ss and ff and tt and ff ran in 90 to 123 s, but ss took 783 s: in the
+quiet reset the comparator's floating tail node drifts, and ngspice took
+16 ps steps at 24 iterations each (72,651 time points). Gear integration
+took 20 s at ff and more than 5 minutes at tt and ss. The clock and the
+tolerance stay as they were, and the stray decision is an open weakness of
+the deck, listed with the time of ``.ci/run`` in the pending list.
 
 3 Converter
 ===========
@@ -350,8 +352,7 @@ logic to FROZEN in 18.22 to 24.11 µs with timing margins of 0.238, 0.254 and
 at ss with low resistors; they are 0.54 mV off at ff with high resistors.
 That run's ``model`` bench placed the ``th_memory`` pattern with a nominal
 0.5 ns hold delay (note 5.6), which moves the fitted residue and the margins
-that rest on it; its replica deck clocked the comparator every second clk62
-cycle (note 2.12).
+that rest on it.
 
 ss at −40 °C does not work. The track switch, an lvt nfet and a pfet at the
 1.0 V hold common mode, has little gate drive when cold at 1.71 V: in one

@@ -24,6 +24,8 @@ module rx_termcal_fsm #(
   logic       keep, usable;
   logic [6:0] spread;
 
+  // cal_clk is phase[0]: a rising edge each second clk62 cycle
+  assign cal_clk = phase[0];
 
   // swap 0: 1 means the replica reads above rref, so the code is too low
   assign keep = cal_swap ? !cal_out : cal_out;
@@ -41,7 +43,6 @@ module rx_termcal_fsm #(
     if (!rst_n) begin
       cal_en    <= 1'b0;
       cal_swap  <= 1'b0;
-      cal_clk   <= 1'b0;
       cal_code  <= MidCode;
       term_code <= MidCode;
       phase     <= '0;
@@ -52,7 +53,6 @@ module rx_termcal_fsm #(
     end else if (!run || passed) begin
       cal_en   <= 1'b0;
       cal_swap <= 1'b0;
-      cal_clk  <= 1'b0;
       phase    <= '0;
       passed   <= passed && run;
     end else if (!cal_en) begin
@@ -63,15 +63,11 @@ module rx_termcal_fsm #(
       bit_index <= 3'd5;
       found     <= '0;
       phase     <= '0;
-      cal_clk   <= 1'b0;
     end else begin
       phase <= phase + 3'd1;
 
-      // A step is eight cycles. The code changes as it starts, the replica
-      // settles for five, cal_clk is high for the sixth alone, so the
-      // comparator kicks the replica once a step, and cal_out is read in the
-      // seventh.
-      cal_clk <= phase == 3'd4;
+      // after a code change two cal_clk edges settle the replica, the third
+      // decides, and cal_out is read two cycles later
       if (phase == 3'd6 && keep) found <= cal_code;
 
       if (phase == 3'd7) begin
