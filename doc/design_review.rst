@@ -277,12 +277,13 @@ hold node, belongs to the drawn sub-ADC and is entered with it.
      - The lane deck uses KLU and a 25 ps maximum step. The ``.tran`` output
        grid alone had capped every step at 10 ps, and Sparse 1.3 added
        Newton failures at ss.
-     - ``lane`` bench at tt, ss and ff. The lane transient now costs about 4
-       to 6 CPU seconds a compared bit in design runs, against 20 before,
-       but the whole ``.ci/run`` still takes longer than 30 minutes on 8
-       cores, because the block decks of the ``lane`` and ``model`` benches
-       and the 30 mismatch samples of the ``term`` bench were added. This
-       is open and listed in the pending list.
+     - ``lane`` bench at tt, ss and ff. The lane transient costs 4.78,
+       4.71 and 5.00 s a compared bit (run ``lane-ci5``), against 20 before.
+       The whole ``.ci/run`` took 43 minutes on 8 cores in that run, not
+       under 30: the ``term`` bench's 39 replica runs, three common modes at
+       each corner and 30 mismatch samples, take 173 of about 293
+       job-minutes (design notes 2.12 and 5.6). This is open and listed in
+       the pending list.
 
 5 Review of the track-and-hold equaliser
 ========================================

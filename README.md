@@ -45,28 +45,31 @@ the two agree bit for bit.
 
 ## 2 Results
 
-The figures below come from one run of `.ci/run` on a clean clone on
-2026-12-20, which runs `signoff run signoff/lane.toml` (run `lane-ci2`).
-Every transistor figure is from the schematic netlists, with junction areas
-and estimated wire loads, since no block is drawn yet. Each lane run sends 172
-PRBS7 symbols and compares 144 bits after 16 settling symbols, at each corner.
+The figures below come from one run of `.ci/run` on a clean clone with an
+empty HOME on 2026-12-20, which runs `signoff run signoff/lane.toml` (run
+`lane-ci5`). Every transistor figure is from the schematic netlists, with
+junction areas and estimated wire loads, since no block is drawn yet. Each
+lane run sends 172 PRBS7 symbols and compares 144 bits after 16 settling
+symbols, at each corner.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, logic's trained taps | 0 | 0 | 0 | 0 | schematic, logic in FROZEN mode |
 | bits compared | ≥ 127 | 144 | 144 | 144 | schematic |
-| termination after calibration (Ω), worst of 1.1, 1.2, 1.3 V | 94 to 106 | 102.223 | 94.335 | 100.730 | schematic, code from the logic |
+| termination after calibration (Ω), worst of 1.1, 1.2, 1.3 V | 94 to 106 | 102.2 | 94.3 | 100.7 | schematic, code from the logic |
 | termination, 30 mismatch samples (Ω) | 94 to 106 (project row) | 99.4 to 102.7 | | | schematic, range of the samples |
-| return loss, 50 MHz to 1 GHz (dB) | ≤ −16 | -18.84 | -19.03 | -19.16 | schematic |
-| return loss, stretch (dB) | ≤ −20 | -18.84 | -19.03 | -19.16 | schematic, missed |
+| calibration succeeds, 30 mismatch samples | every sample (project row) | 30 of 30 | | | schematic and the logic |
+| return loss, 50 MHz to 1 GHz (dB) | ≤ −16 | −18.8 | −19.0 | −19.2 | schematic |
+| return loss, stretch (dB) | ≤ −20 | −18.8 | −19.0 | −19.2 | schematic, missed |
 | comparator offset sigma (mV) | ≤ 8 | 6.64 | | | schematic, 30 mismatch samples at tt |
 | sub-ADC DNL (LSB) | ≤ 0.5 at ss | | not built | | extracted layout needed |
-| energy, analog path with clock buffers (pJ/bit) | ≤ 28 | 17.49 | | | schematic, over the 144 compared bits |
+| energy, analog path with clock buffers (pJ/bit) | ≤ 28 | 17.5 | | | schematic, over the 144 compared bits |
 | training, reset to frozen taps (µs) | ≤ 100 | 18.22 | 18.22 | 18.22 | logic in Icarus on the model's codes |
-| eye height at the ADC input, model against transistors (%) | ≤ 20 | 2.3 | 0.156 | 8.04 | model and schematic, same bits and instants |
-| held samples against the model, RMS (mV) | ≤ 19 (project row) | 9.91 | 9.93 | 11.0 | model and schematic, 144 samples |
-| ADC threshold error at the calibrated code (mV) | ≤ 3 (project row) | 6.83 | 8.47 | 1.66 | schematic, missed at tt and ss |
-| timing margin at 1e-12 (UI), stretch | ≥ 0.2 | 0.229 | 0.194 | 0.228 | model estimate |
+| eye height at the ADC input, model against transistors (%) | ≤ 20 | 2.0 | 2.7 | 1.7 | model and schematic, same bits and instants |
+| held samples against the model, RMS (mV) | ≤ 19 (project row) | 10.9 | 9.6 | 14.4 | model and schematic, 144 samples |
+| ADC threshold error at the calibrated code (mV) | ≤ 3 (project row) | 6.8 | 8.5 | 1.7 | schematic, missed at tt and ss |
+| equaliser pulse while `pd` toggles, against a steady one | ≥ 0.9 (project row) | 0.986 | 0.987 | 0.985 | schematic, clock deck |
+| timing margin at 1e-12 (UI), stretch | ≥ 0.2 | 0.195 | 0.209 | 0.242 | model estimate, missed at tt |
 | logic bench failed checks, cases | 0, ≥ 9 | 0, 20 | | | logic in Icarus around the model |
 | calibration time-out flagged, unknown outputs after reset | ≥ 1, 0 | 1, 0 | | | logic in Icarus |
 | routed logic: violations, slack at slow and fast | 0, ≥ 0 | | not built | | OpenROAD flow needed |
@@ -74,46 +77,51 @@ PRBS7 symbols and compares 144 bits after 16 settling symbols, at each corner.
 The timing margin is a model estimate from peak-distortion analysis with
 2 mV RMS noise, 2 ps RMS jitter and 8 mV comparator offset sigma at 3σ, at the
 model's own trained taps. It is no measured error rate, and 144 bits a corner
-prove no low error rate either. The logic's own PRBS7 checker counted
-4, 4 and 4 flips at tt, ss and ff; it counts
-from the load of the taps, so the settling symbols that the comparison skips
-are counted too.
+prove no low error rate either. The logic's own PRBS7 checker counted 4, 4
+and 4 flips at tt, ss and ff; it counts from the load of the taps, so the
+settling symbols that the comparison skips are counted too.
 
 The ADC thresholds miss their project row at tt and ss. The ladder's current
 follows the termination code as 1/(F + code), and one code of calibration
 moves the outer threshold by about 4.5 mV, so the row needs a ladder that
-follows the legs' switches as well (design notes, section 3). The lane transient took
-925, 923 and 909 s at tt, ss and ff in this run, about 6.4 s a compared bit.
-These are the wall times of the single-threaded ngspice run with no more jobs
-than cores, so they stand for its CPU time. Design runs of the lane deck on
-the first lane's netlists took 4.6 to 5.7 CPU seconds a bit alone.
+follows the legs' switches as well (design notes, section 3).
+
+The lane transient took 688, 678 and 721 s at tt, ss and ff, 4.78, 4.71 and
+5.00 s a compared bit (`lane_seconds_per_bit`). These are ngspice's analysis
+times of the single-threaded run with no more jobs than cores, so they stand
+for its CPU time. The whole `.ci/run` took 43 minutes on 8 cores, against the
+30-minute aim, and signoff's runs added up to about 293 job-minutes, 173 of
+them in the `term` bench, whose 39 replica runs (three common modes at each
+corner and 30 mismatch samples) take 1.5 to 6 minutes each. This is open
+(design notes 2.12 and 5.6).
 
 The termination is calibrated at each input common mode as the lane would be
 in the field. The codes and figures of the `term` bench are listed below
-(run `lane-ci2`, schematic, pads and CTLE input included).
+(run `lane-ci5`, schematic, pads and CTLE input included).
 
 | corner | codes at 1.1, 1.2, 1.3 V | Rdiff at 1.1, 1.2, 1.3 V (Ω) | worst return loss (dB) | mid code 32 from reset (Ω, dB) |
 |---|---|---|---|---|
-| tt | 37, 31, 28 | 101.692, 102.223, 101.784 | -18.839 | 100.806, -19.065 |
-| ss | 44, 42, 42 | 100.207, 97.646, 94.335 | -19.033 | 111.168, -17.877 |
-| ff | 35, 26, 21 | 100.378, 99.870, 100.730 | -19.162 | 91.559, -19.084 |
+| tt | 37, 31, 28 | 101.7, 102.2, 101.8 | −18.8 | 100.8, −19.1 |
+| ss | 44, 42, 42 | 100.2, 97.6, 94.3 | −19.0 | 111.2, −17.9 |
+| ff | 35, 26, 21 | 100.4, 99.9, 100.7 | −19.2 | 91.6, −19.1 |
 
-The block figures that the lane and model benches measure at each corner
-are listed below (run `lane-ci2`, schematic).
+The block figures that the lane, model and clock_hold benches measure at each
+corner are listed below (run `lane-ci5`, schematic).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | calibrated termination code at 1.2 V | 31 | 42 | 26 |
-| CTLE boost at 500 MHz into its real load (dB) | 9.1981 | 8.53071 | 9.2823 |
-| CTLE −3 dB bandwidth (GHz) | 2.97776 | 1.91553 | 2.03969 |
-| CTLE DC gain | 0.693582 | 0.718118 | 0.632388 |
-| bench clock edge to hold instant (ns) | 0.420649 | 0.520622 | 0.332223 |
-| tracking time constant (ns) | 0.281887 | 0.318906 | 0.194433 |
-| clock buffer power (mW) | 4.90898 | 4.4562 | 5.39519 |
-| track-and-hold residue β, α₃ | -0.1773, -0.00184 | -0.0379, -0.008794 | 0.07515, -0.007019 |
-| held against linear response, before and after the residue terms (mV RMS) | 25.33, 0.9947 | 29.87, 1.397 | 15.55, 0.4879 |
-| sampling instant after launch, from the model (ns) | 7.953 | 8.016 | 7.625 |
-| logic's taps pre, post, h1, h2, dlev | 0, -1, 1, -15, 91 | 0, -1, 1, -13, 95 | 0, -3, 3, -16, 79 |
+| CTLE boost at 500 MHz into its real load (dB) | 9.20 | 8.53 | 9.28 |
+| CTLE −3 dB bandwidth (GHz) | 2.98 | 1.92 | 2.04 |
+| CTLE DC gain | 0.694 | 0.718 | 0.632 |
+| bench clock edge to hold instant (ns) | 0.423 | 0.524 | 0.334 |
+| tracking time constant (ns) | 0.281 | 0.322 | 0.195 |
+| equaliser opens after the compare edge (ns) | 0.859 | 0.829 | 0.878 |
+| clock buffer power in the lane's front end (mW) | 4.91 | 4.46 | 5.40 |
+| track-and-hold residue β, α₁, α₃ | −0.189, −0.009, −0.002 | −0.038, −0.176, −0.009 | 0.083, −0.203, −0.007 |
+| held against linear response, before and after the residue terms (mV RMS) | 25.3, 0.99 | 29.9, 1.40 | 15.6, 0.48 |
+| sampling instant after launch, from the model (ns) | 7.984 | 8.000 | 7.891 |
+| logic's taps pre, post, h1, h2, dlev | −1, 1, −1, −15, 95 | 0, −1, 1, −12, 98 | −1, 1, −1, −13, 95 |
 
 The channel loses 14.0 dB at 500 MHz (`python3 -m channel.build` in the same
 run, from the channel description, `doc/channel_loss.png`). The eye at the
@@ -123,11 +131,24 @@ ADC input at tt, transistors against the model, is in `doc/eye_tt.png`.
 
 ![eye at tt](doc/eye_tt.png)
 
+### Crossed corners
+
+`make crossed` runs the block benches once outside CI at four crossings of
+the specification's ranges (`benches/crossed.toml`): ss at 1.71 V and −40 °C;
+ff at 1.71 V and 105 °C; ss at 105 °C with low resistors and capacitors; ff
+at −40 °C with high ones. In run crossed-1 (schematic, design note 3.20)
+the last three hold, except the ADC thresholds at the calibrated code
+(33.5 mV off at ff and 105 °C, 3.8 mV at ss with low resistors). ss at
+−40 °C does not work: the track switches have too little gate drive at the
+1.0 V hold common mode, the comparator decides 1 mV after the equaliser
+opens, the CTLE boosts 16 dB, and at a 1.1 V pad common mode the
+calibration runs out of range and leaves 149.5 Ω. These are listed in
+`signoff/pending`.
+
 Not yet built or not yet met, and so listed in `signoff/pending`: the drawn
 sub-ADC (DNL), the logic's OpenROAD flow and its five rows, the circuit and
-layout faults, the ADC thresholds at tt and ss, the time of `.ci/run`, one
-finding of the equaliser's review, and the misses at the crossed corners
-(design notes, sections 2 and 3).
+layout faults, the ADC thresholds at tt and ss, the time of `.ci/run`, and
+the misses at the crossed corners (design notes, sections 2, 3 and 5).
 
 ## 3 Registers
 
@@ -181,7 +202,8 @@ make lane
 make test
 ```
 
-`make lane CORNER=ss` runs another corner. `make synth` runs Yosys on
+`make lane CORNER=ss` runs another corner. `make crossed` runs the block
+benches at the crossed corners, outside CI. `make synth` runs Yosys on
 rx_logic and fails on any latch or warning. `tclsh benches/logic.tcl` runs the
 logic bench outside signoff. `.ci/run` runs the tests and then `signoff run` on
 each configuration in `signoff/`. `make plots` writes the two PNGs in `doc/`
@@ -206,7 +228,7 @@ The files are laid out as listed below.
 | `xschem/` | leaf schematics and symbols |
 | `rtl/` | the lane's logic in SystemVerilog and its Yosys script |
 | `spice/bazora_lane.spice` | lane above the leaves, with estimated wire loads |
-| `benches/` | block decks, `lane.tcl` (characterisation, calibration, training and the PRBS run), `term.tcl`, `logic.tcl` and the Icarus testbenches in `benches/logic/` |
+| `benches/` | block decks, `lane.tcl` (characterisation, calibration, training and the PRBS run), `term.tcl`, `logic.tcl`, the Icarus testbenches in `benches/logic/` and `crossed.toml` for `make crossed` |
 | `channel/` | bench channel description, Touchstone and ladder writer |
 | `model/` | link model, bit-exact equaliser, budget |
 | `scripts/` | netlisting, the device-kind check of the IP netlists and the synthesis check |
