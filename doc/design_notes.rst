@@ -276,7 +276,7 @@ The boost is set by gm × Rs of the pair, the product of a transistor figure
 and a res_high_po figure. At ss, −40 °C and high resistance both are high,
 and the front end boosts 16.1 dB at 500 MHz with a peak at 0.84 GHz, against
 9 ±1 dB (``frontend_ac`` deck, schematic, a one-time crossed-corner run;
-16.06 dB in run crossed-1).
+16.06 dB in run crossed-2).
 The input node stays flat, so the peak is the CTLE's own. Not fixed. A tail
 current from a constant-gm bias, with its resistor of res_high_po, would make
 the boost a resistor ratio.
@@ -285,7 +285,7 @@ the boost a resistor ratio.
 -----------------------------------------
 At ss, −40 °C and 1.71 V the comparator decides 1 mV in 0.90 ns at the
 replica's 1.01 V common mode, against the 0.8 ns budget at ss (``cmp_decide``
-deck, schematic, a one-time crossed-corner run). Run crossed-1 gives
+deck, schematic, a one-time crossed-corner run). Run crossed-2 gives
 0.896 ns, and the equaliser, which shorts the hold pair, opens 0.828 ns after
 the compare edge there (note 3.20). Not fixed.
 
@@ -337,28 +337,28 @@ schematic, 8 ``pd`` toggles).
 
 3.20 Crossed corners
 --------------------
-``make crossed`` ran the block benches once outside CI (run crossed-1,
-schematic, 2026-12-20): ``cmp_decide``, ``clock_hold``, ``term`` and
-``model`` at ss, 1.71 V, −40 °C; ff, 1.71 V, 105 °C; ss, 1.71 V, 105 °C with
-low resistors and capacitors; and ff, 1.89 V, −40 °C with high ones.
+``make crossed`` ran the block benches once outside CI (run crossed-2,
+schematic, 2026-12-20, with the benches of run lane-ci5): ``cmp_decide``,
+``clock_hold``, ``term`` and ``model`` at ss, 1.71 V, −40 °C; ff, 1.71 V,
+105 °C; ss, 1.71 V, 105 °C with low resistors and capacitors; and ff, 1.89 V,
+−40 °C with high ones. An earlier run, crossed-1, gave the same block
+figures.
 
 Three crossings hold. The termination calibrates at 1.1, 1.2 and 1.3 V,
 94.6 to 103.0 Ω with return loss −18.7 dB or better. The clock deck meets
 its gaps with the equaliser pulse whole while ``pd`` toggles (0.986 to
 0.992), and the comparator decides 1 mV in 0.41 to 0.70 ns, before the
 equaliser opens 0.83 to 0.88 ns after the compare edge. The model trains the
-logic to FROZEN in 18.22 to 24.11 µs with timing margins of 0.238, 0.254 and
-0.184 UI. The ADC thresholds miss by 33.5 mV at ff and 105 °C and by 3.8 mV
+logic to FROZEN in 18.22 µs with timing margins of 0.256, 0.253 and
+0.198 UI. The ADC thresholds miss by 33.5 mV at ff and 105 °C and by 3.8 mV
 at ss with low resistors; they are 0.54 mV off at ff with high resistors.
-That run's ``model`` bench placed the ``th_memory`` pattern with a nominal
-0.5 ns hold delay (note 5.6), which moves the fitted residue and the margins
-that rest on it.
 
 ss at −40 °C does not work. The track switch, an lvt nfet and a pfet at the
 1.0 V hold common mode, has little gate drive when cold at 1.71 V: in one
 tracking window the clock deck's step covers a fraction of its way, so its
-measure spans later cycles and reads 6.2 ns, and the held samples keep 78 %
-of the previous symbol (``th_memory``), which the model refuses to fit. The
+measure spans later cycles and reads 6.2 ns; the equaliser switch, built
+the same way, leaves 79 % of the held voltage (``th_memory``), and the model
+refuses the fit. The
 comparator decides 1 mV in 0.896 ns while the equaliser opens at 0.828 ns,
 the CTLE boosts 16.06 dB (note 3.13), the ADC thresholds are 43.8 mV off, and
 at a 1.1 V pad common mode both calibration searches end on code 63, so the

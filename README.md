@@ -136,7 +136,7 @@ ADC input at tt, transistors against the model, is in `doc/eye_tt.png`.
 `make crossed` runs the block benches once outside CI at four crossings of
 the specification's ranges (`benches/crossed.toml`): ss at 1.71 V and −40 °C;
 ff at 1.71 V and 105 °C; ss at 105 °C with low resistors and capacitors; ff
-at −40 °C with high ones. In run crossed-1 (schematic, design note 3.20)
+at −40 °C with high ones. In run crossed-2 (schematic, design note 3.20)
 the last three hold, except the ADC thresholds at the calibrated code
 (33.5 mV off at ff and 105 °C, 3.8 mV at ss with low resistors). ss at
 −40 °C does not work: the track switches have too little gate drive at the
