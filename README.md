@@ -203,7 +203,8 @@ make test
 ```
 
 `make lane CORNER=ss` runs another corner. `make crossed` runs the block
-benches at the crossed corners, outside CI. `make synth` runs Yosys on
+benches at the crossed corners, outside CI, and exits non-zero while a
+crossing fails, as ss at −40 °C does now. `make synth` runs Yosys on
 rx_logic and fails on any latch or warning. `tclsh benches/logic.tcl` runs the
 logic bench outside signoff. `.ci/run` runs the tests and then `signoff run` on
 each configuration in `signoff/`. `make plots` writes the two PNGs in `doc/`
