@@ -93,7 +93,10 @@ for its CPU time. The whole `.ci/run` took 43 minutes on 8 cores, against the
 30-minute aim, and signoff's runs added up to about 293 job-minutes, 173 of
 them in the `term` bench, whose 39 replica runs (three common modes at each
 corner and 30 mismatch samples) take 1.5 to 6 minutes each. This is open
-(design notes 2.12 and 5.6).
+(design notes 2.12 and 5.6). A second run of the same benches after the
+documents changed (run `lane-ci6`) gave every figure above again, with the
+lane transient at 858 to 891 s (5.96 to 6.19 s a bit) and `.ci/run` at 52
+minutes on the same machine.
 
 The termination is calibrated at each input common mode as the lane would be
 in the field. The codes and figures of the `term` bench are listed below
