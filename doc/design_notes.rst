@@ -135,7 +135,8 @@ neither is used.
 With ``trtol=20`` and the comparator clocked every second clk62 cycle, one
 decision far from the crossing came out on the wrong side at tt (code 55
 with ``cal_swap``, run lane-ci3); the logic's search did not visit it. Two
-ways out were tried in design runs. Clocking the comparator once a step, for
+ways out were tried in design runs on the schematic (2026-12-20, replica
+decks of run lane-ci3 and of run lane-ci4, which was stopped, rerun alone). Clocking the comparator once a step, for
 one clk62 cycle after five of settling, at the same tolerance put six
 decisions on the wrong side, one with 131 mV at the comparator's input, so
 that tolerance lets the regeneration go either way after a long quiet
@@ -479,17 +480,19 @@ iterations a time point once the clocks run.
 
 5.6 Block decks repeated in every bench
 ---------------------------------------
-In run ``lane-ci2`` the ``lane`` and ``model`` benches each ran the clock
-deck, 84 ns of four track-and-holds with 28 comparators on Sparse 1.3 with
-a 10 ps step cap, which took 11.7 CPU minutes at ss of a 17.7-minute
-``model`` bench. That deck is now a bench of its own, ``clock_hold``, once
-a corner, on KLU with a 25 ps cap: 3.9 minutes at ss with the same hold
-instant to 0.1 ps. The lane and model benches run it to 12 ns only, for the
+With the benches of run ``lane-ci2`` the ``lane`` and ``model`` benches
+each ran the clock deck, 84 ns of four track-and-holds with 28 comparators
+on Sparse 1.3 with a 10 ps step cap, which took 11.7 CPU minutes of a
+17.7-minute ``model`` bench at ss (design run on the schematic,
+2026-12-20). That deck is now a bench of its own, ``clock_hold``, once a
+corner, on KLU with a 25 ps cap: 3.9 minutes at ss with the same hold
+instant to 0.1 ps (design run, schematic). The lane and model benches run it to 12 ns only, for the
 hold instant (about a minute). Taking the hold instant from the
 ``th_memory`` deck instead, with a nominal 0.5 ns to place that deck's
 pattern, moved its holds 74 ps along the pulse at tt, and the fitted
 residue then missed the lane's held samples by 28.25 mV RMS against 9.91 mV
-(run lane-ci3), so the pattern is placed with the measured delay again. The
+(runs lane-ci3 and lane-ci2, schematic), so the pattern is placed with the
+measured delay again. The
 front end's compression sweep takes 20 mV steps, the offset deck runs on
 KLU, and a mismatch sample of the ``term`` bench judges the calibrated code
 alone, without the mid code and range-end cases.
