@@ -136,17 +136,18 @@ With ``trtol=20`` and the comparator clocked every second clk62 cycle, one
 decision far from the crossing came out on the wrong side at tt (code 55
 with ``cal_swap``, run lane-ci3); the logic's search did not visit it. Two
 ways out were tried in design runs on the schematic (2026-12-20, replica
-decks of run lane-ci3 and of run lane-ci4, which was stopped, rerun alone). Clocking the comparator once a step, for
-one clk62 cycle after five of settling, at the same tolerance put six
-decisions on the wrong side, one with 131 mV at the comparator's input, so
-that tolerance lets the regeneration go either way after a long quiet
-reset. At the default tolerance once a step, every decision lay on its side
-at tt, ss and ff and tt and ff ran in 90 to 123 s, but ss took 783 s: in the
-quiet reset the comparator's floating tail node drifts, and ngspice took
-16 ps steps at 24 iterations each (72,651 time points). Gear integration
-took 20 s at ff and more than 5 minutes at tt and ss. The clock and the
-tolerance stay as they were, and the stray decision is an open weakness of
-the deck, listed with the time of ``.ci/run`` in the pending list.
+decks of run lane-ci3 and of run lane-ci4, which was stopped, rerun alone).
+Clocking the comparator once a step, for one clk62 cycle after five of
+settling, at the same tolerance put six decisions on the wrong side, one
+with 131 mV at the comparator's input, so that tolerance lets the
+regeneration go either way after a long quiet reset. At the default
+tolerance once a step, every decision lay on its side at tt, ss and ff and
+tt and ff ran in 90 to 123 s, but ss took 783 s: in the quiet reset the
+comparator's floating tail node drifts, and ngspice took 16 ps steps at 24
+iterations each (72,651 time points). Gear integration took 20 s at ff and
+more than 5 minutes at tt and ss. The clock and the tolerance stay as they
+were, and the stray decision is an open weakness of the deck, listed with
+the time of ``.ci/run`` in the pending list.
 
 3 Converter
 ===========
