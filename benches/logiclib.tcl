@@ -65,7 +65,7 @@ proc logic_check_codes {path} {
 }
 
 proc logic_check_table {path} {
-    return [logic_check_lines $path {^[01]$} 128 "decision table"]
+    return [logic_check_lines $path {^[01x]$} 128 "decision table"]
 }
 
 # ------------------------------------------------------------------------------

@@ -10,49 +10,60 @@ if {![llength [info procs spice_problem]]} {
 # ------------------------------------------------------------------------------
 # Calibration timing (ns), as the logic drives the replica
 # ------------------------------------------------------------------------------
-# cal_clk is clk62/2. A step changes cal_code or cal_swap on a rising edge of
-# cal_clk, lets two more rising edges settle the replica, decides on the third
-# and reads cal_out two clk62 cycles after it, on the edge that starts the next
-# step.
+# As rx_termcal_fsm drives the replica: CAL raises cal_en with mid code and
+# no swap, and a step lasts eight clk62 cycles (16 ns), phases 0 to 7.
+# cal_clk is phase[0], so it rises 16 ns into the step and every 32 ns after.
+# Two rising edges settle the replica, the third (80 ns) decides, and cal_out
+# is read at the end of phase 6 (112 ns), here 2 ns before that edge. The
+# next code comes with phase 0 of the next step, as cal_clk falls.
 set term_clk_ns    32.0
 set term_step_ns   [expr {4 * $term_clk_ns}]
-set term_start_ns  320.0     ;# cal_en high at 20 ns, follower and sinks settled
+set term_start_ns  20.0      ;# cal_en rises, the first step starts
 set term_edge_ns   0.1
-set term_read_ns   [expr {3 * $term_clk_ns + 30.0}]
+set term_read_ns   [expr {3.5 * $term_clk_ns - 2.0}]
+set term_steps     12        ;# six bits, without and with cal_swap
+
+# ------------------------------------------------------------------------------
+# The logic's search
+# ------------------------------------------------------------------------------
+# One step of rx_termcal_fsm's binary search. STATE is {swap code bit found};
+# LEVEL is the decision read at that code (1: the replica reads above rref).
+# Swap 0 keeps a code that reads 1, swap 1 one that reads 0; the next code
+# sets the next lower bit on what was kept, and after bit 0 of swap 0 the
+# swapped search starts again at mid code. Returns the next state.
+proc search_step {state level} {
+    lassign $state swap code bit found
+    if {$level == !$swap} {
+        set found $code
+    }
+    if {$bit > 0} {
+        incr bit -1
+        return [list $swap [expr {$found | (1 << $bit)}] $bit $found]
+    }
+    return [list 1 32 5 0]
+}
 
 # ------------------------------------------------------------------------------
 # Replica decision deck
 # ------------------------------------------------------------------------------
-# PWL of one logic output (ns): LEVELS holds the level of each step
-proc step_pwl {levels vdd} {
-    global term_start_ns term_step_ns term_edge_ns
-    set now [lindex $levels 0]
-    set points [list 0 [expr {$now * $vdd}]]
-    for {set k 1} {$k < [llength $levels]} {incr k} {
-        set next [lindex $levels $k]
-        if {$next == $now} continue
-        set t [expr {$term_start_ns + $k * $term_step_ns}]
-        lappend points [format %.3fn $t] [expr {$now * $vdd}] \
-            [format %.3fn [expr {$t + $term_edge_ns}]] [expr {$next * $vdd}]
-        set now $next
-    }
-    return "PWL([join $points { }])"
-}
-
 # Deck body after the title, header and cell lines. COMMON is the bench
 # transmitter's common mode (V), OFFSET a voltage in series with the
 # comparator's positive input for design checks (V, 0 in the bench).
+# The transient follows the logic's search in its own control loop: it stops
+# at each step's read and prints the decision, resumes to the start of the
+# next step, applies the code that the search gives and resumes, so it runs
+# the twelve steps that the logic takes and no others.
 proc replica_deck {vdd {common 1.2} {offset 0}} {
-    global term_start_ns term_step_ns term_clk_ns term_edge_ns term_read_ns
-    set codes {}
-    set swaps {}
-    foreach swap {0 1} {
-        for {set code 0} {$code < 64} {incr code} {
-            lappend codes $code
-            lappend swaps $swap
+    global term_start_ns term_step_ns term_clk_ns term_edge_ns term_read_ns term_steps
+    set reads {}
+    set applies {}
+    for {set k 0} {$k < $term_steps} {incr k} {
+        set start [expr {$term_start_ns + $k * $term_step_ns}]
+        lappend reads [expr {$start + $term_read_ns}]
+        if {$k > 0} {
+            lappend applies $start
         }
     }
-    set stop_ns [expr {$term_start_ns + 128 * $term_step_ns}]
 
     set body "\n* supply\nvsupply  vdd 0 {vdd}\n"
     append body "\n* bench transmitter, idle, 50 ohm a side, 250 fF pads\n"
@@ -66,17 +77,16 @@ proc replica_deck {vdd {common 1.2} {offset 0}} {
         append body "vtc$b     tcs$b 0 [expr {$b == 5 ? "{vdd}" : 0}]\nrtc$b     tcs$b tc$b 100\n"
     }
 
-    append body "\n* logic outputs, 100 ohm and 100 ps edges\n"
-    append body "ven      ens 0 PWL(0 0 20n 0 20.1n {vdd})\nren      ens cal_en 100\n"
-    append body "vswap    swaps 0 [step_pwl $swaps $vdd]\nrswap    swaps cal_swap 100\n"
+    # The search starts at mid code without swap; the control loop below
+    # alters these sources at each read.
+    append body "\n* logic outputs, 100 ohm; cal_swap and cal_code set by the search\n"
+    append body "ven      ens 0 PWL(0 0 [format %.3fn $term_start_ns] 0 [format %.3fn [expr {$term_start_ns + $term_edge_ns}]] {vdd})\n"
+    append body "ren      ens cal_en 100\n"
+    append body "vswap    swaps 0 0\nrswap    swaps cal_swap 100\n"
     for {set b 0} {$b < 6} {incr b} {
-        set bits {}
-        foreach code $codes {
-            lappend bits [expr {($code >> $b) & 1}]
-        }
-        append body "vcode$b   codes$b 0 [step_pwl $bits $vdd]\nrcode$b   codes$b cal_code$b 100\n"
+        append body "vcode$b   codes$b 0 [expr {$b == 5 ? "{vdd}" : 0}]\nrcode$b   codes$b cal_code$b 100\n"
     }
-    append body "vclk     clks 0 PULSE(0 {vdd} [format %.3fn $term_start_ns] [format %.3fn $term_edge_ns]"
+    append body "vclk     clks 0 PULSE(0 {vdd} [format %.3fn [expr {$term_start_ns + $term_clk_ns / 2}]] [format %.3fn $term_edge_ns]"
     append body " [format %.3fn $term_edge_ns] [format %.3fn [expr {$term_clk_ns / 2 - $term_edge_ns}]] [format %.3fn $term_clk_ns])\n"
     append body "rclk     clks cal_clk 100\n"
     foreach node {cal_en cal_swap cal_code0 cal_code1 cal_code2 cal_code3 cal_code4 cal_code5 cal_clk} {
@@ -98,24 +108,45 @@ proc replica_deck {vdd {common 1.2} {offset 0}} {
     # The idle SR latch is bistable, so its operating point gets a start.
     append body ".nodeset v(cal_out)=0\n"
 
-    # The kit's body-resistor nodes in the large switches are stiff. With the
-    # default step control a run took about 600 CPU s at tt, and one clock
-    # pulse a step with it took 783 s at ss (design note 2.12). trtol=20 put
-    # one decision far from the crossing on the wrong side at tt (code 55
-    # with cal_swap), which the logic's search did not visit.
-    # Out of CAL the sink and follower nodes float, and 1 Tohm to ground gives
-    # the operating point a path. Gmin and source stepping fail at some corners
-    # where the transient operating point converges, so that is used directly.
-    append body "\n.options klu trtol=20 rshunt=1e12\n.options optran 0 0 0 100p 2n 0\n"
-    append body ".tran 0.5n [format %.3fn $stop_ns] 0 5n\n"
+    # The trapezoidal rule crawls through the comparator's quiet clock phases:
+    # at 2 to 9 ps steps while its discharged nodes ring in evaluation, and at
+    # 2.8 ps while its floating tail drifts in reset. Gear integration takes
+    # them at the default tolerances; trtol=20 and chgtol=1e-13 were as fast
+    # and put decisions 1 to 40 mV from the comparator's threshold on the
+    # wrong side (design note 2.13).
+    # Out of CAL the sink and follower nodes float. 1 Gohm from every node to
+    # ground (under 2 nA, against the replica's tens of uA) gives the
+    # operating point a path, and source stepping finds it where the
+    # transient ramp under Gear stalled (ff, 1.3 V); the ramp stays as the
+    # last resort.
+    append body "\n.options klu method=gear rshunt=1e9\n.options optran 0 0 0 100p 2n 0\n"
+    # The run ends 2 ns after the last read, so that read is a stop like the
+    # others and not the end of the analysis.
+    append body ".tran 0.5n [format %.3fn [expr {[lindex $reads end] + 2.0}]] 0 5n\n"
     append body ".save v(cal_out)\n"
-    append body ".control\nset num_threads=1\nrun\nlinearize v(cal_out)\n"
-    append body "let k = 0\nwhile k < 128\n"
-    append body "  let index = floor(([format %.6e [expr {$term_start_ns * 1e-9}]] + k*[format %.6e [expr {$term_step_ns * 1e-9}]]"
-    append body " + [format %.6e [expr {$term_read_ns * 1e-9}]])/0.5e-9 + 0.5)\n"
-    append body "  let level = v(cal_out)\[index\]\n"
-    append body "  echo \"decision \$&k \$&level\"\n"
-    append body "  let k = k + 1\nend\n"
+    append body ".control\nset num_threads=1\n"
+    foreach time [lsort -real [concat $reads $applies]] {
+        append body "stop when time = [format %.3fn $time]\n"
+    }
+    # the logic's search, as search_step above
+    append body "let swap = 0\nlet code = 32\nlet bit = 5\nlet found = 0\n"
+    append body "run\nlet k = 0\nwhile k < $term_steps\n"
+    append body "  let level = v(cal_out)\[length(v(cal_out)) - 1\]\n"
+    append body "  echo \"decision \$&k \$&swap \$&code \$&level\"\n"
+    append body "  let keep = level gt [expr {$vdd / 2.0}]\n"
+    append body "  if swap = 1\n    let keep = level lt [expr {$vdd / 2.0}]\n  end\n"
+    append body "  if keep\n    let found = code\n  end\n"
+    append body "  if bit > 0\n    let bit = bit - 1\n    let code = found + 2^bit\n"
+    append body "  else\n    let swap = 1\n    let code = 32\n    let bit = 5\n    let found = 0\n  end\n"
+    append body "  let k = k + 1\n"
+    append body "  if k < $term_steps\n"
+    append body "    resume\n"
+    append body "    let b = 0\n    while b < 6\n"
+    append body "      let level = $vdd*(floor(code/2^b) - 2*floor(code/2^(b + 1)))\n"
+    append body "      alter vcode\$&b dc = \$&level\n"
+    append body "      let b = b + 1\n    end\n"
+    append body "    let level = $vdd*swap\n    alter vswap dc = \$&level\n"
+    append body "    resume\n  end\nend\n"
     append body "rusage all\nquit\n.endc\n.end\n"
     return $body
 }
@@ -123,65 +154,84 @@ proc replica_deck {vdd {common 1.2} {offset 0}} {
 # ------------------------------------------------------------------------------
 # Decisions
 # ------------------------------------------------------------------------------
-# The 128 decisions of an ngspice output, in table order: a list of 0 and 1.
-# Every step must be printed exactly once, at a logic level.
+# The decision table of an ngspice output: 128 entries in table order
+# (64 * swap + code), 0 or 1 where the search read the replica and x where it
+# did not. Every step must be printed once, at a logic level, at the code and
+# swap that the logic's search gives after the decisions before it.
 proc parse_decisions {output vdd} {
-    set found [dict create]
+    global term_steps
+    set steps [dict create]
     foreach line [split $output "\n"] {
-        if {![regexp {^\s*decision\s+(\S+)\s+(\S+)\s*$} $line -> index level]} continue
-        if {![string is integer -strict $index] || $index < 0 || $index > 127} {
-            fail "decision line with step '$index'"
+        if {![regexp {^\s*decision\s} $line]} continue
+        if {![regexp {^\s*decision\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> step swap code level]} {
+            fail "unreadable decision line '$line'"
+        }
+        if {![string is integer -strict $step] || $step < 0 || $step >= $term_steps} {
+            fail "decision line with step '$step'"
+        }
+        if {[dict exists $steps $step]} {
+            fail "decision $step printed twice"
         }
         if {![is_number $level]} {
-            fail "decision $index is not a number: $level"
-        }
-        if {[dict exists $found $index]} {
-            fail "decision $index printed twice"
+            fail "decision $step is not a number: $level"
         }
         if {$level > 0.8 * $vdd} {
-            dict set found $index 1
+            set bit 1
         } elseif {$level < 0.2 * $vdd} {
-            dict set found $index 0
+            set bit 0
         } else {
-            fail "decision $index at $level V, no logic level"
+            fail "decision $step at $level V, no logic level"
         }
+        dict set steps $step [list $swap $code $bit]
     }
-    set decisions {}
-    for {set index 0} {$index < 128} {incr index} {
-        if {![dict exists $found $index]} {
-            fail "no decision for step $index"
+    set decisions [lrepeat 128 x]
+    set state {0 32 5 0}
+    for {set step 0} {$step < $term_steps} {incr step} {
+        if {![dict exists $steps $step]} {
+            fail "no decision for step $step"
         }
-        lappend decisions [dict get $found $index]
+        lassign [dict get $steps $step] swap code bit
+        lassign $state want_swap want_code
+        if {$swap ne $want_swap || $code ne $want_code} {
+            fail "step $step read swap $swap code $code, the logic's search reads swap $want_swap code $want_code"
+        }
+        lset decisions [expr {64 * $swap + $code}] $bit
+        set state [search_step $state $bit]
     }
     return $decisions
 }
 
-# Table of the interface: 128 lines, each 0 or 1
+# Table of the interface: 128 lines, each 0, 1 or x (not read)
 proc write_decisions {path decisions} {
-    if {[llength $decisions] != 128 || [regexp {[^01]} [join $decisions ""]]} {
-        fail "a decision table needs 128 values of 0 or 1"
+    if {[llength $decisions] != 128 || [regexp {[^01x]} [join $decisions ""]]} {
+        fail "a decision table needs 128 values of 0, 1 or x"
     }
     spit $path "[join $decisions \n]\n"
 }
 
 proc read_decisions {path} {
     set text [slurp $path]
-    if {![regexp {^([01]\n){128}$} $text]} {
-        fail "$path is not 128 lines of 0 or 1"
+    if {![regexp {^([01x]\n){128}$} $text]} {
+        fail "$path is not 128 lines of 0, 1 or x"
     }
     return [split [string trimright $text \n] \n]
 }
 
 # The code that the logic's binary search finds on one half of the table:
 # the highest code whose decision says 'more legs' (swap 0: 1, swap 1: 0).
+# A step onto an entry that was not read fails.
 proc search_code {decisions swap} {
-    set found 0
-    for {set bit 5} {$bit >= 0} {incr bit -1} {
-        set code [expr {$found | (1 << $bit)}]
+    set state [list $swap 32 5 0]
+    for {set step 0} {$step < 6} {incr step} {
+        lassign $state - code bit found
         set level [lindex $decisions [expr {64 * $swap + $code}]]
-        if {$level == !$swap} {
-            set found $code
+        if {$level ni {0 1}} {
+            fail "the search reads swap $swap code $code, which the table does not hold"
         }
+        set state [search_step $state $level]
+    }
+    if {$level == !$swap} {
+        return $code
     }
     return $found
 }

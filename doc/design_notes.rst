@@ -145,9 +145,48 @@ tolerance once a step, every decision lay on its side at tt, ss and ff and
 tt and ff ran in 90 to 123 s, but ss took 783 s: in the quiet reset the
 comparator's floating tail node drifts, and ngspice took 16 ps steps at 24
 iterations each (72,651 time points). Gear integration took 20 s at ff and
-more than 5 minutes at tt and ss. The clock and the tolerance stay as they
-were, and the stray decision is an open weakness of the deck, listed with
-the time of ``.ci/run`` in the pending list.
+more than 5 minutes at tt and ss. The clock and the tolerance stayed as
+they were until the deck that follows the search (note 2.13).
+
+2.13 Replica deck follows the logic's search
+--------------------------------------------
+The deck that decided all 128 entries of the table ran 16.7 µs of replica
+time, and 39 of them took 173 of about 293 job-minutes of ``.ci/run`` (run
+lane-ci5). The logic reads twelve entries, six bits without and six with
+``cal_swap``, so the deck now follows its search in one transient: ngspice
+stops at each step's read, the control script works out the next code as
+rx_termcal_fsm does, applies it at the start of the next step and resumes.
+Entries not read are written as ``x``; the bench checks that every step
+read the entry that the logic's search gives after the decisions before it,
+and the Icarus testbench fails if the logic reads an ``x``. The steps take
+the logic's own timing from the rise of ``cal_en``: ``cal_clk`` from the
+second clk62 cycle, the decision on the third edge of a step and the read
+at the end of phase 6. The old deck let the replica settle for 300 ns and
+clocked the comparator from there, which the logic does not do. The run is
+1.54 µs long.
+
+Under the sign-off's start-up file (HSPICE compatibility, which the kit's
+models need) the twelve steps still took 5 to 660 s with trapezoidal
+integration in design runs on the schematic (2026-12-20, the term bench's
+30 tt mismatch samples). The time went into the comparator's quiet clock
+phases: in evaluation its discharged tail and drain nodes made the
+trapezoidal rule ring at 2 to 9 ps steps, and in reset its floating tail
+node, drifting up through the input pair, held the step at 2.8 ps for the
+whole phase; a 300 ns reset before the first step took 10 minutes in two
+samples. ``trtol=20`` and ``chgtol=1e-13`` each took every run under 7 s
+but put decisions on the wrong side, by 1.1 mV at tt with no mismatch and
+by up to 40 mV at ff. ``xmu=0.3`` took up to 356 s on the logic's timing and
+at ss stopped on a time step too small in a pad diode. Gear integration at
+the default tolerances took 6.6 to 46 s on the slowest of these cases and
+gave the same decisions as ``xmu=0.3`` where both ran, and the deck uses it.
+
+The decisions were held against the replica's operating points, code by
+code, with the comparator's input difference read from each: with no
+mismatch the crossings lie at codes 32.45, 39.9 and 25.9 at tt, ss and ff,
+and the searches end within one code of them. Decisions within 1 to 2 mV
+of the comparator's threshold came out differently under the trapezoidal
+rule, ``xmu=0.3`` and Gear in some mismatch samples, so the calibrated code
+carries one code of numerical spread.
 
 3 Converter
 ===========

@@ -53,9 +53,10 @@ module tb_lane;
   // ---------------------------------------------------------------------------
   // Files
   // ---------------------------------------------------------------------------
-  // one digit a line from 0 to top, nothing else
+  // one digit a line from 0 to top, nothing else; with unread_ok also 'x',
+  // read as -1
   task automatic read_digits(input string name, input string what, input int top,
-                             output int count, inout int values []);
+                             input bit unread_ok, output int count, inout int values []);
     int    handle;
     string line;
     handle = $fopen(name, "r");
@@ -63,22 +64,22 @@ module tb_lane;
     count = 0;
     while ($fgets(line, handle)) begin
       if (line.len() > 0 && line[line.len()-1] == "\n") line = line.substr(0, line.len() - 2);
-      if (line.len() != 1 || line[0] < "0" || line[0] > "0" + top)
+      if (line.len() != 1 || ((line[0] < "0" || line[0] > "0" + top) && !(unread_ok && line[0] == "x")))
         fatal({"line '", line, "' of ", what, " ", name, " is not a value from 0 to ", $sformatf("%0d", top)});
       if (count == values.size()) fatal({"too many lines in ", what, " ", name});
-      values[count++] = line[0] - "0";
+      values[count++] = line[0] == "x" ? -1 : line[0] - "0";
     end
     $fclose(handle);
   endtask
 
   task automatic read_codes(input string name);
-    read_digits(name, "codes file", 7, code_count, code_file);
+    read_digits(name, "codes file", 7, 1'b0, code_count, code_file);
     if (code_count < 16) fatal({"fewer than 16 codes in ", name});
   endtask
 
   task automatic read_table(input string name);
     int lines;
-    read_digits(name, "decision table", 1, lines, table_bit);
+    read_digits(name, "decision table", 1, 1'b1, lines, table_bit);
     if (lines != 128) fatal({"decision table without 128 lines: ", name});
   endtask
 
@@ -180,8 +181,12 @@ module tb_lane;
     end
   end
 
-  // replica comparator: the table at cal_code and cal_swap, per cal_clk edge
+  // replica comparator: the table at cal_code and cal_swap, per cal_clk edge;
+  // an entry that the replica deck did not decide (x) can't be read
   always @(posedge cal_clk) begin
+    if (table_bit[{cal_swap, cal_code}] < 0)
+      fatal($sformatf("the logic reads the replica at cal_swap %0d cal_code %0d, which the table does not hold",
+                      cal_swap, cal_code));
     #1000 cal_out = table_bit[{cal_swap, cal_code}] != 0;
   end
 
