@@ -283,9 +283,12 @@ append body "cl_clk250 clk250 0 30f\n"
 # KLU factors the lane matrix about five times faster than Sparse 1.3, and the
 # deck runs no .noise, which KLU breaks. Without its own maximum, the .tran step
 # caps ngspice's time step at the 10 ps output grid, so the cap is set apart at
-# 25 ps, below the channel's shortest T-line delay (40 ps).
+# 25 ps, below the channel's shortest T-line delay (40 ps). The trapezoidal
+# rule stopped on a time step too small in a pad diode at ff with code 25
+# (run lane-ci7), so the deck integrates with Gear, as the replica deck does
+# (design note 5.7).
 append body "\n* supply energy over the compared symbols\n"
-append body ".options klu\n"
+append body ".options klu method=gear\n"
 append body ".tran [format %.3fn $step_ns] [format %.3fn $stop_ns] 0 25p\n"
 append body ".meas tran charge integ i(vsupply) from=[format %.4fn $window_from] to=[format %.4fn $window_to]\n"
 append body ".save [join $probes { }] i(vsupply)\n"

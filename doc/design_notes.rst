@@ -177,8 +177,12 @@ samples. ``trtol=20`` and ``chgtol=1e-13`` each took every run under 7 s
 but put decisions on the wrong side, by 1.1 mV at tt with no mismatch and
 by up to 40 mV at ff. ``xmu=0.3`` took up to 356 s on the logic's timing and
 at ss stopped on a time step too small in a pad diode. Gear integration at
-the default tolerances took 6.6 to 46 s on the slowest of these cases and
-gave the same decisions as ``xmu=0.3`` where both ran, and the deck uses it.
+the default tolerances took 5 to 30 s in most runs but still up to 506 s in
+one sample, and its transient ramp to the operating point stalled beyond 4
+minutes at ff with 1.3 V. With 1 GΩ from every node to ground in place of
+1 TΩ (under 2 nA a node, against the replica's tens of µA), source
+stepping finds the operating point in 2 s and the floating tail has a path:
+the slowest cases then took 6.6 to 28 s. The deck uses Gear and 1 GΩ.
 
 The decisions were held against the replica's operating points, code by
 code, with the comparator's input difference read from each: with no
@@ -536,6 +540,15 @@ measured delay again. The
 front end's compression sweep takes 20 mV steps, the offset deck runs on
 KLU, and a mismatch sample of the ``term`` bench judges the calibrated code
 alone, without the mid code and range-end cases.
+
+5.7 Lane transient stopped at ff
+--------------------------------
+With the replica deck of note 2.13 the calibration at ff picked code 25
+where the old deck had picked 26, and the lane transient at ff then
+stopped at 103 ns on a time step too small in a pad diode, under the
+trapezoidal rule with a 25 ps cap (run lane-ci7, schematic). The lane deck
+now integrates with Gear, as the replica deck does; the figures of the
+lane at every corner come from runs with Gear after it.
 
 6 Logic
 =======
