@@ -47,7 +47,7 @@ set step_ns     0.010    ;# linearised grid of the lane waveforms
 # ------------------------------------------------------------------------------
 # A deck is its title line, the corner header and cells, then its own body.
 # ngspice starts in the run folder, where the deck writes its data files.
-proc run_deck {name deck {extra {}} {may_fail {}}} {
+proc run_deck {name deck {extra {}} {may_fail {}} {problem_var {}}} {
     global work header netlist
     set lines [split $deck "\n"]
     set text [lindex $lines 0]\n
@@ -56,6 +56,10 @@ proc run_deck {name deck {extra {}} {may_fail {}}} {
         append text ".include \"$path\"\n"
     }
     append text [join [lrange $lines 1 end] "\n"]
+    if {$problem_var ne ""} {
+        upvar 1 $problem_var reported
+        return [run_ngspice [file join $work $name] deck $text $name $may_fail reported]
+    }
     return [run_ngspice [file join $work $name] deck $text $name $may_fail]
 }
 
@@ -283,19 +287,28 @@ append body "cl_clk250 clk250 0 30f\n"
 # KLU factors the lane matrix about five times faster than Sparse 1.3, and the
 # deck runs no .noise, which KLU breaks. Without its own maximum, the .tran step
 # caps ngspice's time step at the 10 ps output grid, so the cap is set apart at
-# 25 ps, below the channel's shortest T-line delay (40 ps). The trapezoidal
-# rule stopped on a time step too small in a pad diode at ff with code 25
-# (run lane-ci7), so the deck integrates with Gear, as the replica deck does
-# (design note 5.7).
+# 25 ps, below the channel's shortest T-line delay (40 ps). The deck runs
+# with the trapezoidal rule; a run that stops on a time step too small runs
+# again with Gear (design note 5.7).
 append body "\n* supply energy over the compared symbols\n"
-append body ".options klu method=gear\n"
+append body ".options klu\n"
 append body ".tran [format %.3fn $step_ns] [format %.3fn $stop_ns] 0 25p\n"
 append body ".meas tran charge integ i(vsupply) from=[format %.4fn $window_from] to=[format %.4fn $window_to]\n"
 append body ".save [join $probes { }] i(vsupply)\n"
 append body ".control\nset num_threads=1\nrun\nlinearize [join $probes { }]\n"
 append body "set wr_singlescale\nset wr_vecnames\nwrdata lane.txt [join $probes { }]\nrusage all\nquit\n.endc\n.end\n"
 
-set output [run_deck lane $body [list [file join $channel channel.spice] [file join $root spice bazora_lane.spice]]]
+set lane_includes [list [file join $channel channel.spice] [file join $root spice bazora_lane.spice]]
+set output [run_deck lane $body $lane_includes {} problem]
+set gear 0
+if {[regexp -nocase {timestep too small} $problem]} {
+    puts stderr "lane: the trapezoidal rule stopped ($problem); running again with Gear"
+    set gear 1
+    set output [run_deck lane [string map {".options klu\n" ".options klu method=gear\n"} $body] $lane_includes]
+} elseif {$problem ne ""} {
+    fail "ngspice reported on lane: $problem"
+}
+puts "lane_gear = $gear"
 set energy [energy_pj_bit [figure $output charge] $vdd $compared]
 # ngspice's analysis time is the wall time of its one thread, which stands for
 # CPU time when no more jobs run than there are cores

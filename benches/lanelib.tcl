@@ -203,8 +203,10 @@ proc spice_problem {output {may_fail {}}} {
 
 # Writes TEXT to NAME.sp in FOLDER, runs ngspice on it from that folder into
 # NAME.log and returns the log. A non-zero exit or a reported problem fails
-# the bench; WHAT names the deck in the message.
-proc run_ngspice {folder name text what {may_fail {}}} {
+# the bench; WHAT names the deck in the message. With PROBLEM_VAR, the name of
+# a variable of the caller, a reported problem is put there instead of failing
+# ("" when there is none); a non-zero exit still fails.
+proc run_ngspice {folder name text what {may_fail {}} {problem_var {}}} {
     set folder [file normalize $folder]
     file mkdir $folder
     spit [file join $folder $name.sp] $text
@@ -218,7 +220,10 @@ proc run_ngspice {folder name text what {may_fail {}}} {
         fail "ngspice failed on $what; see $log"
     }
     set problem [spice_problem $output $may_fail]
-    if {$problem ne ""} {
+    if {$problem_var ne ""} {
+        upvar 1 $problem_var reported
+        set reported $problem
+    } elseif {$problem ne ""} {
         fail "ngspice reported on $what: $problem; see $log"
     }
     return $output

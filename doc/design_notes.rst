@@ -541,14 +541,21 @@ front end's compression sweep takes 20 mV steps, the offset deck runs on
 KLU, and a mismatch sample of the ``term`` bench judges the calibrated code
 alone, without the mid code and range-end cases.
 
-5.7 Lane transient stopped at ff
---------------------------------
-With the replica deck of note 2.13 the calibration at ff picked code 25
-where the old deck had picked 26, and the lane transient at ff then
-stopped at 103 ns on a time step too small in a pad diode, under the
-trapezoidal rule with a 25 ps cap (run lane-ci7, schematic). The lane deck
-now integrates with Gear, as the replica deck does; the figures of the
-lane at every corner come from runs with Gear after it.
+5.7 Lane transient stopped in a pad diode
+-----------------------------------------
+With the replica deck of note 2.13 the calibration picked codes 32, 40
+and 25 at tt, ss and ff where the old deck had picked 31, 42 and 26. The
+lane transient then stopped on a time step too small in a pad diode
+(rx_pad's ``pw2nd`` diode, 3e-23 s): at ff at 103 ns under the trapezoidal
+rule (run lane-ci7), and at ss at 151 ns under Gear (run lane-ci8), while
+the trapezoidal rule ran tt and ss and Gear ran tt and ff to the end. The
+kit's diode models report ``IKR too small - model effect disabled`` in
+every deck under the sign-off's start-up file; the cause is not found. The
+lane deck runs with the trapezoidal rule, and a run that stops on a time
+step too small runs once more with Gear; the bench prints ``lane_gear``
+(1 where Gear gave the figures), and ``lane_seconds`` counts that run
+alone. This costs the failed part of the first run, about 9 minutes at ff,
+and is open with the time of ``.ci/run``.
 
 6 Logic
 =======

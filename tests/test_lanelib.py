@@ -123,3 +123,14 @@ def test_run_ngspice_fails_on_an_error_or_a_failed_measure(tmp_path):
     assert done.returncode != 0 and "broken" in done.stderr
     missing = "missing\\nv1 a 0 2\\nr1 a 0 1k\\n.control\\nop\\nmeas dc x find v(nope) at=0\\n.endc\\n.end\\n"
     assert tcl(f'run_ngspice run missing "{missing}" missing', tmp_path).returncode != 0
+
+
+def test_run_ngspice_hands_a_problem_to_the_caller_when_asked(tmp_path):
+    missing = "missing\\nv1 a 0 2\\nr1 a 0 1k\\n.control\\nop\\nmeas dc x find v(nope) at=0\\n.endc\\n.end\\n"
+    done = value(f'run_ngspice run missing "{missing}" missing {{}} problem; set problem', tmp_path)
+    assert done != ""
+    deck = "divider\\nv1 a 0 2\\nr1 a b 1k\\nr2 b 0 3k\\n.control\\nop\\nprint v(b)\\n.endc\\n.end\\n"
+    assert value(f'run_ngspice run divider "{deck}" divider {{}} problem; string length $problem', tmp_path) == "0"
+    # a deck that ngspice can't read still fails
+    broken = "broken\\nv1 a 0 2\\nr1 a nowhere\\n.end\\n"
+    assert tcl(f'run_ngspice run broken "{broken}" broken {{}} problem', tmp_path).returncode != 0
