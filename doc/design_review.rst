@@ -281,9 +281,13 @@ hold node, belongs to the drawn sub-ADC and is entered with it.
        4.71 and 5.00 s a compared bit (run ``lane-ci5``), against 20 before.
        The whole ``.ci/run`` took 43 minutes on 8 cores in that run, not
        under 30: the ``term`` bench's 39 replica runs, three common modes at
-       each corner and 30 mismatch samples, take 173 of about 293
-       job-minutes (design notes 2.12 and 5.6). This is open and listed in
-       the pending list.
+       each corner and 30 mismatch samples, took 173 of about 293
+       job-minutes (design notes 2.12 and 5.6). The replica deck now
+       follows the logic's search (design note 2.13), and ``.ci/run`` took
+       21 and 31 minutes (runs ``lane-ci7`` and ``lane-ci8``), but both
+       failed on a time step too small in a pad diode in the lane
+       transient at one corner (design note 5.7). This is open and listed
+       in the pending list.
 
 5 Review of the track-and-hold equaliser
 ========================================

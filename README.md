@@ -89,14 +89,21 @@ follows the legs' switches as well (design notes, section 3).
 The lane transient took 688, 678 and 721 s at tt, ss and ff, 4.78, 4.71 and
 5.00 s a compared bit (`lane_seconds_per_bit`). These are ngspice's analysis
 times of the single-threaded run with no more jobs than cores, so they stand
-for its CPU time. The whole `.ci/run` took 43 minutes on 8 cores, against the
-30-minute aim, and signoff's runs added up to about 293 job-minutes, 173 of
-them in the `term` bench, whose 39 replica runs (three common modes at each
-corner and 30 mismatch samples) take 1.5 to 6 minutes each. This is open
-(design notes 2.12 and 5.6). A second run of the same benches after the
-documents changed (run `lane-ci6`) gave every figure above again, with the
-lane transient at 858 to 891 s (5.96 to 6.19 s a bit) and `.ci/run` at 52
-minutes on the same machine.
+for its CPU time. The whole `.ci/run` took 43 minutes on 8 cores in that run,
+and 173 of about 293 job-minutes went into the `term` bench's replica runs.
+
+Since then the replica deck follows the logic's own search, twelve steps at
+the logic's timing instead of all 128 table entries, and integrates with Gear
+(design note 2.13). The `term` bench's 30 mismatch samples then took about
+25 CPU minutes at tt instead of about 150 (design run on the schematic), and
+`.ci/run` took 21 and 31 minutes on 8 cores (runs `lane-ci7` and
+`lane-ci8`), with the termination rows met and every mismatch sample
+calibrated in both. Both runs failed, because with
+the new calibrated codes (32, 40 and 25 at tt, ss and ff) the lane transient
+stopped on a time step too small in a pad diode, at ff under the
+trapezoidal rule and at ss under Gear (design note 5.7). The lane deck now
+runs again with Gear where the trapezoidal rule stops; no `.ci/run` of that
+is recorded here yet, so the table above still quotes run `lane-ci5`.
 
 The termination is calibrated at each input common mode as the lane would be
 in the field. The codes and figures of the `term` bench are listed below
