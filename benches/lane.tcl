@@ -302,7 +302,9 @@ set lane_includes [list [file join $channel channel.spice] [file join $root spic
 set output [run_deck lane $body $lane_includes {} problem]
 set gear 0
 if {[regexp -nocase {timestep too small} $problem]} {
-    puts stderr "lane: the trapezoidal rule stopped ($problem); running again with Gear"
+    # The first run's log is replaced by the second; lane_gear says which
+    # rule gave the figures.
+    puts stderr "lane: the trapezoidal run stopped early at this corner; running again with Gear (design note 5.7)"
     set gear 1
     set output [run_deck lane [string map {".options klu\n" ".options klu method=gear\n"} $body] $lane_includes]
 } elseif {$problem ne ""} {
