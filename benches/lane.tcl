@@ -58,9 +58,9 @@ proc run_deck {name deck {extra {}} {may_fail {}} {problem_var {}}} {
     append text [join [lrange $lines 1 end] "\n"]
     if {$problem_var ne ""} {
         upvar 1 $problem_var reported
-        return [run_ngspice [file join $work $name] deck $text $name $may_fail reported]
+        set problem_var reported
     }
-    return [run_ngspice [file join $work $name] deck $text $name $may_fail]
+    return [run_ngspice [file join $work $name] deck $text $name $may_fail $problem_var]
 }
 
 proc deck {name} {
