@@ -47,15 +47,18 @@ Ecm    cm    0  vcm 0  1
 * inputs from a 70 ohm source about that common mode
 * phase 0 steps from -150 mV to +150 mV differential 0.75 ns into tracking,
 * after its equaliser has let go,
-* phases 1 and 2 hold +-300 mV, phase 3 ramps slowly
+* phases 1 and 2 hold +-300 mV, phase 3 makes the same step as phase 0 at
+* 1.35 V, the highest hold common mode, where the switch's body effect is
+* largest
 Vi0p   u0p cm  PWL(0 -0.075 6.5n -0.075 6.51n 0.075)
 Vi0n   u0n cm  PWL(0 0.075 6.5n 0.075 6.51n -0.075)
 Vi1p   u1p cm  0.15
 Vi1n   u1n cm  -0.15
 Vi2p   u2p cm  -0.15
 Vi2n   u2n cm  0.15
-Vi3p   u3p cm  PWL(0 -0.15 14n 0.15)
-Vi3n   u3n cm  PWL(0 0.15 14n -0.15)
+Vcm3   cm3   0  1.35
+Vi3p   u3p cm3  PWL(0 -0.075 9.5n -0.075 9.51n 0.075)
+Vi3n   u3n cm3  PWL(0 0.075 9.5n 0.075 9.51n -0.075)
 Ri0p   u0p in0p  70
 Ri0n   u0n in0n  70
 Ri1p   u1p in1p  70
@@ -71,6 +74,17 @@ Xth1   in1p in1n out1p out1n trk1 trkb1 eq1 eqb1 vdd vss  rx_th
 Xth2   in2p in2n out2p out2n trk2 trkb2 eq2 eqb2 vdd vss  rx_th
 Xth3   in3p in3n out3p out3n trk3 trkb3 eq3 eqb3 vdd vss  rx_th
 
+* phase 1's centre comparator decides 1 mV from its own held pair, its sign
+* flipping every cycle so that the latch switches at each compare edge
+Vd1p   ud1p cm  PWL(0 -0.0005 3.5n -0.0005 3.55n 0.0005 7.5n 0.0005 7.55n -0.0005)
+Vd1n   ud1n cm  PWL(0 0.0005 3.5n 0.0005 3.55n -0.0005 7.5n -0.0005 7.55n 0.0005)
+Rd1p   ud1p dec1p  70
+Rd1n   ud1n dec1n  70
+Cd1p   dec1p 0  1.17p
+Cd1n   dec1n 0  1.17p
+Cq13   q13  0  5f
+Cqb13  qb13 0  5f
+
 * ladder taps at 37.5 mV steps around the common mode
 Vlp3   lp3 cm  0.1125
 Vlp2   lp2 cm  0.075
@@ -80,7 +94,8 @@ Vlm1   lm1 cm  -0.0375
 Vlm2   lm2 cm  -0.075
 Vlm3   lm3 cm  -0.1125
 
-* seven comparators on every track-and-hold
+* seven comparators on every track-and-hold, but phase 1's centre one
+* decides the 1 mV pair above
 Xc00   out0p out0n lm3 lp3 cmp0 q00 qb00 vdd vss  rx_cmp
 Xc01   out0p out0n lm2 lp2 cmp0 q01 qb01 vdd vss  rx_cmp
 Xc02   out0p out0n lm1 lp1 cmp0 q02 qb02 vdd vss  rx_cmp
@@ -92,7 +107,7 @@ Xc06   out0p out0n lp3 lm3 cmp0 q06 qb06 vdd vss  rx_cmp
 Xc10   out1p out1n lm3 lp3 cmp1 q10 qb10 vdd vss  rx_cmp
 Xc11   out1p out1n lm2 lp2 cmp1 q11 qb11 vdd vss  rx_cmp
 Xc12   out1p out1n lm1 lp1 cmp1 q12 qb12 vdd vss  rx_cmp
-Xc13   out1p out1n l0  l0  cmp1 q13 qb13 vdd vss  rx_cmp
+Xc13   dec1p dec1n l0  l0  cmp1 q13 qb13 vdd vss  rx_cmp
 Xc14   out1p out1n lp1 lm1 cmp1 q14 qb14 vdd vss  rx_cmp
 Xc15   out1p out1n lp2 lm2 cmp1 q15 qb15 vdd vss  rx_cmp
 Xc16   out1p out1n lp3 lm3 cmp1 q16 qb16 vdd vss  rx_cmp
@@ -117,7 +132,7 @@ Xc36   out3p out3n lp3 lm3 cmp3 q36 qb36 vdd vss  rx_cmp
 * a 10 ps cap was needed against a time-step failure at 19 ns.
 * A run to 12 ns gives the hold instant alone, for the lane bench; the whole
 * run adds the pd toggles from 14 ns.
-.param tstop = 84n
+.param tstop = 80n
 .csparam tstop = {tstop}
 .options klu
 .tran 10p {tstop} 0 25p
@@ -151,7 +166,7 @@ foreach k 0 1 2 3
   meas tran gap_$k   trig v(trk$&other) val=$&half fall=1 td=$&rise_at targ v(trk$k) val=$&half rise=1 td=$&rise_at
   let missing = missing + (hold_$k = unset) + (track_$k = unset) + (gap_$k = unset)
 end
-if tstop < 80e-9
+if tstop < 14e-9
   if missing > 0
     echo "clock_hold_failed = $&missing"
     quit 1
@@ -183,21 +198,56 @@ foreach k 0 1 2 3
   let missing = missing + (open_$k = unset) + (ngap_$k = unset) + (pgap_$k = unset)
 end
 
-* tracking step to +150 mV: from whatever level v0 it starts at 6.5 ns, the
-* output crosses v0 + 20 % and v0 + 80 % of the way ln 4 time constants apart
-let t10 = unset
-let t90 = unset
-let v0 = unset
+* tracking step to +150 mV: from whatever level v0 it starts, the output
+* crosses v0 + 20 % and v0 + 80 % of the way ln 4 time constants apart
 let step0 = v(out0p) - v(out0n)
-meas tran v0 find step0 at=6.5n
-let level20 = v0 + 0.2 * (0.15 - v0)
-let level80 = v0 + 0.8 * (0.15 - v0)
-meas tran t10 when step0=$&level20 rise=1 td=6.5n
-meas tran t90 when step0=$&level80 rise=1 td=6.5n
-let missing = missing + (v0 = unset) + (t10 = unset) + (t90 = unset)
+let step3 = v(out3p) - v(out3n)
+foreach k 0 3
+  let step_at = (6.5 + $k) * 1e-9
+  let v0 = unset
+  let t10 = unset
+  let t90 = unset
+  meas tran v0 find step$k at=$&step_at
+  let level20 = v0 + 0.2 * (0.15 - v0)
+  let level80 = v0 + 0.8 * (0.15 - v0)
+  meas tran t10 when step$k=$&level20 rise=1 td=$&step_at
+  meas tran t90 when step$k=$&level80 rise=1 td=$&step_at
+  let missing = missing + (v0 = unset) + (t10 = unset) + (t90 = unset)
+  let tau_$k = (t90 - t10) / ln(4)
+end
+
+* 1 mV decision against the equaliser of the same phase: the latch output at
+* half supply, and the held pair of phase 1 once it has lost 1 % of its value.
+* The comparators' kick takes about 2.5 % at the compare edge, so the held
+* value is read 0.3 ns later and must lie within 5 % of the value at the edge.
+let out1 = v(out1p) - v(out1n)
+let margin = 1
+let slowest = 0
+let earliest = 1
+foreach n 1 2
+  let edge_at = (0.5 + 4 * $n) * 1e-9
+  let compare = unset
+  meas tran compare when v(cmp1)=$&half rise=1 td=$&edge_at
+  let decide = unset
+  let edge = unset
+  let held = unset
+  let shorted = unset
+  if compare > unset
+    let settled_at = compare + 0.3e-9
+    meas tran decide when v(q13)=$&half cross=1 td=$&compare
+    meas tran edge find out1 at=$&compare
+    meas tran held find out1 at=$&settled_at
+    let level = 0.99 * held
+    meas tran shorted when out1=$&level fall=1 td=$&settled_at
+  end
+  let missing = missing + (compare = unset) + (decide = unset) + (shorted = unset)
+  let missing = missing + (held < 0.1) + (abs(held - edge) > 0.05 * abs(edge))
+  let margin = min(margin, shorted - decide)
+  let slowest = max(slowest, decide - compare)
+  let earliest = min(earliest, shorted - compare)
+end
 
 * step across the hold instant, from 50 ps before trk leaves 90 % to 300 ps after
-let out1 = v(out1p) - v(out1n)
 let out2 = v(out2p) - v(out2n)
 let pre1 = unset
 let pre2 = unset
@@ -370,7 +420,12 @@ let eq_width_ns    = (eq_down - eq_up) * 1e9
 let eq_min_pulse_ns = eq_narrowest * 1e9
 let eq_gate_ratio  = eq_narrowest / (eq_down - eq_up)
 let clk250_missing = refs - ticks
-let track_tau_ns   = (t90 - t10) / ln(4) * 1e9
+let track_tau_ns   = max(tau_0, tau_3) * 1e9
+let track_tau_cm_ns = tau_0 * 1e9
+let track_tau_high_ns = tau_3 * 1e9
+let decide_margin_ps = margin * 1e12
+let decide_1mv_ns  = slowest * 1e9
+let eq_shorts_ns   = earliest * 1e9
 let pedestal_mv    = max(abs(post1 - pre1), abs(post2 - pre2)) * 1e3
 let track_error_mv = max(abs(pre1 - 0.3), abs(pre2 + 0.3)) * 1e3
 let held_error_mv  = max(abs(post1 - 0.3), abs(post2 + 0.3)) * 1e3
@@ -392,6 +447,11 @@ echo "skew_ps = $&skew_ps"
 echo "bbm_track_ps = $&bbm_track_ps"
 echo "bbm_reset_ps = $&bbm_reset_ps"
 echo "track_tau_ns = $&track_tau_ns"
+echo "track_tau_cm_ns = $&track_tau_cm_ns"
+echo "track_tau_high_ns = $&track_tau_high_ns"
+echo "decide_margin_ps = $&decide_margin_ps"
+echo "decide_1mv_ns = $&decide_1mv_ns"
+echo "eq_shorts_ns = $&eq_shorts_ns"
 echo "pedestal_mv = $&pedestal_mv"
 echo "track_error_mv = $&track_error_mv"
 echo "held_error_mv = $&held_error_mv"
