@@ -1,4 +1,4 @@
-front end response from source to CTLE output
+front end response from source to the hold capacitor
 * ==============================================================================
 * frontend_ac.sp  -  pads, termination and CTLE into their load
 * ==============================================================================
@@ -82,25 +82,31 @@ echo "ctle_vcm_shift_mv = $&ctle_vcm_shift_mv"
 alter Ivcm dc = 0
 
 * response, normalised to the incident wave
-* The file holds the response at a tracking hold capacitor, which is what
-* the comparators see, so the tracking switch is inside it. The CTLE's
-* figures are taken at its own output.
+* The file, the gain and the boost are taken at a tracking hold capacitor,
+* which is what the comparators see, so the tracking switch is inside them.
+* The bandwidth is the CTLE's own, at its output.
 ac dec 40 10meg 10g
 let h = (v(h0p) - v(h0n))/0.5
 wrdata frontend.txt h
-let hctle = (v(outp) - v(outn))/0.5
-let hmag = mag(hctle)
+let hmag = mag(h)
 meas ac hlow find hmag at=10meg
 meas ac hnyq find hmag at=500meg
-meas ac hpeak max hmag
 let ctle_dc_gain = hlow
 let ctle_boost_db = 20*log10(hnyq/hlow)
-let lim_peak = hpeak/sqrt(2)
-meas ac fbw when hmag=lim_peak fall=last
-let ctle_bw_ghz = fbw/1e9
 echo "ctle_dc_gain = $&ctle_dc_gain"
 echo "ctle_boost_db = $&ctle_boost_db"
+
+* the CTLE at its own output
+let hctle = mag((v(outp) - v(outn))/0.5)
+meas ac olow find hctle at=10meg
+meas ac onyq find hctle at=500meg
+meas ac hpeak max hctle
+let lim_peak = hpeak/sqrt(2)
+meas ac fbw when hctle=lim_peak fall=last
+let ctle_bw_ghz = fbw/1e9
+let ctle_out_boost_db = 20*log10(onyq/olow)
 echo "ctle_bw_ghz = $&ctle_bw_ghz"
+echo "ctle_out_boost_db = $&ctle_out_boost_db"
 
 * compression at 300 mV differential out
 dc Vdrive -1.6 1.6 0.02
