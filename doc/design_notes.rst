@@ -317,14 +317,16 @@ the replica output and read as a third of the input capacitance.
 
 3.13 CTLE boost at slow and cold
 --------------------------------
-The boost is set by gm × Rs of the pair, the product of a transistor figure
-and a res_high_po figure. At ss, −40 °C and high resistance both are high,
-and the front end boosts 16.1 dB at 500 MHz with a peak at 0.84 GHz, against
-9 ±1 dB (``frontend_ac`` deck, schematic, a one-time crossed-corner run;
-16.06 dB in run crossed-2).
-The input node stays flat, so the peak is the CTLE's own. Not fixed. A tail
-current from a constant-gm bias, with its resistor of res_high_po, would make
-the boost a resistor ratio.
+Run crossed-2 read 16.06 dB of boost at 500 MHz at ss, 1.71 V and −40 °C,
+with a peak at 0.84 GHz, against 9 ±1 dB. The figure was taken at the CTLE
+output, and the CTLE was not the cause. The transmission-gate track
+switches read 2.0 kΩ there at the 1.0 V hold common mode, so the hold
+capacitors hardly loaded the CTLE and its output peaked, while at the hold
+capacitor the front end was −3.9 dB at 500 MHz. With the track gates driven
+hard the same CTLE gives 9.0 dB (design review of the lane plan, findings
+after the corners, W1). A bootstrapped switch was built and not adopted
+(note 3.21), so the miss at slow and cold stays open, and the boost is now
+read at a tracking hold capacitor (note 3.23).
 
 3.14 Comparator decision at slow and cold
 -----------------------------------------
@@ -412,6 +414,114 @@ calibration picks gives 90.9 Ω. Not fixed; each is listed in the pending
 list. The track switch needs gate drive that follows its input (a
 bootstrapped switch) or a lower hold common mode, and the termination legs
 need more range at a high pad common mode when cold.
+
+3.21 Bootstrapped track switch not adopted
+------------------------------------------
+The transmission-gate track switch (lvt nfet 48 µm, pfet 96 µm) reads
+2.0 kΩ at the 1.0 V hold common mode at ss, 1.71 V and −40 °C, against
+101 Ω at tt, 152 Ω at ss and 44 Ω at ff, so tracking takes a time constant
+of about 2.4 ns in a window under 2 ns there, and the equaliser built the
+same way reads 1.75 kΩ (design review of the lane plan, findings after the
+corners, W1). With a fixed gate voltage neither device has overdrive when
+cold.
+
+A bootstrapped cell was built and run on the schematic. Each track switch
+was an lvt NMOS (48/0.15 µm) whose gate was driven from a 1.17 pF
+cap_mim_m3_1 boost capacitor, charged to vdd in hold and stacked on the
+input in tracking, so the gate stood 1.41 V above the input at ss. The
+equaliser was a switch of the same kind, bootstrapped from the hold pair
+through two 2 µm devices. Every oxide stays within vdd in this arrangement:
+the pass device to the gate has its own gate tied to the capacitor's bottom
+plate in tracking, the gate discharge runs through a cascode whose gate is
+at vdd, and the two PMOS devices on the top plate sit in an n-well tied to
+it. The terminal voltages were not read from a run. The cell met its block
+figures at ss, as listed below against the transmission gate (``clock_hold``
+deck, runs th-5 and th-6, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bootstrapped cell, ss
+     - transmission gate, ss
+   * - tracking time constant at the replica common mode (ns)
+     - 0.156
+     - 0.322
+   * - tracking time constant at 1.35 V (ns)
+     - 0.154
+     - 0.238
+   * - 1 mV decision to equaliser margin (ps)
+     - 229
+     - 41
+   * - pedestal (mV)
+     - 3.09
+     - 2.29
+
+At ss, 1.71 V and −40 °C the first sizing of the bootstrapped cell gave a
+tracking time constant of 0.138 ns and a margin of 149 ps (run th-1). In
+the whole lane at ss, however, the held samples lay 30.03 mV RMS from the
+model's against the 19 mV limit, with no bit errors in 144 bits, an eye
+agreement of 10.76 % and 17.31 pJ/bit (``lane`` bench, run th-4,
+schematic). The lane therefore keeps the transmission gate, and the
+tracking time constant at ss and slow and cold stays open.
+
+3.22 Bootstrapped switch lags the clock edges
+---------------------------------------------
+The bootstrapped switch turned on about 0.25 ns after its track clock at
+ss, because the capacitor's bottom plate must first rise to the input, and
+let go about 80 ps after it (hand netlist deck with 60 ps clock edges). The
+residue fit places the reconnection of the next phase at its clock edge and
+returned β = −1.022 and α₁ = 0.671, which the model refused (``model``
+bench at ss, run th-2). Refitting the same record with the reconnection 0.1
+to 0.35 ns after the edge gave β = −0.37 to −0.15 and 1.5 mV RMS after the
+terms. A half-size transmission gate in parallel made the pair reconnect on
+the edge, and the fit gave β = −0.577 and α₁ = 0.300 (run th-3), but the
+late hold instant remained, and the lane's sample error of note 3.21 is
+what is left. A bootstrap driver that turns on within a few tens of
+picoseconds, or a residue fit that takes both instants from the switch, is
+needed before the cell can replace the transmission gate.
+
+3.23 Front end read at the hold capacitor
+-----------------------------------------
+``ctle_boost_db`` and ``ctle_dc_gain`` are now taken at a tracking hold
+capacitor, where the comparators sample, while ``ctle_bw_ghz`` stays the
+CTLE's own at its output and ``ctle_out_boost_db`` gives the CTLE's boost
+there. With the transmission-gate switch at ss and mid code the front end
+boosts 7.24 dB at 500 MHz at the hold capacitor and the CTLE 8.74 dB at its
+output (design run of the ``frontend_ac`` deck with the sign-off corner
+header, schematic), so the tracking pole at ss takes 1.5 dB. For a
+bootstrapped switch an operating point can't charge the boost capacitor. The
+deck of run th-3 read the boost from a spare track-and-hold clocked for
+three periods and held each tracking gate at its input plus that boost
+through 1 MΩ from a bench source that follows the input. A 1 GΩ resistor
+left the gate only 1.01 V above its input at 105 °C through leakage, against
+a 1.33 V boost.
+
+3.24 Equaliser against a 1 mV decision
+--------------------------------------
+At locked ss the lane's latches switched up to 0.817 ns after the compare
+edge while the equaliser reached half-way at 0.830 ns, and the
+``decide_margin_ps`` of 343.7 came from a pattern that never sits near a
+threshold (design review of the lane plan, findings after the corners, W6).
+In the ``clock_hold`` deck the centre comparator of phase 1 now decides ±1
+mV from its own held pair, its sign flipping every cycle.
+``decide_margin_ps`` runs from its latch output at half supply to the moment
+phase 1's held pair has lost 1 % of its value. The held value is read 0.3 ns
+after the compare edge, because the comparators' kick takes about 2.5 % at
+the edge. With the transmission-gate equaliser the margin is 343 ps at tt,
+41 ps at ss and 493 ps at ff (run th-6, schematic), against 100 ps. The
+bootstrapped equaliser of note 3.21 opened about 0.24 ns after its clock,
+which gave 229 ps at ss without a change to rx_clkbuf.
+
+3.25 Clock deck run cost
+------------------------
+The deck now also steps phase 3 at 1.35 V, the highest hold common mode,
+where a bootstrapped switch is slowest, and ``track_tau_ns`` is the larger
+of the two steps. It stops at 80 ns, 4.9 ns after the last ``pd`` edge. A 50
+ps step cap saved 13 % and moved the 1 mV decision by 9 ps, so the 25 ps cap
+stays, and the 16 ``pd`` edges 65 ps apart are kept. At ss the deck took 202
+CPU s before and 179 s, with 197 s at tt and 201 s at ff after (runs th-0
+and th-6, schematic).
 
 4 Model and equaliser
 =====================
