@@ -489,13 +489,15 @@ CTLE's own at its output and ``ctle_out_boost_db`` gives the CTLE's boost
 there. With the transmission-gate switch at ss and mid code the front end
 boosts 7.24 dB at 500 MHz at the hold capacitor and the CTLE 8.74 dB at its
 output (design run of the ``frontend_ac`` deck with the sign-off corner
-header, schematic), so the tracking pole at ss takes 1.5 dB. For a
-bootstrapped switch an operating point can't charge the boost capacitor. The
-deck of run th-3 read the boost from a spare track-and-hold clocked for
-three periods and held each tracking gate at its input plus that boost
-through 1 MΩ from a bench source that follows the input. A 1 GΩ resistor
-left the gate only 1.01 V above its input at 105 °C through leakage, against
-a 1.33 V boost.
+header, schematic), so the tracking pole at ss takes 1.5 dB. In the
+``model`` bench at ss and code 40 the front end boosts 6.97 dB at the hold
+capacitor, where the previous deck read 8.53 dB at the CTLE output (runs
+th-7 and th-8). For a bootstrapped switch an operating point can't charge
+the boost capacitor. The deck of run th-3 read the boost from a spare
+track-and-hold clocked for three periods and held each tracking gate at its
+input plus that boost through 1 MΩ from a bench source that follows the
+input. A 1 GΩ resistor left the gate only 1.01 V above its input at 105 °C
+through leakage, against a 1.33 V boost.
 
 3.24 Equaliser against a 1 mV decision
 --------------------------------------
