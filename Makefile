@@ -7,7 +7,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlist channel build synth test lane crossed signoff plots clean
+.PHONY: all setup netlist channel build synth test lane crossed lane-cold signoff plots clean
 
 all: build
 
@@ -42,6 +42,10 @@ lane: setup build
 CROSSED := ss_cold,ff_hot,ss_lowres,ff_highres
 crossed: setup build
 	signoff sim benches/crossed.toml cmp_decide clock_hold term model --corner $(CROSSED) --out build/signoff/crossed
+
+# the whole transistor lane at ss, 1.71 V and -40 C, outside CI
+lane-cold: setup build
+	signoff sim benches/crossed.toml lane --corner ss_cold --out build/signoff/lane-cold
 
 # every configuration, whole
 signoff: build
