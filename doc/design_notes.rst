@@ -560,6 +560,81 @@ to the end with Gear (8.85 s a compared bit), but signoff refused the run
 because the bench's own stderr line quoted ngspice's time-step message; the
 line now says only that the first run stopped early.
 
+5.13 Offset deck ramped over 200 cycles
+---------------------------------------
+The offset deck ramped the comparator input by 0.4 mV a clock cycle over
+200 cycles, with the pads, termination, bias, CTLE and ladder that set its
+common mode, at a 20 ps step cap. The front end holds 150 of the deck's 179
+devices and is evaluated at every step, so the cost grows with the number of
+cycles. It took 96 CPU s a mismatch sample at tt, about 48 CPU minutes for
+the row's 30 samples (run ``offset-1``, two samples, 192 CPU s).
+
+The deck now searches for the trip point in one transient with the same
+circuit, common mode and loads. The control block stops the run 20 ps before
+and 1.2 ns after every clock edge. It reads the difference on the hold
+capacitors before the edge and the decision after it, and sets the next
+input level with ``alter``. The input climbs from 35 mV in steps of 10 mV
+until the comparator decides high, and then climbs again from the last low
+level in steps of 2.5, 0.625 and 0.156 mV. The trip point is taken midway
+between the last low and the first high decision of the finest stage, as it
+was on the ramp. No ``meas`` is used. A run fails when a stop lands off its
+time, when q or qb has no logic level or both are equal, when the bottom of
+the span decides high, when no level up to 115 mV decides high, and after 40
+decisions without a result. The project tests run the deck on behavioural
+stand-in cells with known offsets.
+
+The two decks are compared below at tt (schematic, 30 mismatch samples with
+the sign-off's fixed seeds). Runs ``offset-1`` and ``offset-2`` are design
+runs of ``signoff sim`` with one job, and their CPU times are its user and
+system time, signoff's own work included.
+
+======================  =========  ================  ==============  ==============
+deck                    decisions  CPU, 30 samples   sigma (mV)      run
+======================  =========  ================  ==============  ==============
+ramp, 200 cycles        200        about 48 min      6.64            ``lane-ci5``
+staircase search        13 to 19   3.1 min           6.68            ``offset-2``
+======================  =========  ================  ==============  ==============
+
+The ramp's CPU time is scaled from run ``offset-1``, since its 30 samples
+were not run again here. The two sigmas agree within the
+standard error of a 30-sample sigma, about 0.9 mV. In run ``offset-1`` the
+ramp gave −4.53 and −8.54 mV for samples 1 and 2, and the search gives −4.65
+and −8.25 mV. The mean of the 30 samples is 0.17 mV and they span −12.8 to
+18.7 mV.
+
+5.14 Bisection stalled on the comparator's memory
+-------------------------------------------------
+A bisection on the same stops, with the bracket kept in the differences read
+on the hold capacitors, did not work (design runs of ``signoff sim`` on the
+schematic, tt samples 1 and 2). In sample 1 each level asked for
+after a high decision was read about 0.09 mV higher, so the bracket stayed
+between 70.92 and 71.10 mV and the search stopped after 24 decisions without
+a result. In sample 2 it ended at −7.57 mV, against −8.54 mV on the ramp and
+−8.25 mV with the staircase search. This points to a trip point that depends
+on the comparator's previous decision, through the kick that decision leaves
+on the hold capacitors or inside the comparator, which was not isolated
+further. The staircase search therefore bounds the trip point with a low
+decision followed by a high one at the next level up, as the ramp did. A level
+that decides high straight after a high decision is stepped down until it
+decides low.
+
+5.15 Trapezoidal rule at ff
+---------------------------
+At ff (1.89 V, −40 °C) the trapezoidal rule held the time step near 5 ps
+from each input change, 1.2 ns after an edge, to the next edge, where tt
+keeps the 20 ps cap throughout. The cause is not found. Sample 1 took
+155 CPU s and read −7.78 mV, while Gear integration at ``reltol=1e-4`` with a
+5 ps cap read −6.06 mV. Gear at the default tolerances took 12 CPU s and read
+−6.37 mV. At tt, in sample 1 the trapezoidal rule and Gear, both at
+``reltol=1e-4`` with a 5 ps cap, agree exactly (−4.50 mV), and in sample 2
+the trapezoidal rule so tightened reads −8.24 mV. The deck's trapezoidal rule
+at the default tolerances reads 0.16 and 0.00 mV from these, and Gear at the
+default tolerances 0.31 and 0.32 mV. The row is judged at tt alone, so the
+deck keeps the trapezoidal rule, and a mismatch run of this deck at ff would
+need Gear or tighter tolerances first. At ss two samples took 16 CPU s in all
+(``signoff sim``). The other figures of this note come from ngspice runs of
+signoff's decks with its start-up file, one sample each, on the schematic.
+
 6 Logic
 =======
 
