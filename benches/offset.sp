@@ -5,7 +5,7 @@ rx_cmp trip point against the 75 mV threshold, staircase search
 
 .param MC_MM_SWITCH=1
 
-* threshold, search span about it and clock period, also read by the control block
+* threshold, search span and clock period, also for the control block
 .param threshold = 0.075
 .param span      = 0.04
 .param period    = 4e-9
