@@ -47,7 +47,7 @@ set step_ns     0.010    ;# linearised grid of the lane waveforms
 # ------------------------------------------------------------------------------
 # A deck is its title line, the corner header and cells, then its own body.
 # ngspice starts in the run folder, where the deck writes its data files.
-proc run_deck {name deck {extra {}} {may_fail {}} {problem_var {}}} {
+proc run_deck {name deck {extra {}} {may_fail {}}} {
     global work header netlist
     set lines [split $deck "\n"]
     set text [lindex $lines 0]\n
@@ -56,11 +56,7 @@ proc run_deck {name deck {extra {}} {may_fail {}} {problem_var {}}} {
         append text ".include \"$path\"\n"
     }
     append text [join [lrange $lines 1 end] "\n"]
-    if {$problem_var ne ""} {
-        upvar 1 $problem_var reported
-        set problem_var reported
-    }
-    return [run_ngspice [file join $work $name] deck $text $name $may_fail $problem_var]
+    return [run_ngspice [file join $work $name] deck $text $name $may_fail]
 }
 
 proc deck {name} {
@@ -287,9 +283,7 @@ append body "cl_clk250 clk250 0 30f\n"
 # KLU factors the lane matrix about five times faster than Sparse 1.3, and the
 # deck runs no .noise, which KLU breaks. Without its own maximum, the .tran step
 # caps ngspice's time step at the 10 ps output grid, so the cap is set apart at
-# 25 ps, below the channel's shortest T-line delay (40 ps). The deck runs
-# with the trapezoidal rule; a run that stops on a time step too small runs
-# again with Gear (design note 5.7).
+# 25 ps, below the channel's shortest T-line delay (40 ps).
 append body "\n* supply energy over the compared symbols\n"
 append body ".options klu\n"
 append body ".tran [format %.3fn $step_ns] [format %.3fn $stop_ns] 0 25p\n"
@@ -299,18 +293,7 @@ append body ".control\nset num_threads=1\nrun\nlinearize [join $probes { }]\n"
 append body "set wr_singlescale\nset wr_vecnames\nwrdata lane.txt [join $probes { }]\nrusage all\nquit\n.endc\n.end\n"
 
 set lane_includes [list [file join $channel channel.spice] [file join $root spice bazora_lane.spice]]
-set output [run_deck lane $body $lane_includes {} problem]
-set gear 0
-if {[regexp -nocase {timestep too small} $problem]} {
-    # The first run's log is replaced by the second; lane_gear says which
-    # rule gave the figures.
-    puts stderr "lane: the trapezoidal run stopped early at this corner; running again with Gear (design note 5.7)"
-    set gear 1
-    set output [run_deck lane [string map {".options klu\n" ".options klu method=gear\n"} $body] $lane_includes]
-} elseif {$problem ne ""} {
-    fail "ngspice reported on lane: $problem"
-}
-puts "lane_gear = $gear"
+set output [run_deck lane $body $lane_includes]
 set energy [energy_pj_bit [figure $output charge] $vdd $compared]
 # ngspice's analysis time is the wall time of its one thread, which stands for
 # CPU time when no more jobs run than there are cores
@@ -324,6 +307,7 @@ if {![regexp {Total analysis time \(seconds\)\s*=\s*(\S+)} $output -> lane_secon
 # Sub-ADC k holds at phase + k + 2 + 4m + clock_to_hold, decides 1 ns later,
 # and its latches are read 2.5 ns after that.
 lassign [read_table [file join $work lane lane.txt] [expr {1 + [llength $probes]}]] names rows
+check_run_end $rows [expr {$stop_ns * 1e-9}] [expr {$step_ns * 1e-9}]
 set found {}
 for {set m -2} {4 * $m < $symbols + 8} {incr m} {
     for {set k 0} {$k < 4} {incr k} {

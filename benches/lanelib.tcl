@@ -93,6 +93,15 @@ proc read_table {path columns} {
     return [list $names $rows]
 }
 
+# Fails unless the table reaches STOP, less one grid step (all in s): a
+# transient that ngspice ends early still writes what it has.
+proc check_run_end {rows stop grid} {
+    set reached [lindex $rows end 0]
+    if {$reached < $stop - $grid} {
+        fail [format "the transient stopped at %.4g s of %.4g s" $reached $stop]
+    }
+}
+
 # value of a column at a time, from the nearest point of the uniform grid
 proc sample {rows time column} {
     set first [lindex $rows 0 0]
@@ -203,10 +212,8 @@ proc spice_problem {output {may_fail {}}} {
 
 # Writes TEXT to NAME.sp in FOLDER, runs ngspice on it from that folder into
 # NAME.log and returns the log. A non-zero exit or a reported problem fails
-# the bench; WHAT names the deck in the message. With PROBLEM_VAR, the name of
-# a variable of the caller, a reported problem is put there instead of failing
-# ("" when there is none); a non-zero exit still fails.
-proc run_ngspice {folder name text what {may_fail {}} {problem_var {}}} {
+# the bench; WHAT names the deck in the message.
+proc run_ngspice {folder name text what {may_fail {}}} {
     set folder [file normalize $folder]
     file mkdir $folder
     spit [file join $folder $name.sp] $text
@@ -220,10 +227,7 @@ proc run_ngspice {folder name text what {may_fail {}} {problem_var {}}} {
         fail "ngspice failed on $what; see $log"
     }
     set problem [spice_problem $output $may_fail]
-    if {$problem_var ne ""} {
-        upvar 1 $problem_var reported
-        set reported $problem
-    } elseif {$problem ne ""} {
+    if {$problem ne ""} {
         fail "ngspice reported on $what: $problem; see $log"
     }
     return $output

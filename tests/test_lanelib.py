@@ -73,6 +73,18 @@ def test_sample_takes_the_nearest_grid_point(tmp_path):
     assert tcl(script.replace("1.9e-11 1]", "9e-11 1]"), tmp_path).returncode != 0
 
 
+def test_a_transient_that_ends_early_fails(tmp_path):
+    table = tmp_path / "t.txt"
+    table.write_text(" time v(a)\n0 0\n1e-11 1\n2e-11 2\n3e-11 3\n")
+    read = f"lassign [read_table {table} 2] names rows\n"
+    assert tcl(read + "check_run_end $rows 3e-11 1e-11", tmp_path).returncode == 0
+    assert tcl(read + "check_run_end $rows 3.5e-11 1e-11", tmp_path).returncode == 0
+    done = tcl(read + "check_run_end $rows 6e-11 1e-11", tmp_path)
+    assert done.returncode != 0 and "stopped at 3e-11 s" in done.stderr
+    # a stop time in ns against a table in s
+    assert tcl(read + "check_run_end $rows 30 1e-11", tmp_path).returncode != 0
+
+
 def test_garbled_or_missing_tables_fail(tmp_path):
     short = tmp_path / "short.txt"
     short.write_text(" time v(a) v(b)\n0 0 5\n1e-11 1\n")
@@ -123,14 +135,3 @@ def test_run_ngspice_fails_on_an_error_or_a_failed_measure(tmp_path):
     assert done.returncode != 0 and "broken" in done.stderr
     missing = "missing\\nv1 a 0 2\\nr1 a 0 1k\\n.control\\nop\\nmeas dc x find v(nope) at=0\\n.endc\\n.end\\n"
     assert tcl(f'run_ngspice run missing "{missing}" missing', tmp_path).returncode != 0
-
-
-def test_run_ngspice_hands_a_problem_to_the_caller_when_asked(tmp_path):
-    missing = "missing\\nv1 a 0 2\\nr1 a 0 1k\\n.control\\nop\\nmeas dc x find v(nope) at=0\\n.endc\\n.end\\n"
-    done = value(f'run_ngspice run missing "{missing}" missing {{}} problem; set problem', tmp_path)
-    assert done != ""
-    deck = "divider\\nv1 a 0 2\\nr1 a b 1k\\nr2 b 0 3k\\n.control\\nop\\nprint v(b)\\n.endc\\n.end\\n"
-    assert value(f'run_ngspice run divider "{deck}" divider {{}} problem; string length $problem', tmp_path) == "0"
-    # a deck that ngspice can't read still fails
-    broken = "broken\\nv1 a 0 2\\nr1 a nowhere\\n.end\\n"
-    assert tcl(f'run_ngspice run broken "{broken}" broken {{}} problem', tmp_path).returncode != 0
