@@ -103,15 +103,22 @@ echo "ctle_boost_db = $&ctle_boost_db"
 echo "ctle_bw_ghz = $&ctle_bw_ghz"
 
 * compression at 300 mV differential out
-dc Vdrive -1.6 1.6 0.02
+* A DC point of this deck takes about 100 Newton iterations, so only the five
+* points of the slope and the two levels are solved, not a whole sweep.
+dc Vdrive -0.04 0.04 0.02
 let vout = v(outp) - v(outn)
 let slope = deriv(vout)
 meas dc gain0 find slope at=0
 let vin300 = 0.3/gain0
-meas dc vout300 find vout at=vin300
-let vinm300 = -0.3/gain0
-meas dc voutm300 find vout at=vinm300
-let ctle_compression_db = 20*log10(min(vout300, -voutm300)/0.3)
+set vin300 = "$&vin300"
+alter Vdrive dc = $vin300
+op
+let vout300 = v(outp) - v(outn)
+set vout300 = "$&vout300"
+alter Vdrive dc = -$vin300
+op
+let voutm300 = v(outp) - v(outn)
+let ctle_compression_db = 20*log10(min($vout300, -voutm300)/0.3)
 echo "ctle_compression_db = $&ctle_compression_db"
 .endc
 .end
