@@ -192,6 +192,23 @@ of the comparator's threshold came out differently under the trapezoidal
 rule, ``xmu=0.3`` and Gear in some mismatch samples, so the calibrated code
 carries one code of numerical spread.
 
+2.14 Picoohm node in the pad diodes
+-----------------------------------
+The kit's pw2nd and pd2nw diodes carry their internal series resistance as
+the subcircuit parameter ``rs_int`` (981 and 600 pΩ), and the diode model
+divides it by ``area``. At ``area=40`` each clamp in rx_pad had an internal
+node of about 2.5e-11 Ω behind some 30 fF of junction. After a Newton
+failure at a clock edge shared by two phases, each cut of the time step made
+that diode's convergence test eight times harder, and the lane transient
+stopped at a step near 3e-23 s (note 5.7). Both clamps now pass
+``rs_int=0``, as the kit's own ESD variants of these diodes do, and ngspice
+then builds no internal node (model ``rs`` of 0 in a one-diode deck). The
+kit's diode symbol writes only ``area`` and ``perim``, so each instance
+carries its own format line with ``rs_int`` added. The netlist is otherwise
+the same device for device. The clamps carry no forward current in normal
+operation, and their junction capacitance is unchanged. With this change
+the lane ran to its end at tt and ff under the trapezoidal rule (note 5.8).
+
 3 Converter
 ===========
 
@@ -558,7 +575,82 @@ alone. This costs the failed part of the first run, about 9 minutes at ff,
 and is open with the time of ``.ci/run``. In run lane-ci9 the ff lane ran
 to the end with Gear (8.85 s a compared bit), but signoff refused the run
 because the bench's own stderr line quoted ngspice's time-step message; the
-line now says only that the first run stopped early.
+line now says only that the first run stopped early. The rerun was removed
+once the cause was found in the pad diodes (notes 2.14 and 5.8).
+
+5.8 One integration method in the lane
+--------------------------------------
+With the pad diodes of note 2.14 the lane deck runs with the trapezoidal
+rule alone, and the Gear rerun of note 5.7 is gone. A lane whose transient
+stops early fails its bench. ngspice's report of a time step too small
+fails the run like any other reported error, and the bench also fails when
+the waveform table ends more than one grid step before the stop time,
+because ngspice writes what it has. In design runs on the schematic through
+``signoff sim`` (2026-12-20) the lane ran to its end at tt in 561.7 s of
+analysis time, 3.90 s a compared bit (run pad-tt), and at ff, the corner
+that had stopped at 103.31 ns, in 609.3 s, 4.23 s a compared bit (run
+pad-ff). Both compared 144 bits with no error. The eye heights agreed with
+the model within 0.53 % and 4.2 %, and the held samples lay within 13.99 and
+10.74 mV RMS of the model's, at tt and ff.
+
+5.9 Device bypass in the lane deck
+----------------------------------
+``.options bypass=1 abstol=1e-9`` was tried on the tt lane deck of run
+pad-tt, run by hand from that run's deck, header and netlists with the
+sign-off start-up file. It took 397.5 CPU s against 561.7 s of analysis time
+without it (1.41 times faster). The held voltages moved by at most 0.43 mV
+(0.16 mV RMS over 161 samples), but one of the 161 codes changed. Symbol 79,
+held at −223.76 mV, 3.5 mV inside the lowest ladder threshold (−227.3 mV),
+read code 0 at the default tolerances and code 1 with bypass. Because the
+deck at the default tolerances does not agree at every code, the option is
+not used.
+
+5.10 Block decks of the lane bench
+----------------------------------
+The front-end deck measured the CTLE's compression on a DC sweep of 161
+points from −1.6 to 1.6 V. Every point took about 100 Newton iterations
+(16,321 in the sweep), so the sweep took 40 to 48 CPU s at tt, while the
+operating points and the AC sweep took about 1 s. The measure needs only the slope at zero
+and the output at ±0.3 V over that slope. The deck now solves the five
+points from −40 to 40 mV, the same 20 mV spacing around zero as before, and
+one operating point at each of the two levels. The response file and the
+DC gain, boost and bandwidth came out the same, and the compression moved
+from 0.0238188 to 0.0238126 dB, because the level is now solved where the
+sweep interpolated it between 20 mV points. Run pad-ff used the new deck.
+
+The CPU seconds of each deck at tt are listed below (user and system time of
+ngspice, decks of run pad-tt run by hand one at a time with that run's header
+and netlists, schematic). The lane transient is ngspice's analysis time in
+run pad-tt.
+
+======================================  ==========  ==========
+deck                                    before (s)  after (s)
+======================================  ==========  ==========
+replica decisions                       4.9         4.9
+``ladder_op``                           1.2         1.2
+``frontend_ac``                         47.7        4.9
+``clock_hold`` to 12 ns                 28.2        28.2
+``th_memory``, 48 symbols               117.0       117.0
+lane transient                          561.7       561.7
+======================================  ==========  ==========
+
+The others were left as they are. The clock deck's last measured hold
+instant, that of phase 3, lies near 10.5 ns, and every phase is checked, so
+12 ns leaves little to cut. The ``th_memory`` pattern feeds the residue fit,
+and a shorter one would change the fitted figures.
+
+5.11 CPU minutes of CI
+----------------------
+``.ci/run`` prints the wall and CPU minutes of ``make test`` and of each
+``signoff run``, and at its end ``ci_wall_minutes`` and ``ci_cpu_minutes``
+for the whole run, package set-up included. CPU time is the user and system
+time of the script and of its finished children, read from bash's builtin
+``times``, so no package is added. A child that is still running when a step
+ends is not counted in that step. A failing ``signoff run`` still lets the
+others run and fails CI at the end, and the totals are printed on every
+exit. The project's tests run ``.ci/run`` on stand-ins for ``make`` and
+``signoff`` that spend a known CPU and wall time. No whole ``.ci/run`` was
+made with this change.
 
 6 Logic
 =======
