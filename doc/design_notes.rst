@@ -201,8 +201,9 @@ node of about 2.5e-11 Ω behind some 30 fF of junction. After a Newton
 failure at a clock edge shared by two phases, each cut of the time step made
 that diode's convergence test eight times harder, and the lane transient
 stopped at a step near 3e-23 s (note 5.7). Both clamps now pass
-``rs_int=0``, as the kit's own ESD variants of these diodes do, and ngspice
-then builds no internal node (model ``rs`` of 0 in a one-diode deck). The
+``rs_int=0``, as the kit's own ESD variants of these diodes do. The model's
+``rs`` then reads 0 (``showmod`` in a one-diode deck), and ngspice adds no
+internal node for a diode without series resistance. The
 kit's diode symbol writes only ``area`` and ``perim``, so each instance
 carries its own format line with ``rs_int`` added. The netlist is otherwise
 the same device for device. The clamps carry no forward current in normal
