@@ -590,9 +590,11 @@ because ngspice writes what it has. In design runs on the schematic through
 ``signoff sim`` (2026-12-20) the lane ran to its end at tt in 561.7 s of
 analysis time, 3.90 s a compared bit (run pad-tt), and at ff, the corner
 that had stopped at 103.31 ns, in 609.3 s, 4.23 s a compared bit (run
-pad-ff). Both compared 144 bits with no error. The eye heights agreed with
-the model within 0.53 % and 4.2 %, and the held samples lay within 13.99 and
-10.74 mV RMS of the model's, at tt and ff.
+pad-ff). At ss, which had stopped under Gear, it ran to its end in 416.8 s,
+2.89 s a compared bit (run pad-ss). Each compared 144 bits with no error.
+The eye heights agreed with the model within 0.53 %, 4.2 % and 4.5 %, and
+the held samples lay within 13.99, 10.74 and 9.15 mV RMS of the model's, at
+tt, ff and ss.
 
 5.9 Device bypass in the lane deck
 ----------------------------------
@@ -617,7 +619,9 @@ points from −40 to 40 mV, the same 20 mV spacing around zero as before, and
 one operating point at each of the two levels. The response file and the
 DC gain, boost and bandwidth came out the same, and the compression moved
 from 0.0238188 to 0.0238126 dB, because the level is now solved where the
-sweep interpolated it between 20 mV points. Run pad-ff used the new deck.
+sweep interpolated it between 20 mV points. At ss the old deck, run by hand
+on the netlists of run pad-ss, gave −0.123619 dB in 33.1 CPU s, and the new
+one −0.12349 dB in about 3 s. Runs pad-ff and pad-ss used the new deck.
 
 The CPU seconds of each deck at tt are listed below (user and system time of
 ngspice, decks of run pad-tt run by hand one at a time with that run's header
