@@ -621,7 +621,8 @@ DC gain, boost and bandwidth came out the same, and the compression moved
 from 0.0238188 to 0.0238126 dB, because the level is now solved where the
 sweep interpolated it between 20 mV points. At ss the old deck, run by hand
 on the netlists of run pad-ss, gave −0.123619 dB in 33.1 CPU s, and the new
-one −0.12349 dB in about 3 s. Runs pad-ff and pad-ss used the new deck.
+one −0.12349 dB in 3.1 s of wall time in that run. Runs pad-ff and pad-ss
+used the new deck.
 
 The CPU seconds of each deck at tt are listed below (user and system time of
 ngspice, decks of run pad-tt run by hand one at a time with that run's header
