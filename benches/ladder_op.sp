@@ -35,10 +35,14 @@ Vtp    tp     0      1.25
 Vtn    tn     0      1.15
 Xterm  tp tn tctap code0 code1 code2 code3 code4 code5 vdd 0  rx_term
 
-* front end as in the lane, pads at 1.2 V; vcm is the CTLE replica output
+* front end as in the lane, pads at 1.2 V; vcm is the CTLE replica output.
+* Etx mirrors the drive about 1.2 V, so a sweep of Vtx swings the pads
+* differentially at a fixed common mode.
 Vtx    tx     0      1.2
+Vmid   mid    0      1.2
+Etx    txn    mid    tx   mid  -1
 Rtxp   tx     rxp    50
-Rtxn   tx     rxn    50
+Rtxn   txn    rxn    50
 Xpadp  rxp    corep  vfe 0  rx_pad
 Xpadn  rxn    coren  vfe 0  rx_pad
 Xtfe   corep coren ctap code0 code1 code2 code3 code4 code5 vfe 0  rx_term
@@ -135,6 +139,16 @@ echo "isrc_ua = $&isrc"
 echo "isnk_ua = $&isnk"
 echo "ilad_mismatch_pct = $&skew"
 echo "ictle_ua = $&ictle"
+
+* vcm and l0 against the CTLE output common mode at 300 mV differential out
+dc Vtx 1.2 1.8 0.005
+let swing = v(ctlp) - v(ctln)
+let vcm_error = 1000*(v(vcm) - (v(ctlp) + v(ctln))/2)
+let ladder_error = 1000*(v(l0) - (v(ctlp) + v(ctln))/2)
+meas dc vcm_swing_mv find vcm_error when swing=0.3
+meas dc ladder_cm_swing_mv find ladder_error when swing=0.3
+echo "vcm_swing_mv = $&vcm_swing_mv"
+echo "ladder_cm_swing_mv = $&ladder_cm_swing_mv"
 .endc
 
 .end

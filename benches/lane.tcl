@@ -349,6 +349,14 @@ foreach row $ordered {
 spit [file join $work samples.csv] $samples
 
 # ------------------------------------------------------------------------------
+# ADC thresholds in situ, from the held voltages and their codes
+# ------------------------------------------------------------------------------
+set in_situ [adc_threshold_error [read_samples [file join $work samples.csv]] \
+        [expr {[lindex $ordered 0 0] + $skip}]]
+puts [format "adc_threshold_mv = %.2f" [dict get $in_situ error_mv]]
+puts "adc_threshold_codes = [dict get $in_situ disagree]"
+
+# ------------------------------------------------------------------------------
 # Logic with frozen taps on the transistor codes, against the bits sent
 # ------------------------------------------------------------------------------
 set first [lindex $ordered 0 0]

@@ -141,6 +141,70 @@ proc thermometer_code {levels vdd} {
     return $code
 }
 
+# Rows {n code held_mv} of the samples file that the lane bench writes.
+proc read_samples {path} {
+    if {[catch {open $path} handle]} {
+        fail "can't read $path"
+    }
+    set lines [split [string trim [read $handle]] "\n"]
+    close $handle
+    if {[string trim [lindex $lines 0]] ne "n,code,held_mv"} {
+        fail "$path does not start with n,code,held_mv"
+    }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        lappend rows [split [string trim $line] ,]
+    }
+    return $rows
+}
+
+# Worst distance (mV) by which a held voltage lies past the threshold that
+# its code got wrong, against thresholds k x 75 mV (k = -3..3), over the
+# samples from symbol FIRST on. Returns {error_mv worst disagree count
+# compared count}; error_mv is 0 when every code agrees.
+proc adc_threshold_error {rows first} {
+    set thresholds {-225 -150 -75 0 75 150 225}
+    set worst 0.0
+    set disagree 0
+    set compared 0
+    foreach row $rows {
+        if {[llength $row] != 3} {
+            fail "sample row '$row' does not hold n, code and held_mv"
+        }
+        lassign $row n code held
+        if {![string is integer -strict $n] || ![string is integer -strict $code] || ![is_number $held]} {
+            fail "sample row '$row' is not numeric"
+        }
+        if {$code < 0 || $code > 7} {
+            fail "sample row '$row' has a code outside 0 to 7"
+        }
+        if {$n < $first} continue
+        incr compared
+
+        set ideal 0
+        foreach threshold $thresholds {
+            if {$threshold < $held} {
+                incr ideal
+            }
+        }
+        if {$code > $ideal} {
+            set distance [expr {[lindex $thresholds [expr {$code - 1}]] - $held}]
+        } elseif {$code < $ideal} {
+            set distance [expr {$held - [lindex $thresholds $code]}]
+        } else {
+            continue
+        }
+        incr disagree
+        if {$distance > $worst} {
+            set worst $distance
+        }
+    }
+    if {!$compared} {
+        fail "no compared sample from symbol $first on"
+    }
+    return [dict create error_mv $worst disagree $disagree compared $compared]
+}
+
 # Supply charge is ngspice's branch current integral: negative while the
 # supply delivers.
 proc energy_pj_bit {charge vdd bits} {

@@ -134,3 +134,62 @@ def test_run_ngspice_hands_a_problem_to_the_caller_when_asked(tmp_path):
     # a deck that ngspice can't read still fails
     broken = "broken\\nv1 a 0 2\\nr1 a nowhere\\n.end\\n"
     assert tcl(f'run_ngspice run broken "{broken}" broken {{}} problem', tmp_path).returncode != 0
+
+
+# in-situ ADC thresholds
+def threshold_error(rows, first, tmp_path):
+    text = " ".join("{" + " ".join(str(word) for word in row) + "}" for row in rows)
+    done = value(f"adc_threshold_error {{{text}}} {first}", tmp_path)
+    fields = done.split()
+    return dict(zip(fields[0::2], fields[1::2]))
+
+
+def test_threshold_error_known_answers(tmp_path):
+    # 71.5 mV decided above 75 mV, -71 mV decided below -75 mV
+    high = threshold_error([[0, 5, 71.5]], 0, tmp_path)
+    assert float(high["error_mv"]) == pytest.approx(3.5)
+    low = threshold_error([[0, 2, -71.0]], 0, tmp_path)
+    assert float(low["error_mv"]) == pytest.approx(4.0)
+    # two thresholds passed: the distance runs to the higher one
+    assert float(threshold_error([[0, 6, 70.0]], 0, tmp_path)["error_mv"]) == pytest.approx(80.0)
+    assert float(threshold_error([[0, 3, 80.0]], 0, tmp_path)["error_mv"]) == pytest.approx(80.0)
+
+
+def test_threshold_error_is_zero_when_every_code_agrees(tmp_path):
+    done = threshold_error([[0, 4, 10.0], [1, 3, -10.0], [2, 7, 300.0], [3, 0, -300.0]], 0, tmp_path)
+    assert float(done["error_mv"]) == 0.0
+    assert done["disagree"] == "0" and done["compared"] == "4"
+
+
+def test_threshold_error_takes_the_worst_in_either_order(tmp_path):
+    high, low = [0, 5, 70.0], [1, 2, -71.0]
+    for rows in ([high, low], [low, high]):
+        done = threshold_error(rows, 0, tmp_path)
+        assert float(done["error_mv"]) == pytest.approx(5.0)
+        assert done["disagree"] == "2"
+    high, low = [0, 5, 71.5], [1, 2, -71.0]
+    for rows in ([high, low], [low, high]):
+        assert float(threshold_error(rows, 0, tmp_path)["error_mv"]) == pytest.approx(4.0)
+
+
+def test_threshold_error_leaves_out_the_skipped_symbols(tmp_path):
+    done = threshold_error([[0, 7, -200.0], [1, 5, 72.0]], 1, tmp_path)
+    assert float(done["error_mv"]) == pytest.approx(3.0)
+    assert done["compared"] == "1"
+
+
+def test_threshold_error_refuses_garbled_samples(tmp_path):
+    assert tcl("adc_threshold_error {} 0", tmp_path).returncode != 0
+    assert tcl("adc_threshold_error {{0 5 70.0}} 1", tmp_path).returncode != 0
+    for row in ("{0 5 abc}", "{0 x 70.0}", "{0 8 70.0}", "{0 -1 70.0}", "{0 3.5 70.0}", "{0 5}"):
+        assert tcl(f"adc_threshold_error {{{row}}} 0", tmp_path).returncode != 0, row
+
+
+def test_read_samples_reads_the_lane_file_and_refuses_others(tmp_path):
+    good = tmp_path / "samples.csv"
+    good.write_text("n,code,held_mv\n0,4,12.500\n1,2,-80.250\n")
+    assert value(f"read_samples {good}", tmp_path) == "{0 4 12.500} {1 2 -80.250}"
+    headless = tmp_path / "headless.csv"
+    headless.write_text("0,4,12.500\n")
+    for path in (headless, tmp_path / "absent.csv"):
+        assert tcl(f"read_samples {path}", tmp_path).returncode != 0
