@@ -192,6 +192,53 @@ of the comparator's threshold came out differently under the trapezoidal
 rule, ``xmu=0.3`` and Gear in some mismatch samples, so the calibrated code
 carries one code of numerical spread.
 
+2.15 CTLE common-mode replica under swing
+-----------------------------------------
+The replica that sets ``vcm``, and with it the ladder's centre tap, was an
+undegenerated pair at 1/12 of the equaliser's pair on one tail. Under a
+large input it steered its whole tail into one device, its common source
+followed the higher gate, and the tail's larger drain voltage raised its
+current. ``vcm`` fell while the equaliser's output common mode did not,
+because each of its halves has a tail of its own and the degeneration keeps
+their sources apart. With a steady input of ±0.45 V a side on the
+``th_memory`` deck (about 220 mV differential at the hold capacitors),
+``vcm`` sat 44, 39 and 34 mV below the time average of the CTLE outputs at
+ss, tt and ff, and the held common mode just before the compare edge sat
+5.7, 3.6 and 4.1 mV above that average. These were design runs on the
+schematic.
+
+The replica is now a 1/6 copy of both halves: its own pair devices and
+tails, six ``Rs`` legs in series between its sources, 1/6 of each
+degeneration capacitor, and both drains tied into one load unit a side.
+A first version at 1/12 used tails of half units (W = 12 µm, two fingers),
+which read 4.1 mV above and 4.1 mV below the output common mode at rest at
+ss and ff, so the tails are whole units as in the equaliser. The replica
+now draws 1 mA instead of 0.5 mA, and the ``frontend_ac`` deck gives
+11.27 and 11.78 mW for the CTLE at ss and tt. Its load is half the old one,
+so ``vcm`` moves 4.30 and 3.64 mV under the 5 µA load of that deck
+(``ctle_vcm_shift_mv``, lane bench runs of note 5.16).
+
+The ladder deck now sweeps the pads differentially at 1.2 V common mode
+and prints ``vcm_swing_mv``, ``vcm`` against the output common mode at
+300 mV differential out. The figures of both decks are listed below
+(design runs on the schematic, calibrated codes 40, 32 and 26).
+
++-----------------------------------------------+--------+--------+--------+
+| figure                                        | ss     | tt     | ff     |
++===============================================+========+========+========+
+| ``vcm_swing_mv``, old replica at code 32 (mV) | −38.6  | −36.4  | −36.7  |
++-----------------------------------------------+--------+--------+--------+
+| ``vcm_swing_mv``, new replica (mV)            | −0.85  | +0.16  | +0.10  |
++-----------------------------------------------+--------+--------+--------+
+| ``vcm`` at rest against the output (mV)       | +0.01  | −0.06  | −0.16  |
++-----------------------------------------------+--------+--------+--------+
+| ``th_memory``, ``vcm`` against the output     | −1.6   | −1.2   | −1.6   |
+| average, steady input (mV)                    |        |        |        |
++-----------------------------------------------+--------+--------+--------+
+| ``th_memory``, held common mode before the    | +7.5   | +5.0   | +5.9   |
+| compare edge against ``l0`` (mV)              |        |        |        |
++-----------------------------------------------+--------+--------+--------+
+
 3 Converter
 ===========
 
@@ -559,6 +606,60 @@ and is open with the time of ``.ci/run``. In run lane-ci9 the ff lane ran
 to the end with Gear (8.85 s a compared bit), but signoff refused the run
 because the bench's own stderr line quoted ngspice's time-step message; the
 line now says only that the first run stopped early.
+
+5.16 ADC thresholds in the lane
+-------------------------------
+The ladder deck measures the taps alone, while the comparators decide
+against the hold pairs, so a threshold can act away from its tap in the
+lane. The lane bench now reads ``adc_threshold_mv`` from its own samples
+after the skipped symbols. A sample's code is compared with the number of
+thresholds k × 75 mV (k = −3..3) below its held voltage. Where the code is
+too high, the error is the highest threshold passed in error minus the held
+voltage, and where it is too low, the held voltage minus the lowest
+threshold missed in error. The figure is the worst error, 0 when every code
+agrees, and ``adc_threshold_codes`` counts the codes that disagree.
+
+The lane bench was run at ss and tt with the replica of note 2.15 (design
+runs on the schematic, 2026-12-20). ff was not run. The figures are listed
+below, out of 145 samples after the skipped symbols.
+
++-----------------------------------------------+----------+----------+
+| figure                                        | ss       | tt       |
++===============================================+==========+==========+
+| ``adc_threshold_mv`` (mV)                     | 10.56    | 12.55    |
++-----------------------------------------------+----------+----------+
+| ``adc_threshold_codes``                       | 10       | 20       |
++-----------------------------------------------+----------+----------+
+| worst error against the held difference       | 4.8      | 5.1      |
+| 2.2 ns after the bench edge (mV)              |          |          |
++-----------------------------------------------+----------+----------+
+| ``thr_error_mv``, ladder taps alone (mV)      | 1.20     | 2.33     |
++-----------------------------------------------+----------+----------+
+| ``errors``, ``bits``                          | 0, 144   | 0, 144   |
++-----------------------------------------------+----------+----------+
+| ``eye_error_pct`` (%)                         | 2.73     | 3.54     |
++-----------------------------------------------+----------+----------+
+| ``sample_error_mv`` (mV)                      | 9.62     | 7.93     |
++-----------------------------------------------+----------+----------+
+| ``energy_pj_bit`` (pJ/bit)                    | 17.06    | 18.30    |
++-----------------------------------------------+----------+----------+
+| ``lane_seconds`` (s)                          | 737.7    | 850.6    |
++-----------------------------------------------+----------+----------+
+
+Every code that disagrees lies outside a threshold of ±150 or ±225 mV, on
+both sides alike. The held common mode at the read instant sits 2 to 5 mV
+above the CTLE's average output common mode at tt, which would pull the
+thresholds inward, so the ladder's centre is not the cause. Near the
+compare edge the six neighbours of an outer comparator decide quickly and
+pull the held difference toward zero, by 2.3 to 10.9 mV (6.7 mV on average
+at tt and 5.4 mV at ss for samples above 100 mV). The outer comparator,
+deciding slowly near its threshold, sees that smaller difference. Judged
+against the held difference 2.2 ns after the bench edge, once the
+neighbours have decided, the worst error is 4.8 mV at ss and 5.1 mV at tt,
+of which the taps account for 1.2 and 2.3 mV. The worst sample at ss
+(symbol 21, 10.6 mV) comes while the CTLE's output common mode is still
+recovering from the start of the clocks, when it dips by about 220 mV. The kickback of seven comparators on one hold node is most
+of the miss, and tt stays 0.1 mV over without it, so the row is open.
 
 6 Logic
 =======
