@@ -158,10 +158,11 @@ proc read_samples {path} {
     return $rows
 }
 
-# Worst distance (mV) by which a held voltage lies past the threshold that
-# its code got wrong, against thresholds k x 75 mV (k = -3..3), over the
-# samples from symbol FIRST on. Returns {error_mv worst disagree count
-# compared count}; error_mv is 0 when every code agrees.
+# Worst distance (mV) by which a held voltage lies past a threshold
+# k x 75 mV (k = -3..3) that its code got wrong, over the samples from
+# symbol FIRST on, as error_mv in a dict that also counts the codes that
+# disagree and the samples compared. The distance is 0 when every code
+# agrees.
 proc adc_threshold_error {rows first} {
     set thresholds {-225 -150 -75 0 75 150 225}
     set worst 0.0

@@ -193,3 +193,7 @@ def test_read_samples_reads_the_lane_file_and_refuses_others(tmp_path):
     headless.write_text("0,4,12.500\n")
     for path in (headless, tmp_path / "absent.csv"):
         assert tcl(f"read_samples {path}", tmp_path).returncode != 0
+    garbled = tmp_path / "garbled.csv"
+    for text in ("n,code,held_mv\n0,4,nan\n", "n,code,held_mv\n0,4\n", "n,code,held_mv\n"):
+        garbled.write_text(text)
+        assert tcl(f"adc_threshold_error [read_samples {garbled}] 0", tmp_path).returncode != 0, text
