@@ -201,11 +201,11 @@ followed the higher gate, and the tail's larger drain voltage raised its
 current. ``vcm`` fell while the equaliser's output common mode did not,
 because each of its halves has a tail of its own and the degeneration keeps
 their sources apart. With a steady input of ±0.45 V a side on the
-``th_memory`` deck (about 220 mV differential at the hold capacitors),
-``vcm`` sat 44, 39 and 34 mV below the time average of the CTLE outputs at
-ss, tt and ff, and the held common mode just before the compare edge sat
-5.7, 3.6 and 4.1 mV above that average. These were design runs on the
-schematic.
+``th_memory`` deck at code 32 (about 220 mV differential at the hold
+capacitors), ``vcm`` sat 44, 39 and 34 mV below the time average of the
+CTLE outputs at ss, tt and ff, and the held common mode just before the
+compare edge sat 5.7, 3.6 and 4.1 mV above that average. These were design
+runs on the schematic.
 
 The replica is now a 1/6 copy of both halves: its own pair devices and
 tails, six ``Rs`` legs in series between its sources, 1/6 of each
@@ -221,16 +221,17 @@ so ``vcm`` moves 4.30 and 3.64 mV under the 5 µA load of that deck
 The ladder deck now sweeps the pads differentially at 1.2 V common mode
 and prints ``vcm_swing_mv``, ``vcm`` against the output common mode at
 300 mV differential out. The figures of both decks are listed below
-(design runs on the schematic, calibrated codes 40, 32 and 26).
+(design runs on the schematic, the ladder deck at the calibrated codes 40,
+32 and 26, the ``th_memory`` deck at code 32).
 
 +-----------------------------------------------+--------+--------+--------+
 | figure                                        | ss     | tt     | ff     |
 +===============================================+========+========+========+
-| ``vcm_swing_mv``, old replica at code 32 (mV) | −38.6  | −36.4  | −36.7  |
+| same sweep, old replica at code 32 (mV)       | −38.6  | −36.4  | −36.7  |
 +-----------------------------------------------+--------+--------+--------+
 | ``vcm_swing_mv``, new replica (mV)            | −0.85  | +0.16  | +0.10  |
 +-----------------------------------------------+--------+--------+--------+
-| ``vcm`` at rest against the output (mV)       | +0.01  | −0.06  | −0.16  |
+| ``ladder_cm_mv``, ``l0`` at rest (mV)         | +0.01  | −0.06  | −0.16  |
 +-----------------------------------------------+--------+--------+--------+
 | ``th_memory``, ``vcm`` against the output     | −1.6   | −1.2   | −1.6   |
 | average, steady input (mV)                    |        |        |        |
