@@ -214,9 +214,9 @@ A first version at 1/12 used tails of half units (W = 12 µm, two fingers),
 which read 4.1 mV above and 4.1 mV below the output common mode at rest at
 ss and ff, so the tails are whole units as in the equaliser. The replica
 now draws 1 mA instead of 0.5 mA, and the ``frontend_ac`` deck gives
-11.27 and 11.78 mW for the CTLE at ss and tt. Its load is half the old one,
-so ``vcm`` moves 4.30 and 3.64 mV under the 5 µA load of that deck
-(``ctle_vcm_shift_mv``, lane bench runs of note 5.16).
+11.27, 11.78 and 12.30 mW for the CTLE at ss, tt and ff. Its load is half
+the old one, so ``vcm`` moves 4.30, 3.64 and 3.02 mV under the 5 µA load of
+that deck (``ctle_vcm_shift_mv``, lane bench runs of note 5.16).
 
 The ladder deck now sweeps the pads differentially at 1.2 V common mode
 and prints ``vcm_swing_mv``, ``vcm`` against the output common mode at
@@ -620,44 +620,45 @@ voltage, and where it is too low, the held voltage minus the lowest
 threshold missed in error. The figure is the worst error, 0 when every code
 agrees, and ``adc_threshold_codes`` counts the codes that disagree.
 
-The lane bench was run at ss and tt with the replica of note 2.15 (design
-runs on the schematic, 2026-12-20). ff was not run. The figures are listed
-below, out of 145 samples after the skipped symbols.
+The lane bench was run at ss, tt and ff with the replica of note 2.15
+(design runs on the schematic, 2026-12-20). The figures are listed below,
+out of 145 samples after the skipped symbols.
 
-+-----------------------------------------------+----------+----------+
-| figure                                        | ss       | tt       |
-+===============================================+==========+==========+
-| ``adc_threshold_mv`` (mV)                     | 10.56    | 12.55    |
-+-----------------------------------------------+----------+----------+
-| ``adc_threshold_codes``                       | 10       | 20       |
-+-----------------------------------------------+----------+----------+
-| worst error against the held difference       | 4.8      | 5.1      |
-| 2.2 ns after the bench edge (mV)              |          |          |
-+-----------------------------------------------+----------+----------+
-| ``thr_error_mv``, ladder taps alone (mV)      | 1.20     | 2.33     |
-+-----------------------------------------------+----------+----------+
-| ``errors``, ``bits``                          | 0, 144   | 0, 144   |
-+-----------------------------------------------+----------+----------+
-| ``eye_error_pct`` (%)                         | 2.73     | 3.54     |
-+-----------------------------------------------+----------+----------+
-| ``sample_error_mv`` (mV)                      | 9.62     | 7.93     |
-+-----------------------------------------------+----------+----------+
-| ``energy_pj_bit`` (pJ/bit)                    | 17.06    | 18.30    |
-+-----------------------------------------------+----------+----------+
-| ``lane_seconds`` (s)                          | 737.7    | 850.6    |
-+-----------------------------------------------+----------+----------+
++-----------------------------------------------+----------+----------+----------+
+| figure                                        | ss       | tt       | ff       |
++===============================================+==========+==========+==========+
+| ``adc_threshold_mv`` (mV)                     | 10.56    | 12.55    | 12.58    |
++-----------------------------------------------+----------+----------+----------+
+| ``adc_threshold_codes``                       | 10       | 20       | 25       |
++-----------------------------------------------+----------+----------+----------+
+| worst error against the held difference       | 4.8      | 5.1      | 3.2      |
+| 2.2 ns after the bench edge (mV)              |          |          |          |
++-----------------------------------------------+----------+----------+----------+
+| ``thr_error_mv``, ladder taps alone (mV)      | 1.20     | 2.33     | 3.36     |
++-----------------------------------------------+----------+----------+----------+
+| ``errors``, ``bits``                          | 0, 144   | 0, 144   | 0, 144   |
++-----------------------------------------------+----------+----------+----------+
+| ``eye_error_pct`` (%)                         | 2.73     | 3.54     | 7.48     |
++-----------------------------------------------+----------+----------+----------+
+| ``sample_error_mv`` (mV)                      | 9.62     | 7.93     | 11.18    |
++-----------------------------------------------+----------+----------+----------+
+| ``energy_pj_bit`` (pJ/bit)                    | 17.06    | 18.30    | 19.64    |
++-----------------------------------------------+----------+----------+----------+
+| ``lane_seconds`` (s), trapezoidal rule        | 737.7    | 850.6    | 1057.5   |
++-----------------------------------------------+----------+----------+----------+
 
 Every code that disagrees lies outside a threshold of ±150 or ±225 mV, on
 both sides alike. The held common mode at the read instant sits 2 to 5 mV
-above the CTLE's average output common mode at tt, which would pull the
-thresholds inward, so the ladder's centre is not the cause. Near the
+above the CTLE's average output common mode at tt and about 4 mV above at
+ff, which would pull the thresholds inward, so the ladder's centre is not
+the cause. Near the
 compare edge the six neighbours of an outer comparator decide quickly and
-pull the held difference toward zero, by 2.3 to 10.9 mV (6.7 mV on average
-at tt and 5.4 mV at ss for samples above 100 mV). The outer comparator,
-deciding slowly near its threshold, sees that smaller difference. Judged
-against the held difference 2.2 ns after the bench edge, once the
-neighbours have decided, the worst error is 4.8 mV at ss and 5.1 mV at tt,
-of which the taps account for 1.2 and 2.3 mV. The worst sample at ss
+pull the held difference toward zero, by 2.3 to 11.2 mV (5.4, 6.7 and
+7.2 mV on average at ss, tt and ff for samples above 100 mV). The outer
+comparator, deciding slowly near its threshold, sees that smaller
+difference. Judged against the held difference 2.2 ns after the bench edge,
+once the neighbours have decided, the worst error is 4.8, 5.1 and 3.2 mV
+at ss, tt and ff, and the taps alone are 1.2, 2.3 and 3.4 mV off. The worst sample at ss
 (symbol 21, 10.6 mV) comes while the CTLE's output common mode is still
 recovering from the start of the clocks, when it dips by about 220 mV. The kickback of seven comparators on one hold node is most
 of the miss, and tt stays 0.1 mV over without it, so the row is open.
