@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {rx_ctle.sch  -  CTLE with source degeneration and common-mode replica} -100 -520 0 0 0.4 0.4 {}
-T {equaliser} 80 -470 0 0 0.3 0.3 {}
-T {common-mode replica, 1/6 of the equaliser} 880 -470 0 0 0.3 0.3 {}
+T {rx_ctle.sch  -  CTLE with source degeneration and common-mode replica} -100 -500 0 0 0.4 0.4 {}
+T {equaliser} 80 -440 0 0 0.3 0.3 {}
+T {common-mode replica, 1/6 of the equaliser} 880 -440 0 0 0.3 0.3 {}
 C {iopin.sym} -100 -400 0 1 {name=p8 lab=vdd}
 C {iopin.sym} -100 720 0 1 {name=p9 lab=vss}
 N -100 -400 1680 -400 {lab=vdd}
