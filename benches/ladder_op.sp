@@ -5,8 +5,10 @@ ladder_op  reference ladder and bias at the termination's code
 * A code from 0 to 63 in tcode is taken as the calibrated one. With tcode at
 * -1 the deck searches for the code that brings rx_term nearest 100 ohm at
 * the corner, with no comparator offset, and takes the thresholds there.
+* The pads sit at the transmitter's common mode in common (V).
 
-.param tcode = -1
+.param tcode  = -1
+.param common = 1.2
 
 * supplies and controls, CTLE and front end on their own supply
 Vdd    vdd    0      {vdd}
@@ -30,13 +32,13 @@ Vctl   ictle_b ictle 0
 Vsrc   isrc_b isrc   0
 Vsnk   isnk   isnk_b 0
 
-* termination alone, 1.2 V common mode, 100 mV across
-Vtp    tp     0      1.25
-Vtn    tn     0      1.15
+* termination alone at the pad common mode, 100 mV across
+Vtp    tp     0      {common+0.05}
+Vtn    tn     0      {common-0.05}
 Xterm  tp tn tctap code0 code1 code2 code3 code4 code5 vdd 0  rx_term
 
-* front end as in the lane, pads at 1.2 V; vcm is the CTLE replica output
-Vtx    tx     0      1.2
+* front end as in the lane; vcm is the CTLE replica output
+Vtx    tx     0      {common}
 Rtxp   tx     rxp    50
 Rtxn   tx     rxn    50
 Xpadp  rxp    corep  vfe 0  rx_pad

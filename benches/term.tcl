@@ -147,3 +147,25 @@ if {!$sample} {
     puts [format "rdiff_code63_ohm = %.3f" [figure $output rdiff_code63]]
     puts [format "term_step_pct = %.3f" [expr {100.0 * ($code0 - $code1) / $code0}]]
 }
+
+# ------------------------------------------------------------------------------
+# ADC thresholds at each common mode's calibrated code
+# ------------------------------------------------------------------------------
+# The ladder current follows the code, so each common mode is judged at the
+# code calibrated there. A mismatch sample judges the replica alone.
+if {!$sample} {
+    set ladder [slurp [file join $benches ladder_op.sp]]
+    set errors [dict create]
+    foreach {name common} $commons {
+        set code [dict get $codes $name]
+        set deck [ladder_deck $ladder $header $netlist $code $common]
+        set output [run_ngspice [file join $work ladder_$name] ladder $deck "the ladder deck at $common V"]
+        if {[figure $output term_code] != $code} {
+            fail "the ladder deck at $common V ran at code [figure $output term_code], not $code"
+        }
+        set error [figure $output thr_error_mv]
+        puts [format "thr_error_%s_mv = %.3f" $name $error]
+        dict set errors $name $error
+    }
+    puts [format "thr_error_mv = %.3f" [worst_threshold_error $errors]]
+}

@@ -287,3 +287,45 @@ proc worst_return_loss {values} {
     }
     return $worst
 }
+
+# the largest threshold error (mV), from a dict of name -> mV
+proc worst_threshold_error {values} {
+    if {![dict size $values]} {
+        fail "no threshold error to judge"
+    }
+    set worst {}
+    dict for {name value} $values {
+        if {![is_number $value] || $value < 0} {
+            fail "threshold error '$name' is not a magnitude: $value"
+        }
+        if {$worst eq "" || $value > $worst} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+# ------------------------------------------------------------------------------
+# Ladder deck
+# ------------------------------------------------------------------------------
+# The ladder deck TEXT with the corner's header and cells after its title
+# line, at the termination code CODE and the pad common mode COMMON (V).
+# Each of the two parameters must be set on exactly one line of the deck.
+proc ladder_deck {text header netlist code common} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 63} {
+        fail "ladder code '$code' is not a code from 0 to 63"
+    }
+    if {![is_number $common] || $common <= 0} {
+        fail "pad common mode '$common' is not a voltage"
+    }
+    foreach {name value} [list tcode $code common $common] {
+        set count [regsub -all -line "^\\.param\\s+$name\\s*=.*$" $text ".param $name = $value" text]
+        if {$count != 1} {
+            fail "the ladder deck sets $name on $count lines, not one"
+        }
+    }
+    set lines [split $text "\n"]
+    set deck "[lindex $lines 0]\n.include \"$header\"\n.include \"$netlist\"\n"
+    append deck [join [lrange $lines 1 end] "\n"]
+    return $deck
+}

@@ -164,3 +164,37 @@ def test_worst_figures_refuse_empty_and_garbled(tmp_path):
     assert tcl("worst_rdiff {a 100.0 b nan}", tmp_path).returncode != 0
     assert tcl("worst_return_loss {}", tmp_path).returncode != 0
     assert tcl("worst_return_loss {a -20 b x}", tmp_path).returncode != 0
+
+
+def test_worst_threshold_error_picks_largest_in_either_order(tmp_path):
+    assert float(value("worst_threshold_error {1v2 0.44 1v1 2.9 1v3 1.1}", tmp_path)) == pytest.approx(2.9)
+    assert float(value("worst_threshold_error {1v3 1.1 1v1 2.9 1v2 0.44}", tmp_path)) == pytest.approx(2.9)
+
+
+def test_worst_threshold_error_refuses_empty_garbled_and_signed(tmp_path):
+    assert tcl("worst_threshold_error {}", tmp_path).returncode != 0
+    assert tcl("worst_threshold_error {1v2 0.4 1v1 abc}", tmp_path).returncode != 0
+    assert tcl("worst_threshold_error {1v2 -0.4}", tmp_path).returncode != 0
+
+
+# ladder deck
+LADDER = ("ladder title\n* banner\n.param tcode  = -1\n.param common = 1.2\n"
+          "Vtx tx 0 {common}\n.end")
+
+
+def test_ladder_deck_sets_code_common_and_includes(tmp_path):
+    deck = value(f"ladder_deck {{{LADDER}}} /h.spice /n.spice 46 1.1", tmp_path).split("\n")
+    assert deck[0] == "ladder title"
+    assert deck[1:3] == ['.include "/h.spice"', '.include "/n.spice"']
+    assert ".param tcode = 46" in deck and ".param common = 1.1" in deck
+    assert ".param tcode  = -1" not in deck and ".param common = 1.2" not in deck
+
+
+def test_ladder_deck_refuses_bad_code_common_or_deck(tmp_path):
+    assert tcl(f"ladder_deck {{{LADDER}}} h n 64 1.1", tmp_path).returncode != 0
+    assert tcl(f"ladder_deck {{{LADDER}}} h n x 1.1", tmp_path).returncode != 0
+    assert tcl(f"ladder_deck {{{LADDER}}} h n 30 volt", tmp_path).returncode != 0
+    no_common = LADDER.replace(".param common = 1.2\n", "")
+    assert tcl(f"ladder_deck {{{no_common}}} h n 30 1.2", tmp_path).returncode != 0
+    twice = LADDER + "\n.param tcode = 3"
+    assert tcl(f"ladder_deck {{{twice}}} h n 30 1.2", tmp_path).returncode != 0

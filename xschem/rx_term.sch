@@ -4,245 +4,377 @@ K {}
 V {}
 S {}
 E {}
-T {rx_term.sch  -  segmented termination with code legs} -400 -560 0 0 0.4 0.4 {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=inp}
-C {iopin.sym} -400 30 0 0 {name=p2 lab=inn}
-C {iopin.sym} -400 60 0 0 {name=p3 lab=ctap}
-C {ipin.sym} -400 90 0 0 {name=p4 lab=code0}
-C {ipin.sym} -400 120 0 0 {name=p5 lab=code1}
-C {ipin.sym} -400 150 0 0 {name=p6 lab=code2}
-C {ipin.sym} -400 180 0 0 {name=p7 lab=code3}
-C {ipin.sym} -400 210 0 0 {name=p8 lab=code4}
-C {ipin.sym} -400 240 0 0 {name=p9 lab=code5}
-C {iopin.sym} -400 270 0 0 {name=p10 lab=vdd}
-C {iopin.sym} -400 300 0 0 {name=p11 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Mip0 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l1 lab=gate0}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=code0}
-C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {static gate driver} 45 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=Min0 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 120 0 1 {name=l5 lab=gate0}
-C {lab_pin.sym} -20 150 0 0 {name=l6 lab=code0}
-C {lab_pin.sym} 20 180 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 20 150 0 1 {name=l8 lab=vss}
-T {static gate driver} 45 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 250 0 0 0 {name=Mip1 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 270 30 0 1 {name=l9 lab=gate1}
-C {lab_pin.sym} 230 0 0 0 {name=l10 lab=code1}
-C {lab_pin.sym} 270 -30 0 1 {name=l11 lab=vdd}
-C {lab_pin.sym} 270 0 0 1 {name=l12 lab=vdd}
-T {static gate driver} 295 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 150 0 0 {name=Min1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 270 120 0 1 {name=l13 lab=gate1}
-C {lab_pin.sym} 230 150 0 0 {name=l14 lab=code1}
-C {lab_pin.sym} 270 180 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 270 150 0 1 {name=l16 lab=vss}
-T {static gate driver} 295 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=Mip2 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 30 0 1 {name=l17 lab=gate2}
-C {lab_pin.sym} 480 0 0 0 {name=l18 lab=code2}
-C {lab_pin.sym} 520 -30 0 1 {name=l19 lab=vdd}
-C {lab_pin.sym} 520 0 0 1 {name=l20 lab=vdd}
-T {static gate driver} 545 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 150 0 0 {name=Min2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 120 0 1 {name=l21 lab=gate2}
-C {lab_pin.sym} 480 150 0 0 {name=l22 lab=code2}
-C {lab_pin.sym} 520 180 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 520 150 0 1 {name=l24 lab=vss}
-T {static gate driver} 545 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 750 0 0 0 {name=Mip3 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 770 30 0 1 {name=l25 lab=gate3}
-C {lab_pin.sym} 730 0 0 0 {name=l26 lab=code3}
-C {lab_pin.sym} 770 -30 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} 770 0 0 1 {name=l28 lab=vdd}
-T {static gate driver} 795 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 750 150 0 0 {name=Min3 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 770 120 0 1 {name=l29 lab=gate3}
-C {lab_pin.sym} 730 150 0 0 {name=l30 lab=code3}
-C {lab_pin.sym} 770 180 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 770 150 0 1 {name=l32 lab=vss}
-T {static gate driver} 795 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=Mip4 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 30 0 1 {name=l33 lab=gate4}
-C {lab_pin.sym} 980 0 0 0 {name=l34 lab=code4}
-C {lab_pin.sym} 1020 -30 0 1 {name=l35 lab=vdd}
-C {lab_pin.sym} 1020 0 0 1 {name=l36 lab=vdd}
-T {static gate driver} 1045 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 150 0 0 {name=Min4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 120 0 1 {name=l37 lab=gate4}
-C {lab_pin.sym} 980 150 0 0 {name=l38 lab=code4}
-C {lab_pin.sym} 1020 180 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 1020 150 0 1 {name=l40 lab=vss}
-T {static gate driver} 1045 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1250 0 0 0 {name=Mip5 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1270 30 0 1 {name=l41 lab=gate5}
-C {lab_pin.sym} 1230 0 0 0 {name=l42 lab=code5}
-C {lab_pin.sym} 1270 -30 0 1 {name=l43 lab=vdd}
-C {lab_pin.sym} 1270 0 0 1 {name=l44 lab=vdd}
-T {static gate driver} 1295 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 150 0 0 {name=Min5 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1270 120 0 1 {name=l45 lab=gate5}
-C {lab_pin.sym} 1230 150 0 0 {name=l46 lab=code5}
-C {lab_pin.sym} 1270 180 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 1270 150 0 1 {name=l48 lab=vss}
-T {static gate driver} 1295 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=Rfp W=0.35 L=1.72 model=res_high_po spiceprefix=X mult=40}
-C {lab_pin.sym} 0 370 0 0 {name=l49 lab=inp}
-C {lab_pin.sym} 0 430 0 0 {name=l50 lab=fixedp}
-C {lab_pin.sym} -20 400 0 0 {name=l51 lab=vss}
-T {fixed weight 40 units} 25 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 550 0 0 {name=Msfp W=8 L=0.15 nf=2 mult=40 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 580 0 1 {name=l52 lab=fixedp}
-C {lab_pin.sym} -20 550 0 0 {name=l53 lab=vss}
-C {lab_pin.sym} 20 520 0 1 {name=l54 lab=ctap}
-C {lab_pin.sym} 20 550 0 1 {name=l55 lab=ctap}
-T {always on, tracks the coded switches} 45 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 250 400 0 0 {name=R0p W=0.35 L=1.72 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 250 370 0 0 {name=l56 lab=inp}
-C {lab_pin.sym} 250 430 0 0 {name=l57 lab=leg0p}
-C {lab_pin.sym} 230 400 0 0 {name=l58 lab=vss}
-T {unit 0.35 um leg, least pad capacitance} 275 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 250 550 0 0 {name=Ms0p W=8 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 270 580 0 1 {name=l59 lab=leg0p}
-C {lab_pin.sym} 230 550 0 0 {name=l60 lab=gate0}
-C {lab_pin.sym} 270 520 0 1 {name=l61 lab=ctap}
-C {lab_pin.sym} 270 550 0 1 {name=l62 lab=ctap}
-T {about 1/4 of the leg, body on ctap} 295 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 500 400 0 0 {name=R1p W=0.35 L=1.72 model=res_high_po spiceprefix=X mult=2}
-C {lab_pin.sym} 500 370 0 0 {name=l63 lab=inp}
-C {lab_pin.sym} 500 430 0 0 {name=l64 lab=leg1p}
-C {lab_pin.sym} 480 400 0 0 {name=l65 lab=vss}
-T {2 units} 525 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 550 0 0 {name=Ms1p W=8 L=0.15 nf=2 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 580 0 1 {name=l66 lab=leg1p}
-C {lab_pin.sym} 480 550 0 0 {name=l67 lab=gate1}
-C {lab_pin.sym} 520 520 0 1 {name=l68 lab=ctap}
-C {lab_pin.sym} 520 550 0 1 {name=l69 lab=ctap}
-T {2 units} 545 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 750 400 0 0 {name=R2p W=0.35 L=1.72 model=res_high_po spiceprefix=X mult=4}
-C {lab_pin.sym} 750 370 0 0 {name=l70 lab=inp}
-C {lab_pin.sym} 750 430 0 0 {name=l71 lab=leg2p}
-C {lab_pin.sym} 730 400 0 0 {name=l72 lab=vss}
-T {4 units} 775 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 750 550 0 0 {name=Ms2p W=8 L=0.15 nf=2 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 770 580 0 1 {name=l73 lab=leg2p}
-C {lab_pin.sym} 730 550 0 0 {name=l74 lab=gate2}
-C {lab_pin.sym} 770 520 0 1 {name=l75 lab=ctap}
-C {lab_pin.sym} 770 550 0 1 {name=l76 lab=ctap}
-T {4 units} 795 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 400 0 0 {name=R3p W=0.35 L=1.72 model=res_high_po spiceprefix=X mult=8}
-C {lab_pin.sym} 1000 370 0 0 {name=l77 lab=inp}
-C {lab_pin.sym} 1000 430 0 0 {name=l78 lab=leg3p}
-C {lab_pin.sym} 980 400 0 0 {name=l79 lab=vss}
-T {8 units} 1025 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 550 0 0 {name=Ms3p W=8 L=0.15 nf=2 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 580 0 1 {name=l80 lab=leg3p}
-C {lab_pin.sym} 980 550 0 0 {name=l81 lab=gate3}
-C {lab_pin.sym} 1020 520 0 1 {name=l82 lab=ctap}
-C {lab_pin.sym} 1020 550 0 1 {name=l83 lab=ctap}
-T {8 units} 1045 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1250 400 0 0 {name=R4p W=0.35 L=1.72 model=res_high_po spiceprefix=X mult=16}
-C {lab_pin.sym} 1250 370 0 0 {name=l84 lab=inp}
-C {lab_pin.sym} 1250 430 0 0 {name=l85 lab=leg4p}
-C {lab_pin.sym} 1230 400 0 0 {name=l86 lab=vss}
-T {16 units} 1275 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1250 550 0 0 {name=Ms4p W=8 L=0.15 nf=2 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1270 580 0 1 {name=l87 lab=leg4p}
-C {lab_pin.sym} 1230 550 0 0 {name=l88 lab=gate4}
-C {lab_pin.sym} 1270 520 0 1 {name=l89 lab=ctap}
-C {lab_pin.sym} 1270 550 0 1 {name=l90 lab=ctap}
-T {16 units} 1295 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 400 0 0 {name=R5p W=0.35 L=1.72 model=res_high_po spiceprefix=X mult=32}
-C {lab_pin.sym} 1500 370 0 0 {name=l91 lab=inp}
-C {lab_pin.sym} 1500 430 0 0 {name=l92 lab=leg5p}
-C {lab_pin.sym} 1480 400 0 0 {name=l93 lab=vss}
-T {32 units} 1525 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 550 0 0 {name=Ms5p W=8 L=0.15 nf=2 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 580 0 1 {name=l94 lab=leg5p}
-C {lab_pin.sym} 1480 550 0 0 {name=l95 lab=gate5}
-C {lab_pin.sym} 1520 520 0 1 {name=l96 lab=ctap}
-C {lab_pin.sym} 1520 550 0 1 {name=l97 lab=ctap}
-T {32 units} 1545 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=Rfn W=0.35 L=1.72 model=res_high_po spiceprefix=X mult=40}
-C {lab_pin.sym} 0 770 0 0 {name=l98 lab=inn}
-C {lab_pin.sym} 0 830 0 0 {name=l99 lab=fixedn}
-C {lab_pin.sym} -20 800 0 0 {name=l100 lab=vss}
-T {fixed weight 40 units} 25 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 950 0 0 {name=Msfn W=8 L=0.15 nf=2 mult=40 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 980 0 1 {name=l101 lab=fixedn}
-C {lab_pin.sym} -20 950 0 0 {name=l102 lab=vss}
-C {lab_pin.sym} 20 920 0 1 {name=l103 lab=ctap}
-C {lab_pin.sym} 20 950 0 1 {name=l104 lab=ctap}
-T {always on, tracks the coded switches} 45 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 250 800 0 0 {name=R0n W=0.35 L=1.72 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 250 770 0 0 {name=l105 lab=inn}
-C {lab_pin.sym} 250 830 0 0 {name=l106 lab=leg0n}
-C {lab_pin.sym} 230 800 0 0 {name=l107 lab=vss}
-T {unit 0.35 um leg, least pad capacitance} 275 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 250 950 0 0 {name=Ms0n W=8 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 270 980 0 1 {name=l108 lab=leg0n}
-C {lab_pin.sym} 230 950 0 0 {name=l109 lab=gate0}
-C {lab_pin.sym} 270 920 0 1 {name=l110 lab=ctap}
-C {lab_pin.sym} 270 950 0 1 {name=l111 lab=ctap}
-T {about 1/4 of the leg, body on ctap} 295 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 500 800 0 0 {name=R1n W=0.35 L=1.72 model=res_high_po spiceprefix=X mult=2}
-C {lab_pin.sym} 500 770 0 0 {name=l112 lab=inn}
-C {lab_pin.sym} 500 830 0 0 {name=l113 lab=leg1n}
-C {lab_pin.sym} 480 800 0 0 {name=l114 lab=vss}
-T {2 units} 525 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 950 0 0 {name=Ms1n W=8 L=0.15 nf=2 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 980 0 1 {name=l115 lab=leg1n}
-C {lab_pin.sym} 480 950 0 0 {name=l116 lab=gate1}
-C {lab_pin.sym} 520 920 0 1 {name=l117 lab=ctap}
-C {lab_pin.sym} 520 950 0 1 {name=l118 lab=ctap}
-T {2 units} 545 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 750 800 0 0 {name=R2n W=0.35 L=1.72 model=res_high_po spiceprefix=X mult=4}
-C {lab_pin.sym} 750 770 0 0 {name=l119 lab=inn}
-C {lab_pin.sym} 750 830 0 0 {name=l120 lab=leg2n}
-C {lab_pin.sym} 730 800 0 0 {name=l121 lab=vss}
-T {4 units} 775 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 750 950 0 0 {name=Ms2n W=8 L=0.15 nf=2 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 770 980 0 1 {name=l122 lab=leg2n}
-C {lab_pin.sym} 730 950 0 0 {name=l123 lab=gate2}
-C {lab_pin.sym} 770 920 0 1 {name=l124 lab=ctap}
-C {lab_pin.sym} 770 950 0 1 {name=l125 lab=ctap}
-T {4 units} 795 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 800 0 0 {name=R3n W=0.35 L=1.72 model=res_high_po spiceprefix=X mult=8}
-C {lab_pin.sym} 1000 770 0 0 {name=l126 lab=inn}
-C {lab_pin.sym} 1000 830 0 0 {name=l127 lab=leg3n}
-C {lab_pin.sym} 980 800 0 0 {name=l128 lab=vss}
-T {8 units} 1025 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 950 0 0 {name=Ms3n W=8 L=0.15 nf=2 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 980 0 1 {name=l129 lab=leg3n}
-C {lab_pin.sym} 980 950 0 0 {name=l130 lab=gate3}
-C {lab_pin.sym} 1020 920 0 1 {name=l131 lab=ctap}
-C {lab_pin.sym} 1020 950 0 1 {name=l132 lab=ctap}
-T {8 units} 1045 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1250 800 0 0 {name=R4n W=0.35 L=1.72 model=res_high_po spiceprefix=X mult=16}
-C {lab_pin.sym} 1250 770 0 0 {name=l133 lab=inn}
-C {lab_pin.sym} 1250 830 0 0 {name=l134 lab=leg4n}
-C {lab_pin.sym} 1230 800 0 0 {name=l135 lab=vss}
-T {16 units} 1275 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1250 950 0 0 {name=Ms4n W=8 L=0.15 nf=2 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1270 980 0 1 {name=l136 lab=leg4n}
-C {lab_pin.sym} 1230 950 0 0 {name=l137 lab=gate4}
-C {lab_pin.sym} 1270 920 0 1 {name=l138 lab=ctap}
-C {lab_pin.sym} 1270 950 0 1 {name=l139 lab=ctap}
-T {16 units} 1295 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 800 0 0 {name=R5n W=0.35 L=1.72 model=res_high_po spiceprefix=X mult=32}
-C {lab_pin.sym} 1500 770 0 0 {name=l140 lab=inn}
-C {lab_pin.sym} 1500 830 0 0 {name=l141 lab=leg5n}
-C {lab_pin.sym} 1480 800 0 0 {name=l142 lab=vss}
-T {32 units} 1525 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 950 0 0 {name=Ms5n W=8 L=0.15 nf=2 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 980 0 1 {name=l143 lab=leg5n}
-C {lab_pin.sym} 1480 950 0 0 {name=l144 lab=gate5}
-C {lab_pin.sym} 1520 920 0 1 {name=l145 lab=ctap}
-C {lab_pin.sym} 1520 950 0 1 {name=l146 lab=ctap}
-T {32 units} 1545 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1300 0 0 {name=Cd W=30 L=30 MF=2 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 0 1270 0 0 {name=l147 lab=ctap}
-C {lab_pin.sym} 0 1330 0 0 {name=l148 lab=vss}
-T {centre-tap decoupling, 3.6 pF} 25 1290 0 0 0.2 0.2 {}
+T {rx_term.sch  -  segmented termination, gates held from the centre tap} -2400 -1000 0 0 0.4 0.4 {}
+C {iopin.sym} -2400 -900 0 0 {name=p1 lab=inp}
+C {iopin.sym} -2400 -870 0 0 {name=p2 lab=inn}
+C {iopin.sym} -2400 -840 0 0 {name=p3 lab=ctap}
+C {ipin.sym} -2400 -810 0 0 {name=p4 lab=code0}
+C {ipin.sym} -2400 -780 0 0 {name=p5 lab=code1}
+C {ipin.sym} -2400 -750 0 0 {name=p6 lab=code2}
+C {ipin.sym} -2400 -720 0 0 {name=p7 lab=code3}
+C {ipin.sym} -2400 -690 0 0 {name=p8 lab=code4}
+C {ipin.sym} -2400 -660 0 0 {name=p9 lab=code5}
+C {iopin.sym} -2400 -630 0 0 {name=p10 lab=vdd}
+C {iopin.sym} -2400 -600 0 0 {name=p11 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -600 -680 0 0 {name=Mip0 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {static driver} -490 -672 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -600 -560 0 0 {name=Min0 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {low rail gate_low} -490 -552 0 0 0.15 0.15 {}
+N -580 -710 -580 -760 {lab=vdd}
+N -580 -650 -580 -620 {lab=gate0}
+N -580 -620 -580 -590 {lab=gate0}
+N -580 -620 -550 -620 {lab=gate0}
+N -550 -620 -550 -420 {lab=gate0}
+C {lab_pin.sym} 520 -420 0 1 {name=l1 lab=gate0}
+N -620 -680 -620 -620 {lab=code0}
+N -620 -620 -620 -560 {lab=code0}
+N -620 -620 -650 -620 {lab=code0}
+C {lab_pin.sym} -650 -620 0 0 {name=l2 lab=code0}
+N -580 -680 -540 -680 {lab=vdd}
+C {lab_pin.sym} -540 -680 0 1 {name=l3 lab=vdd}
+N -580 -560 -540 -560 {lab=vss}
+C {lab_pin.sym} -540 -560 0 1 {name=l4 lab=vss}
+N -580 -530 -580 -450 {lab=gate_low}
+N -550 -420 -520 -420 {lab=gate0}
+N -520 -420 520 -420 {lab=gate0}
+C {sky130_fd_pr/pfet_01v8.sym} -800 -680 0 0 {name=Mip1 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -800 -560 0 0 {name=Min1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -780 -710 -780 -760 {lab=vdd}
+N -780 -650 -780 -620 {lab=gate1}
+N -780 -620 -780 -590 {lab=gate1}
+N -780 -620 -750 -620 {lab=gate1}
+N -750 -620 -750 -390 {lab=gate1}
+C {lab_pin.sym} 720 -390 0 1 {name=l5 lab=gate1}
+N -820 -680 -820 -620 {lab=code1}
+N -820 -620 -820 -560 {lab=code1}
+N -820 -620 -850 -620 {lab=code1}
+C {lab_pin.sym} -850 -620 0 0 {name=l6 lab=code1}
+N -780 -680 -740 -680 {lab=vdd}
+C {lab_pin.sym} -740 -680 0 1 {name=l7 lab=vdd}
+N -780 -560 -740 -560 {lab=vss}
+C {lab_pin.sym} -740 -560 0 1 {name=l8 lab=vss}
+N -780 -530 -780 -450 {lab=gate_low}
+N -750 -390 -720 -390 {lab=gate1}
+N -720 -390 720 -390 {lab=gate1}
+C {sky130_fd_pr/pfet_01v8.sym} -1000 -680 0 0 {name=Mip2 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1000 -560 0 0 {name=Min2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -980 -710 -980 -760 {lab=vdd}
+N -980 -650 -980 -620 {lab=gate2}
+N -980 -620 -980 -590 {lab=gate2}
+N -980 -620 -950 -620 {lab=gate2}
+N -950 -620 -950 -360 {lab=gate2}
+C {lab_pin.sym} 920 -360 0 1 {name=l9 lab=gate2}
+N -1020 -680 -1020 -620 {lab=code2}
+N -1020 -620 -1020 -560 {lab=code2}
+N -1020 -620 -1050 -620 {lab=code2}
+C {lab_pin.sym} -1050 -620 0 0 {name=l10 lab=code2}
+N -980 -680 -940 -680 {lab=vdd}
+C {lab_pin.sym} -940 -680 0 1 {name=l11 lab=vdd}
+N -980 -560 -940 -560 {lab=vss}
+C {lab_pin.sym} -940 -560 0 1 {name=l12 lab=vss}
+N -980 -530 -980 -450 {lab=gate_low}
+N -950 -360 -920 -360 {lab=gate2}
+N -920 -360 920 -360 {lab=gate2}
+C {sky130_fd_pr/pfet_01v8.sym} -1200 -680 0 0 {name=Mip3 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1200 -560 0 0 {name=Min3 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -1180 -710 -1180 -760 {lab=vdd}
+N -1180 -650 -1180 -620 {lab=gate3}
+N -1180 -620 -1180 -590 {lab=gate3}
+N -1180 -620 -1150 -620 {lab=gate3}
+N -1150 -620 -1150 -330 {lab=gate3}
+C {lab_pin.sym} 1120 -330 0 1 {name=l13 lab=gate3}
+N -1220 -680 -1220 -620 {lab=code3}
+N -1220 -620 -1220 -560 {lab=code3}
+N -1220 -620 -1250 -620 {lab=code3}
+C {lab_pin.sym} -1250 -620 0 0 {name=l14 lab=code3}
+N -1180 -680 -1140 -680 {lab=vdd}
+C {lab_pin.sym} -1140 -680 0 1 {name=l15 lab=vdd}
+N -1180 -560 -1140 -560 {lab=vss}
+C {lab_pin.sym} -1140 -560 0 1 {name=l16 lab=vss}
+N -1180 -530 -1180 -450 {lab=gate_low}
+N -1150 -330 -1120 -330 {lab=gate3}
+N -1120 -330 1120 -330 {lab=gate3}
+C {sky130_fd_pr/pfet_01v8.sym} -1400 -680 0 0 {name=Mip4 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1400 -560 0 0 {name=Min4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -1380 -710 -1380 -760 {lab=vdd}
+N -1380 -650 -1380 -620 {lab=gate4}
+N -1380 -620 -1380 -590 {lab=gate4}
+N -1380 -620 -1350 -620 {lab=gate4}
+N -1350 -620 -1350 -300 {lab=gate4}
+C {lab_pin.sym} 1320 -300 0 1 {name=l17 lab=gate4}
+N -1420 -680 -1420 -620 {lab=code4}
+N -1420 -620 -1420 -560 {lab=code4}
+N -1420 -620 -1450 -620 {lab=code4}
+C {lab_pin.sym} -1450 -620 0 0 {name=l18 lab=code4}
+N -1380 -680 -1340 -680 {lab=vdd}
+C {lab_pin.sym} -1340 -680 0 1 {name=l19 lab=vdd}
+N -1380 -560 -1340 -560 {lab=vss}
+C {lab_pin.sym} -1340 -560 0 1 {name=l20 lab=vss}
+N -1380 -530 -1380 -450 {lab=gate_low}
+N -1350 -300 -1320 -300 {lab=gate4}
+N -1320 -300 1320 -300 {lab=gate4}
+C {sky130_fd_pr/pfet_01v8.sym} -1600 -680 0 0 {name=Mip5 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1600 -560 0 0 {name=Min5 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -1580 -710 -1580 -760 {lab=vdd}
+N -1580 -650 -1580 -620 {lab=gate5}
+N -1580 -620 -1580 -590 {lab=gate5}
+N -1580 -620 -1550 -620 {lab=gate5}
+N -1550 -620 -1550 -270 {lab=gate5}
+C {lab_pin.sym} 1520 -270 0 1 {name=l21 lab=gate5}
+N -1620 -680 -1620 -620 {lab=code5}
+N -1620 -620 -1620 -560 {lab=code5}
+N -1620 -620 -1650 -620 {lab=code5}
+C {lab_pin.sym} -1650 -620 0 0 {name=l22 lab=code5}
+N -1580 -680 -1540 -680 {lab=vdd}
+C {lab_pin.sym} -1540 -680 0 1 {name=l23 lab=vdd}
+N -1580 -560 -1540 -560 {lab=vss}
+C {lab_pin.sym} -1540 -560 0 1 {name=l24 lab=vss}
+N -1580 -530 -1580 -450 {lab=gate_low}
+N -1550 -270 -1520 -270 {lab=gate5}
+N -1520 -270 1520 -270 {lab=gate5}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -170 0 0 {name=Msfp W=8 L=0.35 nf=2 mult=48 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {fixed weight 48 units} -190 -162 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} -280 -80 0 0 {name=Rfp W=0.35 L=1.72 mult=48 model=res_high_po spiceprefix=X}
+N -280 -200 -280 -220 {lab=ctap}
+N -280 -170 -240 -170 {lab=ctap}
+C {lab_pin.sym} -240 -170 0 1 {name=l25 lab=ctap}
+N -280 -140 -280 -110 {lab=legfp}
+C {lab_pin.sym} -300 -80 0 0 {name=l26 lab=vss}
+N -280 -50 -280 0 {lab=inp}
+N -320 -450 -320 -170 {lab=gate_low}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -170 0 0 {name=Ms0p W=8 L=0.35 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt, conducts at 1 V of gate drive cold} -390 -162 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} -480 -80 0 0 {name=R0p W=0.35 L=1.72 mult=1 model=res_high_po spiceprefix=X}
+T {unit 0.35 um leg, least pad capacitance} -460 -44 0 0 0.15 0.15 {}
+N -480 -200 -480 -220 {lab=ctap}
+N -480 -170 -440 -170 {lab=ctap}
+C {lab_pin.sym} -440 -170 0 1 {name=l27 lab=ctap}
+N -480 -140 -480 -110 {lab=leg0p}
+C {lab_pin.sym} -500 -80 0 0 {name=l28 lab=vss}
+N -480 -50 -480 0 {lab=inp}
+N -520 -420 -520 -170 {lab=gate0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -170 0 0 {name=Ms1p W=8 L=0.35 nf=2 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {2 units} -590 -162 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} -680 -80 0 0 {name=R1p W=0.35 L=1.72 mult=2 model=res_high_po spiceprefix=X}
+N -680 -200 -680 -220 {lab=ctap}
+N -680 -170 -640 -170 {lab=ctap}
+C {lab_pin.sym} -640 -170 0 1 {name=l29 lab=ctap}
+N -680 -140 -680 -110 {lab=leg1p}
+C {lab_pin.sym} -700 -80 0 0 {name=l30 lab=vss}
+N -680 -50 -680 0 {lab=inp}
+N -720 -390 -720 -170 {lab=gate1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -900 -170 0 0 {name=Ms2p W=8 L=0.35 nf=2 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {4 units} -790 -162 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} -880 -80 0 0 {name=R2p W=0.35 L=1.72 mult=4 model=res_high_po spiceprefix=X}
+N -880 -200 -880 -220 {lab=ctap}
+N -880 -170 -840 -170 {lab=ctap}
+C {lab_pin.sym} -840 -170 0 1 {name=l31 lab=ctap}
+N -880 -140 -880 -110 {lab=leg2p}
+C {lab_pin.sym} -900 -80 0 0 {name=l32 lab=vss}
+N -880 -50 -880 0 {lab=inp}
+N -920 -360 -920 -170 {lab=gate2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1100 -170 0 0 {name=Ms3p W=8 L=0.35 nf=2 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {8 units} -990 -162 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} -1080 -80 0 0 {name=R3p W=0.35 L=1.72 mult=8 model=res_high_po spiceprefix=X}
+N -1080 -200 -1080 -220 {lab=ctap}
+N -1080 -170 -1040 -170 {lab=ctap}
+C {lab_pin.sym} -1040 -170 0 1 {name=l33 lab=ctap}
+N -1080 -140 -1080 -110 {lab=leg3p}
+C {lab_pin.sym} -1100 -80 0 0 {name=l34 lab=vss}
+N -1080 -50 -1080 0 {lab=inp}
+N -1120 -330 -1120 -170 {lab=gate3}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1300 -170 0 0 {name=Ms4p W=8 L=0.35 nf=2 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {16 units} -1190 -162 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} -1280 -80 0 0 {name=R4p W=0.35 L=1.72 mult=16 model=res_high_po spiceprefix=X}
+N -1280 -200 -1280 -220 {lab=ctap}
+N -1280 -170 -1240 -170 {lab=ctap}
+C {lab_pin.sym} -1240 -170 0 1 {name=l35 lab=ctap}
+N -1280 -140 -1280 -110 {lab=leg4p}
+C {lab_pin.sym} -1300 -80 0 0 {name=l36 lab=vss}
+N -1280 -50 -1280 0 {lab=inp}
+N -1320 -300 -1320 -170 {lab=gate4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1500 -170 0 0 {name=Ms5p W=8 L=0.35 nf=2 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {32 units} -1390 -162 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} -1480 -80 0 0 {name=R5p W=0.35 L=1.72 mult=32 model=res_high_po spiceprefix=X}
+N -1480 -200 -1480 -220 {lab=ctap}
+N -1480 -170 -1440 -170 {lab=ctap}
+C {lab_pin.sym} -1440 -170 0 1 {name=l37 lab=ctap}
+N -1480 -140 -1480 -110 {lab=leg5p}
+C {lab_pin.sym} -1500 -80 0 0 {name=l38 lab=vss}
+N -1480 -50 -1480 0 {lab=inp}
+N -1520 -270 -1520 -170 {lab=gate5}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -170 0 1 {name=Msfn W=8 L=0.35 nf=2 mult=48 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {as the inp side} 100 -162 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 280 -80 0 1 {name=Rfn W=0.35 L=1.72 mult=48 model=res_high_po spiceprefix=X}
+N 280 -200 280 -220 {lab=ctap}
+N 280 -170 240 -170 {lab=ctap}
+C {lab_pin.sym} 240 -170 0 0 {name=l39 lab=ctap}
+N 280 -140 280 -110 {lab=legfn}
+C {lab_pin.sym} 300 -80 0 1 {name=l40 lab=vss}
+N 280 -50 280 0 {lab=inn}
+N 320 -450 320 -170 {lab=gate_low}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -170 0 1 {name=Ms0n W=8 L=0.35 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 480 -80 0 1 {name=R0n W=0.35 L=1.72 mult=1 model=res_high_po spiceprefix=X}
+N 480 -200 480 -220 {lab=ctap}
+N 480 -170 440 -170 {lab=ctap}
+C {lab_pin.sym} 440 -170 0 0 {name=l41 lab=ctap}
+N 480 -140 480 -110 {lab=leg0n}
+C {lab_pin.sym} 500 -80 0 1 {name=l42 lab=vss}
+N 480 -50 480 0 {lab=inn}
+N 520 -420 520 -170 {lab=gate0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -170 0 1 {name=Ms1n W=8 L=0.35 nf=2 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 680 -80 0 1 {name=R1n W=0.35 L=1.72 mult=2 model=res_high_po spiceprefix=X}
+N 680 -200 680 -220 {lab=ctap}
+N 680 -170 640 -170 {lab=ctap}
+C {lab_pin.sym} 640 -170 0 0 {name=l43 lab=ctap}
+N 680 -140 680 -110 {lab=leg1n}
+C {lab_pin.sym} 700 -80 0 1 {name=l44 lab=vss}
+N 680 -50 680 0 {lab=inn}
+N 720 -390 720 -170 {lab=gate1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -170 0 1 {name=Ms2n W=8 L=0.35 nf=2 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 880 -80 0 1 {name=R2n W=0.35 L=1.72 mult=4 model=res_high_po spiceprefix=X}
+N 880 -200 880 -220 {lab=ctap}
+N 880 -170 840 -170 {lab=ctap}
+C {lab_pin.sym} 840 -170 0 0 {name=l45 lab=ctap}
+N 880 -140 880 -110 {lab=leg2n}
+C {lab_pin.sym} 900 -80 0 1 {name=l46 lab=vss}
+N 880 -50 880 0 {lab=inn}
+N 920 -360 920 -170 {lab=gate2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -170 0 1 {name=Ms3n W=8 L=0.35 nf=2 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1080 -80 0 1 {name=R3n W=0.35 L=1.72 mult=8 model=res_high_po spiceprefix=X}
+N 1080 -200 1080 -220 {lab=ctap}
+N 1080 -170 1040 -170 {lab=ctap}
+C {lab_pin.sym} 1040 -170 0 0 {name=l47 lab=ctap}
+N 1080 -140 1080 -110 {lab=leg3n}
+C {lab_pin.sym} 1100 -80 0 1 {name=l48 lab=vss}
+N 1080 -50 1080 0 {lab=inn}
+N 1120 -330 1120 -170 {lab=gate3}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -170 0 1 {name=Ms4n W=8 L=0.35 nf=2 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1280 -80 0 1 {name=R4n W=0.35 L=1.72 mult=16 model=res_high_po spiceprefix=X}
+N 1280 -200 1280 -220 {lab=ctap}
+N 1280 -170 1240 -170 {lab=ctap}
+C {lab_pin.sym} 1240 -170 0 0 {name=l49 lab=ctap}
+N 1280 -140 1280 -110 {lab=leg4n}
+C {lab_pin.sym} 1300 -80 0 1 {name=l50 lab=vss}
+N 1280 -50 1280 0 {lab=inn}
+N 1320 -300 1320 -170 {lab=gate4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -170 0 1 {name=Ms5n W=8 L=0.35 nf=2 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1480 -80 0 1 {name=R5n W=0.35 L=1.72 mult=32 model=res_high_po spiceprefix=X}
+N 1480 -200 1480 -220 {lab=ctap}
+N 1480 -170 1440 -170 {lab=ctap}
+C {lab_pin.sym} 1440 -170 0 0 {name=l51 lab=ctap}
+N 1480 -140 1480 -110 {lab=leg5n}
+C {lab_pin.sym} 1500 -80 0 1 {name=l52 lab=vss}
+N 1480 -50 1480 0 {lab=inn}
+N 1520 -270 1520 -170 {lab=gate5}
+N -1600 0 -1480 0 {lab=inp}
+N -1480 0 -1280 0 {lab=inp}
+N -1280 0 -1080 0 {lab=inp}
+N -1080 0 -880 0 {lab=inp}
+N -880 0 -680 0 {lab=inp}
+N -680 0 -480 0 {lab=inp}
+N -480 0 -280 0 {lab=inp}
+C {lab_pin.sym} -1600 0 0 0 {name=l53 lab=inp}
+N 280 0 480 0 {lab=inn}
+N 480 0 680 0 {lab=inn}
+N 680 0 880 0 {lab=inn}
+N 880 0 1080 0 {lab=inn}
+N 1080 0 1280 0 {lab=inn}
+N 1280 0 1480 0 {lab=inn}
+N 1480 0 1600 0 {lab=inn}
+C {lab_pin.sym} 1600 0 0 1 {name=l54 lab=inn}
+T {inp legs} -1500 40 0 0 0.3 0.3 {}
+T {inn legs, mirrored} 1200 40 0 0 0.3 0.3 {}
+T {gate low rail: ctap less a fixed drop} 1850 -900 0 0 0.3 0.3 {}
+T {self-biased, so no port is added; 2.3 uA from ctap, 1.0 V of gate drive at tt} 1850 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1900 -690 0 0 {name=Rb W=0.35 L=300 mult=1 model=res_high_po spiceprefix=X}
+T {2.3 uA at tt} 1920 -654 0 0 0.15 0.15 {}
+N 1900 -720 1900 -760 {lab=vdd}
+C {lab_pin.sym} 1880 -690 0 0 {name=l55 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 -560 0 0 {name=Mb W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {weak inversion, long to match} 1990 -552 0 0 0.15 0.15 {}
+N 1900 -660 1900 -610 {lab=bias}
+N 1900 -610 1900 -590 {lab=bias}
+N 1860 -560 1860 -610 {lab=bias}
+N 1860 -610 1900 -610 {lab=bias}
+N 1900 -610 1980 -610 {lab=bias}
+N 1980 -610 1980 -70 {lab=bias}
+C {lab_pin.sym} 1980 -610 0 1 {name=l56 lab=bias}
+N 1900 -560 1940 -560 {lab=vss}
+C {lab_pin.sym} 1940 -560 0 1 {name=l57 lab=vss}
+N 1900 -530 1900 200 {lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2040 -160 0 0 {name=Rd W=0.35 L=80 mult=1 model=res_high_po spiceprefix=X}
+T {0.3 V at 2.3 uA} 2060 -124 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 -70 0 0 {name=Md W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {copy of Mb} 2130 -62 0 0 0.15 0.15 {}
+N 2040 -190 2040 -220 {lab=ctap}
+C {lab_pin.sym} 2020 -160 0 0 {name=l58 lab=vss}
+N 2040 -130 2040 -115 {lab=drop}
+N 2040 -115 2040 -100 {lab=drop}
+C {lab_pin.sym} 2200 -115 0 1 {name=l59 lab=drop}
+N 1980 -70 2000 -70 {lab=bias}
+N 2040 -70 2080 -70 {lab=vss}
+C {lab_pin.sym} 2080 -70 0 1 {name=l60 lab=vss}
+N 2040 -40 2040 200 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2280 -520 0 0 {name=Mf W=1 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {body on its source (deep n-well); small gate, fast drop node} 2390 -512 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2280 -100 0 0 {name=Ms W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {copy of Mb, in saturation above 0.1 V} 2390 -92 0 0 0.15 0.15 {}
+N 2040 -115 2200 -115 {lab=drop}
+N 2200 -115 2200 -520 {lab=drop}
+N 2200 -520 2260 -520 {lab=drop}
+N 2300 -550 2300 -760 {lab=vdd}
+N 2300 -520 2340 -520 {lab=gate_low}
+C {lab_pin.sym} 2340 -520 0 1 {name=l61 lab=gate_low}
+N 2300 -490 2300 -450 {lab=gate_low}
+N 2300 -450 2300 -330 {lab=gate_low}
+N 2300 -330 2300 -130 {lab=gate_low}
+N 1980 -70 1980 -10 {lab=bias}
+N 1980 -10 2240 -10 {lab=bias}
+N 2240 -10 2240 -100 {lab=bias}
+N 2240 -100 2260 -100 {lab=bias}
+N 2300 -100 2340 -100 {lab=vss}
+C {lab_pin.sym} 2340 -100 0 1 {name=l62 lab=vss}
+N 2300 -70 2300 200 {lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -300 0 0 {name=Cv W=30 L=30 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+T {holds gate_low to ctap under common-mode steps} 2425 -310 0 0 0.15 0.15 {}
+N 2300 -330 2400 -330 {lab=gate_low}
+N 2400 -270 2400 -220 {lab=ctap}
+N -1580 -760 -1380 -760 {lab=vdd}
+N -1380 -760 -1180 -760 {lab=vdd}
+N -1180 -760 -980 -760 {lab=vdd}
+N -980 -760 -780 -760 {lab=vdd}
+N -780 -760 -580 -760 {lab=vdd}
+N -580 -760 1900 -760 {lab=vdd}
+N 1900 -760 2300 -760 {lab=vdd}
+C {lab_pin.sym} -1580 -760 0 0 {name=l63 lab=vdd}
+N -1600 200 1900 200 {lab=vss}
+N 1900 200 2040 200 {lab=vss}
+N 2040 200 2300 200 {lab=vss}
+C {lab_pin.sym} -1600 200 0 0 {name=l64 lab=vss}
+N -1580 -450 -1380 -450 {lab=gate_low}
+N -1380 -450 -1180 -450 {lab=gate_low}
+N -1180 -450 -980 -450 {lab=gate_low}
+N -980 -450 -780 -450 {lab=gate_low}
+N -780 -450 -580 -450 {lab=gate_low}
+N -580 -450 -320 -450 {lab=gate_low}
+N -320 -450 320 -450 {lab=gate_low}
+N 320 -450 2300 -450 {lab=gate_low}
+C {lab_pin.sym} -1580 -450 0 0 {name=l65 lab=gate_low}
+N -1480 -220 -1280 -220 {lab=ctap}
+N -1280 -220 -1080 -220 {lab=ctap}
+N -1080 -220 -880 -220 {lab=ctap}
+N -880 -220 -680 -220 {lab=ctap}
+N -680 -220 -480 -220 {lab=ctap}
+N -480 -220 -280 -220 {lab=ctap}
+N -280 -220 0 -220 {lab=ctap}
+N 0 -220 280 -220 {lab=ctap}
+N 280 -220 480 -220 {lab=ctap}
+N 480 -220 680 -220 {lab=ctap}
+N 680 -220 880 -220 {lab=ctap}
+N 880 -220 1080 -220 {lab=ctap}
+N 1080 -220 1280 -220 {lab=ctap}
+N 1280 -220 1480 -220 {lab=ctap}
+N 1480 -220 2040 -220 {lab=ctap}
+N 2040 -220 2400 -220 {lab=ctap}
+C {lab_pin.sym} 0 -220 0 0 {name=l66 lab=ctap}

@@ -124,16 +124,16 @@ T {dummy divider, same current as the tap} 210 -250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 200 -450 0 0 {name=l26 lab=rref_return}
 T {to the bench rref} 100 -430 0 0 0.2 0.2 {}
 T {replica of one termination side, switches at the return end} 1600 -660 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 -370 0 0 {name=Msf W=8 L=0.15 nf=2 mult=40 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 1700 -260 0 0 {name=Rf W=0.35 L=1.72 mult=40 model=res_high_po spiceprefix=X}
-T {fixed weight 40 units} 1705 -215 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -370 0 0 {name=Msf W=8 L=0.35 nf=2 mult=48 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1700 -260 0 0 {name=Rf W=0.35 L=1.72 mult=48 model=res_high_po spiceprefix=X}
+T {fixed weight 48 units} 1705 -215 0 0 0.15 0.15 {}
 N 1700 -450 1700 -400 {lab=rref_return}
 C {lab_pin.sym} 1700 -370 0 1 {name=l27 lab=rref_return}
-C {lab_pin.sym} 1660 -370 0 0 {name=l28 lab=vss}
+C {lab_pin.sym} 1660 -370 0 0 {name=l28 lab=gate_low}
 N 1700 -340 1700 -290 {lab=legf}
 C {lab_pin.sym} 1680 -260 0 0 {name=l29 lab=vss}
 N 1700 -230 1700 -180 {lab=replica}
-C {sky130_fd_pr/pfet_01v8.sym} 1930 -370 0 0 {name=Ms0 W=8 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1930 -370 0 0 {name=Ms0 W=8 L=0.35 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 1950 -260 0 0 {name=R0 W=0.35 L=1.72 mult=1 model=res_high_po spiceprefix=X}
 T {unit leg of rx_term} 1955 -215 0 0 0.15 0.15 {}
 N 1700 -450 1950 -450 {lab=rref_return}
@@ -144,7 +144,7 @@ N 1950 -340 1950 -290 {lab=leg0}
 C {lab_pin.sym} 1930 -260 0 0 {name=l32 lab=vss}
 N 1700 -180 1950 -180 {lab=replica}
 N 1950 -230 1950 -180 {lab=replica}
-C {sky130_fd_pr/pfet_01v8.sym} 2180 -370 0 0 {name=Ms1 W=8 L=0.15 nf=2 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2180 -370 0 0 {name=Ms1 W=8 L=0.35 nf=2 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 2200 -260 0 0 {name=R1 W=0.35 L=1.72 mult=2 model=res_high_po spiceprefix=X}
 T {2 units} 2205 -215 0 0 0.15 0.15 {}
 N 1950 -450 2200 -450 {lab=rref_return}
@@ -155,7 +155,7 @@ N 2200 -340 2200 -290 {lab=leg1}
 C {lab_pin.sym} 2180 -260 0 0 {name=l35 lab=vss}
 N 1950 -180 2200 -180 {lab=replica}
 N 2200 -230 2200 -180 {lab=replica}
-C {sky130_fd_pr/pfet_01v8.sym} 2430 -370 0 0 {name=Ms2 W=8 L=0.15 nf=2 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2430 -370 0 0 {name=Ms2 W=8 L=0.35 nf=2 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 2450 -260 0 0 {name=R2 W=0.35 L=1.72 mult=4 model=res_high_po spiceprefix=X}
 T {4 units} 2455 -215 0 0 0.15 0.15 {}
 N 2200 -450 2450 -450 {lab=rref_return}
@@ -166,7 +166,7 @@ N 2450 -340 2450 -290 {lab=leg2}
 C {lab_pin.sym} 2430 -260 0 0 {name=l38 lab=vss}
 N 2200 -180 2450 -180 {lab=replica}
 N 2450 -230 2450 -180 {lab=replica}
-C {sky130_fd_pr/pfet_01v8.sym} 2680 -370 0 0 {name=Ms3 W=8 L=0.15 nf=2 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2680 -370 0 0 {name=Ms3 W=8 L=0.35 nf=2 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 2700 -260 0 0 {name=R3 W=0.35 L=1.72 mult=8 model=res_high_po spiceprefix=X}
 T {8 units} 2705 -215 0 0 0.15 0.15 {}
 N 2450 -450 2700 -450 {lab=rref_return}
@@ -177,7 +177,7 @@ N 2700 -340 2700 -290 {lab=leg3}
 C {lab_pin.sym} 2680 -260 0 0 {name=l41 lab=vss}
 N 2450 -180 2700 -180 {lab=replica}
 N 2700 -230 2700 -180 {lab=replica}
-C {sky130_fd_pr/pfet_01v8.sym} 2930 -370 0 0 {name=Ms4 W=8 L=0.15 nf=2 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2930 -370 0 0 {name=Ms4 W=8 L=0.35 nf=2 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 2950 -260 0 0 {name=R4 W=0.35 L=1.72 mult=16 model=res_high_po spiceprefix=X}
 T {16 units} 2955 -215 0 0 0.15 0.15 {}
 N 2700 -450 2950 -450 {lab=rref_return}
@@ -188,7 +188,7 @@ N 2950 -340 2950 -290 {lab=leg4}
 C {lab_pin.sym} 2930 -260 0 0 {name=l44 lab=vss}
 N 2700 -180 2950 -180 {lab=replica}
 N 2950 -230 2950 -180 {lab=replica}
-C {sky130_fd_pr/pfet_01v8.sym} 3180 -370 0 0 {name=Ms5 W=8 L=0.15 nf=2 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3180 -370 0 0 {name=Ms5 W=8 L=0.35 nf=2 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 3200 -260 0 0 {name=R5 W=0.35 L=1.72 mult=32 model=res_high_po spiceprefix=X}
 T {32 units} 3205 -215 0 0 0.15 0.15 {}
 N 2950 -450 3200 -450 {lab=rref_return}
@@ -199,7 +199,7 @@ N 3200 -340 3200 -290 {lab=leg5}
 C {lab_pin.sym} 3180 -260 0 0 {name=l47 lab=vss}
 N 2950 -180 3200 -180 {lab=replica}
 N 3200 -230 3200 -180 {lab=replica}
-T {switches as in rx_term, bodies on the return} 1700 -520 0 0 0.2 0.2 {}
+T {switches as in rx_term, bodies on the return, gates down to gate_low} 1700 -520 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3200 -180 0 1 {name=l48 lab=replica}
 N 3200 -450 3350 -450 {lab=rref_return}
 N 3200 -180 3350 -180 {lab=replica}
@@ -212,8 +212,8 @@ N 3350 -270 3350 -180 {lab=replica}
 C {lab_pin.sym} 3350 -345 0 1 {name=l49 lab=sense}
 C {lab_pin.sym} 3330 -390 0 0 {name=l50 lab=vss}
 C {lab_pin.sym} 3330 -300 0 0 {name=l51 lab=vss}
-T {tap at 1/8 of the drop: half the switch drop,} 3460 -420 0 0 0.15 0.15 {}
-T {so the switches see the pad common mode} 3460 -400 0 0 0.15 0.15 {}
+T {tap about 1/6 down the replica drop, half the switch drop:} 3460 -420 0 0 0.15 0.15 {}
+T {gate_low is referred to it, so the switches see the termination's gate drive} 3460 -400 0 0 0.15 0.15 {}
 T {sinks swapped with the comparator inputs} 300 -60 0 0 0.3 0.3 {}
 N 500 -300 500 40 {lab=rref}
 C {lab_pin.sym} 500 -300 0 0 {name=l52 lab=rref}
@@ -444,7 +444,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 2200 850 0 0 {name=Mic0p W=1 L=0.15 nf=1 mult=1 a
 C {sky130_fd_pr/nfet_01v8.sym} 2200 950 0 0 {name=Mic0n W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 820 0 1 {name=l133 lab=vdd}
 C {lab_pin.sym} 2220 850 0 1 {name=l134 lab=vdd}
-C {lab_pin.sym} 2220 980 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 2220 950 0 1 {name=l136 lab=vss}
 N 2220 880 2220 900 {lab=gate0}
 N 2220 900 2220 920 {lab=gate0}
@@ -458,7 +457,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 2400 850 0 0 {name=Mic1p W=1 L=0.15 nf=1 mult=1 a
 C {sky130_fd_pr/nfet_01v8.sym} 2400 950 0 0 {name=Mic1n W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 820 0 1 {name=l139 lab=vdd}
 C {lab_pin.sym} 2420 850 0 1 {name=l140 lab=vdd}
-C {lab_pin.sym} 2420 980 0 1 {name=l141 lab=vss}
 C {lab_pin.sym} 2420 950 0 1 {name=l142 lab=vss}
 N 2420 880 2420 900 {lab=gate1}
 N 2420 900 2420 920 {lab=gate1}
@@ -472,7 +470,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 2600 850 0 0 {name=Mic2p W=1 L=0.15 nf=1 mult=1 a
 C {sky130_fd_pr/nfet_01v8.sym} 2600 950 0 0 {name=Mic2n W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 820 0 1 {name=l145 lab=vdd}
 C {lab_pin.sym} 2620 850 0 1 {name=l146 lab=vdd}
-C {lab_pin.sym} 2620 980 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 2620 950 0 1 {name=l148 lab=vss}
 N 2620 880 2620 900 {lab=gate2}
 N 2620 900 2620 920 {lab=gate2}
@@ -486,7 +483,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 2800 850 0 0 {name=Mic3p W=1 L=0.15 nf=1 mult=1 a
 C {sky130_fd_pr/nfet_01v8.sym} 2800 950 0 0 {name=Mic3n W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 820 0 1 {name=l151 lab=vdd}
 C {lab_pin.sym} 2820 850 0 1 {name=l152 lab=vdd}
-C {lab_pin.sym} 2820 980 0 1 {name=l153 lab=vss}
 C {lab_pin.sym} 2820 950 0 1 {name=l154 lab=vss}
 N 2820 880 2820 900 {lab=gate3}
 N 2820 900 2820 920 {lab=gate3}
@@ -500,7 +496,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 3000 850 0 0 {name=Mic4p W=1 L=0.15 nf=1 mult=1 a
 C {sky130_fd_pr/nfet_01v8.sym} 3000 950 0 0 {name=Mic4n W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 820 0 1 {name=l157 lab=vdd}
 C {lab_pin.sym} 3020 850 0 1 {name=l158 lab=vdd}
-C {lab_pin.sym} 3020 980 0 1 {name=l159 lab=vss}
 C {lab_pin.sym} 3020 950 0 1 {name=l160 lab=vss}
 N 3020 880 3020 900 {lab=gate4}
 N 3020 900 3020 920 {lab=gate4}
@@ -514,7 +509,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 3200 850 0 0 {name=Mic5p W=1 L=0.15 nf=1 mult=1 a
 C {sky130_fd_pr/nfet_01v8.sym} 3200 950 0 0 {name=Mic5n W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 820 0 1 {name=l163 lab=vdd}
 C {lab_pin.sym} 3220 850 0 1 {name=l164 lab=vdd}
-C {lab_pin.sym} 3220 980 0 1 {name=l165 lab=vss}
 C {lab_pin.sym} 3220 950 0 1 {name=l166 lab=vss}
 N 3220 880 3220 900 {lab=gate5}
 N 3220 900 3220 920 {lab=gate5}
@@ -524,6 +518,90 @@ N 3180 850 3180 900 {lab=cal_code5}
 N 3180 900 3180 950 {lab=cal_code5}
 N 3140 900 3180 900 {lab=cal_code5}
 C {lab_pin.sym} 3140 900 0 0 {name=l168 lab=cal_code5}
-T {code inverters, as in rx_term} 2200 1100 0 0 0.2 0.2 {}
+T {code inverters, as in rx_term, low rail gate_low} 2200 1100 0 0 0.2 0.2 {}
 T {I_cal a sink: 3.6 mA at tt, 2.8 at ss, 4.6 at ff (40 diode units).} -2000 -380 0 0 0.2 0.2 {}
 T {A 19 mV offset (3 sigma) moves a search 10 codes at ss, 7 at ff.} -2000 -355 0 0 0.2 0.2 {}
+N 2220 980 2220 1020 {lab=gate_low}
+N 2420 980 2420 1020 {lab=gate_low}
+N 2620 980 2620 1020 {lab=gate_low}
+N 2820 980 2820 1020 {lab=gate_low}
+N 3020 980 3020 1020 {lab=gate_low}
+N 3220 980 3220 1020 {lab=gate_low}
+N 2220 1020 2420 1020 {lab=gate_low}
+N 2420 1020 2620 1020 {lab=gate_low}
+N 2620 1020 2820 1020 {lab=gate_low}
+N 2820 1020 3020 1020 {lab=gate_low}
+N 3020 1020 3220 1020 {lab=gate_low}
+N 3220 1020 3300 1020 {lab=gate_low}
+C {lab_pin.sym} 3300 1020 0 1 {name=l501 lab=gate_low}
+T {gate low rail: sense tap less the drop of rx_term} 3800 -900 0 0 0.3 0.3 {}
+T {bias always on (2 uA), so the rail is up within a step of cal_en} 3800 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3900 -630 0 0 {name=Rgb W=0.35 L=300 mult=1 model=res_high_po spiceprefix=X}
+T {as Rb of rx_term} 3920 -594 0 0 0.15 0.15 {}
+N 3900 -660 3900 -700 {lab=vdd}
+C {lab_pin.sym} 3880 -630 0 0 {name=l502 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3880 -500 0 0 {name=Mgb W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {as Mb of rx_term} 3990 -492 0 0 0.15 0.15 {}
+N 3900 -600 3900 -550 {lab=gate_bias}
+N 3900 -550 3900 -530 {lab=gate_bias}
+N 3860 -500 3860 -550 {lab=gate_bias}
+N 3860 -550 3900 -550 {lab=gate_bias}
+N 3900 -550 3980 -550 {lab=gate_bias}
+N 3980 -550 3980 230 {lab=gate_bias}
+C {lab_pin.sym} 3980 -550 0 1 {name=l503 lab=gate_bias}
+N 3900 -500 3940 -500 {lab=vss}
+C {lab_pin.sym} 3940 -500 0 1 {name=l504 lab=vss}
+N 3900 -470 3900 700 {lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 4040 100 0 0 {name=Rgd W=0.35 L=80 mult=1 model=res_high_po spiceprefix=X}
+T {as Rd of rx_term} 4060 136 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4020 230 0 0 {name=Mgd W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {as Md of rx_term} 4130 238 0 0 0.15 0.15 {}
+N 4040 70 4040 40 {lab=sense}
+C {lab_pin.sym} 4040 40 0 1 {name=l505 lab=sense}
+C {lab_pin.sym} 4020 100 0 0 {name=l506 lab=vss}
+N 4040 130 4040 170 {lab=gate_drop}
+N 4040 170 4040 200 {lab=gate_drop}
+N 3980 230 4000 230 {lab=gate_bias}
+N 4040 230 4080 230 {lab=vss}
+C {lab_pin.sym} 4080 230 0 1 {name=l507 lab=vss}
+N 4040 260 4040 700 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4280 -400 0 0 {name=Mgf W=1 L=0.25 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {32 x Mf of rx_term, same density} 4390 -392 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4280 300 0 0 {name=Mgs W=4 L=4 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {32 x Ms: 70 uA takes the code steps} 4390 308 0 0 0.15 0.15 {}
+N 4040 170 4200 170 {lab=gate_drop}
+N 4200 170 4200 -400 {lab=gate_drop}
+N 4200 -400 4260 -400 {lab=gate_drop}
+C {lab_pin.sym} 4200 170 0 1 {name=l508 lab=gate_drop}
+N 4300 -430 4300 -700 {lab=vdd}
+N 4300 -400 4340 -400 {lab=gate_low}
+C {lab_pin.sym} 4340 -400 0 1 {name=l509 lab=gate_low}
+N 4300 -370 4300 -200 {lab=gate_low}
+N 4300 -200 4300 0 {lab=gate_low}
+N 4300 0 4300 270 {lab=gate_low}
+N 3980 300 4260 300 {lab=gate_bias}
+N 3980 230 3980 300 {lab=gate_bias}
+N 4300 300 4340 300 {lab=vss}
+C {lab_pin.sym} 4340 300 0 1 {name=l510 lab=vss}
+N 4300 330 4300 700 {lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4460 -170 0 0 {name=Cg W=30 L=30 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+T {holds gate_low to the return} 4485 -180 0 0 0.15 0.15 {}
+N 4300 -200 4460 -200 {lab=gate_low}
+N 4460 -140 4460 -100 {lab=rref_return}
+C {lab_pin.sym} 4460 -100 0 1 {name=l511 lab=rref_return}
+C {sky130_fd_pr/nfet_01v8.sym} 4520 80 0 0 {name=Mgc W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {rail at ground out of CAL} 4630 88 0 0 0.15 0.15 {}
+N 4300 0 4540 0 {lab=gate_low}
+N 4540 0 4540 50 {lab=gate_low}
+N 4500 80 4460 80 {lab=en_b}
+C {lab_pin.sym} 4460 80 0 0 {name=l512 lab=en_b}
+N 4540 80 4580 80 {lab=vss}
+C {lab_pin.sym} 4580 80 0 1 {name=l513 lab=vss}
+N 4540 110 4540 700 {lab=vss}
+C {lab_pin.sym} 4300 -300 0 1 {name=l514 lab=gate_low}
+N 3900 700 4040 700 {lab=vss}
+N 4040 700 4300 700 {lab=vss}
+N 4300 700 4540 700 {lab=vss}
+N 3400 700 3900 700 {lab=vss}
+N 3400 -700 3900 -700 {lab=vdd}
+N 3900 -700 4300 -700 {lab=vdd}
