@@ -192,6 +192,89 @@ of the comparator's threshold came out differently under the trapezoidal
 rule, ``xmu=0.3`` and Gear in some mismatch samples, so the calibrated code
 carries one code of numerical spread.
 
+2.19 Termination switches followed the pad common mode
+------------------------------------------------------
+The code drivers pulled the switch gates to ground, so a switch's gate drive
+was the pad common mode itself. At ss and −40 °C the code for 100 Ω was
+about 67 at 1.1 V and 40 at 1.3 V, and a code calibrated at one common mode
+was wrong at the other. The drivers' low rail is now ``gate_low``, held a
+fixed drop below ``ctap`` by a follower inside rx_term: a self-biased
+2.3 µA reference, 0.3 V across a res_high_po resistor from ``ctap``, and an
+nfet follower with its body on its source. It draws 2.3 µA from ``ctap`` and
+gives about 1.0 V of gate drive at tt. A DC code sweep of rx_term (design
+run on the schematic, 2026-12-20) puts the code for 100 Ω at 29.98 and
+29.06 at 1.1 and 1.3 V at tt, 43.95 and 43.07 at ss, 17.25 and 16.31 at
+ff, 36.43 and 34.97 at ss and −40 °C, and 26.68 and 26.19 at ff and
+105 °C. The rest of the spread comes from the follower's sink, which leaves
+saturation near 0.1 V at 1.1 V.
+
+2.20 Regular-threshold switches at a fixed gate drive
+-----------------------------------------------------
+``gate_low`` must stay above ground at a 1.1 V pad common mode, which leaves
+about 1.0 V of gate drive. There a pfet_01v8 switch of 8/0.15 µm reads
+7.1 kΩ at ss and −40 °C, against 1.4 kΩ at 1.2 V and 34 kΩ at 0.9 V
+(device sweep, design run on the kit models). The switches are now
+pfet_01v8_lvt at 8/0.35 µm, the kit's shortest lvt device, which reads
+1.0 to 1.5 kΩ at 1.0 V over tt, ss, ff and the crossed corners.
+
+The longer switches add capacitance. At the codes calibrated at 1.2 V,
+rx_term presents 194 to 203 fF a side at 1 GHz over tt, ss and ff, against
+132 to 163 fF with the regular-threshold switches at their codes (AC runs
+of rx_term alone with ``ctap`` held, design run on the schematic). Both are
+over the planned 100 fF, and the return loss still meets its limit
+(note 2.24).
+
+2.21 Range of the lvt legs
+--------------------------
+An lvt switch is about a third of its leg and follows the process corner,
+so the codes for 100 Ω now spread from 16 at ff to 44 at ss. With 51 fixed
+legs ff sat at code 13. The fixed weight is 48 legs, which leaves about 15
+codes to either end of the logic's range at tt, ss and ff and makes the
+step from code 0 to 1 2.04 % (``term`` bench at tt, design run on the
+schematic).
+
+2.22 Replica gate rail and I_cal
+--------------------------------
+With the replica's ``gate_low`` referred to ``rref_return``, the replica's
+switches lost part of their own drop in gate drive, as in note 2.7, and
+the replica crossed at code 32.2 where the termination needs 30.2 at tt
+(DC operating points of rx_termcal, design run on the schematic). The
+replica's drop resistor now starts at the ``sense`` tap, about a sixth of
+the way down the replica's drop, which adds half the switch drop to the
+gate drive. The replica then crosses 0.2 to 0.6 code from the
+termination's code at tt, ss and ff, at 1.1 and at 1.3 V.
+
+2.23 Replica gate rail slow at the start of CAL
+-----------------------------------------------
+With the replica rail's bias switched by ``cal_en``, 2 µA charged the gates
+of 32 sink units for about 1.4 µs, and the search without swap ended at 48
+against 30 at tt (``term`` bench, design run on the schematic). The bias is
+now always on (2.3 µA) and the rail is clamped to ground out of CAL. At ss
+and 1.3 V the first decision then still fell on the wrong side (search at
+31 against 46, 109.7 Ω), because the drop node charged through 74 kΩ into
+the follower's gate, 32 units of 4/1 µm, with a time constant of about
+85 ns. The follower units are now 1/0.25 µm, in rx_term too so that the
+two rails stay copies.
+
+2.24 Termination at 1.1 to 1.3 V
+--------------------------------
+The ``term`` bench calibrates at each common mode and measures the
+termination there (design runs on the schematic, ``signoff sim`` of the
+``term`` bench, 2026-12-20, nominal runs without mismatch samples). The
+results are listed below.
+
+======  ===============  =====================  =========  =======
+corner  codes at 1.1,    Rdiff at 1.1, 1.2,     worst RL   CPU (s)
+        1.2 and 1.3 V    1.3 V (Ω)              (dB)
+======  ===============  =====================  =========  =======
+tt      30, 29, 29       101.4, 101.8, 101.5    −18.5      120
+ss      44, 44, 43       101.7, 101.0, 101.9    −18.4      48
+ff      17, 16, 16       101.5, 101.8, 101.5    −18.8      365
+======  ===============  =====================  =========  =======
+
+Most of the time at ff went into two replica runs of 147 and 203 s, in which
+ngspice took small steps; the same decks took 6 to 10 s elsewhere.
+
 3 Converter
 ===========
 
@@ -412,6 +495,29 @@ calibration picks gives 90.9 Ω. Not fixed; each is listed in the pending
 list. The track switch needs gate drive that follows its input (a
 bootstrapped switch) or a lower hold common mode, and the termination legs
 need more range at a high pad common mode when cold.
+
+3.30 Ladder weight for the lvt legs
+-----------------------------------
+The ladder current follows 1/(F + code), so F + code must follow the leg
+resistor. Over tt, ss and ff the lvt switch at its fixed gate drive moves
+on a line through the resistor, because ss has slow devices with high
+resistors and ff fast ones with low, so F + code follows the resistor when
+F is the 48 fixed legs and 21 more. F is now 69, and the output side has
+F + 28 units, so that the thresholds are centred at the tt code. At the
+searched code the worst threshold is 0.15 mV at tt (code 29), 0.56 mV at ss
+(43) and 0.08 mV at ff (16), and one code moves it by about 2.3 mV
+(``ladder_op`` deck, design run on the schematic). The line does not hold
+where resistors and devices cross, which the crossed corners judge.
+
+3.31 Ladder thresholds away from 1.2 V
+--------------------------------------
+No bench ran the ladder away from a 1.2 V pad common mode. The ``term``
+bench now runs the ``ladder_op`` deck at the code calibrated at each of
+1.1, 1.2 and 1.3 V, with the pads at that common mode, and prints the worst
+as ``thr_error_mv``. The worst threshold is 2.12 mV at tt (1.1 V, code
+30), 2.53 mV at ss (1.1 V, code 44) and 2.69 mV at ff (1.1 V, code 17)
+(design runs of note 2.24). The margin is the one code of calibration
+spread, 2.3 mV.
 
 4 Model and equaliser
 =====================
