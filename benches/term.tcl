@@ -25,9 +25,9 @@ set vdd     $::env(SIGNOFF_VDD)
 # ------------------------------------------------------------------------------
 # Replica decisions and the logic's calibration at each input common mode
 # ------------------------------------------------------------------------------
-# The replica's switches return to the centre tap, so a calibration at the
-# transmitter's common mode also trims the switches' gate drive. Each common
-# mode is calibrated as it would be in the field, the bench's 1.2 V first.
+# The switches' gate drive is held from the centre tap, so the code should
+# not move with the transmitter's common mode; each common mode is still
+# calibrated as it would be in the field, the bench's 1.2 V first.
 # A mismatch sample runs at 1.2 V alone, because it judges the replica's
 # comparator offset, which the common mode does not change.
 set sample [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""}]
