@@ -275,6 +275,35 @@ ff      17, 16, 16       101.5, 101.8, 101.5    −18.8      365
 Most of the time at ff went into two replica runs of 147 and 203 s, in which
 ngspice took small steps; the same decks took 6 to 10 s elsewhere.
 
+2.25 Replica runs slower with the gate rail
+-------------------------------------------
+Some replica decision runs now take far longer than the 6 to 13 s of the
+others: 94 s at tt and 1.1 V, 147 and 203 s at ff and 1.1 and 1.3 V, 502 s
+at ss with low resistors and 1.2 V, and 224 s for the first mismatch sample
+at tt, at about 24 Newton iterations a
+time point (410,694 iterations over 17,421 time points). The 30 samples of
+the ``term`` bench would take about 100 CPU minutes against the bench's
+budget of about 25, so they were stopped after the first sample, which
+calibrated (searches at 35 and 23, code 29, 101.9 Ω). The cause has not
+been found. The replica's rail is new in these runs, and its loop through
+the ``sense`` tap and the follower that holds ``rref_return`` is the first
+suspect.
+
+2.26 Termination at the crossed corners
+---------------------------------------
+The ``term`` bench ran once at each crossing of ``benches/crossed.toml``
+(design runs on the schematic, 2026-12-20, ``signoff sim`` without mismatch
+samples). At ss, 1.71 V and −40 °C, where run crossed-2 gave 149.5 Ω at
+1.1 V and 90.9 Ω at 1.3 V, the termination now calibrates at codes 36, 35
+and 33 to 101.8, 101.6 and 103.8 Ω at 1.1, 1.2 and 1.3 V. There the search
+without swap still ends at 31 against 35 at 1.3 V, because its first
+decision falls on the wrong side while the replica's rail comes up (note
+2.23); the mean of the two searches stays inside the limits. At ff, 1.71 V
+and 105 °C the termination is 100.7 to 102.5 Ω (codes 26 and 27), and at
+ss with low resistors 100.5 to 101.7 Ω (codes 28 and 29). Return loss is
+−18.1 dB or better at all three. The run at ff with high resistors is
+listed in the pending list until it is recorded.
+
 3 Converter
 ===========
 
@@ -518,6 +547,17 @@ as ``thr_error_mv``. The worst threshold is 2.12 mV at tt (1.1 V, code
 30), 2.53 mV at ss (1.1 V, code 44) and 2.69 mV at ff (1.1 V, code 17)
 (design runs of note 2.24). The margin is the one code of calibration
 spread, 2.3 mV.
+
+3.32 Ladder thresholds at the crossed corners
+---------------------------------------------
+The fit of note 3.30 holds where resistors and devices move together and
+fails where they cross. In the runs of note 2.26 the worst threshold is
+7.8 mV at ss, 1.71 V and −40 °C (3.4 mV at 1.2 V, and 7.8 mV at 1.3 V where
+the calibrated code lies two codes from the searched one), 13.1 mV at ff,
+1.71 V and 105 °C, and 31.2 mV at ss with low resistors, against 43.8,
+33.5 and 3.8 mV in run crossed-2. A weight fixed in rx_bias can't follow a
+switch that moves apart from the resistor; a ladder current derived from a
+replica leg at the termination's gate drive could.
 
 4 Model and equaliser
 =====================
