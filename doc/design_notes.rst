@@ -272,8 +272,14 @@ ss      44, 44, 43       101.7, 101.0, 101.9    −18.4      48
 ff      17, 16, 16       101.5, 101.8, 101.5    −18.8      365
 ======  ===============  =====================  =========  =======
 
-Most of the time at ff went into two replica runs of 147 and 203 s, in which
-ngspice took small steps; the same decks took 6 to 10 s elsewhere.
+Most of the time at ff went into two replica runs of 147 and 203 s (note
+2.25).
+
+The lane at ss (``lane`` bench, design run on the schematic, 1186 CPU s)
+calibrated at code 44 and carried 144 PRBS7 bits with no error. Its ADC
+thresholds were 2.52 mV off, the eye agreement 4.5 % and the sample error
+9.46 mV. The model's timing margin estimate at ss was 0.145 UI, against
+0.209 UI in run lane-ci5, and the cause of that change was not analysed.
 
 2.25 Replica runs slower with the gate rail
 -------------------------------------------
