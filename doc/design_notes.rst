@@ -305,10 +305,10 @@ and 33 to 101.8, 101.6 and 103.8 Ω at 1.1, 1.2 and 1.3 V. There the search
 without swap still ends at 31 against 35 at 1.3 V, because its first
 decision falls on the wrong side while the replica's rail comes up (note
 2.23); the mean of the two searches stays inside the limits. At ff, 1.71 V
-and 105 °C the termination is 100.7 to 102.5 Ω (codes 26 and 27), and at
-ss with low resistors 100.5 to 101.7 Ω (codes 28 and 29). Return loss is
-−18.1 dB or better at all three. The run at ff with high resistors is
-listed in the pending list until it is recorded.
+and 105 °C the termination is 100.7 to 102.5 Ω (codes 26 and 27), at ss with
+low resistors 100.5 to 101.7 Ω (codes 28 and 29), and at ff, 1.89 V and
+−40 °C with high resistors 100.4 to 102.7 Ω (codes 31 and 32). Return loss
+is −18.1 dB or better at all four. The runs took 42, 170, 582 and 378 CPU s.
 
 3 Converter
 ===========
@@ -560,8 +560,8 @@ The fit of note 3.30 holds where resistors and devices move together and
 fails where they cross. In the runs of note 2.26 the worst threshold is
 7.8 mV at ss, 1.71 V and −40 °C (3.4 mV at 1.2 V, and 7.8 mV at 1.3 V where
 the calibrated code lies two codes from the searched one), 13.1 mV at ff,
-1.71 V and 105 °C, and 31.2 mV at ss with low resistors, against 43.8,
-33.5 and 3.8 mV in run crossed-2. A weight fixed in rx_bias can't follow a
+1.71 V and 105 °C, 31.2 mV at ss with low resistors and 28.0 mV at ff
+with high resistors, against 43.8, 33.5, 3.8 and 0.54 mV in run crossed-2. A weight fixed in rx_bias can't follow a
 switch that moves apart from the resistor; a ladder current derived from a
 replica leg at the termination's gate drive could.
 
