@@ -286,8 +286,8 @@ thresholds were 2.52 mV off, the eye agreement 4.5 % and the sample error
 Some replica decision runs now take far longer than the 6 to 13 s of the
 others: 94 s at tt and 1.1 V, 147 and 203 s at ff and 1.1 and 1.3 V, 502 s
 at ss with low resistors and 1.2 V, and 224 s for the first mismatch sample
-at tt, at about 24 Newton iterations a
-time point (410,694 iterations over 17,421 time points). The 30 samples of
+at tt, at about 24 Newton iterations a time point (410,694 iterations over
+17,421 time points). The 30 samples of
 the ``term`` bench would take about 100 CPU minutes against the bench's
 budget of about 25, so they were stopped after the first sample, which
 calibrated (searches at 35 and 23, code 29, 101.9 Ω). The cause has not
@@ -297,7 +297,7 @@ suspect.
 
 2.26 Termination at the crossed corners
 ---------------------------------------
-The ``term`` bench ran once at each crossing of ``benches/crossed.toml``
+The ``term`` bench ran once at each crossing that ``make crossed`` covers
 (design runs on the schematic, 2026-12-20, ``signoff sim`` without mismatch
 samples). At ss, 1.71 V and −40 °C, where run crossed-2 gave 149.5 Ω at
 1.1 V and 90.9 Ω at 1.3 V, the termination now calibrates at codes 36, 35
