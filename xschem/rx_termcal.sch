@@ -520,7 +520,6 @@ N 3140 900 3180 900 {lab=cal_code5}
 C {lab_pin.sym} 3140 900 0 0 {name=l168 lab=cal_code5}
 T {code inverters, as in rx_term, low rail gate_low} 2200 1100 0 0 0.2 0.2 {}
 T {I_cal a sink: 3.6 mA at tt, 2.8 at ss, 4.6 at ff (40 diode units).} -2000 -380 0 0 0.2 0.2 {}
-T {A 19 mV offset (3 sigma) moves a search 10 codes at ss, 7 at ff.} -2000 -355 0 0 0.2 0.2 {}
 N 2220 980 2220 1020 {lab=gate_low}
 N 2420 980 2420 1020 {lab=gate_low}
 N 2620 980 2620 1020 {lab=gate_low}
