@@ -289,8 +289,10 @@ at ss with low resistors and 1.2 V, and 224 s for the first mismatch sample
 at tt, at about 24 Newton iterations a time point (410,694 iterations over
 17,421 time points). The 30 samples of
 the ``term`` bench would take about 100 CPU minutes against the bench's
-budget of about 25, so they were stopped after the first sample, which
-calibrated (searches at 35 and 23, code 29, 101.9 Ω). The cause has not
+budget of about 25, so a run with three samples was made instead: all three
+calibrated to code 29, with searches at 35 and 23, 25 and 33, and 29 and
+29, and read 101.9, 102.9 and 101.7 Ω. Their replica runs took 205, 153 and
+6 s, and the run with its nominal case 479 CPU s. The cause has not
 been found. The replica's rail is new in these runs, and its loop through
 the ``sense`` tap and the follower that holds ``rref_return`` is the first
 suspect.
