@@ -5,8 +5,10 @@ ladder_op  reference ladder and bias at the termination's code
 * A code from 0 to 63 in tcode is taken as the calibrated one. With tcode at
 * -1 the deck searches for the code that brings rx_term nearest 100 ohm at
 * the corner, with no comparator offset, and takes the thresholds there.
+* The pads sit at the transmitter's common mode in common (V).
 
-.param tcode = -1
+.param tcode  = -1
+.param common = 1.2
 
 * supplies and controls, CTLE and front end on their own supply
 Vdd    vdd    0      {vdd}
@@ -30,16 +32,16 @@ Vctl   ictle_b ictle 0
 Vsrc   isrc_b isrc   0
 Vsnk   isnk   isnk_b 0
 
-* termination alone, 1.2 V common mode, 100 mV across
-Vtp    tp     0      1.25
-Vtn    tn     0      1.15
+* termination alone at the pad common mode, 100 mV across
+Vtp    tp     0      {common+0.05}
+Vtn    tn     0      {common-0.05}
 Xterm  tp tn tctap code0 code1 code2 code3 code4 code5 vdd 0  rx_term
 
-* front end as in the lane, pads at 1.2 V; vcm is the CTLE replica output.
-* Etx mirrors the drive about 1.2 V, so a sweep of Vtx swings the pads
-* differentially at a fixed common mode.
-Vtx    tx     0      1.2
-Vmid   mid    0      1.2
+* front end as in the lane, pads at the common mode; vcm is the CTLE replica
+* output. Etx mirrors the drive about the common mode, so a sweep of Vtx
+* swings the pads differentially.
+Vmid   mid    0      {common}
+Vtx    tx     mid    0
 Etx    txn    mid    tx   mid  -1
 Rtxp   tx     rxp    50
 Rtxn   txn    rxn    50
@@ -141,7 +143,7 @@ echo "ilad_mismatch_pct = $&skew"
 echo "ictle_ua = $&ictle"
 
 * vcm and l0 against the CTLE output common mode at 300 mV differential out
-dc Vtx 1.2 1.8 0.005
+dc Vtx 0 0.6 0.005
 let swing = v(ctlp) - v(ctln)
 let vcm_error = 1000*(v(vcm) - (v(ctlp) + v(ctln))/2)
 let ladder_error = 1000*(v(l0) - (v(ctlp) + v(ctln))/2)
