@@ -93,6 +93,15 @@ proc read_table {path columns} {
     return [list $names $rows]
 }
 
+# Fails unless the table reaches STOP, less one grid step (all in s): a
+# transient that ngspice ends early still writes what it has.
+proc check_run_end {rows stop grid} {
+    set reached [lindex $rows end 0]
+    if {$reached < $stop - $grid} {
+        fail [format "the transient stopped at %.4g s of %.4g s" $reached $stop]
+    }
+}
+
 # value of a column at a time, from the nearest point of the uniform grid
 proc sample {rows time column} {
     set first [lindex $rows 0 0]
@@ -139,6 +148,71 @@ proc thermometer_code {levels vdd} {
         }
     }
     return $code
+}
+
+# Rows {n code held_mv} of the samples file that the lane bench writes.
+proc read_samples {path} {
+    if {[catch {open $path} handle]} {
+        fail "can't read $path"
+    }
+    set lines [split [string trim [read $handle]] "\n"]
+    close $handle
+    if {[string trim [lindex $lines 0]] ne "n,code,held_mv"} {
+        fail "$path does not start with n,code,held_mv"
+    }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        lappend rows [split [string trim $line] ,]
+    }
+    return $rows
+}
+
+# Worst distance (mV) by which a held voltage lies past a threshold
+# k x 75 mV (k = -3..3) that its code got wrong, over the samples from
+# symbol FIRST on, as error_mv in a dict that also counts the codes that
+# disagree and the samples compared. The distance is 0 when every code
+# agrees.
+proc adc_threshold_error {rows first} {
+    set thresholds {-225 -150 -75 0 75 150 225}
+    set worst 0.0
+    set disagree 0
+    set compared 0
+    foreach row $rows {
+        if {[llength $row] != 3} {
+            fail "sample row '$row' does not hold n, code and held_mv"
+        }
+        lassign $row n code held
+        if {![string is integer -strict $n] || ![string is integer -strict $code] || ![is_number $held]} {
+            fail "sample row '$row' is not numeric"
+        }
+        if {$code < 0 || $code > 7} {
+            fail "sample row '$row' has a code outside 0 to 7"
+        }
+        if {$n < $first} continue
+        incr compared
+
+        set ideal 0
+        foreach threshold $thresholds {
+            if {$threshold < $held} {
+                incr ideal
+            }
+        }
+        if {$code > $ideal} {
+            set distance [expr {[lindex $thresholds [expr {$code - 1}]] - $held}]
+        } elseif {$code < $ideal} {
+            set distance [expr {$held - [lindex $thresholds $code]}]
+        } else {
+            continue
+        }
+        incr disagree
+        if {$distance > $worst} {
+            set worst $distance
+        }
+    }
+    if {!$compared} {
+        fail "no compared sample from symbol $first on"
+    }
+    return [dict create error_mv $worst disagree $disagree compared $compared]
 }
 
 # Supply charge is ngspice's branch current integral: negative while the
@@ -203,10 +277,8 @@ proc spice_problem {output {may_fail {}}} {
 
 # Writes TEXT to NAME.sp in FOLDER, runs ngspice on it from that folder into
 # NAME.log and returns the log. A non-zero exit or a reported problem fails
-# the bench; WHAT names the deck in the message. With PROBLEM_VAR, the name of
-# a variable of the caller, a reported problem is put there instead of failing
-# ("" when there is none); a non-zero exit still fails.
-proc run_ngspice {folder name text what {may_fail {}} {problem_var {}}} {
+# the bench; WHAT names the deck in the message.
+proc run_ngspice {folder name text what {may_fail {}}} {
     set folder [file normalize $folder]
     file mkdir $folder
     spit [file join $folder $name.sp] $text
@@ -220,10 +292,7 @@ proc run_ngspice {folder name text what {may_fail {}} {problem_var {}}} {
         fail "ngspice failed on $what; see $log"
     }
     set problem [spice_problem $output $may_fail]
-    if {$problem_var ne ""} {
-        upvar 1 $problem_var reported
-        set reported $problem
-    } elseif {$problem ne ""} {
+    if {$problem ne ""} {
         fail "ngspice reported on $what: $problem; see $log"
     }
     return $output

@@ -25,9 +25,9 @@ set vdd     $::env(SIGNOFF_VDD)
 # ------------------------------------------------------------------------------
 # Replica decisions and the logic's calibration at each input common mode
 # ------------------------------------------------------------------------------
-# The replica's switches return to the centre tap, so a calibration at the
-# transmitter's common mode also trims the switches' gate drive. Each common
-# mode is calibrated as it would be in the field, the bench's 1.2 V first.
+# The switches' gate drive is held from the centre tap, so the code should
+# not move with the transmitter's common mode; each common mode is still
+# calibrated as it would be in the field, the bench's 1.2 V first.
 # A mismatch sample runs at 1.2 V alone, because it judges the replica's
 # comparator offset, which the common mode does not change.
 set sample [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""}]
@@ -146,4 +146,26 @@ if {!$sample} {
     puts [format "rdiff_code0_ohm = %.3f" $code0]
     puts [format "rdiff_code63_ohm = %.3f" [figure $output rdiff_code63]]
     puts [format "term_step_pct = %.3f" [expr {100.0 * ($code0 - $code1) / $code0}]]
+}
+
+# ------------------------------------------------------------------------------
+# ADC thresholds at each common mode's calibrated code
+# ------------------------------------------------------------------------------
+# The ladder current follows the code, so each common mode is judged at the
+# code calibrated there. A mismatch sample judges the replica alone.
+if {!$sample} {
+    set ladder [slurp [file join $benches ladder_op.sp]]
+    set errors [dict create]
+    foreach {name common} $commons {
+        set code [dict get $codes $name]
+        set deck [ladder_deck $ladder $header $netlist $code $common]
+        set output [run_ngspice [file join $work ladder_$name] ladder $deck "the ladder deck at $common V"]
+        if {[figure $output term_code] != $code} {
+            fail "the ladder deck at $common V ran at code [figure $output term_code], not $code"
+        }
+        set error [figure $output thr_error_mv]
+        puts [format "thr_error_%s_mv = %.3f" $name $error]
+        dict set errors $name $error
+    }
+    puts [format "thr_error_mv = %.3f" [worst_threshold_error $errors]]
 }

@@ -192,6 +192,192 @@ of the comparator's threshold came out differently under the trapezoidal
 rule, ``xmu=0.3`` and Gear in some mismatch samples, so the calibrated code
 carries one code of numerical spread.
 
+2.14 Picoohm node in the pad diodes
+-----------------------------------
+The kit's pw2nd and pd2nw diodes carry their internal series resistance as
+the subcircuit parameter ``rs_int`` (981 and 600 pΩ), and the diode model
+divides it by ``area``. At ``area=40`` each clamp in rx_pad had an internal
+node of about 2.5e-11 Ω behind some 30 fF of junction. After a Newton
+failure at a clock edge shared by two phases, each cut of the time step made
+that diode's convergence test eight times harder, and the lane transient
+stopped at a step near 3e-23 s (note 5.7). Both clamps now pass
+``rs_int=0``, as the kit's own ESD variants of these diodes do. The model's
+``rs`` then reads 0 (``showmod`` in a one-diode deck), and ngspice adds no
+internal node for a diode without series resistance. The
+kit's diode symbol writes only ``area`` and ``perim``, so each instance
+carries its own format line with ``rs_int`` added. The netlist is otherwise
+the same device for device. The clamps carry no forward current in normal
+operation, and their junction capacitance is unchanged. With this change
+the lane ran to its end at tt and ff under the trapezoidal rule (note 5.8).
+
+2.15 CTLE common-mode replica under swing
+-----------------------------------------
+The replica that sets ``vcm``, and with it the ladder's centre tap, was an
+undegenerated pair at 1/12 of the equaliser's pair on one tail. Under a
+large input it steered its whole tail into one device, its common source
+followed the higher gate, and the tail's larger drain voltage raised its
+current. ``vcm`` fell while the equaliser's output common mode did not,
+because each of its halves has a tail of its own and the degeneration keeps
+their sources apart. With a steady input of ±0.45 V a side on the
+``th_memory`` deck at code 32 (about 220 mV differential at the hold
+capacitors), ``vcm`` sat 44, 39 and 34 mV below the time average of the
+CTLE outputs at ss, tt and ff, and the held common mode just before the
+compare edge sat 5.7, 3.6 and 4.1 mV above that average. These were design
+runs on the schematic.
+
+The replica is now a 1/6 copy of both halves: its own pair devices and
+tails, six ``Rs`` legs in series between its sources, 1/6 of each
+degeneration capacitor, and both drains tied into one load unit a side.
+A first version at 1/12 used tails of half units (W = 12 µm, two fingers),
+which read 4.1 mV above and 4.1 mV below the output common mode at rest at
+ss and ff, so the tails are whole units as in the equaliser. The replica
+now draws 1 mA instead of 0.5 mA, and the ``frontend_ac`` deck gives
+11.27, 11.78 and 12.30 mW for the CTLE at ss, tt and ff. Its load is half
+the old one, so ``vcm`` moves 4.30, 3.64 and 3.02 mV under the 5 µA load of
+that deck (``ctle_vcm_shift_mv``, lane bench runs of note 5.16).
+
+The ladder deck now sweeps the pads differentially at 1.2 V common mode
+and prints ``vcm_swing_mv``, ``vcm`` against the output common mode at
+300 mV differential out. The figures of both decks are listed below
+(design runs on the schematic, the ladder deck at the calibrated codes 40,
+32 and 26, the ``th_memory`` deck at code 32).
+
++-----------------------------------------------+--------+--------+--------+
+| figure                                        | ss     | tt     | ff     |
++===============================================+========+========+========+
+| same sweep, old replica at code 32 (mV)       | −38.6  | −36.4  | −36.7  |
++-----------------------------------------------+--------+--------+--------+
+| ``vcm_swing_mv``, new replica (mV)            | −0.85  | +0.16  | +0.10  |
++-----------------------------------------------+--------+--------+--------+
+| ``ladder_cm_mv``, ``l0`` at rest (mV)         | +0.01  | −0.06  | −0.16  |
++-----------------------------------------------+--------+--------+--------+
+| ``th_memory``, ``vcm`` against the output     | −1.6   | −1.2   | −1.6   |
+| average, steady input (mV)                    |        |        |        |
++-----------------------------------------------+--------+--------+--------+
+| ``th_memory``, held common mode before the    | +7.5   | +5.0   | +5.9   |
+| compare edge against ``l0`` (mV)              |        |        |        |
++-----------------------------------------------+--------+--------+--------+
+
+2.19 Termination switches followed the pad common mode
+------------------------------------------------------
+The code drivers pulled the switch gates to ground, so a switch's gate drive
+was the pad common mode itself. At ss and −40 °C the code for 100 Ω was
+about 67 at 1.1 V and 40 at 1.3 V, and a code calibrated at one common mode
+was wrong at the other. The drivers' low rail is now ``gate_low``, held a
+fixed drop below ``ctap`` by a follower inside rx_term: a self-biased
+2.3 µA reference, 0.3 V across a res_high_po resistor from ``ctap``, and an
+nfet follower with its body on its source. It draws 2.3 µA from ``ctap`` and
+gives about 1.0 V of gate drive at tt. A DC code sweep of rx_term (design
+run on the schematic, 2026-12-20) puts the code for 100 Ω at 29.98 and
+29.06 at 1.1 and 1.3 V at tt, 43.95 and 43.07 at ss, 17.25 and 16.31 at
+ff, 36.43 and 34.97 at ss and −40 °C, and 26.68 and 26.19 at ff and
+105 °C. The rest of the spread comes from the follower's sink, which leaves
+saturation near 0.1 V at 1.1 V.
+
+2.20 Regular-threshold switches at a fixed gate drive
+-----------------------------------------------------
+``gate_low`` must stay above ground at a 1.1 V pad common mode, which leaves
+about 1.0 V of gate drive. There a pfet_01v8 switch of 8/0.15 µm reads
+7.1 kΩ at ss and −40 °C, against 1.4 kΩ at 1.2 V and 34 kΩ at 0.9 V
+(device sweep, design run on the kit models). The switches are now
+pfet_01v8_lvt at 8/0.35 µm, the kit's shortest lvt device, which reads
+1.0 to 1.5 kΩ at 1.0 V over tt, ss, ff and the crossed corners.
+
+The longer switches add capacitance. At the codes calibrated at 1.2 V,
+rx_term presents 194 to 203 fF a side at 1 GHz over tt, ss and ff, against
+132 to 163 fF with the regular-threshold switches at their codes (AC runs
+of rx_term alone with ``ctap`` held, design run on the schematic). Both are
+over the planned 100 fF, and the return loss still meets its limit
+(note 2.24).
+
+2.21 Range of the lvt legs
+--------------------------
+An lvt switch is about a third of its leg and follows the process corner,
+so the codes for 100 Ω now spread from 16 at ff to 44 at ss. With 51 fixed
+legs ff sat at code 13. The fixed weight is 48 legs, which leaves about 15
+codes to either end of the logic's range at tt, ss and ff and makes the
+step from code 0 to 1 2.04 % (``term`` bench at tt, design run on the
+schematic).
+
+2.22 Replica gate rail and I_cal
+--------------------------------
+With the replica's ``gate_low`` referred to ``rref_return``, the replica's
+switches lost part of their own drop in gate drive, as in note 2.7, and
+the replica crossed at code 32.2 where the termination needs 30.2 at tt
+(DC operating points of rx_termcal, design run on the schematic). The
+replica's drop resistor now starts at the ``sense`` tap, about a sixth of
+the way down the replica's drop, which adds half the switch drop to the
+gate drive. The replica then crosses 0.2 to 0.6 code from the
+termination's code at tt, ss and ff, at 1.1 and at 1.3 V.
+
+2.23 Replica gate rail slow at the start of CAL
+-----------------------------------------------
+With the replica rail's bias switched by ``cal_en``, 2 µA charged the gates
+of 32 sink units for about 1.4 µs, and the search without swap ended at 48
+against 30 at tt (``term`` bench, design run on the schematic). The bias is
+now always on (2.3 µA) and the rail is clamped to ground out of CAL. At ss
+and 1.3 V the first decision then still fell on the wrong side (search at
+31 against 46, 109.7 Ω), because the drop node charged through 74 kΩ into
+the follower's gate, 32 units of 4/1 µm, with a time constant of about
+85 ns. The follower units are now 1/0.25 µm, in rx_term too so that the
+two rails stay copies.
+
+2.24 Termination at 1.1 to 1.3 V
+--------------------------------
+The ``term`` bench calibrates at each common mode and measures the
+termination there (design runs on the schematic, ``signoff sim`` of the
+``term`` bench, 2026-12-20, nominal runs without mismatch samples). The
+results are listed below.
+
+======  ===============  =====================  =========  =======
+corner  codes at 1.1,    Rdiff at 1.1, 1.2,     worst RL   CPU (s)
+        1.2 and 1.3 V    1.3 V (Ω)              (dB)
+======  ===============  =====================  =========  =======
+tt      30, 29, 29       101.4, 101.8, 101.5    −18.5      120
+ss      44, 44, 43       101.7, 101.0, 101.9    −18.4      48
+ff      17, 16, 16       101.5, 101.8, 101.5    −18.8      365
+======  ===============  =====================  =========  =======
+
+Most of the time at ff went into two replica runs of 147 and 203 s (note
+2.25).
+
+The lane at ss (``lane`` bench, design run on the schematic, 1186 CPU s)
+calibrated at code 44 and carried 144 PRBS7 bits with no error. Its ADC
+thresholds were 2.52 mV off, the eye agreement 4.5 % and the sample error
+9.46 mV. The model's timing margin estimate at ss was 0.145 UI, against
+0.209 UI in run lane-ci5, and the cause of that change was not analysed.
+
+2.25 Replica runs slower with the gate rail
+-------------------------------------------
+Some replica decision runs now take far longer than the 6 to 13 s of the
+others: 94 s at tt and 1.1 V, 147 and 203 s at ff and 1.1 and 1.3 V, 502 s
+at ss with low resistors and 1.2 V, and 224 s for the first mismatch sample
+at tt, at about 24 Newton iterations a time point (410,694 iterations over
+17,421 time points). The 30 samples of
+the ``term`` bench would take about 100 CPU minutes against the bench's
+budget of about 25, so a run with three samples was made instead: all three
+calibrated to code 29, with searches at 35 and 23, 25 and 33, and 29 and
+29, and read 101.9, 102.9 and 101.7 Ω. Their replica runs took 205, 153 and
+6 s, and the run with its nominal case 479 CPU s. The cause has not
+been found. The replica's rail is new in these runs, and its loop through
+the ``sense`` tap and the follower that holds ``rref_return`` is the first
+suspect.
+
+2.26 Termination at the crossed corners
+---------------------------------------
+The ``term`` bench ran once at each crossing that ``make crossed`` covers
+(design runs on the schematic, 2026-12-20, ``signoff sim`` without mismatch
+samples). At ss, 1.71 V and −40 °C, where run crossed-2 gave 149.5 Ω at
+1.1 V and 90.9 Ω at 1.3 V, the termination now calibrates at codes 36, 35
+and 33 to 101.8, 101.6 and 103.8 Ω at 1.1, 1.2 and 1.3 V. There the search
+without swap still ends at 31 against 35 at 1.3 V, because its first
+decision falls on the wrong side while the replica's rail comes up (note
+2.23); the mean of the two searches stays inside the limits. At ff, 1.71 V
+and 105 °C the termination is 100.7 to 102.5 Ω (codes 26 and 27), at ss with
+low resistors 100.5 to 101.7 Ω (codes 28 and 29), and at ff, 1.89 V and
+−40 °C with high resistors 100.4 to 102.7 Ω (codes 31 and 32). Return loss
+is −18.1 dB or better at all four. The runs took 42, 170, 582 and 378 CPU s.
+
 3 Converter
 ===========
 
@@ -525,6 +711,40 @@ stays, and the 16 ``pd`` edges 65 ps apart are kept. At ss the deck took 202
 CPU s before and 179 s, with 197 s at tt and 201 s at ff after (runs th-0
 and th-6, schematic).
 
+3.30 Ladder weight for the lvt legs
+-----------------------------------
+The ladder current follows 1/(F + code), so F + code must follow the leg
+resistor. Over tt, ss and ff the lvt switch at its fixed gate drive moves
+on a line through the resistor, because ss has slow devices with high
+resistors and ff fast ones with low, so F + code follows the resistor when
+F is the 48 fixed legs and 21 more. F is now 69, and the output side has
+F + 28 units, so that the thresholds are centred at the tt code. At the
+searched code the worst threshold is 0.15 mV at tt (code 29), 0.56 mV at ss
+(43) and 0.08 mV at ff (16), and one code moves it by about 2.3 mV
+(``ladder_op`` deck, design run on the schematic). The line does not hold
+where resistors and devices cross, which the crossed corners judge.
+
+3.31 Ladder thresholds away from 1.2 V
+--------------------------------------
+No bench ran the ladder away from a 1.2 V pad common mode. The ``term``
+bench now runs the ``ladder_op`` deck at the code calibrated at each of
+1.1, 1.2 and 1.3 V, with the pads at that common mode, and prints the worst
+as ``thr_error_mv``. The worst threshold is 2.12 mV at tt (1.1 V, code
+30), 2.53 mV at ss (1.1 V, code 44) and 2.69 mV at ff (1.1 V, code 17)
+(design runs of note 2.24). The margin is the one code of calibration
+spread, 2.3 mV.
+
+3.32 Ladder thresholds at the crossed corners
+---------------------------------------------
+The fit of note 3.30 holds where resistors and devices move together and
+fails where they cross. In the runs of note 2.26 the worst threshold is
+7.8 mV at ss, 1.71 V and −40 °C (3.4 mV at 1.2 V, and 7.8 mV at 1.3 V where
+the calibrated code lies two codes from the searched one), 13.1 mV at ff,
+1.71 V and 105 °C, 31.2 mV at ss with low resistors and 28.0 mV at ff
+with high resistors, against 43.8, 33.5, 3.8 and 0.54 mV in run crossed-2. A weight fixed in rx_bias can't follow a
+switch that moves apart from the resistor; a ladder current derived from a
+replica leg at the termination's gate drive could.
+
 4 Model and equaliser
 =====================
 
@@ -670,7 +890,217 @@ alone. This costs the failed part of the first run, about 9 minutes at ff,
 and is open with the time of ``.ci/run``. In run lane-ci9 the ff lane ran
 to the end with Gear (8.85 s a compared bit), but signoff refused the run
 because the bench's own stderr line quoted ngspice's time-step message; the
-line now says only that the first run stopped early.
+line now says only that the first run stopped early. The rerun was removed
+once the cause was found in the pad diodes (notes 2.14 and 5.8).
+
+5.8 One integration method in the lane
+--------------------------------------
+With the pad diodes of note 2.14 the lane deck runs with the trapezoidal
+rule alone, and the Gear rerun of note 5.7 is gone. A lane whose transient
+stops early fails its bench. ngspice's report of a time step too small
+fails the run like any other reported error, and the bench also fails when
+the waveform table ends more than one grid step before the stop time,
+because ngspice writes what it has. In design runs on the schematic through
+``signoff sim`` (2026-12-20) the lane ran to its end at tt in 561.7 s of
+analysis time, 3.90 s a compared bit (run pad-tt), and at ff, the corner
+that had stopped at 103.31 ns, in 609.3 s, 4.23 s a compared bit (run
+pad-ff). At ss, which had stopped under Gear, it ran to its end in 416.8 s,
+2.89 s a compared bit (run pad-ss). Each compared 144 bits with no error.
+The eye heights agreed with the model within 0.53 %, 4.2 % and 4.5 %, and
+the held samples lay within 13.99, 10.74 and 9.15 mV RMS of the model's, at
+tt, ff and ss.
+
+5.9 Device bypass in the lane deck
+----------------------------------
+``.options bypass=1 abstol=1e-9`` was tried on the tt lane deck of run
+pad-tt, run by hand from that run's deck, header and netlists with the
+sign-off start-up file. It took 397.5 CPU s against 561.7 s of analysis time
+without it (1.41 times faster). The held voltages moved by at most 0.43 mV
+(0.16 mV RMS over 161 samples), but one of the 161 codes changed. Symbol 79,
+held at −223.76 mV, 3.5 mV inside the lowest ladder threshold (−227.3 mV),
+read code 0 at the default tolerances and code 1 with bypass. Because the
+deck at the default tolerances does not agree at every code, the option is
+not used.
+
+5.10 Block decks of the lane bench
+----------------------------------
+The front-end deck measured the CTLE's compression on a DC sweep of 161
+points from −1.6 to 1.6 V. Every point took about 100 Newton iterations
+(16,321 in the sweep), so the sweep took 40 to 48 CPU s at tt, while the
+operating points and the AC sweep took about 1 s. The measure needs only the slope at zero
+and the output at ±0.3 V over that slope. The deck now solves the five
+points from −40 to 40 mV, the same 20 mV spacing around zero as before, and
+one operating point at each of the two levels. The response file and the
+DC gain, boost and bandwidth came out the same, and the compression moved
+from 0.0238188 to 0.0238126 dB, because the level is now solved where the
+sweep interpolated it between 20 mV points. At ss the old deck, run by hand
+on the netlists of run pad-ss, gave −0.123619 dB in 33.1 CPU s, and the new
+one −0.12349 dB in 3.1 s of wall time in that run. Runs pad-ff and pad-ss
+used the new deck.
+
+The CPU seconds of each deck at tt are listed below (user and system time of
+ngspice, decks of run pad-tt run by hand one at a time with that run's header
+and netlists, schematic). The lane transient is ngspice's analysis time in
+run pad-tt.
+
+======================================  ==========  ==========
+deck                                    before (s)  after (s)
+======================================  ==========  ==========
+replica decisions                       4.9         4.9
+``ladder_op``                           1.2         1.2
+``frontend_ac``                         47.7        4.9
+``clock_hold`` to 12 ns                 28.2        28.2
+``th_memory``, 48 symbols               117.0       117.0
+lane transient                          561.7       561.7
+======================================  ==========  ==========
+
+The others were left as they are. The clock deck's last measured hold
+instant, that of phase 3, lies near 10.5 ns, and every phase is checked, so
+12 ns leaves little to cut. The ``th_memory`` pattern feeds the residue fit,
+and a shorter one would change the fitted figures.
+
+5.11 CPU minutes of CI
+----------------------
+``.ci/run`` prints the wall and CPU minutes of ``make test`` and of each
+``signoff run``, and at its end ``ci_wall_minutes`` and ``ci_cpu_minutes``
+for the whole run, package set-up included. CPU time is the user and system
+time of the script and of its finished children, read from bash's builtin
+``times``, so no package is added. A child that is still running when a step
+ends is not counted in that step. A failing ``signoff run`` still lets the
+others run and fails CI at the end, and the totals are printed on every
+exit. The project's tests run ``.ci/run`` on stand-ins for ``make`` and
+``signoff`` that spend a known CPU and wall time. No whole ``.ci/run`` was
+made with this change.
+
+5.13 Offset deck ramped over 200 cycles
+---------------------------------------
+The offset deck ramped the comparator input by 0.4 mV a clock cycle over
+200 cycles, with the pads, termination, bias, CTLE and ladder that set its
+common mode, at a 20 ps step cap. The front end holds 150 of the deck's 179
+devices and is evaluated at every step, so the cost grows with the number of
+cycles. It took 96 CPU s a mismatch sample at tt, about 48 CPU minutes for
+the row's 30 samples (run ``offset-1``, two samples, 192 CPU s).
+
+The deck now searches for the trip point in one transient with the same
+circuit, common mode and loads. The control block stops the run 20 ps before
+and 1.2 ns after every clock edge. It reads the difference on the hold
+capacitors before the edge and the decision after it, and sets the next
+input level with ``alter``. The input climbs from 35 mV in steps of 10 mV
+until the comparator decides high, and then climbs again from the last low
+level in steps of 2.5, 0.625 and 0.156 mV. The trip point is taken midway
+between the last low and the first high decision of the finest stage, as it
+was on the ramp. No ``meas`` is used. A run fails when a stop lands off its
+time, when q or qb has no logic level or both are equal, when the bottom of
+the span decides high, when no level up to 115 mV decides high, and after 40
+decisions without a result. The project tests run the deck on behavioural
+stand-in cells with known offsets.
+
+The two decks are compared below at tt (schematic, 30 mismatch samples with
+the sign-off's fixed seeds). Runs ``offset-1`` and ``offset-2`` are design
+runs of ``signoff sim`` with one job, and their CPU times are its user and
+system time, signoff's own work included.
+
+======================  =========  ================  ==============  ==============
+deck                    decisions  CPU, 30 samples   sigma (mV)      run
+======================  =========  ================  ==============  ==============
+ramp, 200 cycles        200        about 48 min      6.64            ``lane-ci5``
+staircase search        13 to 19   3.1 min           6.68            ``offset-2``
+======================  =========  ================  ==============  ==============
+
+The ramp's CPU time is scaled from run ``offset-1``, since its 30 samples
+were not run again here. The two sigmas agree within the
+standard error of a 30-sample sigma, about 0.9 mV. In run ``offset-1`` the
+ramp gave −4.53 and −8.54 mV for samples 1 and 2, and the search gives −4.65
+and −8.25 mV. The mean of the 30 samples is 0.17 mV and they span −12.8 to
+18.7 mV.
+
+5.14 Bisection stalled on the comparator's memory
+-------------------------------------------------
+A bisection on the same stops, with the bracket kept in the differences read
+on the hold capacitors, did not work (design runs of ``signoff sim`` on the
+schematic, tt samples 1 and 2). In sample 1 each level asked for
+after a high decision was read about 0.09 mV higher, so the bracket stayed
+between 70.92 and 71.10 mV and the search stopped after 24 decisions without
+a result. In sample 2 it ended at −7.57 mV, against −8.54 mV on the ramp and
+−8.25 mV with the staircase search. This points to a trip point that depends
+on the comparator's previous decision, through the kick that decision leaves
+on the hold capacitors or inside the comparator, which was not isolated
+further. The staircase search therefore bounds the trip point with a low
+decision followed by a high one at the next level up, as the ramp did. A level
+that decides high straight after a high decision is stepped down until it
+decides low.
+
+5.15 Trapezoidal rule at ff
+---------------------------
+At ff (1.89 V, −40 °C) the trapezoidal rule held the time step near 5 ps
+from each input change, 1.2 ns after an edge, to the next edge, where tt
+keeps the 20 ps cap throughout. The cause is not found. Sample 1 took
+155 CPU s and read −7.78 mV, while Gear integration at ``reltol=1e-4`` with a
+5 ps cap read −6.06 mV. Gear at the default tolerances took 12 CPU s and read
+−6.37 mV. At tt, in sample 1 the trapezoidal rule and Gear, both at
+``reltol=1e-4`` with a 5 ps cap, agree exactly (−4.50 mV), and in sample 2
+the trapezoidal rule so tightened reads −8.24 mV. The deck's trapezoidal rule
+at the default tolerances reads 0.16 and 0.00 mV from these, and Gear at the
+default tolerances 0.31 and 0.32 mV. The row is judged at tt alone, so the
+deck keeps the trapezoidal rule, and a mismatch run of this deck at ff would
+need Gear or tighter tolerances first. At ss two samples took 16 CPU s in all
+(``signoff sim``). The other figures of this note come from ngspice runs of
+signoff's decks with its start-up file, one sample each, on the schematic.
+
+5.16 ADC thresholds in the lane
+-------------------------------
+The ladder deck measures the taps alone, while the comparators decide
+against the hold pairs, so a threshold can act away from its tap in the
+lane. The lane bench now reads ``adc_threshold_mv`` from its own samples
+after the skipped symbols. A sample's code is compared with the number of
+thresholds k × 75 mV (k = −3..3) below its held voltage. Where the code is
+too high, the error is the highest threshold passed in error minus the held
+voltage, and where it is too low, the held voltage minus the lowest
+threshold missed in error. The figure is the worst error, 0 when every code
+agrees, and ``adc_threshold_codes`` counts the codes that disagree.
+
+The lane bench was run at ss, tt and ff with the replica of note 2.15
+(design runs on the schematic, 2026-12-20). The figures are listed below,
+out of 145 samples after the skipped symbols.
+
++-----------------------------------------------+----------+----------+----------+
+| figure                                        | ss       | tt       | ff       |
++===============================================+==========+==========+==========+
+| ``adc_threshold_mv`` (mV)                     | 10.56    | 12.55    | 12.58    |
++-----------------------------------------------+----------+----------+----------+
+| ``adc_threshold_codes``                       | 10       | 20       | 25       |
++-----------------------------------------------+----------+----------+----------+
+| worst error against the held difference       | 4.8      | 5.1      | 3.2      |
+| 2.2 ns after the bench edge (mV)              |          |          |          |
++-----------------------------------------------+----------+----------+----------+
+| ``thr_error_mv``, ladder taps alone (mV)      | 1.20     | 2.33     | 3.36     |
++-----------------------------------------------+----------+----------+----------+
+| ``errors``, ``bits``                          | 0, 144   | 0, 144   | 0, 144   |
++-----------------------------------------------+----------+----------+----------+
+| ``eye_error_pct`` (%)                         | 2.73     | 3.54     | 7.48     |
++-----------------------------------------------+----------+----------+----------+
+| ``sample_error_mv`` (mV)                      | 9.62     | 7.93     | 11.18    |
++-----------------------------------------------+----------+----------+----------+
+| ``energy_pj_bit`` (pJ/bit)                    | 17.06    | 18.30    | 19.64    |
++-----------------------------------------------+----------+----------+----------+
+| ``lane_seconds`` (s), trapezoidal rule        | 737.7    | 850.6    | 1057.5   |
++-----------------------------------------------+----------+----------+----------+
+
+Every code that disagrees lies outside a threshold of ±150 or ±225 mV, on
+both sides alike. The held common mode at the read instant sits 2 to 5 mV
+above the CTLE's average output common mode at tt and about 4 mV above at
+ff, which would pull the thresholds inward, so the ladder's centre is not
+the cause. Near the
+compare edge the six neighbours of an outer comparator decide quickly and
+pull the held difference toward zero, by 2.3 to 11.2 mV (5.4, 6.7 and
+7.2 mV on average at ss, tt and ff for samples above 100 mV). The outer
+comparator, deciding slowly near its threshold, sees that smaller
+difference. Judged against the held difference 2.2 ns after the bench edge,
+once the neighbours have decided, the worst error is 4.8, 5.1 and 3.2 mV
+at ss, tt and ff, and the taps alone are 1.2, 2.3 and 3.4 mV off. The worst sample at ss
+(symbol 21, 10.6 mV) comes while the CTLE's output common mode is still
+recovering from the start of the clocks, when it dips by about 220 mV. The kickback of seven comparators on one hold node is most
+of the miss, and tt stays 0.1 mV over without it, so the row is open.
 
 6 Logic
 =======
