@@ -515,6 +515,40 @@ the edge. With the transmission-gate equaliser the margin is 343 ps at tt,
 bootstrapped equaliser of note 3.21 opened about 0.24 ns after its clock,
 which gave 229 ps at ss without a change to rx_clkbuf.
 
+At the crossed corners the transmission-gate cell gives the figures below
+(run th-9, ``clock_hold`` deck, schematic). At ss and −40 °C the step at the
+replica's common mode does not settle within its window, so the measure
+spans later cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - tracking time constant (ns)
+     - at 1.35 V (ns)
+     - 1 mV decision (ns)
+     - margin (ps)
+   * - ss, 1.71 V, −40 °C
+     - 6.18
+     - 0.266
+     - 0.919
+     - −18
+   * - ff, 1.71 V, 105 °C
+     - 0.202
+     - 0.179
+     - 0.505
+     - 392
+   * - ss, 105 °C, low resistors
+     - 0.267
+     - 0.199
+     - 0.736
+     - 149
+   * - ff, −40 °C, high resistors
+     - 0.241
+     - 0.224
+     - 0.425
+     - 481
+
 3.25 Clock deck run cost
 ------------------------
 The deck now also steps phase 3 at 1.35 V, the highest hold common mode,
@@ -522,7 +556,7 @@ where a bootstrapped switch is slowest, and ``track_tau_ns`` is the larger
 of the two steps. It stops at 80 ns, 4.9 ns after the last ``pd`` edge. A 50
 ps step cap saved 13 % and moved the 1 mV decision by 9 ps, so the 25 ps cap
 stays, and the 16 ``pd`` edges 65 ps apart are kept. At ss the deck took 202
-CPU s before and 179 s, with 197 s at tt and 201 s at ff after (runs th-0
+CPU s before and 179 s, with 197 s at tt and 201 s at ff (163 to 190 s at the crossings, run th-9) after (runs th-0
 and th-6, schematic).
 
 4 Model and equaliser
