@@ -556,8 +556,9 @@ where a bootstrapped switch is slowest, and ``track_tau_ns`` is the larger
 of the two steps. It stops at 80 ns, 4.9 ns after the last ``pd`` edge. A 50
 ps step cap saved 13 % and moved the 1 mV decision by 9 ps, so the 25 ps cap
 stays, and the 16 ``pd`` edges 65 ps apart are kept. At ss the deck took 202
-CPU s before and 179 s, with 197 s at tt and 201 s at ff (163 to 190 s at the crossings, run th-9) after (runs th-0
-and th-6, schematic).
+CPU s before (run th-0) and takes 179 s now, with 197 s at tt, 201 s at ff
+(run th-6) and 163 to 190 s at the crossings (run th-9), all on the
+schematic.
 
 4 Model and equaliser
 =====================
