@@ -358,10 +358,11 @@ the ``term`` bench would take about 100 CPU minutes against the bench's
 budget of about 25, so a run with three samples was made instead: all three
 calibrated to code 29, with searches at 35 and 23, 25 and 33, and 29 and
 29, and read 101.9, 102.9 and 101.7 Ω. Their replica runs took 205, 153 and
-6 s, and the run with its nominal case 479 CPU s. The cause has not
-been found. The replica's rail is new in these runs, and its loop through
-the ``sense`` tap and the follower that holds ``rref_return`` is the first
-suspect.
+6 s, and the run with its nominal case 479 CPU s. These runs were made
+before the pad clamps lost their internal series resistance (note 2.14),
+and that resistance was the cause rather than the replica's rail. With the
+pad change the replica runs timed at tt, ff and two crossed corners took
+4.4 to 9.3 s, and the bench fits its budget (note 2.27).
 
 2.26 Termination at the crossed corners
 ---------------------------------------
@@ -372,11 +373,89 @@ samples). At ss, 1.71 V and −40 °C, where run crossed-2 gave 149.5 Ω at
 and 33 to 101.8, 101.6 and 103.8 Ω at 1.1, 1.2 and 1.3 V. There the search
 without swap still ends at 31 against 35 at 1.3 V, because its first
 decision falls on the wrong side while the replica's rail comes up (note
-2.23); the mean of the two searches stays inside the limits. At ff, 1.71 V
+2.23); the mean of the two searches stays inside the limits. The rail now
+settles before that decision (note 2.27). At ff, 1.71 V
 and 105 °C the termination is 100.7 to 102.5 Ω (codes 26 and 27), at ss with
 low resistors 100.5 to 101.7 Ω (codes 28 and 29), and at ff, 1.89 V and
 −40 °C with high resistors 100.4 to 102.7 Ω (codes 31 and 32). Return loss
 is −18.1 dB or better at all four. The runs took 42, 170, 582 and 378 CPU s.
+
+2.27 Replica run time and gate rail start-up
+--------------------------------------------
+The replica deck of the ``term`` bench at tt and 1.1 V was run by hand on
+the netlists of ``make netlist``, once with the kit's default ``rs_int`` in
+both pad clamps and once with ``rs_int=0`` as rx_pad has it now (design runs
+on the schematic). The results are listed below.
+
+======================  ============  ===========  ===========
+pad clamps              analysis (s)  iterations   time points
+======================  ============  ===========  ===========
+kit default ``rs_int``  88.8          175,478      8,673
+``rs_int=0``            5.95          10,548       2,690
+======================  ============  ===========  ===========
+
+Both runs gave the same twelve decisions. The slow runs of note 2.25 were
+made on a netlist that still had the picoohm node of note 2.14, which makes
+every Newton failure at a clock edge costly, and the replica's rail had no
+part in them.
+
+The rail was still slow to settle after ``cal_en``. Its bias node
+``gate_bias`` was one diode unit (Mgb, 3.6 µA at tt) carrying the gates of
+Mgd and the 32 units of Mgs, about 4.5 pF. The follower's sink works in
+triode at the rail's low voltage, so about half of its gate capacitance is
+to ``gate_low``. When CAL starts, ``gate_low`` and ``gate_drop`` rise from
+ground and kick the bias node up, and it relaxes with a time constant of
+about 150 ns. Until it has, the drop sink carries too much current and the
+rail sits low. At ss, 1.71 V, −40 °C and 1.3 V the first decision, 80 ns
+after ``cal_en``, saw ``gate_low`` 98 mV below its settled value in the
+hand deck, and in the bench the search without swap ended at 31 against 35.
+
+The bias diode is now eight units fed by eight copies of rx_term's bias
+resistor in parallel. The bias voltage and every mirrored current stay as
+they were, and the node impedance falls eightfold. The always-on bias
+draws 29 µA at tt instead of 3.6 µA (operating point on the kit models).
+The rail's error at the first decision is listed below for the hand deck at
+ss, 1.71 V, −40 °C and 1.3 V (design runs on the schematic, mV against the
+value at the end of the run).
+
+============  =============  ==============  =============
+diode units   ``gate_bias``  ``gate_drop``   ``gate_low``
+============  =============  ==============  =============
+1             +20.8          −90.5           −98.0
+4             +2.2           +2.7            −7.5
+8             −0.9           +2.4            −8.2
+============  =============  ==============  =============
+
+Four units gave nearly the same error as eight at the decision, and eight
+were taken because the bias node is then within 1 mV from 60 ns after
+``cal_en`` on. The settled rail moved by 0.2 mV.
+
+The ``term`` bench was then run at tt, ss and ff with 30 mismatch samples
+each and at two crossed corners without samples (design runs on the
+schematic, ``signoff sim``, 2026-12-20). The CPU time is user and system
+time of the whole run. The results are listed below.
+
+=========  =============  ======================  =======  ==========  ========  ================  =======
+corner     codes at 1.1,  Rdiff at 1.1,           worst    threshold   sample    sample            CPU (s)
+           1.2, 1.3 V     1.2, 1.3 V (Ω)          RL (dB)  error (mV)  codes     Rdiff (Ω)
+=========  =============  ======================  =======  ==========  ========  ================  =======
+tt         30, 29, 29     101.43, 101.77, 101.49  −18.36   2.12        29 to 30  99.45 to 104.24   361
+ss         45, 43, 42     100.65, 102.11, 102.99  −18.13   4.46        43 to 45  98.82 to 103.46   390
+ff         17, 16, 16     101.54, 101.86, 101.54  −18.66   2.69        16        100.87 to 103.84  400
+ss_cold    36, 35, 34     101.84, 101.60, 102.49  −18.08   5.58        not run   not run           94
+ss_lowres  29, 29, 28     101.68, 100.51, 101.46  −17.93   31.18       not run   not run           83
+=========  =============  ======================  =======  ==========  ========  ================  =======
+
+Every one of the 90 samples calibrated. The replica runs took 5.5 to 7.0 s
+at tt, 6.5 to 9.3 s at ff and 4.4 to 7.0 s at the two crossed corners, and
+the three corners with their samples took 1151 CPU s. Both searches now
+end at the same code at every common mode and corner above. At ss the codes
+at 1.1 and 1.2 V moved from 44 and 44 to 45 and 43, where the searches had
+ended at 43 and 45 and at 44 and 43 before (``term`` bench at ss without
+samples, before the change). The ADC threshold error at 1.1 V rose from
+2.53 to 4.46 mV there, which misses the 3 mV of ``ladder_thresholds`` and
+is listed as open. At ss, 1.71 V, −40 °C and 1.3 V it fell from 7.83 to
+5.58 mV.
 
 3 Converter
 ===========

@@ -534,13 +534,14 @@ N 3020 1020 3220 1020 {lab=gate_low}
 N 3220 1020 3300 1020 {lab=gate_low}
 C {lab_pin.sym} 3300 1020 0 1 {name=l501 lab=gate_low}
 T {gate low rail: sense tap less the drop of rx_term} 3800 -900 0 0 0.3 0.3 {}
-T {bias always on (2 uA), so the rail is up within a step of cal_en} 3800 -860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3900 -630 0 0 {name=Rgb W=0.35 L=300 mult=1 model=res_high_po spiceprefix=X}
-T {as Rb of rx_term} 3920 -594 0 0 0.15 0.15 {}
+T {bias always on (29 uA at tt), so the rail is up within a step of cal_en} 3800 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3900 -630 0 0 {name=Rgb W=0.35 L=300 mult=8 model=res_high_po spiceprefix=X}
+T {8 x Rb of rx_term} 3920 -594 0 0 0.15 0.15 {}
 N 3900 -660 3900 -700 {lab=vdd}
 C {lab_pin.sym} 3880 -630 0 0 {name=l502 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3880 -500 0 0 {name=Mgb W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {as Mb of rx_term} 3990 -492 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3880 -500 0 0 {name=Mgb W=4 L=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {8 x Mb: the 33 sink gates, kicked by gate_low at cal_en,} 3990 -492 0 0 0.15 0.15 {}
+T {settle in 20 ns, not 150 ns} 3990 -472 0 0 0.15 0.15 {}
 N 3900 -600 3900 -550 {lab=gate_bias}
 N 3900 -550 3900 -530 {lab=gate_bias}
 N 3860 -500 3860 -550 {lab=gate_bias}
