@@ -361,8 +361,8 @@ calibrated to code 29, with searches at 35 and 23, 25 and 33, and 29 and
 6 s, and the run with its nominal case 479 CPU s. These runs were made
 before the pad clamps lost their internal series resistance (note 2.14),
 and that resistance was the cause rather than the replica's rail. With the
-pad change the replica runs timed at tt, ff and two crossed corners took
-4.4 to 9.3 s, and the bench fits its budget (note 2.27).
+pad change the replica runs timed at tt, ff and four crossed corners took
+4.1 to 9.3 s, and the bench fits its budget (note 2.27).
 
 2.26 Termination at the crossed corners
 ---------------------------------------
@@ -431,31 +431,34 @@ were taken because the bias node is then within 1 mV from 60 ns after
 ``cal_en`` on. The settled rail moved by 0.2 mV.
 
 The ``term`` bench was then run at tt, ss and ff with 30 mismatch samples
-each and at two crossed corners without samples (design runs on the
+each and at four crossed corners without samples (design runs on the
 schematic, ``signoff sim``, 2026-12-20). The CPU time is user and system
 time of the whole run. The results are listed below.
 
-=========  =============  ======================  =======  ==========  ========  ================  =======
-corner     codes at 1.1,  Rdiff at 1.1,           worst    threshold   sample    sample            CPU (s)
-           1.2, 1.3 V     1.2, 1.3 V (Ω)          RL (dB)  error (mV)  codes     Rdiff (Ω)
-=========  =============  ======================  =======  ==========  ========  ================  =======
-tt         30, 29, 29     101.43, 101.77, 101.49  −18.36   2.12        29 to 30  99.45 to 104.24   361
-ss         45, 43, 42     100.65, 102.11, 102.99  −18.13   4.46        43 to 45  98.82 to 103.46   390
-ff         17, 16, 16     101.54, 101.86, 101.54  −18.66   2.69        16        100.87 to 103.84  400
-ss_cold    36, 35, 34     101.84, 101.60, 102.49  −18.08   5.58        not run   not run           94
-ss_lowres  29, 29, 28     101.68, 100.51, 101.46  −17.93   31.18       not run   not run           83
-=========  =============  ======================  =======  ==========  ========  ================  =======
+==========  =============  ======================  =======  ==========  ========  ================  =======
+corner      codes at 1.1,  Rdiff at 1.1,           worst    threshold   sample    sample            CPU (s)
+            1.2, 1.3 V     1.2, 1.3 V (Ω)          RL (dB)  error (mV)  codes     Rdiff (Ω)
+==========  =============  ======================  =======  ==========  ========  ================  =======
+tt          30, 29, 29     101.43, 101.77, 101.49  −18.36   2.12        29 to 30  99.45 to 104.24   361
+ss          45, 43, 42     100.65, 102.11, 102.99  −18.13   4.46        43 to 45  98.82 to 103.46   390
+ff          17, 16, 16     101.54, 101.86, 101.54  −18.66   2.69        16        100.87 to 103.84  400
+ss_cold     36, 35, 34     101.84, 101.60, 102.49  −18.08   5.58        not run   not run           94
+ss_lowres   29, 29, 28     101.68, 100.51, 101.46  −17.93   31.18       not run   not run           83
+ff_hot      26, 27, 26     102.50, 100.70, 101.80  −18.49   13.06       not run   not run           59
+ff_highres  32, 31, 32     101.39, 101.84, 100.35  −18.69   28.00       not run   not run           115
+==========  =============  ======================  =======  ==========  ========  ================  =======
 
 Every one of the 90 samples calibrated. The replica runs took 5.5 to 7.0 s
-at tt, 6.5 to 9.3 s at ff and 4.4 to 7.0 s at the two crossed corners, and
-the three corners with their samples took 1151 CPU s. Both searches now
-end at the same code at every common mode and corner above. At ss the codes
-at 1.1 and 1.2 V moved from 44 and 44 to 45 and 43, where the searches had
-ended at 43 and 45 and at 44 and 43 before (``term`` bench at ss without
-samples, before the change). The ADC threshold error at 1.1 V rose from
-2.53 to 4.46 mV there, which misses the 3 mV of ``ladder_thresholds`` and
-is listed as open. At ss, 1.71 V, −40 °C and 1.3 V it fell from 7.83 to
-5.58 mV.
+at tt, 6.5 to 9.3 s at ff and 4.1 to 7.0 s at the crossed corners, and the
+three corners with their samples took 1151 CPU s. Both searches now end at
+the same code at tt, ss, ff, ss_cold and ss_lowres. At ff_hot and
+ff_highres they differ by one code at one and two common modes, which is
+the numerical spread of note 2.13. At ss the codes at 1.1 and 1.2 V moved
+from 44 and 44 to 45 and 43, where the searches had ended at 43 and 45 and
+at 44 and 43 before (``term`` bench at ss without samples, before the
+change). The ADC threshold error at 1.1 V rose from 2.53 to 4.46 mV there,
+which misses the 3 mV of ``ladder_thresholds`` and is listed as open. At
+ss, 1.71 V, −40 °C and 1.3 V it fell from 7.83 to 5.58 mV.
 
 3 Converter
 ===========
