@@ -651,6 +651,61 @@ agreement of 10.76 % and 17.31 pJ/bit (``lane`` bench, run th-4,
 schematic). The lane therefore keeps the transmission gate, and the
 tracking time constant at ss and slow and cold stays open.
 
+A second sizing gave each track switch a 0.52 pF boost capacitor (16 × 16
+µm), 3 to 4 times the gate load by hand estimate, with the equaliser's
+kept at 1.17 pF, and took the hold and reconnection instants from the
+switch (note 3.22). The boost of a tracking switch was 1.27 V at ss. Its
+figures follow (design runs boot-2 and boot-5 to boot-7 on the schematic,
+``clock_hold`` deck at ss and ``lane`` bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss
+     - tt
+     - ff
+   * - tracking time constant (ns)
+     - 0.161
+     - not run
+     - not run
+   * - 1 mV decision to equaliser margin (ps)
+     - 230
+     - not run
+     - not run
+   * - bit errors in 144 bits
+     - 0
+     - 0
+     - 0
+   * - eye agreement (%)
+     - 2.90
+     - 19.87
+     - 1.43
+   * - held samples against the model, RMS (mV)
+     - 10.15
+     - 77.19
+     - 13.36
+   * - in-situ ADC threshold error (mV)
+     - 122.25
+     - 85.78
+     - 61.62
+   * - energy (pJ/bit)
+     - 18.04
+     - 19.89
+     - 20.96
+
+The held samples miss their limit at tt, so the cell was not adopted. Every
+reconnection charges the bottom plates of two boost capacitors from the CTLE
+output, and in the lane the CTLE's output common mode lay 97 mV below its
+operating point at tt (1.024 against 1.121 V) and 68 mV below at ss. The
+comparators then see the held pair at a lower common mode than their
+references, which fits the in-situ threshold errors. The residue is fitted
+from the ``th_memory`` deck at 80 mV a side, and whether the lower common
+mode also explains the sample error at tt was not traced. The model's
+timing margin estimate at ss fell from 0.209 to 0.182 UI (run boot-4). The bottom-plate
+charge must come from elsewhere than the CTLE output, or be made much
+smaller, before the cell is tried again.
+
 3.22 Bootstrapped switch lags the clock edges
 ---------------------------------------------
 The bootstrapped switch turned on about 0.25 ns after its track clock at
@@ -666,6 +721,18 @@ late hold instant remained, and the lane's sample error of note 3.21 is
 what is left. A bootstrap driver that turns on within a few tens of
 picoseconds, or a residue fit that takes both instants from the switch, is
 needed before the cell can replace the transmission gate.
+
+In the second sizing of note 3.21 the hold instant was taken where the
+boosted gate falls to 0.5 V above the held node, 0.583 ns after the clock at
+ss (run boot-2), and the residue fit took every hold instant and the next
+phase's reconnection from the same gate in the ``th_memory`` record. With
+the reconnection still at the clock edge the fit returned β = −2.97 and
+α₁ = 2.66, which the model refused (run boot-3), because the reconnection then
+lay 0.71 ns before the hold, close to one symbol. Taken from the gate it
+lay 0.46 ns before, and the fit gave β = −0.109 and α₁ = −0.126 with 29.0
+mV RMS before the terms and 1.59 mV after (run boot-4). These deck and fit
+changes read the bootstrapped cell's gate node, so they stay with the cell
+and out of the lane.
 
 3.23 Front end read at the hold capacitor
 -----------------------------------------
