@@ -76,8 +76,10 @@ Xth3   in3p in3n out3p out3n trk3 trkb3 eq3 eqb3 vdd vss  rx_th
 
 * phase 1's centre comparator decides 1 mV from its own held pair, its sign
 * flipping every cycle so that the latch switches at each compare edge
-Vd1p   ud1p cm  PWL(0 -0.0005 3.5n -0.0005 3.55n 0.0005 7.5n 0.0005 7.55n -0.0005)
-Vd1n   ud1n cm  PWL(0 0.0005 3.5n 0.0005 3.55n -0.0005 7.5n -0.0005 7.55n 0.0005)
+Vd1p   ud1p cm  PWL(0 -0.0005 3.5n -0.0005 3.55n 0.0005 7.5n 0.0005 7.55n -0.0005
++      11.5n -0.0005 11.55n 0.0005)
+Vd1n   ud1n cm  PWL(0 0.0005 3.5n 0.0005 3.55n -0.0005 7.5n -0.0005 7.55n 0.0005
++      11.5n 0.0005 11.55n -0.0005)
 Rd1p   ud1p dec1p  70
 Rd1n   ud1n dec1n  70
 Cd1p   dec1p 0  1.17p
@@ -220,11 +222,14 @@ end
 * half supply, and the held pair of phase 1 once it has lost 1 % of its value.
 * The comparators' kick takes about 2.5 % at the compare edge, so the held
 * value is read 0.3 ns later and must lie within 5 % of the value at the edge.
+* The first compare edge is left out, because the latch's state before it is
+* whatever the operating point gave, and a decision that matches it moves
+* nothing.
 let out1 = v(out1p) - v(out1n)
 let margin = 1
 let slowest = 0
 let earliest = 1
-foreach n 1 2
+foreach n 2 3
   let edge_at = (0.5 + 4 * $n) * 1e-9
   let compare = unset
   meas tran compare when v(cmp1)=$&half rise=1 td=$&edge_at

@@ -895,6 +895,20 @@ CPU s before (run th-0) and takes 179 s now, with 197 s at tt, 201 s at ff
 (run th-6) and 163 to 190 s at the crossings (run th-9), all on the
 schematic.
 
+3.27 Decision margin read at the first compare edge
+---------------------------------------------------
+The 1 mV decision of the clock deck was first timed at the first two compare
+edges of phase 1. Before the first one the latch holds whatever state the
+operating point gave it, and where that state matched the first decision
+nothing switched, so the measure found the next switch one cycle later. With
+the CTLE replica of note 2.15 this happened at tt, where the deck printed
+``decide_margin_ps`` of −3539 and a decision 4.44 ns after the compare edge
+(run ``crossed-3``, schematic). The input now flips once more, at 11.5 ns,
+and the measure takes the second and third edges, after a decision has set
+the latch. It then reads 344.9 ps at tt and 41.7 ps at ss, with the 1 mV
+decision 0.561 and 0.824 ns after the compare edge (design runs of
+``signoff sim`` on the schematic).
+
 3.30 Ladder weight for the lvt legs
 -----------------------------------
 The ladder current follows 1/(F + code), so F + code must follow the leg
