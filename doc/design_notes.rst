@@ -683,6 +683,31 @@ list. The track switch needs gate drive that follows its input (a
 bootstrapped switch) or a lower hold common mode, and the termination legs
 need more range at a high pad common mode when cold.
 
+The crossings were run again (run crossed-3, schematic, 2026-12-20) with
+the termination of notes 2.19 to 2.27, the CTLE replica of note 2.15 and the
+clock deck of notes 3.24 to 3.27: ``cmp_decide``, ``clock_hold`` and
+``model`` through ``signoff sim`` on ``benches/crossed.toml``, and the
+``term`` figures from the design runs of note 2.27 on the same netlists.
+Every crossing now calibrates at 1.1, 1.2 and 1.3 V, 100.4 to 102.5 Ω with
+return loss −17.9 dB or better. ss at −40 °C calibrates to 101.6 to
+102.5 Ω. ff at 1.71 V and 105 °C, ss with low resistors and ff with high
+resistors track (0.202, 0.267 and 0.241 ns), keep the equaliser pulse
+whole (0.987 to 0.994), decide 1 mV 392, 149 and 480 ps before the
+equaliser takes 1 % of the held pair, and train the logic to FROZEN in
+18.22 µs, with model timing margins of 0.272, 0.302 and 0.157 UI. The ADC
+thresholds at the calibrated codes miss there by 13.1, 31.2 and 28.0 mV
+(note 3.32).
+
+ss at −40 °C still does not track. With the transmission gate the step at
+the replica's common mode does not settle in its window (``track_tau_ns``
+6.18, 0.266 ns at 1.35 V), the front end reads −3.90 dB at 500 MHz at the
+hold capacitor, and the residue fit returns β = 31.4, which the model
+refuses. Neither the ``model`` bench nor the whole lane (``make
+lane-cold``, run lane-cold-1, 214 s) gets past training, so no PRBS7 was
+sent there. The comparator decides 1 mV in 0.919 ns, 18 ps after the
+equaliser has taken 1 % of the held pair. The bootstrapped cell of notes
+3.21 and 3.22 tracks there but is not adopted.
+
 3.21 Bootstrapped track switch not adopted
 ------------------------------------------
 The transmission-gate track switch (lvt nfet 48 µm, pfet 96 µm) reads
@@ -988,6 +1013,18 @@ grid's first step (10.4 MHz), and the part held above the last record may
 carry at most 1 % of the pulse's peak, bounded by 2·Δf·Σ|X| over the held
 bins. An empty file is reported as empty.
 
+4.6 Timing margin at ss
+-----------------------
+The model's timing margin at ss, a stretch figure, has moved with every
+change of the front end and is now far below its 0.2 UI aim. It read
+0.209 UI at code 42 in run ``lane-ci5``, 0.148 UI at code 40 in run pad-ss
+and 0.179 UI at code 40 in run th-8 (both design runs before the CTLE
+replica and termination changes), and 0.095 UI at code 43 in run
+``lane-ci10``, where tt and ff read 0.193 and 0.141 UI. The cause has not
+been traced. The front end at ss boosts only 6.97 dB at the hold capacitor
+(note 3.23), and the margin is taken at the model's own taps, which the
+3-bit quantisation moves in steps (note 4.2).
+
 5 Lane bench
 ============
 
@@ -1167,8 +1204,10 @@ time of the script and of its finished children, read from bash's builtin
 ends is not counted in that step. A failing ``signoff run`` still lets the
 others run and fails CI at the end, and the totals are printed on every
 exit. The project's tests run ``.ci/run`` on stand-ins for ``make`` and
-``signoff`` that spend a known CPU and wall time. No whole ``.ci/run`` was
-made with this change.
+``signoff`` that spend a known CPU and wall time. The first whole
+``.ci/run`` with it, run ``lane-ci10`` on a clean clone with an empty HOME,
+printed 18.73 wall and 80.49 CPU minutes, 17.33 and 78.64 of them in
+``signoff run signoff/lane.toml``.
 
 5.13 Offset deck ramped over 200 cycles
 ---------------------------------------

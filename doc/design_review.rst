@@ -286,8 +286,9 @@ hold node, belongs to the drawn sub-ADC and is entered with it.
        follows the logic's search (design note 2.13), and ``.ci/run`` took
        21 and 31 minutes (runs ``lane-ci7`` and ``lane-ci8``), but both
        failed on a time step too small in a pad diode in the lane
-       transient at one corner (design note 5.7). This is open and listed
-       in the pending list.
+       transient at one corner (design note 5.7). With the pad diodes of
+       W4 and the offset deck of W7, run ``lane-ci10`` took 18.7 minutes on
+       8 cores and 80.5 CPU minutes.
 
 5 Review of the track-and-hold equaliser
 ========================================
@@ -362,3 +363,310 @@ or the model's terms. The five findings are below.
        narrowest pulse while ``pd`` toggles is 0.985 to 0.987 of a steady
        one (0.68 at ss before the change).
 
+
+6 Review of the lane, logic and model after the corners
+=======================================================
+
+The lane was reviewed again once it carried PRBS7 at tt, ss and ff with its
+logic and model. Four readers worked side by side: two on the circuits
+(netlists, the clean-clone sign-off run's lane waveforms, short decks at the
+locked and crossed corners), one on the logic (its own Icarus stimuli,
+OpenSTA on the synthesised netlist, the stock OpenROAD flow to detailed
+routing) and one on the model (channel files that the project had never
+seen, with truths made independently). A profile of the lane transient came
+with it. Each finding was shown by a run. The circuit findings W1 to W7 are
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - At ss, 1.71 V and −40 °C the track transmission gate reads 2.0 kΩ
+       at the 1.0 V hold common mode (101 Ω at tt, 152 Ω at ss, 44 Ω at
+       ff), so tracking takes τ ≈ 2.4 ns in a window under 2 ns, and the
+       equaliser gate reads 1.75 kΩ. The 16 dB CTLE boost once listed for
+       that crossing was this loss seen through the hold capacitor.
+     - breaks
+     - Open. A bootstrapped cell (lvt NMOS switches, boost capacitors on
+       cap_mim_m3_1, the equaliser bootstrapped from the hold pair) met
+       τ ≤ 0.16 ns at ss and ss at −40 °C, but in the lane its held samples
+       lay 30 mV RMS from the model's at ss, and with the hold instants taken
+       from the switch 77 mV at tt, because each reconnection charges the
+       boost capacitors' bottom plates from the CTLE output and lowers its
+       common mode by up to 97 mV (design notes 3.21 and 3.22). The lane
+       keeps the transmission gate until the bottom-plate charge comes from
+       elsewhere.
+     - ``clock_hold`` bench, row ``track_tau``: 0.281, 0.322 and
+       0.195 ns at tt, ss and ff (run ``lane-ci10``), open at ss, and
+       6.18 ns at ss and −40 °C (run ``crossed-3``). The bootstrapped cell's
+       runs are th-4 and boot-2 to boot-7 (design notes 3.21 and 3.22).
+   * - W2
+     - At ss, 18 of 161 codes in the lane disagree with their held voltage
+       against k × 75 mV, and the ±225 mV thresholds act 8 to 15 mV inside
+       their taps, while the ladder row, which reads the taps alone, gives
+       1.2 mV. The comparator trip moves −18 mV per +20 mV of common-mode
+       difference between hold pair and ladder, and the CTLE's replica
+       reads 0.878 V against 0.900 V of real output common mode under
+       ±0.3 V.
+     - breaks
+     - Fixed in part. ``vcm`` now comes from a replica that is a sixth of
+       both degenerated halves, so it follows the output common mode under
+       full swing within 1 mV (design note 2.15). The lane prints
+       ``adc_threshold_mv``, the worst in-situ threshold error read from its
+       own held voltages and codes, held by a project row to 5 mV. The
+       kickback of W3 keeps that row open.
+     - ``ladder_op`` deck: ``vcm`` within 0.9 mV of the output common mode
+       at 300 mV out (design note 2.15). ``lane`` bench, row
+       ``adc_threshold``: 7.47, 13.55 and 8.76 mV at tt, ss and ff (run
+       ``lane-ci10``), open.
+   * - W3
+     - The kickback of V6 stands in the schematic: the +225 mV comparator
+       trips +0.8 to +5 mV off its tap with its six neighbours deciding and
+       −8 to −15 mV alone, and the held difference moves 6.6 to 11.4 mV
+       within 250 ps of the compare edge.
+     - margin
+     - Open. The kickback is neutralised in rx_cmp before the sub-ADC is
+       drawn, with a sub-ADC bench of one track-and-hold, seven
+       comparators, the ladder and the clock buffers.
+     - The sub-ADC bench and its row on the worst trip point (5 mV), which
+       come with the drawn sub-ADC. Until then ``adc_threshold_mv`` in the
+       ``lane`` bench shows the in-situ effect.
+   * - W4
+     - The ff lane under the trapezoidal rule stops at 103.31 ns on a time
+       step of 3e-23 s in a pad diode, at a clock edge shared by two
+       phases. The kit divides the diode's internal series resistance by
+       its area, which leaves 2.5e-11 Ω behind a 30 fF junction.
+     - breaks
+     - Fixed. Both pad clamps pass zero internal series resistance, as
+       the kit's own ESD diodes do (design note 2.14). The lane runs with
+       the trapezoidal rule alone, and a transient that stops early fails
+       its bench (design note 5.8). Device bypass was tried and is not used,
+       because one code of 161 changed (design note 5.9).
+     - ``lane`` bench at tt, ss and ff, one integration method, no rerun,
+       each to its end: 538.8, 455.2 and 645.3 s of transient, 0 errors in
+       144 bits at each corner (run ``lane-ci10``).
+   * - W5
+     - At ss, −40 °C and a 1.1 V pad common mode code 63 gives 100.7 to
+       104 Ω, and 100 Ω needs about code 67, while ff at 1.3 V needs about
+       code 21. At 1.3 V the calibrated code 46 gives 93.0 Ω where about 40
+       is right, so the replica misreads cold.
+     - breaks
+     - Fixed. The termination switches are lvt PMOS whose gates are
+       driven from a rail held a fixed drop below the centre tap, so a leg
+       reads the same at every pad common mode. The fixed weight is 48
+       legs, and the replica has the same rail referred to its own sense
+       tap (design notes 2.19 to 2.23 and 2.27). The ladder's fixed weight
+       follows, F = 69 (design note 3.30).
+     - ``term`` bench at tt, ss and ff at 1.1, 1.2 and 1.3 V: codes 30,
+       29, 29 at tt, 45, 43, 42 at ss and 17, 16, 16 at ff, 100.7 to 103.0 Ω
+       (run ``lane-ci10``). At ss and −40 °C 101.6 to 102.5 Ω (run
+       ``crossed-3``, design note 2.27).
+   * - W6
+     - At ss the lane's latch outputs switch up to 0.817 ns after the
+       compare edge and the equaliser reaches half-way at 0.830 ns. The
+       printed decision margin came from a pattern that never sits near a
+       threshold.
+     - breaks
+     - Open. The clock deck now times a comparator deciding 1 mV against
+       its own phase's equaliser (design notes 3.24 and 3.27), held by a
+       project row to at least 100 ps. The transmission-gate equaliser
+       misses it at ss. The bootstrapped equaliser of W1 opened late enough
+       (229 ps at ss) and waits with it.
+     - ``clock_hold`` bench, row ``decide_margin``: 345, 42 and 502 ps
+       at tt, ss and ff (run ``lane-ci10``), open at ss.
+   * - W7
+     - A clean-clone ``.ci/run`` took 64 minutes on 8 cores, about 310
+       job-minutes: the lane 129 (ff 58 with its Gear rerun), the offset
+       bench 84, model 36, term 36 and clock_hold 21. A two-core machine
+       would not finish inside CI's 120 minutes.
+     - breaks
+     - Fixed. W4 removed the Gear rerun. The offset deck
+       searches for the trip point in 13 to 19 decisions instead of a
+       200-cycle ramp (design note 5.13), the front-end deck solves seven
+       points instead of a 161-point sweep (design note 5.10), and
+       ``.ci/run`` prints the wall and CPU minutes of each ``signoff run``
+       and of the whole run (design note 5.11).
+     - Run ``lane-ci10``: ``.ci/run`` took 18.7 minutes on 8 cores and
+       80.5 CPU minutes. The offset bench's 30 samples took 3.1 CPU
+       minutes, against about 48 for the ramp (design note 5.13).
+
+The logic findings L1 to L5 belong to the pipelined logic and its flow, and
+the model findings M1 to M5 to the model package. Each is covered by the
+part named beside it, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - The loop from a tap register through the FFE, the DFE, the error
+       signs, the vote and the clamp back to a tap register is one clk62
+       cycle: 43.8 ns at ss_100C_1v60 against 16 ns (21.8 ns at tt). The
+       stock resizer stalls near −22 ns.
+     - breaks
+     - Open. The FFE output is registered, the DFE's select chain is alone
+       in its word on registered candidates, and errors and decisions are
+       registered before the LMS.
+     - The flow bench's slack rows at slow and fast with a 5 % derate,
+       which come with the logic's flow.
+   * - L2
+     - Symbol 15's look-ahead comes from ``codes_next``, loaded on clk62's
+       falling edge, a half-word path into every tap (8.08 ns at ff, about
+       28.5 ns at ss), which STA times at 4 ns.
+     - breaks
+     - Open. The look-ahead is taken from a register loaded on the rising
+       edge.
+     - The flow bench's slack rows.
+   * - L3
+     - At slow the encoder between ``aligned*`` and the deserialiser's
+       load needs 6.71 ns against 3.70 ns, and clk62 is the divider's own
+       Q and also data, so the clock tree puts delay buffers on it and
+       ``count`` to ``codes`` fails by 4.5 ns.
+     - breaks
+     - Open. The codes are registered before the load, and clk62 comes from
+       a gate after the divider register, whose state is used as data.
+     - The flow bench's slack rows.
+   * - L4
+     - A lane stuck at 0x7777 keeps the PRBS7 checker locked for 2000 words
+       while ``errors`` reaches 7989, and the checker counts while ``pd``
+       is high, so IDLE adds 8 to 1220 errors.
+     - margin
+     - Open. The checker locks only on a clean run of words, drops lock on
+       a pattern that PRBS7 can't produce, and counts nothing in IDLE.
+     - Two logic bench cases, which come with the pipelined logic.
+   * - L5
+     - A restart written while CAL's swapped search is at bit 3 leaves the
+       search running, and CAL ends 29 cycles later with a mean whose plain
+       search predates the restart.
+     - margin
+     - Open. A restart starts the search afresh.
+     - A logic bench case, which comes with the pipelined logic.
+   * - M1
+     - A Touchstone file at a 100 Ω reference is read as 50 Ω: SDD21
+       −11.25 dB at 500 MHz against −10.18 dB, the main cursor 8.4 % low
+       and half the trained margin.
+     - breaks
+     - Open. The model renormalises to 50 Ω.
+     - A model test with a known answer, which comes with the model
+       package.
+   * - M2
+     - The 96 ns span is never checked against the channel's delay and the
+       pulse's tail. A lossy 88 ns cable gave its main cursor 46 % low, and
+       a 100 ns one a delay of 4.98 ns.
+     - breaks
+     - Open. The span follows the delay, or the file is refused with its
+       reason.
+     - A model test, which comes with the model package.
+   * - M3
+     - The fixture is resampled linearly in real and imaginary, so a valid
+       fixture on 100 MHz steps is refused (1.01 dB) or, forced, moves the
+       main cursor 7.7 %, and a measurement with a fixture but no bare
+       channel can't be run.
+     - margin
+     - Open. The fixture is resampled along the arc like the channel, and a
+       measurement with its fixture alone is a valid input.
+     - A model test, which comes with the model package.
+   * - M4
+     - A file whose first record lies above 10.4 MHz is refused, although
+       its pulse matches the truth within 0.002.
+     - margin
+     - Open. The model extrapolates to DC from the lowest records within a
+       stated bound and refuses only beyond it.
+     - A model test, which comes with the model package.
+   * - M5
+     - The figure called the timing margin at 1e-12 is the one-sided
+       distance from the chosen phase to the edge of a worst-pattern eye,
+       with noise and offset stacked and 7σ of jitter taken once. The field
+       reads the phrase as the 1e-12 contour of a statistical eye.
+     - margin
+     - Open. The datasheet says what the figure is, and the margin scan
+       gives the statistical bathtub beside it.
+     - The margin scan and the datasheet, which come with the integration
+       package.
+
+7 Review of the changed plan
+============================
+
+The plan as changed for W1 to W7, L1 to L5 and M1 to M5 was read by one
+reviewer who had only the specification, the locked limits, the plan and the
+findings, working the changes through by hand. The five faults are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - Pipelined, a tap step first reaches a vote D = 3 (DFE) or 4 (FFE)
+       words later. The loop δ(k+1) = δ(k) − g·δ(k−D) is stable only for
+       g < 2 sin(π/(4D+2)), 0.35 at D = 4, while a 16-symbol majority gives
+       g of about 0.55 to 0.8, so the post tap would limit-cycle by about
+       ±3 steps and FROZEN would catch it anywhere.
+     - breaks
+     - Open. A tap steps at most once every D + 1 words, on words computed
+       with its present value, in the logic and the model.
+     - A logic bench check that each tap moves at most 2 steps peak to
+       peak over the last 64 ADAPT words at every corner's front end, which
+       comes with the pipelined logic.
+   * - X2
+     - The port table tied ``rref`` to vdd while the replica returns it to
+       the pad common mode, so a bench built from the table sees at least
+       0.41 V between the two, both searches rail and CAL times out.
+     - breaks
+     - The bench resistor lies between ``rref`` and ``rref_return``, which
+       the IP drives at the pad common mode from the centre tap's follower.
+       The lane was built so, and the table was stale.
+     - ``term`` and ``lane`` benches at tt, ss and ff, which connect the
+       50 Ω bench resistor between the two pins (run ``lane-ci10``). The port table
+       of the integration document comes with the integration package.
+   * - X3
+     - A bootstrapped switch has a fixed gate-source voltage, so it is
+       slowest hot (mobility 2.07× lower at 105 °C than at −40 °C against
+       1.2× more overdrive). Sized for τ = 0.35 ns cold it gives about
+       0.6 ns at ss, −6.5 dB at 500 MHz on the hold capacitor.
+     - breaks
+     - Open with W1. The project row ``track_tau`` holds the tracking time
+       constant to 0.3 ns at every corner, the larger of a step at the
+       replica's common mode and one at 1.35 V, and the front-end boost is
+       now read at a tracking hold capacitor (design note 3.23).
+     - ``clock_hold`` bench, row ``track_tau`` with a second step at
+       1.35 V (0.238 ns at ss, run ``lane-ci10``), and the front-end boost
+       at the hold capacitor, 8.07, 6.97 and 8.97 dB at tt, ss and ff (same
+       run), the ss figure listed as open.
+   * - X4
+     - The code for 100 Ω at ss and −40 °C is about 67 at 1.1 V and 40 at
+       1.3 V, 27 codes of switch resistance. With the ladder current
+       following 1/(F + code), the ±225 mV thresholds move ±27 mV between
+       those pad common modes, and no bench ran the ladder away from 1.2 V.
+     - breaks
+     - Fixed with W5. The ``term`` bench runs the ladder deck at the code
+       calibrated at each of 1.1, 1.2 and 1.3 V and prints the worst, which
+       the ``ladder_thresholds`` row now judges (design note 3.31).
+     - ``term`` bench, row ``ladder_thresholds``: 2.12, 4.46 and 2.69 mV
+       at tt, ss and ff, each the worst of the three common modes (run
+       ``lane-ci10``), open at ss.
+   * - X5
+     - The model, term and clock_hold benches alone took 93 of the W7
+       job-minutes, and no fix touched them. The three lane transients at
+       550 to 750 s add 28 to 38, so 120 job-minutes could not hold with
+       the flow.
+     - margin
+     - Each bench was timed alone, and the README gives each its CPU
+       minutes as its budget.
+     - README, section 2, with run ``lane-ci10`` (80.5 CPU minutes in
+       all).

@@ -47,7 +47,7 @@ the two agree bit for bit.
 
 The figures below come from one run of `.ci/run` on a clean clone with an
 empty HOME on 2026-12-20, which runs `signoff run signoff/lane.toml` (run
-`lane-ci5`). Every transistor figure is from the schematic netlists, with
+`lane-ci10`). Every transistor figure is from the schematic netlists, with
 junction areas and estimated wire loads, since no block is drawn yet. Each
 lane run sends 172 PRBS7 symbols and compares 144 bits after 16 settling
 symbols, at each corner.
@@ -56,82 +56,93 @@ symbols, at each corner.
 |---|---|---|---|---|---|
 | PRBS7 bit errors, logic's trained taps | 0 | 0 | 0 | 0 | schematic, logic in FROZEN mode |
 | bits compared | ≥ 127 | 144 | 144 | 144 | schematic |
-| termination after calibration (Ω), worst of 1.1, 1.2, 1.3 V | 94 to 106 | 102.2 | 94.3 | 100.7 | schematic, code from the logic |
-| termination, 30 mismatch samples (Ω) | 94 to 106 (project row) | 99.4 to 102.7 | | | schematic, range of the samples |
+| termination after calibration (Ω), worst of 1.1, 1.2, 1.3 V | 94 to 106 | 101.8 | 103.0 | 101.9 | schematic, code from the logic |
+| termination, 30 mismatch samples (Ω) | 94 to 106 (project row) | 99.4 to 104.2 | | | schematic, range of the samples |
 | calibration succeeds, 30 mismatch samples | every sample (project row) | 30 of 30 | | | schematic and the logic |
-| return loss, 50 MHz to 1 GHz (dB) | ≤ −16 | −18.8 | −19.0 | −19.2 | schematic |
-| return loss, stretch (dB) | ≤ −20 | −18.8 | −19.0 | −19.2 | schematic, missed |
-| comparator offset sigma (mV) | ≤ 8 | 6.64 | | | schematic, 30 mismatch samples at tt |
+| return loss, 50 MHz to 1 GHz (dB) | ≤ −16 | −18.4 | −18.1 | −18.7 | schematic |
+| return loss, stretch (dB) | ≤ −20 | −18.4 | −18.1 | −18.7 | schematic, missed |
+| comparator offset sigma (mV) | ≤ 8 | 6.59 | | | schematic, 30 mismatch samples at tt |
 | sub-ADC DNL (LSB) | ≤ 0.5 at ss | | not built | | extracted layout needed |
-| energy, analog path with clock buffers (pJ/bit) | ≤ 28 | 17.5 | | | schematic, over the 144 compared bits |
+| energy, analog path with clock buffers (pJ/bit) | ≤ 28 | 18.4 | | | schematic, over the 144 compared bits |
 | training, reset to frozen taps (µs) | ≤ 100 | 18.22 | 18.22 | 18.22 | logic in Icarus on the model's codes |
-| eye height at the ADC input, model against transistors (%) | ≤ 20 | 2.0 | 2.7 | 1.7 | model and schematic, same bits and instants |
-| held samples against the model, RMS (mV) | ≤ 19 (project row) | 10.9 | 9.6 | 14.4 | model and schematic, 144 samples |
-| ADC threshold error at the calibrated code (mV) | ≤ 3 (project row) | 6.8 | 8.5 | 1.7 | schematic, missed at tt and ss |
-| equaliser pulse while `pd` toggles, against a steady one | ≥ 0.9 (project row) | 0.986 | 0.987 | 0.985 | schematic, clock deck |
-| timing margin at 1e-12 (UI), stretch | ≥ 0.2 | 0.195 | 0.209 | 0.242 | model estimate, missed at tt |
+| eye height at the ADC input, model against transistors (%) | ≤ 20 | 1.3 | 4.6 | 6.6 | model and schematic, same bits and instants |
+| held samples against the model, RMS (mV) | ≤ 19 (project row) | 15.4 | 8.2 | 10.8 | model and schematic, 144 samples |
+| ladder thresholds at the calibrated code (mV), worst of 1.1, 1.2, 1.3 V | ≤ 3 (project row) | 2.12 | 4.46 | 2.69 | schematic, missed at ss |
+| ADC thresholds in the lane, read from held voltages and codes (mV) | ≤ 5 (project row) | 7.47 | 13.55 | 8.76 | schematic, missed |
+| tracking time constant (ns) | ≤ 0.3 (project row) | 0.281 | 0.322 | 0.195 | schematic, clock deck, missed at ss |
+| 1 mV decision before the equaliser takes 1 % (ps) | ≥ 100 (project row) | 345 | 42 | 502 | schematic, clock deck, missed at ss |
+| equaliser pulse while `pd` toggles, against a steady one | ≥ 0.9 (project row) | 0.987 | 0.995 | 0.995 | schematic, clock deck |
+| timing margin at 1e-12 (UI), stretch | ≥ 0.2 | 0.193 | 0.095 | 0.141 | model estimate, missed |
 | logic bench failed checks, cases | 0, ≥ 9 | 0, 20 | | | logic in Icarus around the model |
 | calibration time-out flagged, unknown outputs after reset | ≥ 1, 0 | 1, 0 | | | logic in Icarus |
 | routed logic: violations, slack at slow and fast | 0, ≥ 0 | | not built | | OpenROAD flow needed |
 
 The timing margin is a model estimate from peak-distortion analysis with
 2 mV RMS noise, 2 ps RMS jitter and 8 mV comparator offset sigma at 3σ, at the
-model's own trained taps. It is no measured error rate, and 144 bits a corner
-prove no low error rate either. The logic's own PRBS7 checker counted 4, 4
-and 4 flips at tt, ss and ff; it counts from the load of the taps, so the
+model's own trained taps. It is the one-sided distance from the chosen phase
+to the edge of a worst-pattern eye, not a statistical contour, and no
+measured error rate. 144 bits a corner prove no low error rate either. The
+margin fell from 0.209 UI at ss in run `lane-ci5` to 0.095 UI here, and the
+cause has not been traced yet. The logic's own PRBS7 checker counted 4, 4 and
+4 flips at tt, ss and ff. It counts from the load of the taps, so the
 settling symbols that the comparison skips are counted too.
 
-The ADC thresholds miss their project row at tt and ss. The ladder's current
-follows the termination code as 1/(F + code), and one code of calibration
-moves the outer threshold by about 4.5 mV, so the row needs a ladder that
-follows the legs' switches as well (design notes, section 3).
+Four project rows are open and listed in `signoff/pending`. The in-situ ADC
+thresholds miss by 2.5 to 8.6 mV, mostly through the kickback of the six
+neighbouring comparators on a shared hold node, which is fixed with the drawn
+sub-ADC (design note 5.16). The ladder misses 3 mV at ss and a 1.1 V pad
+common mode, where the calibrated code lies two codes from that at 1.2 V
+(design note 2.27). The transmission-gate track switch misses the tracking
+time constant and the decision margin at ss, and a bootstrapped switch that
+meets both was not adopted, because its reconnection pulls the CTLE's output
+common mode down (design notes 3.21 and 3.22).
 
-The lane transient took 688, 678 and 721 s at tt, ss and ff, 4.78, 4.71 and
-5.00 s a compared bit (`lane_seconds_per_bit`). These are ngspice's analysis
-times of the single-threaded run with no more jobs than cores, so they stand
-for its CPU time. The whole `.ci/run` took 43 minutes on 8 cores in that run,
-and 173 of about 293 job-minutes went into the `term` bench's replica runs.
+The CI run and each bench's cost are listed below. Each bench's CPU time was
+taken alone with `signoff sim -j 1` in the design runs named, and the budget
+is the bench's share of the 150 CPU minutes that CI may take in all. The lane transient took
+538.8, 455.2 and 645.3 s at tt, ss and ff in run `lane-ci10`, 3.74, 3.16 and
+4.48 CPU s a compared bit (ngspice's analysis time of its single thread, with
+no more jobs than cores).
 
-Since then the replica deck follows the logic's own search, twelve steps at
-the logic's timing instead of all 128 table entries, and integrates with Gear
-(design note 2.13). The `term` bench's 30 mismatch samples then took about
-25 CPU minutes at tt instead of about 150 (design run on the schematic), and
-`.ci/run` took 21 and 31 minutes on 8 cores (runs `lane-ci7` and
-`lane-ci8`), with the termination rows met and every mismatch sample
-calibrated in both. Both runs failed, because with
-the new calibrated codes (32, 40 and 25 at tt, ss and ff) the lane transient
-stopped on a time step too small in a pad diode, at ff under the
-trapezoidal rule and at ss under Gear (design note 5.7). The lane deck now
-runs again with Gear where the trapezoidal rule stops; no `.ci/run` of that
-is recorded here yet, so the table above still quotes run `lane-ci5`.
+| step | CPU minutes, timed alone | budget (CPU minutes) | run |
+|---|---|---|---|
+| `make test` (pytest and synthesis check) | 1.8 | 3 | `lane-ci10` |
+| `lane`, block decks and transient, a corner | about 11 to 15 | 16 a corner | `lane-ci10` transient, block decks of design note 5.10 |
+| `model`, a corner | 3.6 at ss | 4 a corner | `th-7`, design note 3.23 |
+| `term`, three corners with 30 samples each (CI runs the samples at tt alone) | 19.2 | 20 | design runs of design note 2.27 |
+| `clock_hold`, a corner | 3.0 to 3.4 | 4 a corner | `th-6`, design note 3.25 |
+| `offset`, 30 samples | 3.1 | 4 | `offset-2`, design note 5.13 |
+| `logic` | 1.5 | 2 | design run `pre-logic` |
+| fault run of the logic bench | about 1.4 | 2 | `lane-ci10` |
+| whole `.ci/run`, 8 cores | 80.5 (18.7 wall) | 150 (30 wall) | `lane-ci10` |
 
 The termination is calibrated at each input common mode as the lane would be
 in the field. The codes and figures of the `term` bench are listed below
-(run `lane-ci5`, schematic, pads and CTLE input included).
+(run `lane-ci10`, schematic, pads and CTLE input included).
 
-| corner | codes at 1.1, 1.2, 1.3 V | Rdiff at 1.1, 1.2, 1.3 V (Ω) | worst return loss (dB) | mid code 32 from reset (Ω, dB) |
-|---|---|---|---|---|
-| tt | 37, 31, 28 | 101.7, 102.2, 101.8 | −18.8 | 100.8, −19.1 |
-| ss | 44, 42, 42 | 100.2, 97.6, 94.3 | −19.0 | 111.2, −17.9 |
-| ff | 35, 26, 21 | 100.4, 99.9, 100.7 | −19.2 | 91.6, −19.1 |
+| corner | codes at 1.1, 1.2, 1.3 V | Rdiff at 1.1, 1.2, 1.3 V (Ω) | worst return loss (dB) | mid code 32 from reset (Ω, dB) | step (%) |
+|---|---|---|---|---|---|
+| tt | 30, 29, 29 | 101.4, 101.8, 101.5 | −18.4 | 98.0, −18.5 | 2.04 |
+| ss | 45, 43, 42 | 100.7, 102.1, 103.0 | −18.1 | 116.1, −16.5 | 2.04 |
+| ff | 17, 16, 16 | 101.5, 101.9, 101.5 | −18.7 | 81.5, −17.0 | 2.04 |
 
 The block figures that the lane, model and clock_hold benches measure at each
-corner are listed below (run `lane-ci5`, schematic).
+corner are listed below (run `lane-ci10`, schematic).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| calibrated termination code at 1.2 V | 31 | 42 | 26 |
-| CTLE boost at 500 MHz into its real load (dB) | 9.20 | 8.53 | 9.28 |
-| CTLE −3 dB bandwidth (GHz) | 2.98 | 1.92 | 2.04 |
-| CTLE DC gain | 0.694 | 0.718 | 0.632 |
-| bench clock edge to hold instant (ns) | 0.423 | 0.524 | 0.334 |
-| tracking time constant (ns) | 0.281 | 0.322 | 0.195 |
-| equaliser opens after the compare edge (ns) | 0.859 | 0.829 | 0.878 |
-| clock buffer power in the lane's front end (mW) | 4.91 | 4.46 | 5.40 |
-| track-and-hold residue β, α₁, α₃ | −0.189, −0.009, −0.002 | −0.038, −0.176, −0.009 | 0.083, −0.203, −0.007 |
-| held against linear response, before and after the residue terms (mV RMS) | 25.3, 0.99 | 29.9, 1.40 | 15.6, 0.48 |
-| sampling instant after launch, from the model (ns) | 7.984 | 8.000 | 7.891 |
-| logic's taps pre, post, h1, h2, dlev | −1, 1, −1, −15, 95 | 0, −1, 1, −12, 98 | −1, 1, −1, −13, 95 |
+| calibrated termination code at 1.2 V | 29 | 43 | 16 |
+| front-end boost at 500 MHz at a tracking hold capacitor (dB) | 8.07 | 6.97 | 8.97 |
+| CTLE −3 dB bandwidth at its output (GHz) | 2.88 | 1.84 | 2.02 |
+| front-end DC gain at the hold capacitor | 0.692 | 0.734 | 0.639 |
+| bench clock edge to hold instant (ns) | 0.423 | 0.523 | 0.334 |
+| tracking time constant, worst of two common modes (ns) | 0.281 | 0.322 | 0.195 |
+| comparator 1 mV decision after the compare edge (ns) | 0.561 | 0.824 | 0.416 |
+| clock buffer power in the lane's front end (mW) | 4.91 | 4.46 | 5.39 |
+| track-and-hold residue β, α₁, α₃ | −0.259, 0.056, −0.001 | −0.083, −0.133, −0.008 | 0.084, −0.202, −0.007 |
+| held against linear response, before and after the residue terms (mV RMS) | 25.3, 1.06 | 30.4, 1.44 | 15.7, 0.49 |
+| sampling instant after launch, from the model (ns) | 7.969 | 7.859 | 7.656 |
+| logic's taps pre, post, h1, h2, dlev | 0, −1, 1, −15, 91 | 0, −1, 1, −14, 94 | 1, −1, 1, −15, 84 |
 
 The channel loses 14.0 dB at 500 MHz (`python3 -m channel.build` in the same
 run, from the channel description, `doc/channel_loss.png`). The eye at the
@@ -146,19 +157,24 @@ ADC input at tt, transistors against the model, is in `doc/eye_tt.png`.
 `make crossed` runs the block benches once outside CI at four crossings of
 the specification's ranges (`benches/crossed.toml`): ss at 1.71 V and −40 °C;
 ff at 1.71 V and 105 °C; ss at 105 °C with low resistors and capacitors; ff
-at −40 °C with high ones. In run crossed-2 (schematic, design note 3.20)
-the last three hold, except the ADC thresholds at the calibrated code
-(33.5 mV off at ff and 105 °C, 3.8 mV at ss with low resistors). ss at
-−40 °C does not work: the track switches have too little gate drive at the
-1.0 V hold common mode, the comparator decides 1 mV after the equaliser
-opens, the CTLE boosts 16 dB, and at a 1.1 V pad common mode the
-calibration runs out of range and leaves 149.5 Ω. These are listed in
-`signoff/pending`.
+at −40 °C with high ones. In run crossed-3 (schematic, design note 3.20)
+every crossing calibrates at 1.1, 1.2 and 1.3 V pad common mode, 100.4 to
+102.5 Ω with return loss −17.9 dB or better, 101.6 to 102.5 Ω at ss and
+−40 °C. The three crossings other than ss at −40 °C track (0.202 to
+0.267 ns), decide 1 mV 149 to 480 ps before the equaliser takes 1 %, and
+train the logic to FROZEN in 18.22 µs, but their ADC thresholds at the
+calibrated code miss by 13.1 to 31.2 mV. ss at −40 °C does not track with the
+transmission-gate switch: the step does not settle in its window, the
+front end reads −3.9 dB at 500 MHz at the hold capacitor, and the model
+refuses the residue fit, so neither the model bench nor the whole lane
+(`make lane-cold`, run lane-cold-1) gets past training, and no PRBS7 was
+sent there. Each miss is listed in `signoff/pending`.
 
 Not yet built or not yet met, and so listed in `signoff/pending`: the drawn
 sub-ADC (DNL), the logic's OpenROAD flow and its five rows, the circuit and
-layout faults, the ADC thresholds at tt and ss, the time of `.ci/run`, and
-the misses at the crossed corners (design notes, sections 2, 3 and 5).
+layout faults, the four open project rows above, the front-end boost at ss,
+the termination's pad capacitance, and the misses at the crossed corners
+(design notes, sections 2, 3 and 5).
 
 ## 3 Registers
 
@@ -214,11 +230,14 @@ make test
 
 `make lane CORNER=ss` runs another corner. `make crossed` runs the block
 benches at the crossed corners, outside CI, and exits non-zero while a
-crossing fails, as ss at −40 °C does now. `make synth` runs Yosys on
+crossing fails, as ss at −40 °C does now. `make lane-cold` runs the whole
+lane at ss, 1.71 V and −40 °C, also outside CI. `make synth` runs Yosys on
 rx_logic and fails on any latch or warning. `tclsh benches/logic.tcl` runs the
 logic bench outside signoff. `.ci/run` runs the tests and then `signoff run` on
-each configuration in `signoff/`. `make plots` writes the two PNGs in `doc/`
-again, the eye from the tt lane run of the last signoff run.
+each configuration in `signoff/`, and prints the wall and CPU minutes of each
+step and of the whole run (`ci_wall_minutes`, `ci_cpu_minutes`). `make plots`
+writes the two PNGs in `doc/` again, the eye from the tt lane run of the last
+signoff run.
 
 ## 5 Tools
 
