@@ -116,7 +116,9 @@ def clock_timing(record, vdd):
 
     A comparator has decided when one of its StrongARM outputs has fallen to
     half supply. The equaliser must rise after every decision on its pair and
-    fall, with its complement risen, before the pair tracks again.
+    fall, with its complement risen, before the pair tracks again. The
+    decisions are those of the residue pattern, whose samples never sit near
+    a threshold, so the names say so; the clock deck times a 1 mV decision.
     """
     t = column(record, "time")
     half = vdd / 2.0
@@ -154,7 +156,8 @@ def clock_timing(record, vdd):
                 residue.append(abs(after / before))
     if not decide or not gap:
         raise ValueError("bench record holds no complete compare and equalise cycle")
-    return {"decide_max_ns": 1e9 * max(decide), "decide_margin_ps": 1e12 * min(margin),
+    return {"pattern_decide_max_ns": 1e9 * max(decide),
+            "pattern_decide_margin_ps": 1e12 * min(margin),
             "eq_track_gap_ps": 1e12 * min(gap), "eq_width_ps": 1e12 * min(width),
             "eq_residue": max(residue) if residue else 0.0}
 

@@ -186,8 +186,8 @@ def test_held_samples_known_answer(tmp_path):
 def test_clock_timing_known_answer(tmp_path):
     record = hold.read_record(made_up_record(tmp_path / "record.txt"))
     timing = hold.clock_timing(record, VDD)
-    assert timing["decide_max_ns"] == pytest.approx(0.3, abs=0.01)
-    assert timing["decide_margin_ps"] == pytest.approx(600, abs=10)
+    assert timing["pattern_decide_max_ns"] == pytest.approx(0.3, abs=0.01)
+    assert timing["pattern_decide_margin_ps"] == pytest.approx(600, abs=10)
     assert timing["eq_width_ps"] == pytest.approx(300, abs=10)
     # the equaliser's pfet lets go 50 ps before the next tracking at 1.3 ns
     assert timing["eq_track_gap_ps"] == pytest.approx(50, abs=10)
