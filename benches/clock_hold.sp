@@ -34,6 +34,9 @@ Xclk   clk0 clk1 clk2 clk3 pd trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3
 * clk250 load, logic plus wire
 XLk    vss clk250 vss vss  sky130_fd_pr__nfet_01v8  W=5 L=0.8 nf=1 mult=1 m=1
 
+* boost rail for the bootstrapped switches
+Xboost pd vbt vdd vss  rx_boost
+
 * common mode from the CTLE's replica at the corner, its input at 1.2 V
 Vcmi   cmi   0  1.2
 Rcmp   cmi   ctip  50
@@ -69,10 +72,10 @@ Ri3p   u3p in3p  70
 Ri3n   u3n in3n  70
 
 * track-and-holds
-Xth0   in0p in0n out0p out0n trk0 trkb0 eq0 eqb0 vdd vss  rx_th
-Xth1   in1p in1n out1p out1n trk1 trkb1 eq1 eqb1 vdd vss  rx_th
-Xth2   in2p in2n out2p out2n trk2 trkb2 eq2 eqb2 vdd vss  rx_th
-Xth3   in3p in3n out3p out3n trk3 trkb3 eq3 eqb3 vdd vss  rx_th
+Xth0   in0p in0n out0p out0n trk0 trkb0 eq0 eqb0 vbt vdd vss  rx_th
+Xth1   in1p in1n out1p out1n trk1 trkb1 eq1 eqb1 vbt vdd vss  rx_th
+Xth2   in2p in2n out2p out2n trk2 trkb2 eq2 eqb2 vbt vdd vss  rx_th
+Xth3   in3p in3n out3p out3n trk3 trkb3 eq3 eqb3 vbt vdd vss  rx_th
 
 * phase 1's centre comparator decides 1 mV from its own held pair, its sign
 * flipping every cycle so that the latch switches at each compare edge
@@ -156,6 +159,13 @@ let hi    = v(vdd)[0] * 0.9
 let unset = -1e30
 
 * clock to hold instant, tracking start, comparator reset, second cycle
+* The hold instant is taken where the boosted gate falls to 0.5 V over the
+* held node, because the bootstrapped switch lets go tens of ps after trk.
+let switch_vth = 0.5
+let release0 = v(xth0.gp) - v(out0p)
+let release1 = v(xth1.gp) - v(out1p)
+let release2 = v(xth2.gp) - v(out2p)
+let release3 = v(xth3.gp) - v(out3p)
 foreach k 0 1 2 3
   let rise_at = (4.5 + $k) * 1e-9
   let fall_at = (6.5 + $k) * 1e-9
@@ -163,7 +173,13 @@ foreach k 0 1 2 3
   let hold_$k = unset
   let track_$k = unset
   let gap_$k = unset
-  meas tran hold_$k  trig v(clk$k) val=$&half fall=1 td=$&fall_at targ v(trk$k) val=$&half fall=1 td=$&fall_at
+  let clock_at = unset
+  let release_at = unset
+  meas tran clock_at   when v(clk$k)=$&half fall=1 td=$&fall_at
+  meas tran release_at when release$k=$&switch_vth fall=1 td=$&fall_at
+  if (clock_at > unset) & (release_at > unset)
+    let hold_$k = release_at - clock_at
+  end
   meas tran track_$k trig v(clk$k) val=$&half rise=1 td=$&rise_at targ v(trk$k) val=$&half rise=1 td=$&rise_at
   meas tran gap_$k   trig v(trk$&other) val=$&half fall=1 td=$&rise_at targ v(trk$k) val=$&half rise=1 td=$&rise_at
   let missing = missing + (hold_$k = unset) + (track_$k = unset) + (gap_$k = unset)
@@ -272,6 +288,18 @@ meas tran pre2  find out2 at=$&before2
 meas tran post1 find out1 at=$&after1
 meas tran post2 find out2 at=$&after2
 let missing = missing + (pre1 = unset) + (pre2 = unset) + (post1 = unset) + (post2 = unset)
+* the common mode of the same held pairs, which the comparators' trip follows
+let cm1 = (v(out1p) + v(out1n))/2
+let cm2 = (v(out2p) + v(out2n))/2
+let precm1 = unset
+let precm2 = unset
+let postcm1 = unset
+let postcm2 = unset
+meas tran precm1  find cm1 at=$&before1
+meas tran precm2  find cm2 at=$&before2
+meas tran postcm1 find cm1 at=$&after1
+meas tran postcm2 find cm2 at=$&after2
+let missing = missing + (precm1 = unset) + (precm2 = unset) + (postcm1 = unset) + (postcm2 = unset)
 
 * edges at the loads and trk against trkb
 let trk_fall = unset
@@ -432,6 +460,10 @@ let decide_margin_ps = margin * 1e12
 let decide_1mv_ns  = slowest * 1e9
 let eq_shorts_ns   = earliest * 1e9
 let pedestal_mv    = max(abs(post1 - pre1), abs(post2 - pre2)) * 1e3
+let pedestal_cm_mv = (postcm1 - precm1) * 1e3
+if abs(postcm2 - precm2) > abs(postcm1 - precm1)
+  let pedestal_cm_mv = (postcm2 - precm2) * 1e3
+end
 let track_error_mv = max(abs(pre1 - 0.3), abs(pre2 + 0.3)) * 1e3
 let held_error_mv  = max(abs(post1 - 0.3), abs(post2 + 0.3)) * 1e3
 let clkbuf_power_mw = -iclk * v(vdd)[0] * 1e3
@@ -458,6 +490,7 @@ echo "decide_margin_ps = $&decide_margin_ps"
 echo "decide_1mv_ns = $&decide_1mv_ns"
 echo "eq_shorts_ns = $&eq_shorts_ns"
 echo "pedestal_mv = $&pedestal_mv"
+echo "pedestal_cm_mv = $&pedestal_cm_mv"
 echo "track_error_mv = $&track_error_mv"
 echo "held_error_mv = $&held_error_mv"
 echo "clkbuf_power_mw = $&clkbuf_power_mw"

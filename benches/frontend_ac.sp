@@ -35,10 +35,10 @@ Xctle  corep coren outp outn vcm ibias pd vddc 0  rx_ctle
 * real load: two track-and-holds tracking, two holding, seven comparators each
 Vtrk   trk   0  {vdd}
 Vtrkb  trkb  0  0
-Xth0   outp outn h0p h0n trk  trkb trkb trk vdd 0  rx_th
-Xth1   outp outn h1p h1n trk  trkb trkb trk vdd 0  rx_th
-Xth2   outp outn h2p h2n trkb trk  trkb trk vdd 0  rx_th
-Xth3   outp outn h3p h3n trkb trk  trkb trk vdd 0  rx_th
+Xth0   outp outn h0p h0n trk  trkb trkb trk vbt vdd 0  rx_th
+Xth1   outp outn h1p h1n trk  trkb trkb trk vbt vdd 0  rx_th
+Xth2   outp outn h2p h2n trkb trk  trkb trk vbt vdd 0  rx_th
+Xth3   outp outn h3p h3n trkb trk  trkb trk vbt vdd 0  rx_th
 Xc00   h0p h0n vcm vcm 0 q00 qb00 vdd 0  rx_cmp
 Xc01   h0p h0n vcm vcm 0 q01 qb01 vdd 0  rx_cmp
 Xc02   h0p h0n vcm vcm 0 q02 qb02 vdd 0  rx_cmp
@@ -53,6 +53,30 @@ Xc13   h1p h1n vcm vcm 0 q13 qb13 vdd 0  rx_cmp
 Xc14   h1p h1n vcm vcm 0 q14 qb14 vdd 0  rx_cmp
 Xc15   h1p h1n vcm vcm 0 q15 qb15 vdd 0  rx_cmp
 Xc16   h1p h1n vcm vcm 0 q16 qb16 vdd 0  rx_cmp
+
+* boosted gates of the tracking switches
+* An operating point can't charge a boost capacitor, so each tracking gate is
+* held through 1 Mohm at the level its driver gives it while tracking, which
+* is fixed, not following the input. That level is read first from a spare
+* track-and-hold clocked at the lane's rate, at the CTLE's output common mode.
+Vgate  gate  0  2.5
+Rg0p   gate  xth0.gp  1meg
+Rg0n   gate  xth0.gn  1meg
+Rg1p   gate  xth1.gp  1meg
+Rg1n   gate  xth1.gn  1meg
+
+* boost rail
+Xboost pd vbt vdd 0  rx_boost
+
+* spare track-and-hold for the boost
+Vsin   sin   0  1.0
+Vstrk  strk  0  PULSE(0 {vdd} 1n 100p 100p 1.9n 4n)
+Vstrkb strkb 0  PULSE({vdd} 0 1n 100p 100p 1.9n 4n)
+Rsip   sin   sinp  70
+Rsin   sin   sinn  70
+Xths   sinp sinn shp shn strk strkb 0 vdd vbt vdd 0  rx_th
+Csp    shp   0  120f
+Csn    shn   0  120f
 
 * wire, as in the lane
 Cwp    outp  0  40f
@@ -71,6 +95,7 @@ op
 let ctle_cm_v = (v(outp) + v(outn))/2
 let frontend_power_mw = -i(vddc)*v(vddc)*1000
 let vcm_rest = v(vcm)
+set cm_level = $&ctle_cm_v
 echo "ctle_cm_v = $&ctle_cm_v"
 echo "frontend_power_mw = $&frontend_power_mw"
 
@@ -80,6 +105,22 @@ op
 let ctle_vcm_shift_mv = (op1.vcm_rest - v(vcm))*1000
 echo "ctle_vcm_shift_mv = $&ctle_vcm_shift_mv"
 alter Ivcm dc = 0
+
+* boost of a tracking switch, at the end of the third tracking window
+alter Vsin dc = $cm_level
+tran 10p 11n
+let vgate = -1
+let vsource = -1
+meas tran vgate find v(xths.gp) at=10.8n
+meas tran vsource find v(sinp) at=10.8n
+let boost_v = vgate - vsource
+if (boost_v < 1) | (boost_v > 2)
+  echo "error: no boost on the spare switch"
+  quit 1
+end
+echo "boost_v = $&boost_v"
+set gate_level = $&vgate
+alter Vgate dc = $gate_level
 
 * response, normalised to the incident wave
 * The file, the gain and the boost are taken at a tracking hold capacitor,

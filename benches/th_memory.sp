@@ -51,11 +51,14 @@ Xclk   clk0 clk1 clk2 clk3 pd trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3
 +      cmp0 cmp1 cmp2 cmp3 clk250 eq0 eq1 eq2 eq3 eqb0 eqb1 eqb2 eqb3 vddclk 0  rx_clkbuf
 XLk    0 clk250 0 0  sky130_fd_pr__nfet_01v8  W=5 L=0.8 nf=1 mult=1 m=1
 
+* boost rail for the bootstrapped switches
+Xboost pd vbt vdd 0  rx_boost
+
 * track-and-holds
-Xth0   ctlp ctln h0p h0n trk0 trkb0 eq0 eqb0 vdd 0  rx_th
-Xth1   ctlp ctln h1p h1n trk1 trkb1 eq1 eqb1 vdd 0  rx_th
-Xth2   ctlp ctln h2p h2n trk2 trkb2 eq2 eqb2 vdd 0  rx_th
-Xth3   ctlp ctln h3p h3n trk3 trkb3 eq3 eqb3 vdd 0  rx_th
+Xth0   ctlp ctln h0p h0n trk0 trkb0 eq0 eqb0 vbt vdd 0  rx_th
+Xth1   ctlp ctln h1p h1n trk1 trkb1 eq1 eqb1 vbt vdd 0  rx_th
+Xth2   ctlp ctln h2p h2n trk2 trkb2 eq2 eqb2 vbt vdd 0  rx_th
+Xth3   ctlp ctln h3p h3n trk3 trkb3 eq3 eqb3 vbt vdd 0  rx_th
 
 * seven comparators on every track-and-hold, 5 fF of logic on each output
 Xc00   h0p h0n lm3 lp3 cmp0 t0_0 tb0_0 vdd 0  rx_cmp
@@ -169,6 +172,7 @@ Cw250  clk250 0  20f
 .save v(h0p) v(h0n) v(h1p) v(h1n) v(h2p) v(h2n) v(h3p) v(h3n)
 + v(trk0) v(trk1) v(trk2) v(trk3) v(eq0) v(eq1) v(eq2) v(eq3)
 + v(eqb0) v(eqb1) v(eqb2) v(eqb3) v(cmp0) v(cmp1) v(cmp2) v(cmp3)
++ v(xth0.gp) v(xth1.gp) v(xth2.gp) v(xth3.gp)
 + v(xc00.xa) v(xc00.xb) v(xc01.xa) v(xc01.xb) v(xc02.xa) v(xc02.xb) v(xc03.xa) v(xc03.xb)
 + v(xc04.xa) v(xc04.xb) v(xc05.xa) v(xc05.xb) v(xc06.xa) v(xc06.xb)
 + v(xc10.xa) v(xc10.xb) v(xc11.xa) v(xc11.xb) v(xc12.xa) v(xc12.xb) v(xc13.xa) v(xc13.xb)
@@ -213,6 +217,7 @@ set wr_vecnames
 wrdata th_memory.txt v(h0p) v(h0n) v(h1p) v(h1n) v(h2p) v(h2n) v(h3p) v(h3n)
 + v(trk0) v(trk1) v(trk2) v(trk3) v(eq0) v(eq1) v(eq2) v(eq3)
 + v(eqb0) v(eqb1) v(eqb2) v(eqb3) v(cmp0) v(cmp1) v(cmp2) v(cmp3)
++ v(xth0.gp) v(xth1.gp) v(xth2.gp) v(xth3.gp)
 + v(xc00.xa) v(xc00.xb) v(xc01.xa) v(xc01.xb) v(xc02.xa) v(xc02.xb) v(xc03.xa) v(xc03.xb)
 + v(xc04.xa) v(xc04.xb) v(xc05.xa) v(xc05.xb) v(xc06.xa) v(xc06.xb)
 + v(xc10.xa) v(xc10.xb) v(xc11.xa) v(xc11.xb) v(xc12.xa) v(xc12.xb) v(xc13.xa) v(xc13.xb)

@@ -811,7 +811,7 @@ from the ``th_memory`` deck at 80 mV a side, and whether the lower common
 mode also explains the sample error at tt was not traced. The model's
 timing margin estimate at ss fell from 0.209 to 0.182 UI (run boot-4). The bottom-plate
 charge must come from elsewhere than the CTLE output, or be made much
-smaller, before the cell is tried again.
+smaller, before the cell is tried again. Note 3.33 takes it from a rail.
 
 3.22 Bootstrapped switch lags the clock edges
 ---------------------------------------------
@@ -856,7 +856,9 @@ th-7 and th-8). For a bootstrapped switch an operating point can't charge
 the boost capacitor. The deck of run th-3 read the boost from a spare
 track-and-hold clocked for three periods and held each tracking gate at its
 input plus that boost through 1 MΩ from a bench source that follows the
-input. A 1 GΩ resistor left the gate only 1.01 V above its input at 105 °C
+input. With the boost rail of note 3.33 the gate no longer follows the input,
+so the deck now holds each tracking gate through 1 MΩ at the gate voltage
+that the spare track-and-hold reaches. A 1 GΩ resistor left the gate only 1.01 V above its input at 105 °C
 through leakage, against a 1.33 V boost.
 
 3.24 Equaliser against a 1 mV decision
@@ -968,6 +970,75 @@ with high resistors, against 43.8, 33.5, 3.8 and 0.54 mV in run crossed-2. A wei
 switch that moves apart from the resistor; a ladder current derived from a
 replica leg at the termination's gate drive could.
 
+3.33 Boost capacitors charged from a rail
+-----------------------------------------
+The cells of notes 3.21 and 3.22 took every boost capacitor's gate charge
+from the CTLE output. The track switches now take it from ``vbt``, a rail
+made by rx_boost, an lvt source follower from vdd with 10 pF of
+cap_mim_m3_1 and a 10 kΩ floor. In hold a boost capacitor is charged to vdd
+with its bottom plate at vss. While its switch conducts the bottom plate
+sits on ``vbt`` and the top plate on the switch gate, so the gate stands at
+about 0.8 × (vdd + ``vbt``), 2.1 to 2.6 V over the corners. The equaliser
+is driven the same way. The CTLE output then sees only the switches' channel
+charge, and in the lane at ss its common mode read 0.897 V with this cell and
+with the transmission gate alike (design run rail-1).
+
+The gate no longer follows the input, so the switch is boosted rather than
+bootstrapped. Its resistance rises with the input, and the tracking time
+constant at ss reads 0.175 ns at the replica's common mode and 0.254 ns at
+1.35 V. Two more effects of a fixed gate were found in design run rail-1,
+which kept the half-size transmission gate of note 3.22 in parallel. The
+switch lets go when its gate falls to the held voltage plus a threshold, so
+the hold instant moved with the input and the four phases, held at
+different levels in the clock deck, spread by 36 ps at ss. The channel
+charge also follows the input, and the held difference grew by 12.8 mV on
+300 mV at ss (20.9 mV at ff), while the held common mode dropped. Removing
+the transmission gate, narrowing the switch from 48 to 32 µm and doubling
+the gate discharge to 16 µm brought the spread to 12 to 19 ps and the
+growth to 4.2 to 6.9 mV (design run rail-3). The dummies of note 3.35 took
+the rest.
+
+3.34 Pads' common mode rang at 7 GHz
+------------------------------------
+With the boosted switches the tt lane decided every bit but its held samples
+lay 83.5 mV RMS from the model's (design run rail-1). The CTLE outputs
+carried a common-mode oscillation near 7 GHz that grew from 20 ns and held
+about 50 mV RMS from 40 ns. A 50 ns rerun of the same deck that saved the
+pads, the centre tap and the rails showed it largest on the pads and the
+centre tap, about 190 mV RMS, with ``vbt`` steady within 3.4 mV. The centre
+tap had no capacitance to ground, so nothing held the pads' common mode,
+and each input device of the CTLE, with its own tail, follows that common
+mode as a source follower into the degeneration capacitance. The switches'
+common-mode kicks started it. rx_term now decouples its centre tap with 5 pF
+of cap_mim_m3_1 to vss, and the same 50 ns deck showed no oscillation
+(design run rail-5). The termination figures at tt did not move: 101.8 Ω,
+−18.4 dB, 30 mismatch samples 99.4 to 103.1 Ω (``term`` bench, design run
+rail-6).
+
+3.35 Dummies for a boosted gate
+-------------------------------
+The switch gate falls from about 2.3 V while its dummies, driven by
+``trkb``, swing only vdd, so half-size NMOS dummies left the held common
+mode 17 mV low at ss. The comparators' trip follows the difference between
+the held and the ladder's common mode (note 5.16), and the ±225 mV
+thresholds then acted outside their taps in the lane. A scan at ss in the
+clock deck (design run rail-4) gave, per µm of dummy, −0.39 mV of
+differential growth and +0.75 mV of common mode for the NMOS dummy, and
++0.21 and +0.27 mV for a PMOS dummy on ``trkb``. Full-size NMOS dummies (32
+µm) with 12 µm PMOS dummies leave the held common mode within 2.5 to 3.8 mV
+and the differential growth at 3.4, 4.4 and 9.3 mV at ss, tt and ff on
+300 mV (design run rail-6). The clock deck prints the common-mode figure
+as ``pedestal_cm_mv``.
+
+3.36 Equaliser gate discharge
+-----------------------------
+With the gate discharge of the equaliser widened to 16 µm like the track
+switches', the equaliser left 5.0 % of the held difference at ss, against
+0.4 % before, because the wider discharge loads ``eqb`` and the boosted
+gate rose late in a 418 ps pulse (``model`` bench, design run rail-6). The
+equaliser's discharge is back to 8 µm, and it leaves 0.41 % at ss (design
+run rail-7). Its release time doesn't set a sampling instant.
+
 4 Model and equaliser
 =====================
 
@@ -1023,7 +1094,22 @@ replica and termination changes), and 0.095 UI at code 43 in run
 ``lane-ci10``, where tt and ff read 0.193 and 0.141 UI. The cause has not
 been traced. The front end at ss boosts only 6.97 dB at the hold capacitor
 (note 3.23), and the margin is taken at the model's own taps, which the
-3-bit quantisation moves in steps (note 4.2).
+3-bit quantisation moves in steps (note 4.2). The cause was the phase search's window
+(note 4.7).
+
+4.7 Sampling phase on a narrow window
+-------------------------------------
+The model chooses the sampling instant whose trained taps keep the widest
+worst margin over a window of phases (note 4.2). With a window of ±0.1 UI
+the choice jumped between neighbouring instants whose taps differ by one
+step, and the timing margin at the chosen instant moved with it. In design
+run rail-7 at tt the search took 7.641 ns, with a voltage score 0.3 mV above
+the next instant and a timing margin of 0.126 UI, where the instant one
+grid step later gave 0.237 UI. The window is now ±0.2 UI, the timing margin
+asked of the lane, so an instant scores well only when the margin holds over
+that spread. On the same front ends the choice moved to 7.781 ns at tt
+(0.265 UI) and to 7.750 ns at ff (0.281 UI), and stayed at 7.906 ns at ss
+(0.253 UI). This is also the cause of note 4.6.
 
 5 Lane bench
 ============

@@ -393,19 +393,22 @@ below.
        equaliser gate reads 1.75 kΩ. The 16 dB CTLE boost once listed for
        that crossing was this loss seen through the hold capacitor.
      - breaks
-     - Open. A bootstrapped cell (lvt NMOS switches, boost capacitors on
-       cap_mim_m3_1, the equaliser bootstrapped from the hold pair) met
-       τ ≤ 0.16 ns at ss and ss at −40 °C, but in the lane its held samples
-       lay 30 mV RMS from the model's at ss, and with the hold instants taken
-       from the switch 77 mV at tt, because each reconnection charges the
-       boost capacitors' bottom plates from the CTLE output and lowers its
-       common mode by up to 97 mV (design notes 3.21 and 3.22). The lane
-       keeps the transmission gate until the bottom-plate charge comes from
-       elsewhere.
-     - ``clock_hold`` bench, row ``track_tau``: 0.281, 0.322 and
-       0.195 ns at tt, ss and ff (run ``lane-ci10``), open at ss, and
-       6.18 ns at ss and −40 °C (run ``crossed-3``). The bootstrapped cell's
-       runs are th-4 and boot-2 to boot-7 (design notes 3.21 and 3.22).
+     - Fixed. Each track switch is a 32 µm lvt NMOS whose gate is
+       boosted by a 0.97 pF cap_mim_m3_1 capacitor, charged to vdd in hold
+       and stacked on a rail ``vbt`` while the switch conducts, so the gate
+       stands at about 0.8 × (vdd + ``vbt``). The rail is rx_boost, an lvt
+       follower from vdd with 10 pF, so the gate charge no longer comes from
+       the CTLE output, which had sunk the earlier bootstrapped cells of
+       design notes 3.21 and 3.22. The equaliser is driven the same way.
+       Full-size NMOS and 12 µm PMOS dummies hold the held common mode
+       within 4 mV, and the pads' centre tap is decoupled, because the
+       switches' kicks set its common mode ringing at 7 GHz (design notes
+       3.33 to 3.36). The specification's product description names
+       transmission-gate track-and-holds, and the plan replaced them for
+       this finding.
+     - ``clock_hold`` bench, row ``track_tau``: 0.162, 0.254 and 0.123 ns at tt, ss and ff (design run rail-7),
+       and 0.231 ns at ss, 1.71 V and −40 °C (run ``crossed-4``). The
+       whole lane at that crossing: run ``lane-cold-2`` (design note 3.20).
    * - W2
      - At ss, 18 of 161 codes in the lane disagree with their held voltage
        against k × 75 mV, and the ±225 mV thresholds act 8 to 15 mV inside
@@ -423,8 +426,8 @@ below.
        kickback of W3 keeps that row open.
      - ``ladder_op`` deck: ``vcm`` within 0.9 mV of the output common mode
        at 300 mV out (design note 2.15). ``lane`` bench, row
-       ``adc_threshold``: 7.47, 13.55 and 8.76 mV at tt, ss and ff (run
-       ``lane-ci10``), open.
+       ``adc_threshold``: 11.07, 7.23 and 12.92 mV at tt, ss and ff
+       with the boosted track switches of W1 (design run rail-7), open.
    * - W3
      - The kickback of V6 stands in the schematic: the +225 mV comparator
        trips +0.8 to +5 mV off its tap with its six neighbours deciding and
@@ -473,13 +476,12 @@ below.
        printed decision margin came from a pattern that never sits near a
        threshold.
      - breaks
-     - Open. The clock deck now times a comparator deciding 1 mV against
-       its own phase's equaliser (design notes 3.24 and 3.27), held by a
-       project row to at least 100 ps. The transmission-gate equaliser
-       misses it at ss. The bootstrapped equaliser of W1 opened late enough
-       (229 ps at ss) and waits with it.
-     - ``clock_hold`` bench, row ``decide_margin``: 345, 42 and 502 ps
-       at tt, ss and ff (run ``lane-ci10``), open at ss.
+     - Fixed with W1. The clock deck times a comparator deciding 1 mV
+       against its own phase's equaliser (design notes 3.24 and 3.27), held
+       by a project row to at least 100 ps, and the boosted equaliser opens
+       late enough at every corner.
+     - ``clock_hold`` bench, row ``decide_margin``: 488, 246 and 617 ps at tt, ss and ff (design run
+       rail-7), and 184 ps at ss, 1.71 V and −40 °C (run ``crossed-4``).
    * - W7
      - A clean-clone ``.ci/run`` took 64 minutes on 8 cores, about 310
        job-minutes: the lane 129 (ff 58 with its Gear rerun), the offset
@@ -640,14 +642,17 @@ findings, working the changes through by hand. The five faults are below.
        1.2× more overdrive). Sized for τ = 0.35 ns cold it gives about
        0.6 ns at ss, −6.5 dB at 500 MHz on the hold capacitor.
      - breaks
-     - Open with W1. The project row ``track_tau`` holds the tracking time
-       constant to 0.3 ns at every corner, the larger of a step at the
+     - Fixed with W1. The project row ``track_tau`` holds the tracking
+       time constant to 0.3 ns at every corner, the larger of a step at the
        replica's common mode and one at 1.35 V, and the front-end boost is
-       now read at a tracking hold capacitor (design note 3.23).
-     - ``clock_hold`` bench, row ``track_tau`` with a second step at
-       1.35 V (0.238 ns at ss, run ``lane-ci10``), and the front-end boost
-       at the hold capacitor, 8.07, 6.97 and 8.97 dB at tt, ss and ff (same
-       run), the ss figure listed as open.
+       read at a tracking hold capacitor (design note 3.23). The boosted
+       gate does not follow the input, so the switch is slowest at the
+       highest input (design note 3.33).
+     - ``clock_hold`` bench, row ``track_tau``, its step at 1.35 V setting
+       the figure at every corner: 0.162, 0.254 and 0.123 ns at tt, ss and ff (design run rail-7), 0.225 ns at ss,
+       1.71 V and 105 °C with low resistors (run ``crossed-4``). Front-end
+       boost at the hold capacitor: 10.12, 8.97 and 10.41 dB at tt, ss and ff (design run rail-7), 9.8 to 10.0 dB
+       at the crossings (run ``crossed-4``).
    * - X4
      - The code for 100 Ω at ss and −40 °C is about 67 at 1.1 V and 40 at
        1.3 V, 27 codes of switch resistance. With the ladder current

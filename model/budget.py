@@ -14,7 +14,7 @@ from model import link
 # ------------------------------------------------------------------------------
 Q_BER          = 7.034      # Gaussian tail at 1e-12
 OFFSET_SIGMAS  = 3.0        # comparator offset allowance, in sigma
-WINDOW_UI      = 0.1        # phase window scored by the sampling-phase search
+WINDOW_UI      = 0.2        # phase window scored by the sampling-phase search
 
 
 def allowance_mv(offset_sigma_mv=link.OFFSET_SIGMA_MV, noise_rms_mv=link.NOISE_RMS_MV):
@@ -109,8 +109,9 @@ def choose_phase(pulse, thresholds_mv, widen_mv, trained_taps):
 
     Candidates span one UI centred on the pulse peak, one grid step apart.
     `trained_taps(t_main_s)` returns the taps that ADAPT reaches there. The
-    score is the worst margin over +- WINDOW_UI, because the flash converter
-    makes the margin jump as the neighbours cross a threshold.
+    score is the worst margin over +- WINDOW_UI, as wide as the timing
+    margin asked of the lane, because the flash converter makes the margin
+    jump as the neighbours cross a threshold.
     """
     peak = pulse.t_s[int(np.argmax(pulse.p_mv))]
     steps = link.SAMPLES_PER_UI

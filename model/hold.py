@@ -26,6 +26,8 @@ from model import prbs
 from model.pulse import pulse_response
 
 SETTLE_NS      = 0.4       # hold instant to the read of the held voltage
+SWITCH_VTH     = 0.5       # V, gate over held node where the lvt track switch stops
+RELEASE_NS     = 0.5       # latest switch release after its track clock falls
 SUB_ADCS       = link.SUB_ADCS
 COMPARATORS    = link.COMPARATORS
 HOLD_TERMS     = link.HOLD_TERMS
@@ -84,10 +86,15 @@ def last_before(times, instant):
 # ------------------------------------------------------------------------------
 @dataclass
 class Held:
-    hold_s:      np.ndarray    # hold instants, trk at half supply
+    hold_s:      np.ndarray    # hold instants, where the track switch lets go
     held_mv:     np.ndarray    # differential voltage SETTLE_NS later
-    reconnect_s: np.ndarray    # hold instant less the next phase's reconnection
+    reconnect_s: np.ndarray    # hold instant less the next switch's reconnection
     sub_adc:     np.ndarray
+
+
+def overdrive(record, k):
+    """Boosted gate of track switch k over its held node."""
+    return column(record, f"v(xth{k}.gp)") - column(record, f"v(h{k}p)")
 
 
 def held_samples(record, vdd):
@@ -97,8 +104,18 @@ def held_samples(record, vdd):
     for k in range(SUB_ADCS):
         trk = column(record, f"v(trk{k})")
         diff = column(record, f"v(h{k}p)") - column(record, f"v(h{k}n)")
-        rises_next = crossings(t, column(record, f"v(trk{(k + 1) % SUB_ADCS})"), half, True)
-        for instant in crossings(t, trk, half, False):
+        releases = crossings(t, overdrive(record, k), SWITCH_VTH, False)
+        rises_next = crossings(t, overdrive(record, (k + 1) % SUB_ADCS), SWITCH_VTH, True)
+        for edge in crossings(t, trk, half, False):
+            # The bootstrapped switch lets go some tens of ps after trk falls and
+            # conducts some hundreds of ps after trk rises, so both instants are
+            # taken from its gate and not from the clock.
+            instant = first_after(releases, edge - RELEASE_NS * 1e-9)
+            if instant is None or instant > edge + RELEASE_NS * 1e-9:
+                if edge + RELEASE_NS * 1e-9 < t[-1]:
+                    raise ValueError(f"track switch {k} does not let go within "
+                                     f"{RELEASE_NS} ns of trk falling at {edge * 1e9:.3f} ns")
+                continue
             reconnect = last_before(rises_next, instant)
             if reconnect is None or instant + SETTLE_NS * 1e-9 > t[-1]:
                 continue

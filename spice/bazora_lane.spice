@@ -34,8 +34,11 @@ xladder  lm3 lm2 lm1 l0 lp1 lp2 lp3 vcm isrc isnk vdd vss  rx_ladder
 xclk     clk0 clk1 clk2 clk3 pd trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3
 +        cmp0 cmp1 cmp2 cmp3 clk250 eq0 eq1 eq2 eq3 eqb0 eqb1 eqb2 eqb3 vdd vss  rx_clkbuf
 
+* boost rail for the bootstrapped switches
+xboost   pd vbt vdd vss                                 rx_boost
+
 * sub-ADC 0
-xth0     ctlp ctln h0p h0n trk0 trkb0 eq0 eqb0 vdd vss  rx_th
+xth0     ctlp ctln h0p h0n trk0 trkb0 eq0 eqb0 vbt vdd vss  rx_th
 xcmp0_0  h0p h0n lm3 lp3 cmp0 t0_0 tb0_0 vdd vss  rx_cmp
 xcmp0_1  h0p h0n lm2 lp2 cmp0 t0_1 tb0_1 vdd vss  rx_cmp
 xcmp0_2  h0p h0n lm1 lp1 cmp0 t0_2 tb0_2 vdd vss  rx_cmp
@@ -45,7 +48,7 @@ xcmp0_5  h0p h0n lp2 lm2 cmp0 t0_5 tb0_5 vdd vss  rx_cmp
 xcmp0_6  h0p h0n lp3 lm3 cmp0 t0_6 tb0_6 vdd vss  rx_cmp
 
 * sub-ADC 1
-xth1     ctlp ctln h1p h1n trk1 trkb1 eq1 eqb1 vdd vss  rx_th
+xth1     ctlp ctln h1p h1n trk1 trkb1 eq1 eqb1 vbt vdd vss  rx_th
 xcmp1_0  h1p h1n lm3 lp3 cmp1 t1_0 tb1_0 vdd vss  rx_cmp
 xcmp1_1  h1p h1n lm2 lp2 cmp1 t1_1 tb1_1 vdd vss  rx_cmp
 xcmp1_2  h1p h1n lm1 lp1 cmp1 t1_2 tb1_2 vdd vss  rx_cmp
@@ -55,7 +58,7 @@ xcmp1_5  h1p h1n lp2 lm2 cmp1 t1_5 tb1_5 vdd vss  rx_cmp
 xcmp1_6  h1p h1n lp3 lm3 cmp1 t1_6 tb1_6 vdd vss  rx_cmp
 
 * sub-ADC 2
-xth2     ctlp ctln h2p h2n trk2 trkb2 eq2 eqb2 vdd vss  rx_th
+xth2     ctlp ctln h2p h2n trk2 trkb2 eq2 eqb2 vbt vdd vss  rx_th
 xcmp2_0  h2p h2n lm3 lp3 cmp2 t2_0 tb2_0 vdd vss  rx_cmp
 xcmp2_1  h2p h2n lm2 lp2 cmp2 t2_1 tb2_1 vdd vss  rx_cmp
 xcmp2_2  h2p h2n lm1 lp1 cmp2 t2_2 tb2_2 vdd vss  rx_cmp
@@ -65,7 +68,7 @@ xcmp2_5  h2p h2n lp2 lm2 cmp2 t2_5 tb2_5 vdd vss  rx_cmp
 xcmp2_6  h2p h2n lp3 lm3 cmp2 t2_6 tb2_6 vdd vss  rx_cmp
 
 * sub-ADC 3
-xth3     ctlp ctln h3p h3n trk3 trkb3 eq3 eqb3 vdd vss  rx_th
+xth3     ctlp ctln h3p h3n trk3 trkb3 eq3 eqb3 vbt vdd vss  rx_th
 xcmp3_0  h3p h3n lm3 lp3 cmp3 t3_0 tb3_0 vdd vss  rx_cmp
 xcmp3_1  h3p h3n lm2 lp2 cmp3 t3_1 tb3_1 vdd vss  rx_cmp
 xcmp3_2  h3p h3n lm1 lp1 cmp3 t3_2 tb3_2 vdd vss  rx_cmp

@@ -123,3 +123,32 @@ def test_quantise_codes_and_sub_adc_offsets():
     offsets[1, 4] = -2.0
     codes = link.quantise(values, THRESHOLDS_MV, offsets)
     assert codes.tolist() == [3, 4, 0, 7, 4, 5, 4, 4]
+
+
+# ------------------------------------------------------------------------------
+# Sampling phase
+# ------------------------------------------------------------------------------
+def two_plateaus():
+    # 180 mV held for 0.6 UI, then 200 mV held for only 0.25 UI
+    t = np.arange(0, 12e-9, link.UI_S / link.SAMPLES_PER_UI)
+    p = np.where((t >= 4.6e-9) & (t <= 5.2e-9), 180.0, 0.0)
+    p = np.where((t >= 5.3e-9) & (t <= 5.55e-9), 200.0, p)
+    return link.Pulse(t, p)
+
+
+def test_phase_prefers_the_wide_plateau():
+    t_main, score, _ = budget.choose_phase(two_plateaus(), THRESHOLDS_MV, ALLOWANCE_MV,
+                                           lambda t: eq.Taps())
+    assert 4.6e-9 + budget.WINDOW_UI * link.UI_S <= t_main <= 5.2e-9 - budget.WINDOW_UI * link.UI_S
+    assert score == pytest.approx(180.0 - ALLOWANCE_MV, abs=1.0)
+
+
+def test_narrow_window_would_take_the_short_plateau():
+    pulse = two_plateaus()
+    wide, short = 4.9e-9, 5.425e-9
+    narrow = [budget.window_margin(pulse, t, eq.Taps(), THRESHOLDS_MV, ALLOWANCE_MV, 0.1)
+              for t in (wide, short)]
+    scored = [budget.window_margin(pulse, t, eq.Taps(), THRESHOLDS_MV, ALLOWANCE_MV)
+              for t in (wide, short)]
+    assert narrow[1] > narrow[0]
+    assert scored[0] > scored[1]

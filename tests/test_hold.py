@@ -130,6 +130,7 @@ def test_record_garbled_or_missing_fails(tmp_path):
 # ------------------------------------------------------------------------------
 VDD = 1.8
 STEP_S = 5e-12
+RELEASE_S = 2.078e-9
 
 
 def square(t, edges, ramp_s=20e-12):
@@ -147,14 +148,19 @@ def made_up_record(path, held_mv=None):
     # and then holds 10 (k + 1) + m + 1 mV. Its compare edge is at k + 4m - 1.1 ns,
     # the StrongARM decides 0.3 ns later, the equaliser is up from 0.9 to 1.2 ns
     # after the compare edge, eqb rises 50 ps later and tracking 50 ps after that.
+    # The boosted gate stands 1.4 V over the held node from 0.25 ns after trk
+    # rises and falls 80 ps after trk, so the switch conducts 252 ps after trk
+    # rises and lets go 78 ps after it falls.
     t = np.arange(0, 40e-9, STEP_S)
     columns = {"time": t}
     for k in range(4):
         starts = [(k + 4 * m) * 1e-9 for m in range(-1, 10)]
         columns[f"v(trk{k})"] = square(t, [(s + 0.2e-9, s + 2e-9) for s in starts])
         held = np.zeros_like(t)
+        columns[f"v(xth{k}.gp)"] = 2.3 / VDD * square(t, [(s + 0.45e-9, s + 2.08e-9)
+                                                           for s in starts])
         for m, s in enumerate(starts):
-            value = 10 * (k + 1) + m if held_mv is None else held_mv(s + 2e-9)
+            value = 10 * (k + 1) + m if held_mv is None else held_mv(s + RELEASE_S)
             held[t >= s + 2e-9] = 1e-3 * value
         columns[f"v(h{k}p)"] = 0.9 + held / 2
         columns[f"v(h{k}n)"] = 0.9 - held / 2
@@ -175,12 +181,25 @@ def test_held_samples_known_answer(tmp_path):
     record = hold.read_record(made_up_record(tmp_path / "record.txt"))
     samples = hold.held_samples(record, VDD)
     assert np.all(np.diff(samples.hold_s) > 0)
-    assert samples.hold_s[:3] == pytest.approx([1e-9, 2e-9, 3e-9], abs=STEP_S)
+    assert samples.hold_s[:3] == pytest.approx([1.078e-9, 2.078e-9, 3.078e-9], abs=STEP_S)
     assert samples.sub_adc[:5].tolist() == [3, 0, 1, 2, 3]
     # sub-ADC k holds 10 (k + 1) + m mV in its period m + 1, the first at k - 4 ns
     assert samples.held_mv[:6] == pytest.approx([40, 11, 21, 31, 41, 12], abs=0.01)
-    # the next phase reconnected at k + 1.2 ns, 0.8 ns before the hold
-    assert samples.reconnect_s == pytest.approx(np.full(len(samples.hold_s), 0.8e-9), abs=STEP_S)
+    # the next switch conducts from k + 1.452 ns, 0.626 ns before the hold
+    assert samples.reconnect_s == pytest.approx(np.full(len(samples.hold_s), 0.626e-9),
+                                                abs=STEP_S)
+
+
+def test_held_samples_switch_missing_or_stuck_fails(tmp_path):
+    path = made_up_record(tmp_path / "record.txt")
+    record = hold.read_record(path)
+    del record["v(xth2.gp)"]
+    with pytest.raises(ValueError, match="v\\(xth2.gp\\)"):
+        hold.held_samples(record, VDD)
+    record = hold.read_record(path)
+    record["v(xth1.gp)"] = np.full_like(record["time"], VDD + 0.9)
+    with pytest.raises(ValueError, match="track switch 1 does not let go"):
+        hold.held_samples(record, VDD)
 
 
 def test_clock_timing_known_answer(tmp_path):
@@ -204,13 +223,13 @@ def test_command_recovers_residue_and_refuses_bad_input(tmp_path):
         return hold.waveform(pulse, bits, 2e-9, 0.25e-9, [t_s])[0]
 
     record = made_up_record(tmp_path / "record.txt",
-                            lambda t_s: y(t_s) - 0.2 * y(t_s - 0.8e-9) + 0.05 * y(t_s - 3e-9))
+                            lambda t_s: y(t_s) - 0.2 * y(t_s - 0.626e-9) + 0.05 * y(t_s - 3e-9))
     arguments = ["--response", str(response), "--symbols", "48", "--start-ns", "2",
                  "--edge-ns", "0.25", "--swing", "0.08", "--vdd", str(VDD), "--skip", "2"]
     out = tmp_path / "fe.json"
     assert hold.main(arguments + ["--record", str(record), "--out", str(out)]) == 0
     written = link.read_front_end(out)
-    assert written.hold_reconnect_ns == pytest.approx(0.8, abs=0.01)
+    assert written.hold_reconnect_ns == pytest.approx(0.626, abs=0.01)
     assert written.hold_beta == pytest.approx(-0.2, abs=0.005)
     assert written.hold_alpha == pytest.approx([0.0, 0.0, 0.05, 0.0], abs=0.005)
 

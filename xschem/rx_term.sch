@@ -378,3 +378,8 @@ N 1280 -220 1480 -220 {lab=ctap}
 N 1480 -220 2040 -220 {lab=ctap}
 N 2040 -220 2400 -220 {lab=ctap}
 C {lab_pin.sym} 0 -220 0 0 {name=l66 lab=ctap}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -150 0 0 {name=Cct W=36 L=36 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+T {5 pF: holds the pads' common mode, which rang at 7 GHz through the CTLE pair} 20 -110 0 0 0.15 0.15 {}
+N 0 -220 0 -180 {lab=ctap}
+N 0 -120 0 -90 {lab=vss}
+C {lab_pin.sym} 0 -90 0 0 {name=l67 lab=vss}

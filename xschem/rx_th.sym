@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -110 80 140 {}
-T {@symname} -75 145 0 0 0.25 0.25 {}
+B 4 -80 -110 80 170 {}
+T {@symname} -75 175 0 0 0.25 0.25 {}
 T {@name} -75 -130 0 0 0.25 0.25 {}
 L 7 -100 -90 -80 -90 {}
 B 5 -102.5 -92.5 -97.5 -87.5 {name=inp dir=in}
@@ -35,8 +35,11 @@ L 7 -100 60 -80 60 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=eqb dir=in}
 T {eqb} -75 54 0 0 0.2 0.2 {}
 L 7 -100 90 -80 90 {}
-B 5 -102.5 87.5 -97.5 92.5 {name=vdd dir=inout}
-T {vdd} -75 84 0 0 0.2 0.2 {}
+B 5 -102.5 87.5 -97.5 92.5 {name=vbt dir=in}
+T {vbt} -75 84 0 0 0.2 0.2 {}
 L 7 -100 120 -80 120 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=vss dir=inout}
-T {vss} -75 114 0 0 0.2 0.2 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=vdd dir=inout}
+T {vdd} -75 114 0 0 0.2 0.2 {}
+L 7 -100 150 -80 150 {}
+B 5 -102.5 147.5 -97.5 152.5 {name=vss dir=inout}
+T {vss} -75 144 0 0 0.2 0.2 {}
