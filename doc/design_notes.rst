@@ -708,6 +708,27 @@ sent there. The comparator decides 1 mV in 0.919 ns, 18 ps after the
 equaliser has taken 1 % of the held pair. The bootstrapped cell of notes
 3.21 and 3.22 tracks there but is not adopted.
 
+With the boosted track switches of note 3.33, the decoupled centre tap of
+note 3.34 and the phase search of note 4.7, the crossings were run again
+(run crossed-4, schematic, ``make crossed`` with all four benches through
+``signoff sim``). Every crossing now calibrates, tracks and trains. The
+termination reads 100.4 to 102.5 Ω at 1.1, 1.2 and 1.3 V with return loss
+−17.9 dB or better. The tracking time constant is 0.150 to 0.231 ns, the
+worst at ss and −40 °C, and 0.225 ns at ss and 105 °C with low resistors,
+where a fixed gate drive is slowest. A 1 mV decision comes 184 to 607 ps
+before the equaliser takes 1 %, the front end boosts 9.8 to 10.0 dB at the
+hold capacitor, and the model trains the logic to FROZEN in 18.22 µs with
+timing margins of 0.270 to 0.288 UI. The ladder still misses by 5.6, 13.1,
+31.2 and 28.0 mV (note 3.32).
+
+``make lane-cold`` (run lane-cold-2) then ran the whole lane at ss, 1.71 V
+and −40 °C to its end in 539.0 s of transient. It compared 144 PRBS7 bits
+with no error, the eye at the ADC input agreed with the model within
+3.57 %, the held samples lay 13.73 mV RMS from the model's, and the lane
+took 16.95 pJ/bit. The in-situ ADC thresholds missed by 18.44 mV, with the
+ladder 3.37 mV off at the calibrated code and the rest the kickback of note
+5.16.
+
 3.21 Bootstrapped track switch not adopted
 ------------------------------------------
 The transmission-gate track switch (lvt nfet 48 µm, pfet 96 µm) reads
@@ -997,6 +1018,14 @@ the transmission gate, narrowing the switch from 48 to 32 µm and doubling
 the gate discharge to 16 µm brought the spread to 12 to 19 ps and the
 growth to 4.2 to 6.9 mV (design run rail-3). The dummies of note 3.35 took
 the rest.
+
+The switch puts the tracking hold capacitors on the CTLE output with less
+series resistance than the transmission gate did, so the CTLE's own −3 dB
+bandwidth at its output fell from 2.88, 1.84 and 2.02 GHz to 1.08, 0.80 and
+1.53 GHz at tt, ss and ff, below the planned 1.2 GHz, while the front end
+read at the hold capacitor now boosts 10.12, 8.97 and 10.41 dB at 500 MHz
+(runs ``lane-ci10`` and ``lane-ci12``). The lane's energy at tt rose from 18.37 to
+19.58 pJ/bit with the rail and the boost drivers.
 
 3.34 Pads' common mode rang at 7 GHz
 ------------------------------------
@@ -1424,6 +1453,34 @@ at ss, tt and ff, and the taps alone are 1.2, 2.3 and 3.4 mV off. The worst samp
 (symbol 21, 10.6 mV) comes while the CTLE's output common mode is still
 recovering from the start of the clocks, when it dips by about 220 mV. The kickback of seven comparators on one hold node is most
 of the miss, and tt stays 0.1 mV over without it, so the row is open.
+
+5.17 Comparator offset on a new draw
+------------------------------------
+The offset bench's 30 mismatch samples read a sigma of 6.59 mV up to run
+``lane-ci10`` and 9.60 mV in run ``lane-ci12``, where no device of rx_cmp
+changed. The centre tap's capacitor of note 3.34 was added to rx_term, which
+the bench's front end includes, and every sample's trip point moved (sample 1
+read 1.77 mV before and −12.63 mV after), which fits new random values for
+the comparator's devices rather than a changed circuit. The new draw has five of 30 trip points beyond ±17 mV. Taken
+together the two draws put the sigma near 8.2 mV, at the specification's
+8 mV, so the earlier figure was a favourable draw and not a margin. The
+comparator's input pairs (3/0.6 µm, four of them) and its latch (0.6/0.15 µm
+PMOS) set the figure. They are to grow together with the kickback fix of
+the sub-ADC, which changes the same devices and the hold node's load.
+
+5.18 Lane transient at ff with boosted switches
+-----------------------------------------------
+With the boosted track-and-holds the ff lane transient took 1065.6 s in run
+``lane-ci12``, against 645.3 s with the transmission gate in run
+``lane-ci10``, and it sets CI's wall time. The time points are about as many
+(13,912 against 13,636), but Newton takes 7.0 iterations a point against
+4.4, while tt and ss stay at 4.4. Over the first 30 ns of the ff deck the
+count did not move with ``vbt`` held by an ideal 1.0 V source, without the
+PMOS dummies, without the centre-tap capacitor, with the wells of the
+top-plate switches on a fixed 3.5 V node, or with 10 fF on each gate
+discharge node (14.8k to 15.2k iterations against 14.9k), and it fell to
+9.0k with the transmission-gate cell in place of rx_th. The cause inside
+rx_th has not been found.
 
 6 Logic
 =======

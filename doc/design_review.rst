@@ -406,7 +406,7 @@ below.
        3.33 to 3.36). The specification's product description names
        transmission-gate track-and-holds, and the plan replaced them for
        this finding.
-     - ``clock_hold`` bench, row ``track_tau``: 0.162, 0.254 and 0.123 ns at tt, ss and ff (design run rail-7),
+     - ``clock_hold`` bench, row ``track_tau``: 0.162, 0.254 and 0.123 ns at tt, ss and ff (run ``lane-ci12``),
        and 0.231 ns at ss, 1.71 V and −40 °C (run ``crossed-4``). The
        whole lane at that crossing: run ``lane-cold-2`` (design note 3.20).
    * - W2
@@ -427,7 +427,7 @@ below.
      - ``ladder_op`` deck: ``vcm`` within 0.9 mV of the output common mode
        at 300 mV out (design note 2.15). ``lane`` bench, row
        ``adc_threshold``: 11.07, 7.23 and 12.92 mV at tt, ss and ff
-       with the boosted track switches of W1 (design run rail-7), open.
+       with the boosted track switches of W1 (run ``lane-ci12``), open.
    * - W3
      - The kickback of V6 stands in the schematic: the +225 mV comparator
        trips +0.8 to +5 mV off its tap with its six neighbours deciding and
@@ -480,8 +480,8 @@ below.
        against its own phase's equaliser (design notes 3.24 and 3.27), held
        by a project row to at least 100 ps, and the boosted equaliser opens
        late enough at every corner.
-     - ``clock_hold`` bench, row ``decide_margin``: 488, 246 and 617 ps at tt, ss and ff (design run
-       rail-7), and 184 ps at ss, 1.71 V and −40 °C (run ``crossed-4``).
+     - ``clock_hold`` bench, row ``decide_margin``: 488, 246 and 617 ps at tt, ss and ff (run
+       ``lane-ci12``), and 184 ps at ss, 1.71 V and −40 °C (run ``crossed-4``).
    * - W7
      - A clean-clone ``.ci/run`` took 64 minutes on 8 cores, about 310
        job-minutes: the lane 129 (ff 58 with its Gear rerun), the offset
@@ -649,9 +649,9 @@ findings, working the changes through by hand. The five faults are below.
        gate does not follow the input, so the switch is slowest at the
        highest input (design note 3.33).
      - ``clock_hold`` bench, row ``track_tau``, its step at 1.35 V setting
-       the figure at every corner: 0.162, 0.254 and 0.123 ns at tt, ss and ff (design run rail-7), 0.225 ns at ss,
+       the figure at every corner: 0.162, 0.254 and 0.123 ns at tt, ss and ff (run ``lane-ci12``), 0.225 ns at ss,
        1.71 V and 105 °C with low resistors (run ``crossed-4``). Front-end
-       boost at the hold capacitor: 10.12, 8.97 and 10.41 dB at tt, ss and ff (design run rail-7), 9.8 to 10.0 dB
+       boost at the hold capacitor: 10.12, 8.97 and 10.41 dB at tt, ss and ff (run ``lane-ci12``), 9.8 to 10.0 dB
        at the crossings (run ``crossed-4``).
    * - X4
      - The code for 100 Ω at ss and −40 °C is about 67 at 1.1 V and 40 at

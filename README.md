@@ -4,7 +4,9 @@ Bazora is the receive slice of an accelerator's host link on SKY130 at 1.8 V.
 It takes a 1 GBd NRZ signal from the pad to 16-symbol words. The analog path
 runs at quarter rate: a calibrated termination, a CTLE with a fixed boost,
 four interleaved track-and-holds and four 3-bit flash sub-ADCs that share one
-reference ladder. Equalisation is digital. A 3-tap FFE and a 2-tap DFE work on
+reference ladder. The track switches are lvt NMOS devices whose gates are
+boosted from a rail, not the transmission gates of the specification, which
+barely conduct at ss, 1.71 V and −40 °C (design review, finding W1). Equalisation is digital. A 3-tap FFE and a 2-tap DFE work on
 the ADC codes, and sign-sign LMS trains their taps. The lane calibrates its
 termination against a bench reference resistor and trains itself from reset,
 and the taps are first trained on a model of the link built from the channel's
@@ -20,6 +22,7 @@ design's own technique.
  │             ▲ term_code        │        ▲ rx_ladder (7 references, vcm)       │ │
  │ rx_termcal (replica, rref, rx_cmp) ── cal_out ◄── cal_code, cal_swap, cal_en  │ │
  │ rx_bias (iref mirrors, ladder current ∝ 1/(F + code))                        │ │
+ │ rx_boost (vbt rail for the boosted track and equaliser gates)                │ │
  │ rx_clkbuf: clk0..3 → track, equalise, compare (break before make), clk250    │ │
  └──────────────────────────────────────────────────────────────────────────────┘ │
    rx_logic: retime, deserialise, FFE, DFE, LMS, calibration, sequencer, PRBS7, ◄──┘
@@ -46,8 +49,8 @@ the two agree bit for bit.
 ## 2 Results
 
 The figures below come from one run of `.ci/run` on a clean clone with an
-empty HOME on 2026-12-20, which runs `signoff run signoff/lane.toml` (run
-`lane-ci10`). Every transistor figure is from the schematic netlists, with
+empty HOME on 2026-12-21, which runs `signoff run signoff/lane.toml` (run
+`lane-ci12`). Every transistor figure is from the schematic netlists, with
 junction areas and estimated wire loads, since no block is drawn yet. Each
 lane run sends 172 PRBS7 symbols and compares 144 bits after 16 settling
 symbols, at each corner.
@@ -61,18 +64,18 @@ symbols, at each corner.
 | calibration succeeds, 30 mismatch samples | every sample (project row) | 30 of 30 | | | schematic and the logic |
 | return loss, 50 MHz to 1 GHz (dB) | ≤ −16 | −18.4 | −18.1 | −18.7 | schematic |
 | return loss, stretch (dB) | ≤ −20 | −18.4 | −18.1 | −18.7 | schematic, missed |
-| comparator offset sigma (mV) | ≤ 8 | 6.59 | | | schematic, 30 mismatch samples at tt |
+| comparator offset sigma (mV) | ≤ 8 | 9.60 | | | schematic, 30 mismatch samples at tt, missed |
 | sub-ADC DNL (LSB) | ≤ 0.5 at ss | | not built | | extracted layout needed |
-| energy, analog path with clock buffers (pJ/bit) | ≤ 28 | 18.4 | | | schematic, over the 144 compared bits |
+| energy, analog path with clock buffers (pJ/bit) | ≤ 28 | 19.6 | | | schematic, over the 144 compared bits |
 | training, reset to frozen taps (µs) | ≤ 100 | 18.22 | 18.22 | 18.22 | logic in Icarus on the model's codes |
-| eye height at the ADC input, model against transistors (%) | ≤ 20 | 1.3 | 4.6 | 6.6 | model and schematic, same bits and instants |
-| held samples against the model, RMS (mV) | ≤ 19 (project row) | 15.4 | 8.2 | 10.8 | model and schematic, 144 samples |
+| eye height at the ADC input, model against transistors (%) | ≤ 20 | 0.8 | 5.8 | 0.3 | model and schematic, same bits and instants |
+| held samples against the model, RMS (mV) | ≤ 19 (project row) | 8.2 | 11.2 | 11.3 | model and schematic, 144 samples |
 | ladder thresholds at the calibrated code (mV), worst of 1.1, 1.2, 1.3 V | ≤ 3 (project row) | 2.12 | 4.46 | 2.69 | schematic, missed at ss |
-| ADC thresholds in the lane, read from held voltages and codes (mV) | ≤ 5 (project row) | 7.47 | 13.55 | 8.76 | schematic, missed |
-| tracking time constant (ns) | ≤ 0.3 (project row) | 0.281 | 0.322 | 0.195 | schematic, clock deck, missed at ss |
-| 1 mV decision before the equaliser takes 1 % (ps) | ≥ 100 (project row) | 345 | 42 | 502 | schematic, clock deck, missed at ss |
-| equaliser pulse while `pd` toggles, against a steady one | ≥ 0.9 (project row) | 0.987 | 0.995 | 0.995 | schematic, clock deck |
-| timing margin at 1e-12 (UI), stretch | ≥ 0.2 | 0.193 | 0.095 | 0.141 | model estimate, missed |
+| ADC thresholds in the lane, read from held voltages and codes (mV) | ≤ 5 (project row) | 11.07 | 7.23 | 12.92 | schematic, missed |
+| tracking time constant (ns) | ≤ 0.3 (project row) | 0.162 | 0.254 | 0.123 | schematic, clock deck |
+| 1 mV decision before the equaliser takes 1 % (ps) | ≥ 100 (project row) | 488 | 246 | 617 | schematic, clock deck |
+| equaliser pulse while `pd` toggles, against a steady one | ≥ 0.9 (project row) | 0.986 | 0.987 | 0.992 | schematic, clock deck |
+| timing margin at 1e-12 (UI), stretch | ≥ 0.2 | 0.265 | 0.254 | 0.281 | model estimate |
 | logic bench failed checks, cases | 0, ≥ 9 | 0, 20 | | | logic in Icarus around the model |
 | calibration time-out flagged, unknown outputs after reset | ≥ 1, 0 | 1, 0 | | | logic in Icarus |
 | routed logic: violations, slack at slow and fast | 0, ≥ 0 | | not built | | OpenROAD flow needed |
@@ -82,32 +85,33 @@ The timing margin is a model estimate from peak-distortion analysis with
 model's own trained taps. It is the one-sided distance from the chosen phase
 to the edge of a worst-pattern eye, not a statistical contour, and no
 measured error rate. 144 bits a corner prove no low error rate either. The
-margin fell from 0.209 UI at ss in run `lane-ci5` to 0.095 UI here, and the
-cause has not been traced yet. The logic's own PRBS7 checker counted 4, 4 and
+sampling instant is the one whose trained taps keep the widest worst margin
+over ±0.2 UI (design note 4.7). The logic's own PRBS7 checker counted 4, 4 and
 4 flips at tt, ss and ff. It counts from the load of the taps, so the
 settling symbols that the comparison skips are counted too.
 
-Four project rows are open and listed in `signoff/pending`. The in-situ ADC
-thresholds miss by 2.5 to 8.6 mV, mostly through the kickback of the six
-neighbouring comparators on a shared hold node, which is fixed with the drawn
-sub-ADC (design note 5.16). The ladder misses 3 mV at ss and a 1.1 V pad
-common mode, where the calibrated code lies two codes from that at 1.2 V
-(design note 2.27). The transmission-gate track switch misses the tracking
-time constant and the decision margin at ss, and a bootstrapped switch that
-meets both was not adopted, because its reconnection pulls the CTLE's output
-common mode down (design notes 3.21 and 3.22).
+One row of the specification and two project rows are open and listed in
+`signoff/pending`. The comparator offset sigma reads 9.60 mV over 30
+samples. The previous draw of 30 samples read 6.59 mV (run `lane-ci10`), and
+a capacitor added to rx_term changed every sample's random draw, so the two
+draws together put the sigma near 8.2 mV, at its limit (design note 5.17).
+The in-situ ADC thresholds miss by 2.2 to 7.9 mV, mostly through the
+kickback of the six neighbouring comparators on a shared hold node, which is
+fixed with the drawn sub-ADC (design note 5.16). The ladder misses 3 mV at
+ss and a 1.1 V pad common mode, where the calibrated code lies two codes from
+that at 1.2 V (design note 2.27).
 
 The CI run and each bench's cost are listed below. Each bench's CPU time was
 taken alone with `signoff sim -j 1` in the design runs named, and the budget
 is the bench's share of the 150 CPU minutes that CI may take in all. The lane transient took
-538.8, 455.2 and 645.3 s at tt, ss and ff in run `lane-ci10`, 3.74, 3.16 and
-4.48 CPU s a compared bit (ngspice's analysis time of its single thread, with
+638.2, 574.8 and 1065.6 s at tt, ss and ff in run `lane-ci12`, 4.43, 3.99 and
+7.40 CPU s a compared bit (ngspice's analysis time of its single thread, with
 no more jobs than cores).
 
 | step | CPU minutes, timed alone | budget (CPU minutes) | run |
 |---|---|---|---|
 | `make test` (pytest and synthesis check) | 1.8 | 3 | `lane-ci10` |
-| `lane`, block decks and transient, a corner | about 11 to 15 | 16 a corner | `lane-ci10` transient, block decks of design note 5.10 |
+| `lane`, block decks and transient, a corner | about 15 to 25, the ff transient 17.8 | 26 a corner | `lane-ci12` transient, block decks of design note 5.10 |
 | `model`, a corner | 3.6 at ss | 4 a corner | `th-7`, design note 3.23 |
 | `term`, three corners with 30 samples each (CI runs the samples at tt alone) | 19.2 | 20 | design runs of design note 2.27 |
 | `clock_hold`, a corner | 3.0 to 3.4 | 4 a corner | `th-6`, design note 3.25 |
@@ -118,7 +122,7 @@ no more jobs than cores).
 
 The termination is calibrated at each input common mode as the lane would be
 in the field. The codes and figures of the `term` bench are listed below
-(run `lane-ci10`, schematic, pads and CTLE input included).
+(run `lane-ci12`, schematic, pads and CTLE input included).
 
 | corner | codes at 1.1, 1.2, 1.3 V | Rdiff at 1.1, 1.2, 1.3 V (Ω) | worst return loss (dB) | mid code 32 from reset (Ω, dB) | step (%) |
 |---|---|---|---|---|---|
@@ -127,22 +131,22 @@ in the field. The codes and figures of the `term` bench are listed below
 | ff | 17, 16, 16 | 101.5, 101.9, 101.5 | −18.7 | 81.5, −17.0 | 2.04 |
 
 The block figures that the lane, model and clock_hold benches measure at each
-corner are listed below (run `lane-ci10`, schematic).
+corner are listed below (run `lane-ci12`, schematic).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | calibrated termination code at 1.2 V | 29 | 43 | 16 |
-| front-end boost at 500 MHz at a tracking hold capacitor (dB) | 8.07 | 6.97 | 8.97 |
-| CTLE −3 dB bandwidth at its output (GHz) | 2.88 | 1.84 | 2.02 |
-| front-end DC gain at the hold capacitor | 0.692 | 0.734 | 0.639 |
-| bench clock edge to hold instant (ns) | 0.423 | 0.523 | 0.334 |
-| tracking time constant, worst of two common modes (ns) | 0.281 | 0.322 | 0.195 |
-| comparator 1 mV decision after the compare edge (ns) | 0.561 | 0.824 | 0.416 |
-| clock buffer power in the lane's front end (mW) | 4.91 | 4.46 | 5.39 |
-| track-and-hold residue β, α₁, α₃ | −0.259, 0.056, −0.001 | −0.083, −0.133, −0.008 | 0.084, −0.202, −0.007 |
-| held against linear response, before and after the residue terms (mV RMS) | 25.3, 1.06 | 30.4, 1.44 | 15.7, 0.49 |
-| sampling instant after launch, from the model (ns) | 7.969 | 7.859 | 7.656 |
-| logic's taps pre, post, h1, h2, dlev | 0, −1, 1, −15, 91 | 0, −1, 1, −14, 94 | 1, −1, 1, −15, 84 |
+| front-end boost at 500 MHz at a tracking hold capacitor (dB) | 10.12 | 8.97 | 10.41 |
+| CTLE −3 dB bandwidth at its output (GHz) | 1.08 | 0.80 | 1.53 |
+| front-end DC gain at the hold capacitor | 0.693 | 0.735 | 0.639 |
+| bench clock edge to hold instant, where the switch lets go (ns) | 0.443 | 0.553 | 0.345 |
+| tracking time constant, worst of two common modes (ns) | 0.162 | 0.254 | 0.123 |
+| comparator 1 mV decision after the compare edge (ns) | 0.562 | 0.824 | 0.423 |
+| clock buffer power in the lane's front end (mW) | 3.87 | 3.58 | 4.18 |
+| track-and-hold residue β, α₁, α₃ | −0.071, −0.119, −0.006 | −0.130, −0.148, −0.009 | 0.082, −0.170, −0.006 |
+| held against linear response, before and after the residue terms (mV RMS) | 24.6, 1.06 | 34.3, 1.49 | 15.8, 0.61 |
+| sampling instant after launch, from the model (ns) | 7.781 | 7.906 | 7.750 |
+| logic's taps pre, post, h1, h2, dlev | 0, −1, 1, −14, 100 | 1, 0, 0, −13, 99 | 0, 1, −1, −13, 98 |
 
 The channel loses 14.0 dB at 500 MHz (`python3 -m channel.build` in the same
 run, from the channel description, `doc/channel_loss.png`). The eye at the
@@ -157,24 +161,23 @@ ADC input at tt, transistors against the model, is in `doc/eye_tt.png`.
 `make crossed` runs the block benches once outside CI at four crossings of
 the specification's ranges (`benches/crossed.toml`): ss at 1.71 V and −40 °C;
 ff at 1.71 V and 105 °C; ss at 105 °C with low resistors and capacitors; ff
-at −40 °C with high ones. In run crossed-3 (schematic, design note 3.20)
+at −40 °C with high ones. In run crossed-4 (schematic, design note 3.20)
 every crossing calibrates at 1.1, 1.2 and 1.3 V pad common mode, 100.4 to
-102.5 Ω with return loss −17.9 dB or better, 101.6 to 102.5 Ω at ss and
-−40 °C. The three crossings other than ss at −40 °C track (0.202 to
-0.267 ns), decide 1 mV 149 to 480 ps before the equaliser takes 1 %, and
-train the logic to FROZEN in 18.22 µs, but their ADC thresholds at the
-calibrated code miss by 13.1 to 31.2 mV. ss at −40 °C does not track with the
-transmission-gate switch: the step does not settle in its window, the
-front end reads −3.9 dB at 500 MHz at the hold capacitor, and the model
-refuses the residue fit, so neither the model bench nor the whole lane
-(`make lane-cold`, run lane-cold-1) gets past training, and no PRBS7 was
-sent there. Each miss is listed in `signoff/pending`.
+102.5 Ω with return loss −17.9 dB or better, tracks with a time constant of
+0.150 to 0.231 ns, decides 1 mV 184 to 607 ps before the equaliser takes
+1 %, and trains the logic to FROZEN in 18.22 µs with model timing margins of
+0.270 to 0.288 UI. The ADC thresholds at the calibrated code miss by 5.6 to
+31.2 mV. `make lane-cold` ran the whole lane at ss, 1.71 V and −40 °C (run
+lane-cold-2): 0 errors in 144 PRBS7 bits, eye agreement 3.57 %, held samples
+13.73 mV RMS from the model's, 16.95 pJ/bit, and in-situ ADC thresholds
+18.44 mV off. Each miss is listed in `signoff/pending`.
 
 Not yet built or not yet met, and so listed in `signoff/pending`: the drawn
 sub-ADC (DNL), the logic's OpenROAD flow and its five rows, the circuit and
-layout faults, the four open project rows above, the front-end boost at ss,
-the termination's pad capacitance, and the misses at the crossed corners
-(design notes, sections 2, 3 and 5).
+layout faults, the comparator offset and the two open project rows above,
+the front-end boost at ff and the CTLE's bandwidth against the plan, the
+track-and-hold's pedestal, the termination's pad capacitance, and the misses
+at the crossed corners (design notes, sections 2, 3 and 5).
 
 ## 3 Registers
 
@@ -229,8 +232,8 @@ make test
 ```
 
 `make lane CORNER=ss` runs another corner. `make crossed` runs the block
-benches at the crossed corners, outside CI, and exits non-zero while a
-crossing fails, as ss at −40 °C does now. `make lane-cold` runs the whole
+benches at the crossed corners, outside CI, and exits non-zero when a bench
+fails there. `make lane-cold` runs the whole
 lane at ss, 1.71 V and −40 °C, also outside CI. `make synth` runs Yosys on
 rx_logic and fails on any latch or warning. `tclsh benches/logic.tcl` runs the
 logic bench outside signoff. `.ci/run` runs the tests and then `signoff run` on
