@@ -1479,8 +1479,12 @@ count did not move with ``vbt`` held by an ideal 1.0 V source, without the
 PMOS dummies, without the centre-tap capacitor, with the wells of the
 top-plate switches on a fixed 3.5 V node, or with 10 fF on each gate
 discharge node (14.8k to 15.2k iterations against 14.9k), and it fell to
-9.0k with the transmission-gate cell in place of rx_th. The cause inside
-rx_th has not been found.
+9.0k with the transmission-gate cell in place of rx_th. Driving the track
+or equaliser switch gates straight from their clocks while the boost drivers
+still ran raised it to 17.3k and 18.7k, so the drivers and not the switches
+carry the cost. The cause inside the drivers has not been found. A second
+``.ci/run`` (run ``lane-ci13``) took 1183.6 s for the ff transient and 31.3
+minutes in all on 8 cores, over CI's 30.
 
 6 Logic
 =======

@@ -101,7 +101,11 @@ fixed with the drawn sub-ADC (design note 5.16). The ladder misses 3 mV at
 ss and a 1.1 V pad common mode, where the calibrated code lies two codes from
 that at 1.2 V (design note 2.27).
 
-The CI run and each bench's cost are listed below. Each bench's CPU time was
+The CI run and each bench's cost are listed below. Run `lane-ci13`, a second
+`.ci/run` on a clean clone of the same design, gave the same figures and took
+31.3 minutes on 8 cores, over the 30 that CI may take, because the ff lane
+transient alone takes 18 to 20 minutes with the boosted track-and-holds
+(design note 5.18). Each bench's CPU time was
 taken alone with `signoff sim -j 1` in the design runs named, and the budget
 is the bench's share of the 150 CPU minutes that CI may take in all. The lane transient took
 638.2, 574.8 and 1065.6 s at tt, ss and ff in run `lane-ci12`, 4.43, 3.99 and
@@ -110,7 +114,7 @@ no more jobs than cores).
 
 | step | CPU minutes, timed alone | budget (CPU minutes) | run |
 |---|---|---|---|
-| `make test` (pytest and synthesis check) | 1.8 | 3 | `lane-ci10` |
+| `make test` (pytest and synthesis check) | 1.7 | 3 | `lane-ci13` |
 | `lane`, block decks and transient, a corner | about 15 to 25, the ff transient 17.8 | 26 a corner | `lane-ci12` transient, block decks of design note 5.10 |
 | `model`, a corner | 3.6 at ss | 4 a corner | `th-7`, design note 3.23 |
 | `term`, three corners with 30 samples each (CI runs the samples at tt alone) | 19.2 | 20 | design runs of design note 2.27 |
@@ -118,7 +122,7 @@ no more jobs than cores).
 | `offset`, 30 samples | 3.1 | 4 | `offset-2`, design note 5.13 |
 | `logic` | 1.5 | 2 | design run `pre-logic` |
 | fault run of the logic bench | about 1.4 | 2 | `lane-ci10` |
-| whole `.ci/run`, 8 cores | 80.5 (18.7 wall) | 150 (30 wall) | `lane-ci10` |
+| whole `.ci/run`, 8 cores | 111.1 (31.3 wall, over) | 150 (30 wall) | `lane-ci13` |
 
 The termination is calibrated at each input common mode as the lane would be
 in the field. The codes and figures of the `term` bench are listed below
