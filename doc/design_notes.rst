@@ -504,7 +504,7 @@ the ss and ff codes. The units are now longer (L = 4 µm) and the cascode is
 twice as wide.
 
 3.7 Pedestal read on the edge
-----------------------------
+-----------------------------
 The first pedestal check sampled when the track clock was already at 90 %
 and caught the overlap feedthrough, 17 mV. The "before" point is now taken
 50 ps before the clock starts to fall.
@@ -535,7 +535,7 @@ response that the model uses is taken at the hold capacitor, so the tracking
 response is part of what the model sees.
 
 3.11 Ladder current tracks the resistors, the code tracks the legs
------------------------------------------------------------------
+------------------------------------------------------------------
 The ladder current is proportional to 1/(F + code), so that it falls as the
 resistance rises. The termination's code, however, corrects each leg's
 resistor together with its switch, about a quarter of the leg. At a 1.2 V
@@ -1075,7 +1075,7 @@ run rail-7). Its release time doesn't set a sampling instant.
 --------------------------------------------
 With no decision errors the votes of the FFE post tap and the first DFE tap
 are the same, so sign-sign LMS from a zero reset keeps post equal to −h1. The
-two act as one tap that moves by 1 + |x| a step, and a fast gear of 4 jumps
+two act as one tap that moves by 1 + \|x\| a step, and a fast gear of 4 jumps
 about 56 mV a word. The fast gear lasts 64 words only.
 
 4.2 Sampling phase next to a quantisation cliff
@@ -1484,7 +1484,13 @@ or equaliser switch gates straight from their clocks while the boost drivers
 still ran raised it to 17.3k and 18.7k, so the drivers and not the switches
 carry the cost. The cause inside the drivers has not been found. A second
 ``.ci/run`` (run ``lane-ci13``) took 1183.6 s for the ff transient and 31.3
-minutes in all on 8 cores, over CI's 30.
+minutes in all on 8 cores, and a third (run ``lane-ci14``) 1226.0 s and 34.1
+minutes, both over CI's 30. Comparing 128 bits instead of 144
+and fitting the residue on 36 symbols instead of 48 was tried (design run
+trim-1, the three corners at once): every row held, but the ff transient
+took 1140 s, within the spread of the full-length runs, and the ss timing
+margin fell from 0.254 to 0.205 UI where the phase search moved, so the
+lane keeps 144 bits and 48 symbols.
 
 6 Logic
 =======

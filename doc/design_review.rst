@@ -406,8 +406,8 @@ below.
        3.33 to 3.36). The specification's product description names
        transmission-gate track-and-holds, and the plan replaced them for
        this finding.
-     - ``clock_hold`` bench, row ``track_tau``: 0.162, 0.254 and 0.123 ns at tt, ss and ff (run ``lane-ci12``),
-       and 0.231 ns at ss, 1.71 V and −40 °C (run ``crossed-4``). The
+     - ``clock_hold`` bench, row ``track_tau``: 0.162, 0.254 and
+       0.123 ns at tt, ss and ff (run ``lane-ci12``), and 0.231 ns at ss, 1.71 V and −40 °C (run ``crossed-4``). The
        whole lane at that crossing: run ``lane-cold-2`` (design note 3.20).
    * - W2
      - At ss, 18 of 161 codes in the lane disagree with their held voltage

@@ -60,7 +60,7 @@ symbols, at each corner.
 | PRBS7 bit errors, logic's trained taps | 0 | 0 | 0 | 0 | schematic, logic in FROZEN mode |
 | bits compared | ≥ 127 | 144 | 144 | 144 | schematic |
 | termination after calibration (Ω), worst of 1.1, 1.2, 1.3 V | 94 to 106 | 101.8 | 103.0 | 101.9 | schematic, code from the logic |
-| termination, 30 mismatch samples (Ω) | 94 to 106 (project row) | 99.4 to 104.2 | | | schematic, range of the samples |
+| termination, 30 mismatch samples (Ω) | 94 to 106 (project row) | 99.4 to 103.1 | | | schematic, range of the samples |
 | calibration succeeds, 30 mismatch samples | every sample (project row) | 30 of 30 | | | schematic and the logic |
 | return loss, 50 MHz to 1 GHz (dB) | ≤ −16 | −18.4 | −18.1 | −18.7 | schematic |
 | return loss, stretch (dB) | ≤ −20 | −18.4 | −18.1 | −18.7 | schematic, missed |
@@ -101,11 +101,11 @@ fixed with the drawn sub-ADC (design note 5.16). The ladder misses 3 mV at
 ss and a 1.1 V pad common mode, where the calibrated code lies two codes from
 that at 1.2 V (design note 2.27).
 
-The CI run and each bench's cost are listed below. Run `lane-ci13`, a second
-`.ci/run` on a clean clone of the same design, gave the same figures and took
-31.3 minutes on 8 cores, over the 30 that CI may take, because the ff lane
-transient alone takes 18 to 20 minutes with the boosted track-and-holds
-(design note 5.18). Each bench's CPU time was
+The CI run and each bench's cost are listed below. Runs `lane-ci13` and
+`lane-ci14`, two more runs of `.ci/run` on clean clones of the same design,
+gave the same figures and took 31.3 and 34.1 minutes on 8 cores, over the 30
+that CI may take, because the ff lane transient alone takes 18 to 21 minutes
+with the boosted track-and-holds (design note 5.18). Each bench's CPU time was
 taken alone with `signoff sim -j 1` in the design runs named, and the budget
 is the bench's share of the 150 CPU minutes that CI may take in all. The lane transient took
 638.2, 574.8 and 1065.6 s at tt, ss and ff in run `lane-ci12`, 4.43, 3.99 and
@@ -122,7 +122,7 @@ no more jobs than cores).
 | `offset`, 30 samples | 3.1 | 4 | `offset-2`, design note 5.13 |
 | `logic` | 1.5 | 2 | design run `pre-logic` |
 | fault run of the logic bench | about 1.4 | 2 | `lane-ci10` |
-| whole `.ci/run`, 8 cores | 111.1 (31.3 wall, over) | 150 (30 wall) | `lane-ci13` |
+| whole `.ci/run`, 8 cores | 111.1 and 122.5 (31.3 and 34.1 wall, over) | 150 (30 wall) | `lane-ci13`, `lane-ci14` |
 
 The termination is calibrated at each input common mode as the lane would be
 in the field. The codes and figures of the `term` bench are listed below
