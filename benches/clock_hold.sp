@@ -34,7 +34,7 @@ Xclk   clk0 clk1 clk2 clk3 pd trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3
 * clk250 load, logic plus wire
 XLk    vss clk250 vss vss  sky130_fd_pr__nfet_01v8  W=5 L=0.8 nf=1 mult=1 m=1
 
-* boost rail for the bootstrapped switches
+* boost rail for the boosted switches
 Xboost pd vbt vdd vss  rx_boost
 
 * common mode from the CTLE's replica at the corner, its input at 1.2 V
@@ -160,7 +160,7 @@ let unset = -1e30
 
 * clock to hold instant, tracking start, comparator reset, second cycle
 * The hold instant is taken where the boosted gate falls to 0.5 V over the
-* held node, because the bootstrapped switch lets go tens of ps after trk.
+* held node, because the boosted switch lets go tens of ps after trk.
 let switch_vth = 0.5
 let release0 = v(xth0.gp) - v(out0p)
 let release1 = v(xth1.gp) - v(out1p)

@@ -51,7 +51,7 @@ Xclk   clk0 clk1 clk2 clk3 pd trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3
 +      cmp0 cmp1 cmp2 cmp3 clk250 eq0 eq1 eq2 eq3 eqb0 eqb1 eqb2 eqb3 vddclk 0  rx_clkbuf
 XLk    0 clk250 0 0  sky130_fd_pr__nfet_01v8  W=5 L=0.8 nf=1 mult=1 m=1
 
-* boost rail for the bootstrapped switches
+* boost rail for the boosted switches
 Xboost pd vbt vdd 0  rx_boost
 
 * track-and-holds

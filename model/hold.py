@@ -107,9 +107,8 @@ def held_samples(record, vdd):
         releases = crossings(t, overdrive(record, k), SWITCH_VTH, False)
         rises_next = crossings(t, overdrive(record, (k + 1) % SUB_ADCS), SWITCH_VTH, True)
         for edge in crossings(t, trk, half, False):
-            # The bootstrapped switch lets go some tens of ps after trk falls and
-            # conducts some hundreds of ps after trk rises, so both instants are
-            # taken from its gate and not from the clock.
+            # The boosted switch's gate rises and falls later than trk, so both
+            # instants are taken from its gate and not from the clock.
             instant = first_after(releases, edge - RELEASE_NS * 1e-9)
             if instant is None or instant > edge + RELEASE_NS * 1e-9:
                 if edge + RELEASE_NS * 1e-9 < t[-1]:

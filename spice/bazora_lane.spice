@@ -34,7 +34,7 @@ xladder  lm3 lm2 lm1 l0 lp1 lp2 lp3 vcm isrc isnk vdd vss  rx_ladder
 xclk     clk0 clk1 clk2 clk3 pd trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3
 +        cmp0 cmp1 cmp2 cmp3 clk250 eq0 eq1 eq2 eq3 eqb0 eqb1 eqb2 eqb3 vdd vss  rx_clkbuf
 
-* boost rail for the bootstrapped switches
+* boost rail for the boosted switches
 xboost   pd vbt vdd vss                                 rx_boost
 
 * sub-ADC 0

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {rx_boost.sch  -  boost rail for the bootstrapped track and equaliser switches} -560 -620 0 0 0.4 0.4 {}
+T {rx_boost.sch  -  boost rail for the boosted track and equaliser switches} -560 -620 0 0 0.4 0.4 {}
 T {Each switch's boost capacitor takes its bottom plate to vbt while the switch conducts,} -560 -570 0 0 0.2 0.2 {}
 T {so the gate charge comes from vdd through Mf and not from the CTLE output.} -560 -545 0 0 0.2 0.2 {}
 C {ipin.sym} -560 -140 0 0 {name=p1 lab=pd}
