@@ -4,13 +4,18 @@
 # ==============================================================================
 # usage: tclsh benches/logic.tcl
 # Works in SIGNOFF_DIR (build/logic outside signoff). Figures go to stdout as
-# 'name = number'; each failed check is named on stderr.
+# 'name = number'; each failed check is named on stderr. The cases after
+# training run as children of this script, 'logic.tcl later NAME STATE'.
 
 set root [pwd]
 set here [file dirname [file normalize [info script]]]
 source [file join $here lanelib.tcl]
 source [file join $here logiclib.tcl]
 
+set child [expr {[lindex $argv 0] eq "later"}]
+if {$child && [llength $argv] != 3} {
+    fail "usage: logic.tcl later NAME STATE"
+}
 set work [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [file join $root build logic]}]
 set channel [file join $root build channel]
 set fe [file join $root tests cases logic_fe.json]
@@ -37,10 +42,27 @@ proc check {condition message} {
 }
 
 proc case {name body} {
-    global cases current
+    global cases current child
+    if {$child} return
     set current $name
     uplevel 1 $body
     incr cases
+}
+
+# A case after training only reads the trained taps, so the parent collects
+# these cases and runs each in a child; a child runs its own case alone.
+set later {}
+proc later_case {name body} {
+    global child later current failures
+    if {!$child} {
+        lappend later $name
+        return
+    }
+    if {$name ne [lindex $::argv 1]} return
+    set current $name
+    uplevel 1 $body
+    puts "case_failures = $failures"
+    exit 0
 }
 
 # number of distinct values of the fields over the rows (1 when held)
@@ -88,11 +110,7 @@ set held_fields {pre post h1 h2 dlev term cal_code}
 # ------------------------------------------------------------------------------
 set python [logic_python]
 set codes [file join $work codes.txt]
-if {[catch {exec $python -m model stimulus --channel $channel --fe $fe --out $codes 2>@stderr} output]} {
-    fail "model stimulus failed: $output"
-}
 set short [file join $work codes_short.txt]
-spit $short [join [lrange [split [slurp $codes] "\n"] 0 [expr {16 * 127 - 1}]] "\n"]\n
 
 # name, model arguments
 set tables {
@@ -107,21 +125,42 @@ set tables {
 }
 foreach {name arguments} $tables {
     set table($name) [file join $work table_$name.txt]
-    if {[catch {exec $python -m model table --out $table($name) {*}$arguments 2>@stderr} output]} {
-        fail "model table $name failed: $output"
+}
+
+if {$child} {
+    logic_compiled_in $work
+    set state [slurp [lindex $argv 2]]
+    foreach name {trained frozen_at after} {
+        if {[catch {dict get $state $name} value]} {
+            fail "[lindex $argv 2] holds no $name"
+        }
+        set $name $value
     }
-}
+} else {
+    # the tables run beside the stimulus and the compile
+    set pipes {}
+    foreach {name arguments} $tables {
+        lappend pipes $name [open |[list $python -m model table --out $table($name) {*}$arguments 2>@1] r]
+    }
+    if {[catch {exec $python -m model stimulus --channel $channel --fe $fe --out $codes 2>@stderr} output]} {
+        fail "model stimulus failed: $output"
+    }
+    spit $short [join [lrange [split [slurp $codes] "\n"] 0 [expr {16 * 127 - 1}]] "\n"]\n
+    logic_compile $work
+    foreach {name pipe} $pipes {
+        set output [read $pipe]
+        if {[catch {close $pipe} problem]} {
+            fail "model table $name failed: $output $problem"
+        }
+    }
 
-logic_compile $work
-
-# ------------------------------------------------------------------------------
-# Reset test: every output known after reset
-# ------------------------------------------------------------------------------
-if {[catch {exec vvp -n [file join $work tb_reset.vvp] 2>@1} output]} {
-    fail "the reset test failed to run: $output"
-}
-if {![regexp -line {^reset_unknown_outputs = (\d+)$} $output -> unknown_outputs]} {
-    fail "the reset test printed no count: $output"
+    # reset test, every output known after reset
+    if {[catch {exec vvp -n [file join $work tb_reset.vvp] 2>@1} output]} {
+        fail "the reset test failed to run: $output"
+    }
+    if {![regexp -line {^reset_unknown_outputs = (\d+)$} $output -> unknown_outputs]} {
+        fail "the reset test printed no count: $output"
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -212,10 +251,12 @@ case training {
         puts "trained_$name = [dict get $trained $name]"
     }
 }
-set frozen_at [expr {[dict get $trained training_us] / $logic_word_us}]
-set after [expr {int($frozen_at) + 60}]
+if {!$child} {
+    set frozen_at [expr {[dict get $trained training_us] / $logic_word_us}]
+    set after [expr {int($frozen_at) + 60}]
+}
 
-case adapt_timeout {
+later_case adapt_timeout {
     set result [logic_train $work $codes $table(good) adapt_timeout {{1 random 7 1}}]
     lassign [logic_log [dict get $result run]] words
     check {[dict get $result state] eq "FAIL" && [dict get $result flags] == 12} \
@@ -224,14 +265,14 @@ case adapt_timeout {
     check {[replay_clean $result]} "logic and model differ: $result"
 }
 
-case frozen_random {
+later_case frozen_random {
     set run [logic_run $work frozen_random $codes $table(good) [list [list $after random 11 0]] [expr {$after + 600}]]
     lassign [logic_log $run] words
     check {[distinct [rows_of $words $frozen_at 99999] $held_fields] == 1} "taps, dlev or codes moved under random codes"
     check {[replay_clean [logic_replay $run]]} "frozen decisions differ from the model"
 }
 
-case frozen_loaded {
+later_case frozen_loaded {
     set taps [dict create pre [dict get $trained pre] post [dict get $trained post] \
         h1 [dict get $trained h1] h2 [dict get $trained h2] dlev [dict get $trained dlev]]
     set result [logic_frozen $work $short $taps]
@@ -250,7 +291,7 @@ case frozen_loaded {
     check {[logic_state [lindex $loaded 0]] eq "FROZEN"} "load did not freeze"
 }
 
-case capture {
+later_case capture {
     set actions [list [list $after write 0 2] [list [expr {$after + 100}] write 0 1]]
     set run [logic_run $work capture $codes $table(good) $actions [expr {$after + 200}]]
     lassign [logic_log $run] words
@@ -262,7 +303,7 @@ case capture {
     check {[replay_clean [logic_replay $run]]} "captured codes or decisions differ from the model"
 }
 
-case idle_wake {
+later_case idle_wake {
     set actions [list [list $after write 0 2] [list [expr {$after + 20}] write 0 3] \
         [list [expr {$after + 30}] dump 0 0] [list [expr {$after + 50}] write 1 4] \
         [list [expr {$after + 60}] dump 0 0]]
@@ -278,7 +319,7 @@ case idle_wake {
     check {[count_rows [rows_of $words [expr {$after + 51}] 99999] codes_valid 1] > 0} "no capture after wake"
 }
 
-case idle_in_training {
+later_case idle_in_training {
     set actions [list {500 write 0 3} [list $after write 1 4] [list [expr {$after + 10}] dump 0 0]]
     set run [logic_run $work idle_in_training $codes $table(good) $actions [expr {$after + 20}]]
     lassign [logic_log $run] words dumps
@@ -291,7 +332,7 @@ case idle_in_training {
     check {[replay_clean [logic_replay $run]]} "training with IDLE pending differs from the model"
 }
 
-case prbs_injection {
+later_case prbs_injection {
     set flip [expr {$after + 40}]
     set actions [list [list $after write 1 8] [list $flip flip 0 0] [list [expr {$flip + 40}] write 1 8]]
     set run [logic_run $work prbs_injection $codes $table(good) $actions [expr {$flip + 60}]]
@@ -306,7 +347,7 @@ case prbs_injection {
     puts "prbs_injected_errors = $hit"
 }
 
-case undefined_writes {
+later_case undefined_writes {
     set actions [list [list $after dump 0 0] [list [expr {$after + 2}] write 0 5] \
         [list [expr {$after + 4}] dump 0 0] [list [expr {$after + 6}] write 31 65535] \
         [list [expr {$after + 8}] write 2 65535] [list [expr {$after + 10}] write 11 65535] \
@@ -324,7 +365,7 @@ case undefined_writes {
     check {[distinct [rows_of $words $frozen_at 99999] [concat $held_fields mode pd_now]] == 1} "an undefined write moved the lane"
 }
 
-case restart {
+later_case restart {
     set actions [list [list $after write 1 1] [list [expr {$after + 1200}] dump 0 0]]
     set run [logic_run $work restart $codes $table(good) $actions [expr {$after + 1210}]]
     lassign [logic_log $run] words dumps
@@ -334,7 +375,7 @@ case restart {
     check {[replay_clean [logic_replay $run]]} "the second training differs from the model"
 }
 
-case tracking {
+later_case tracking {
     set actions [list [list $after write 0 0]]
     set run [logic_run $work tracking $codes $table(good) $actions [expr {$after + 300}]]
     lassign [logic_log $run] words
@@ -342,7 +383,7 @@ case tracking {
     check {[distinct [rows_of $words [expr {$after + 2}] 99999] {dlev}] > 1} "no tap moved in mode ADAPT"
 }
 
-case saturation {
+later_case saturation {
     set actions {{1 random 3 0} {2 write 3 31} {3 write 4 65504} {4 write 5 63} {5 write 6 65472}
                  {6 write 7 255} {8 write 1 2} {9 write 0 0}}
     set run [logic_run $work saturation $codes $table(good) $actions 400]
@@ -358,6 +399,64 @@ case saturation {
     }
     check {!$limits} "a tap left its range"
     check {[replay_clean [logic_replay $run]]} "tracking from the range limits differs from the model"
+}
+
+# ------------------------------------------------------------------------------
+# Cases after training, four children at a time
+# ------------------------------------------------------------------------------
+# Each child prints its figures, its failed checks and its count of failures.
+proc start_later {name} {
+    global state outputs running
+    set pipe [open |[list [info nameofexecutable] [file normalize [info script]] later $name $state 2>@1] r]
+    fconfigure $pipe -blocking 0
+    set outputs($name) ""
+    fileevent $pipe readable [list later_output $name $pipe]
+    incr running
+}
+
+proc later_output {name pipe} {
+    global outputs problems running
+    append outputs($name) [read $pipe]
+    if {![eof $pipe]} return
+    fconfigure $pipe -blocking 1
+    set problems($name) [expr {[catch {close $pipe} problem] ? $problem : ""}]
+    incr running -1
+}
+
+set state [file join $work later_state.txt]
+spit $state [list trained $trained frozen_at $frozen_at after $after]\n
+set width   4
+set queue   $later
+set running 0
+while {[llength $queue] || $running} {
+    while {$running < $width && [llength $queue]} {
+        start_later [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+    }
+    vwait running
+}
+
+foreach name $later {
+    if {$problems($name) ne ""} {
+        fail "case $name stopped: [string trim $outputs($name)] $problems($name)"
+    }
+    set counted 0
+    foreach line [split [string trimright $outputs($name) "\n"] "\n"] {
+        if {[regexp {^case_failures = (\d+)$} $line -> count]} {
+            incr failures $count
+            incr counted
+        } elseif {[string match "logic: $name: *" $line]} {
+            puts stderr $line
+        } elseif {[regexp {^\w+ = \S+$} $line]} {
+            puts $line
+        } else {
+            fail "case $name printed '$line'"
+        }
+    }
+    if {$counted != 1} {
+        fail "case $name printed $counted counts of failures"
+    }
+    incr cases
 }
 
 # ------------------------------------------------------------------------------

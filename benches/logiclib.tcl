@@ -38,6 +38,17 @@ proc logic_compile {folder} {
     lappend logic_compiled $folder
 }
 
+# A child of a bench uses the testbenches that its parent compiled.
+proc logic_compiled_in {folder} {
+    global logic_compiled
+    foreach bench {tb_lane tb_reset} {
+        if {![file exists [file join $folder $bench.vvp]]} {
+            fail "no compiled $bench in $folder"
+        }
+    }
+    lappend logic_compiled $folder
+}
+
 # ------------------------------------------------------------------------------
 # Input files
 # ------------------------------------------------------------------------------

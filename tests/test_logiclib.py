@@ -53,3 +53,25 @@ def test_a_read_of_an_entry_not_decided_fails(tmp_path):
     assert done.returncode != 0
     log = "".join(path.read_text() for path in tmp_path.glob("logic/*/vvp.log"))
     assert "cal_swap 1 cal_code 16" in log
+
+
+def test_a_child_takes_its_parent_testbenches(tmp_path):
+    for bench in ("tb_lane", "tb_reset"):
+        (tmp_path / f"{bench}.vvp").write_text("")
+    done = tclrun.tcl(LIBRARY, USES + "logic_compiled_in [pwd]\nputs [expr {[pwd] in $logic_compiled}]", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip() == "1"
+
+
+def test_a_child_without_a_compiled_testbench_fails(tmp_path):
+    (tmp_path / "tb_lane.vvp").write_text("")
+    done = tclrun.tcl(LIBRARY, USES + "logic_compiled_in [pwd]", tmp_path)
+    assert done.returncode != 0
+    assert "no compiled tb_reset" in done.stderr
+
+
+def test_a_later_case_needs_its_name_and_state(tmp_path):
+    done = tclrun.subprocess.run(["tclsh", str(ROOT / "benches" / "logic.tcl"), "later", "capture"],
+                                 capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode != 0
+    assert "usage" in done.stderr
