@@ -47,7 +47,7 @@ set step_ns     0.010    ;# linearised grid of the lane waveforms
 # ------------------------------------------------------------------------------
 # A deck is its title line, the corner header and cells, then its own body.
 # ngspice starts in the run folder, where the deck writes its data files.
-proc run_deck {name deck {extra {}} {may_fail {}}} {
+proc start_deck {name deck {extra {}} {may_fail {}}} {
     global work header netlist
     set lines [split $deck "\n"]
     set text [lindex $lines 0]\n
@@ -56,7 +56,11 @@ proc run_deck {name deck {extra {}} {may_fail {}}} {
         append text ".include \"$path\"\n"
     }
     append text [join [lrange $lines 1 end] "\n"]
-    return [run_ngspice [file join $work $name] deck $text $name $may_fail]
+    return [start_ngspice [file join $work $name] deck $text $name $may_fail]
+}
+
+proc run_deck {name deck {extra {}} {may_fail {}}} {
+    return [finish_ngspice [start_deck $name $deck $extra $may_fail]]
 }
 
 proc deck {name} {
@@ -79,38 +83,17 @@ if {![dict get $calibration cal_ok]} {
 }
 set term_code [dict get $calibration term_code]
 
-# ADC thresholds at that code
+# The ladder and front-end decks run beside the clock and track-and-hold
+# decks; their figures are read before the residue fit.
 set ladder [deck ladder_op.sp]
 if {![regsub -line {^\.param\s+tcode\s*=.*$} $ladder ".param tcode = $term_code" ladder]} {
     fail "ladder_op.sp has no tcode parameter"
 }
-set output [run_deck ladder $ladder]
-puts "thr_error_mv = [figure $output thr_error_mv]"
-set thresholds {}
-for {set j 0} {$j < 7} {incr j} {
-    lappend thresholds [figure $output thr${j}_mv]
-}
-puts "term_code = $term_code"
-
+set ladder_run [start_deck ladder $ladder]
 set frontend [deck frontend_ac.sp]
 regsub -line {^\.param\s+tcode\s*=.*$} $frontend ".param tcode=$term_code" frontend
-set output [run_deck frontend $frontend]
-foreach name {ctle_boost_db ctle_bw_ghz ctle_dc_gain} {
-    puts "$name = [figure $output $name]"
-}
-lassign [read_table [file join $work frontend frontend.txt] 3] names rows
-set freqs {}
-set reals {}
-set imags {}
-foreach row $rows {
-    lassign $row f re im
-    lappend freqs $f
-    lappend reals $re
-    lappend imags $im
-}
-if {[llength $rows] < 40} {
-    fail "frontend.txt has [llength $rows] rows, too few for a response"
-}
+set frontend_run [start_deck frontend $frontend]
+puts "term_code = $term_code"
 
 # The clock deck to 12 ns gives the hold instant alone; the clock_hold bench
 # runs it whole.
@@ -121,12 +104,6 @@ if {![regsub -line {^\.param\s+tstop\s*=.*$} $clock ".param tstop = 12n" clock]}
 set output [run_deck clock_hold $clock]
 set clock_to_hold [figure $output clk_to_hold_ns]
 puts "clk_to_hold_ns = $clock_to_hold"
-
-# The front-end response is taken at a tracking hold capacitor, so the model
-# applies no tracking pole of its own. The track-and-hold residue is fitted
-# against this response, and fe.json is the response with the residue.
-set response [file join $work response.json]
-spit $response "{\n  \"corner\": \"$corner\",\n  \"freq_hz\": [json_list $freqs],\n  \"h_re\": [json_list $reals],\n  \"h_im\": [json_list $imags],\n  \"thresholds_mv\": [json_list $thresholds],\n  \"clock_to_hold_ns\": $clock_to_hold,\n  \"track_tau_ns\": 0,\n  \"term_code\": $term_code\n}\n"
 
 # ------------------------------------------------------------------------------
 # Track-and-hold residue at the corner
@@ -155,6 +132,40 @@ foreach {line text} [list \
 }
 set output [run_deck th_memory $memory]
 puts "clkbuf_power_mw = [figure $output clkbuf_power_mw]"
+
+# ------------------------------------------------------------------------------
+# Ladder thresholds and front-end response
+# ------------------------------------------------------------------------------
+set output [finish_ngspice $ladder_run]
+puts "thr_error_mv = [figure $output thr_error_mv]"
+set thresholds {}
+for {set j 0} {$j < 7} {incr j} {
+    lappend thresholds [figure $output thr${j}_mv]
+}
+
+set output [finish_ngspice $frontend_run]
+foreach name {ctle_boost_db ctle_bw_ghz ctle_dc_gain} {
+    puts "$name = [figure $output $name]"
+}
+lassign [read_table [file join $work frontend frontend.txt] 3] names rows
+set freqs {}
+set reals {}
+set imags {}
+foreach row $rows {
+    lassign $row f re im
+    lappend freqs $f
+    lappend reals $re
+    lappend imags $im
+}
+if {[llength $rows] < 40} {
+    fail "frontend.txt has [llength $rows] rows, too few for a response"
+}
+
+# The front-end response is taken at a tracking hold capacitor, so the model
+# applies no tracking pole of its own. The track-and-hold residue is fitted
+# against this response, and fe.json is the response with the residue.
+set response [file join $work response.json]
+spit $response "{\n  \"corner\": \"$corner\",\n  \"freq_hz\": [json_list $freqs],\n  \"h_re\": [json_list $reals],\n  \"h_im\": [json_list $imags],\n  \"thresholds_mv\": [json_list $thresholds],\n  \"clock_to_hold_ns\": $clock_to_hold,\n  \"track_tau_ns\": 0,\n  \"term_code\": $term_code\n}\n"
 
 set fe [file join $work fe.json]
 if {[catch {exec $python -m model.hold --response $response \

@@ -279,14 +279,31 @@ proc spice_problem {output {may_fail {}}} {
 # NAME.log and returns the log. A non-zero exit or a reported problem fails
 # the bench; WHAT names the deck in the message.
 proc run_ngspice {folder name text what {may_fail {}}} {
+    return [finish_ngspice [start_ngspice $folder $name $text $what $may_fail]]
+}
+
+# start_ngspice runs the deck in the background and returns a handle, which
+# finish_ngspice waits on; each run is one ngspice thread in its own folder.
+proc start_ngspice {folder name text what {may_fail {}}} {
     set folder [file normalize $folder]
     file mkdir $folder
     spit [file join $folder $name.sp] $text
     set log [file join $folder $name.log]
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b $name.sp >& $log}]
+    # Tcl refuses a read pipe whose output goes to a file, so the pipe is
+    # opened for writing; ngspice in batch mode reads nothing from it.
+    set status [catch {open |[list ngspice -b $name.sp >& $log] w} pipe]
     cd $here
+    if {$status} {
+        fail "ngspice did not start on $what: $pipe"
+    }
+    return [list $pipe $log $what $may_fail]
+}
+
+proc finish_ngspice {handle} {
+    lassign $handle pipe log what may_fail
+    set status [catch {close $pipe}]
     set output [slurp $log]
     if {$status} {
         fail "ngspice failed on $what; see $log"

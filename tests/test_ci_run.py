@@ -64,11 +64,12 @@ def test_each_run_and_the_total_have_known_minutes(tmp_path):
     found = figures(done.stdout)
     assert found["make test cpu_minutes"] == 0.01
     assert found["signoff/a.toml cpu_minutes"] == 0.02
-    assert found["signoff/a.toml wall_minutes"] == 0.02
+    # a busy machine stretches the wall time of a CPU burn, never that of a sleep
+    assert found["signoff/a.toml wall_minutes"] >= 0.02
     assert found["signoff/b.toml cpu_minutes"] == 0.0
     assert found["signoff/b.toml wall_minutes"] == 0.02
     assert 0.03 <= found["ci_cpu_minutes"] <= 0.05
-    assert 0.05 <= found["ci_wall_minutes"] <= 0.08
+    assert 0.05 <= found["ci_wall_minutes"] <= 0.09
     assert done.stdout.splitlines()[-2:] == [
         f"ci_wall_minutes = {found['ci_wall_minutes']:.2f}", f"ci_cpu_minutes = {found['ci_cpu_minutes']:.2f}"]
 

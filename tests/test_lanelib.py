@@ -137,6 +137,25 @@ def test_run_ngspice_fails_on_an_error_or_a_failed_measure(tmp_path):
     assert tcl(f'run_ngspice run missing "{missing}" missing', tmp_path).returncode != 0
 
 
+
+def test_started_decks_run_together_and_finish_with_their_own_logs(tmp_path):
+    first = "first\\nv1 a 0 2\\nr1 a b 1k\\nr2 b 0 3k\\n.control\\nop\\nprint v(b)\\n.endc\\n.end\\n"
+    second = "second\\nv1 a 0 2\\nr1 a b 3k\\nr2 b 0 1k\\n.control\\nop\\nprint v(b)\\n.endc\\n.end\\n"
+    script = (f'set one [start_ngspice one deck "{first}" first]\n'
+              f'set two [start_ngspice two deck "{second}" second]\n'
+              'puts [finish_ngspice $two]\nputs [finish_ngspice $one]')
+    done = tcl(script, tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.index("v(b) = 5.000000e-01") < done.stdout.index("v(b) = 1.500000e+00")
+    assert (tmp_path / "one" / "deck.log").exists() and (tmp_path / "two" / "deck.log").exists()
+
+
+def test_a_started_deck_that_fails_fails_when_finished(tmp_path):
+    broken = "broken\\nv1 a 0 2\\nr1 a nowhere\\n.end\\n"
+    done = tcl(f'set run [start_ngspice run broken "{broken}" broken]\nputs started\nfinish_ngspice $run', tmp_path)
+    assert done.returncode != 0 and "broken" in done.stderr
+    assert done.stdout.strip() == "started"
+
 # in-situ ADC thresholds
 def threshold_error(rows, first, tmp_path):
     text = " ".join("{" + " ".join(str(word) for word in row) + "}" for row in rows)
