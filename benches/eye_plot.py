@@ -34,6 +34,21 @@ def lane_waveform(path):
     return time_ns, diff_mv
 
 
+def lane_segments(run):
+    """lane waveform, first symbol and kept symbols of each lane segment"""
+    path = os.path.join(run, "segments.csv")
+    with open(path) as handle:
+        lines = handle.read().split()
+    if not lines or lines[0] != "segment,first,from,to":
+        raise ValueError(f"{path}: no segment table")
+    segments = []
+    for line in lines[1:]:
+        folder, first, low, high = line.split(",")
+        time_ns, diff_mv = lane_waveform(os.path.join(run, folder, "lane.txt"))
+        segments.append((int(first), int(low), int(high), time_ns, diff_mv))
+    return segments
+
+
 def main(run, out, label):
     taps, delay_ns = read_taps(os.path.join(run, "taps.json"))
     index, codes, held = read_samples(os.path.join(run, "samples.csv"))
@@ -44,11 +59,16 @@ def main(run, out, label):
     bits = prbs.bits_at(compared)
     sent = prbs.prbs7(index[-1] + 2 + link.launched_ahead((delay_ns + 1.0) * 1e-9))
 
-    # transistor traces folded on the sampling instant, two UI wide
-    time_ns, diff_mv = lane_waveform(os.path.join(run, "lane", "lane.txt"))
+    # transistor traces folded on the sampling instant, two UI wide, each
+    # symbol from the lane segment that kept it
+    segments = lane_segments(run)
     figure, (left, right) = plt.subplots(1, 2, figsize=(7.0, 3.2), dpi=100)
     for n in compared:
-        instant = TX_START_NS + delay_ns + n
+        kept = [segment for segment in segments if segment[1] <= n <= segment[2]]
+        if len(kept) != 1:
+            raise ValueError(f"symbol {n} lies in {len(kept)} lane segments")
+        first, _, _, time_ns, diff_mv = kept[0]
+        instant = TX_START_NS + delay_ns + n - first
         window = (time_ns >= instant - 1.0) & (time_ns <= instant + 1.0)
         left.plot(time_ns[window] - instant, diff_mv[window], color="0.6", linewidth=0.4)
 

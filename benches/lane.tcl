@@ -39,6 +39,7 @@ set ui_ns       1.0
 set tx_start_ns 2.0
 set skip        16       ;# symbols before the compared ones (equaliser fill, start-up)
 set compared    144      ;# at least 127 compared bits, whole words of the logic
+set segments    2        ;# lane transients run at once, each on its share of the bits
 set tail        12       ;# symbols sent after the last compared one
 set step_ns     0.010    ;# linearised grid of the lane waveforms
 
@@ -239,10 +240,13 @@ if {[llength $bits] != $symbols || [regexp {[^01]} [join $bits ""]]} {
 }
 
 set phase [bench_phase $tx_start_ns $delay_ns $clock_to_hold]
-set stop_ns [expr {$tx_start_ns + $delay_ns + ($skip + $compared + 1) * $ui_ns + 4.5}]
+set per [expr {$compared / $segments}]
+if {$per * $segments != $compared || $per % 4} {
+    fail "$compared compared bits do not split into $segments segments of whole clock cycles"
+}
+set stop_ns [expr {$tx_start_ns + $delay_ns + ($skip + $per + 1) * $ui_ns + 4.5}]
 set window_from [expr {$tx_start_ns + $delay_ns + $skip * $ui_ns}]
-set window_to   [expr {$window_from + $compared * $ui_ns}]
-lassign [tx_pwl $bits $tx_start_ns $ui_ns 0.060 1.2 0.4] pwl_p pwl_n
+set window_to   [expr {$window_from + $per * $ui_ns}]
 
 set therm {}
 for {set k 0} {$k < 4} {incr k} {
@@ -259,83 +263,110 @@ for {set k 0} {$k < 4} {incr k} {
 }
 lappend probes v(xlane.ctlp) v(xlane.ctln)
 
-set body "bazora lane, PRBS7 through pads and channel\n"
-append body "\n* supply, bias and controls\n"
-append body "vsupply  vdd 0 {vdd}\n"
-append body "iref     vdd iref 100u\n"
-append body "vpd      pd  0 0\n"
-for {set b 0} {$b < 6} {incr b} {
-    append body "vtc$b     tcs$b 0 [expr {($term_code >> $b) & 1 ? "{vdd}" : 0}]\n"
-    append body "rtc$b     tcs$b tc$b 100\n"
-}
-append body "\n* bench clocks, 250 MHz, 100 ps edges, 50 ohm\n"
-for {set k 0} {$k < 4} {incr k} {
-    append body "vclk$k    clks$k 0 PULSE(0 {vdd} [format %.4fn [expr {$phase + $k}]] 100p 100p 1.9n 4n)\n"
-    append body "rclk$k    clks$k clk$k 50\n"
-}
-append body "\n* transmitter, 800 mVppd into 100 ohm, 60 ps edges, 250 fF pads\n"
-append body "vtxp     txsp 0 PWL([join $pwl_p { }])\n"
-append body "vtxn     txsn 0 PWL([join $pwl_n { }])\n"
-append body "rtxp     txsp txp 50\nrtxn     txsn txn 50\n"
-append body "ctxp     txp 0 250f\nctxn     txn 0 250f\n"
-append body "xchannel txp txn rxp rxn bench_channel\n"
-append body "\n* lane and its logic loads\n"
-append body "xlane rxp rxn clk0 clk1 clk2 clk3 iref pd tc0 tc1 tc2 tc3 tc4 tc5\n+ [join $therm { }]\n+ clk250 vdd 0\n+ cal_code0 cal_code1 cal_code2 cal_code3 cal_code4 cal_code5 cal_en cal_swap cal_clk cal_out\n+ rref rref_return bazora_lane\n"
+# one deck a segment, its PRBS7 from symbol FIRST of the whole pattern
+proc lane_deck {first} {
+    global bits skip per tail tx_start_ns ui_ns phase term_code therm probes step_ns stop_ns window_from window_to
+    lassign [tx_pwl [lrange $bits $first [expr {$first + $skip + $per + $tail - 1}]] $tx_start_ns $ui_ns 0.060 1.2 0.4] pwl_p pwl_n
 
-# calibration replica idle, bench rref to its return pin
-foreach node {cal_code0 cal_code1 cal_code2 cal_code3 cal_code4 cal_code5 cal_en cal_swap cal_clk} {
-    append body "r_$node $node 0 100\n"
-}
-append body "rref rref rref_return 50.0\ncl_cal_out cal_out 0 5f\n"
-foreach node $therm {
-    append body "cl_$node $node 0 5f\n"
-}
-append body "cl_clk250 clk250 0 30f\n"
-# KLU factors the lane matrix about five times faster than Sparse 1.3, and the
-# deck runs no .noise, which KLU breaks. Without its own maximum, the .tran step
-# caps ngspice's time step at the 10 ps output grid, so the cap is set apart at
-# 25 ps, below the channel's shortest T-line delay (40 ps).
-append body "\n* supply energy over the compared symbols\n"
-append body ".options klu\n"
-append body ".tran [format %.3fn $step_ns] [format %.3fn $stop_ns] 0 25p\n"
-append body ".meas tran charge integ i(vsupply) from=[format %.4fn $window_from] to=[format %.4fn $window_to]\n"
-append body ".save [join $probes { }] i(vsupply)\n"
-append body ".control\nset num_threads=1\nrun\nlinearize [join $probes { }]\n"
-append body "set wr_singlescale\nset wr_vecnames\nwrdata lane.txt [join $probes { }]\nrusage all\nquit\n.endc\n.end\n"
+    set body "bazora lane, PRBS7 through pads and channel\n"
+    append body "\n* supply, bias and controls\n"
+    append body "vsupply  vdd 0 {vdd}\n"
+    append body "iref     vdd iref 100u\n"
+    append body "vpd      pd  0 0\n"
+    for {set b 0} {$b < 6} {incr b} {
+        append body "vtc$b     tcs$b 0 [expr {($term_code >> $b) & 1 ? "{vdd}" : 0}]\n"
+        append body "rtc$b     tcs$b tc$b 100\n"
+    }
+    append body "\n* bench clocks, 250 MHz, 100 ps edges, 50 ohm\n"
+    for {set k 0} {$k < 4} {incr k} {
+        append body "vclk$k    clks$k 0 PULSE(0 {vdd} [format %.4fn [expr {$phase + $k}]] 100p 100p 1.9n 4n)\n"
+        append body "rclk$k    clks$k clk$k 50\n"
+    }
+    append body "\n* transmitter, 800 mVppd into 100 ohm, 60 ps edges, 250 fF pads\n"
+    append body "vtxp     txsp 0 PWL([join $pwl_p { }])\n"
+    append body "vtxn     txsn 0 PWL([join $pwl_n { }])\n"
+    append body "rtxp     txsp txp 50\nrtxn     txsn txn 50\n"
+    append body "ctxp     txp 0 250f\nctxn     txn 0 250f\n"
+    append body "xchannel txp txn rxp rxn bench_channel\n"
+    append body "\n* lane and its logic loads\n"
+    append body "xlane rxp rxn clk0 clk1 clk2 clk3 iref pd tc0 tc1 tc2 tc3 tc4 tc5\n+ [join $therm { }]\n+ clk250 vdd 0\n+ cal_code0 cal_code1 cal_code2 cal_code3 cal_code4 cal_code5 cal_en cal_swap cal_clk cal_out\n+ rref rref_return bazora_lane\n"
 
+    # calibration replica idle, bench rref to its return pin
+    foreach node {cal_code0 cal_code1 cal_code2 cal_code3 cal_code4 cal_code5 cal_en cal_swap cal_clk} {
+        append body "r_$node $node 0 100\n"
+    }
+    append body "rref rref rref_return 50.0\ncl_cal_out cal_out 0 5f\n"
+    foreach node $therm {
+        append body "cl_$node $node 0 5f\n"
+    }
+    append body "cl_clk250 clk250 0 30f\n"
+    # KLU factors the lane matrix about five times faster than Sparse 1.3, and the
+    # deck runs no .noise, which KLU breaks. Without its own maximum, the .tran step
+    # caps ngspice's time step at the 10 ps output grid, so the cap is set apart at
+    # 25 ps, below the channel's shortest T-line delay (40 ps).
+    append body "\n* supply energy over the compared symbols\n"
+    append body ".options klu\n"
+    append body ".tran [format %.3fn $step_ns] [format %.3fn $stop_ns] 0 25p\n"
+    append body ".meas tran charge integ i(vsupply) from=[format %.4fn $window_from] to=[format %.4fn $window_to]\n"
+    append body ".save [join $probes { }] i(vsupply)\n"
+    append body ".control\nset num_threads=1\nrun\nlinearize [join $probes { }]\n"
+    append body "set wr_singlescale\nset wr_vecnames\nwrdata lane.txt [join $probes { }]\nrusage all\nquit\n.endc\n.end\n"
+    return $body
+}
+
+# The segments run at once. Each sends the symbols of the one before it as its
+# own settling symbols, so that the samples join into one sequence; a segment
+# keeps the samples of its own compared symbols (the first one its settling
+# symbols too, the last one the symbol after).
 set lane_includes [list [file join $channel channel.spice] [file join $root spice bazora_lane.spice]]
-set output [run_deck lane $body $lane_includes]
-set energy [energy_pj_bit [figure $output charge] $vdd $compared]
-# ngspice's analysis time is the wall time of its one thread, which stands for
-# CPU time when no more jobs run than there are cores
-if {![regexp {Total analysis time \(seconds\)\s*=\s*(\S+)} $output -> lane_seconds] || ![is_number $lane_seconds]} {
-    fail "the lane run printed no analysis time"
+set runs {}
+for {set segment 0} {$segment < $segments} {incr segment} {
+    lappend runs [start_deck lane_$segment [lane_deck [expr {$segment * $per}]] $lane_includes]
 }
-
 # ------------------------------------------------------------------------------
 # Codes and held voltages at each sampling instant
 # ------------------------------------------------------------------------------
-# Sub-ADC k holds at phase + k + 2 + 4m + clock_to_hold, decides 1 ns later,
-# and its latches are read 2.5 ns after that.
-lassign [read_table [file join $work lane lane.txt] [expr {1 + [llength $probes]}]] names rows
-check_run_end $rows [expr {$stop_ns * 1e-9}] [expr {$step_ns * 1e-9}]
+set charge 0.0
+set lane_seconds 0.0
 set found {}
-for {set m -2} {4 * $m < $symbols + 8} {incr m} {
-    for {set k 0} {$k < 4} {incr k} {
-        set edge_ns [expr {$phase + $k + 2.0 + 4.0 * $m}]
-        set n [symbol_at [expr {$edge_ns + $clock_to_hold}] $tx_start_ns $delay_ns $ui_ns]
-        if {$n < 0 || $n > $skip + $compared} continue
-        set hold_s [expr {($edge_ns + $clock_to_hold + 0.4) * 1e-9}]
-        set read_s [expr {($edge_ns + 3.5) * 1e-9}]
-        set levels {}
-        for {set j 0} {$j < 7} {incr j} {
-            lappend levels [sample $rows $read_s [expr {1 + 7 * $k + $j}]]
+set listing "segment,first,from,to\n"
+for {set segment 0} {$segment < $segments} {incr segment} {
+    set output [finish_ngspice [lindex $runs $segment]]
+    set charge [expr {$charge + [figure $output charge]}]
+    # ngspice's analysis time is the wall time of its one thread, which stands
+    # for CPU time when no more jobs run than there are cores
+    if {![regexp {Total analysis time \(seconds\)\s*=\s*(\S+)} $output -> seconds] || ![is_number $seconds]} {
+        fail "lane segment $segment printed no analysis time"
+    }
+    set lane_seconds [expr {$lane_seconds + $seconds}]
+
+    # Sub-ADC k holds at phase + k + 2 + 4m + clock_to_hold, decides 1 ns
+    # later, and its latches are read 2.5 ns after that.
+    set first [expr {$segment * $per}]
+    lassign [segment_symbols $segment $segments $skip $per] from to
+    append listing "lane_$segment,$first,[expr {$first + $from}],[expr {$first + $to}]\n"
+    lassign [read_table [file join $work lane_$segment lane.txt] [expr {1 + [llength $probes]}]] names rows
+    check_run_end $rows [expr {$stop_ns * 1e-9}] [expr {$step_ns * 1e-9}]
+    for {set m -2} {4 * $m < $skip + $per + $tail + 8} {incr m} {
+        for {set k 0} {$k < 4} {incr k} {
+            set edge_ns [expr {$phase + $k + 2.0 + 4.0 * $m}]
+            set n [symbol_at [expr {$edge_ns + $clock_to_hold}] $tx_start_ns $delay_ns $ui_ns]
+            if {$n < $from || $n > $to} continue
+            set hold_s [expr {($edge_ns + $clock_to_hold + 0.4) * 1e-9}]
+            set read_s [expr {($edge_ns + 3.5) * 1e-9}]
+            set levels {}
+            for {set j 0} {$j < 7} {incr j} {
+                lappend levels [sample $rows $read_s [expr {1 + 7 * $k + $j}]]
+            }
+            set column [expr {29 + 2 * $k}]
+            set held [expr {1000.0 * ([sample $rows $hold_s $column] - [sample $rows $hold_s [expr {$column + 1}]])}]
+            lappend found [list [expr {$first + $n}] [thermometer_code $levels $vdd] [format %.3f $held]]
         }
-        set column [expr {29 + 2 * $k}]
-        set held [expr {1000.0 * ([sample $rows $hold_s $column] - [sample $rows $hold_s [expr {$column + 1}]])}]
-        lappend found [list $n [thermometer_code $levels $vdd] [format %.3f $held]]
     }
 }
+spit [file join $work segments.csv] $listing
+set energy [energy_pj_bit $charge $vdd $compared]
+
 set ordered [lsort -integer -index 0 $found]
 set samples "n,code,held_mv\n"
 foreach row $ordered {

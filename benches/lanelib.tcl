@@ -136,6 +136,20 @@ proc symbol_at {hold tx_start delay ui} {
     return $n
 }
 
+# Symbols, counted from its own first, whose samples segment SEGMENT of
+# SEGMENTS keeps, when each sends SKIP settling symbols before its PER compared
+# ones. The first keeps its settling symbols as well and the last the symbol
+# after its compared ones, so that the segments join into the samples of one
+# run.
+proc segment_symbols {segment segments skip per} {
+    if {$segments < 1 || $segment < 0 || $segment >= $segments || $skip < 0 || $per < 1} {
+        fail "no segment $segment of $segments with $skip settling and $per compared symbols"
+    }
+    set from [expr {$segment == 0 ? 0 : $skip}]
+    set to   [expr {$segment == $segments - 1 ? $skip + $per : $skip + $per - 1}]
+    return [list $from $to]
+}
+
 # ------------------------------------------------------------------------------
 # Converter and energy
 # ------------------------------------------------------------------------------

@@ -217,3 +217,26 @@ def test_read_samples_reads_the_lane_file_and_refuses_others(tmp_path):
     for text in ("n,code,held_mv\n0,4,nan\n", "n,code,held_mv\n0,4\n", "n,code,held_mv\n"):
         garbled.write_text(text)
         assert tcl(f"adc_threshold_error [read_samples {garbled}] 0", tmp_path).returncode != 0, text
+
+
+# lane segments
+def segment_ranges(tmp_path, segments, skip, per):
+    ranges = []
+    for segment in range(segments):
+        low, high = value(f"segment_symbols {segment} {segments} {skip} {per}", tmp_path).split()
+        ranges.append((segment * per + int(low), segment * per + int(high)))
+    return ranges
+
+
+def test_one_segment_keeps_the_samples_of_a_whole_run(tmp_path):
+    assert segment_ranges(tmp_path, 1, 16, 144) == [(0, 160)]
+
+
+def test_segments_join_without_a_gap_or_an_overlap(tmp_path):
+    assert segment_ranges(tmp_path, 2, 16, 72) == [(0, 87), (88, 160)]
+    assert segment_ranges(tmp_path, 3, 16, 48) == [(0, 63), (64, 111), (112, 160)]
+
+
+def test_a_segment_outside_the_count_fails(tmp_path):
+    for arguments in ("2 2 16 72", "-1 2 16 72", "0 0 16 72", "0 2 16 0", "0 2 -1 72", "0 2 x 72"):
+        assert tcl(f"segment_symbols {arguments}", tmp_path).returncode != 0
