@@ -266,7 +266,8 @@ lappend probes v(xlane.ctlp) v(xlane.ctln)
 # one deck a segment, its PRBS7 from symbol FIRST of the whole pattern
 proc lane_deck {first} {
     global bits skip per tail tx_start_ns ui_ns phase term_code therm probes step_ns stop_ns window_from window_to
-    lassign [tx_pwl [lrange $bits $first [expr {$first + $skip + $per + $tail - 1}]] $tx_start_ns $ui_ns 0.060 1.2 0.4] pwl_p pwl_n
+    set sent [lrange $bits $first [expr {$first + $skip + $per + $tail - 1}]]
+    lassign [tx_pwl $sent $tx_start_ns $ui_ns 0.060 1.2 0.4 [expr {$first > 0}]] pwl_p pwl_n
 
     set body "bazora lane, PRBS7 through pads and channel\n"
     append body "\n* supply, bias and controls\n"
@@ -317,7 +318,10 @@ proc lane_deck {first} {
 # The segments run at once. Each sends the symbols of the one before it as its
 # own settling symbols, so that the samples join into one sequence; a segment
 # keeps the samples of its own compared symbols (the first one its settling
-# symbols too, the last one the symbol after).
+# symbols too, the last one the symbol after). A later segment's line rests
+# at the common mode before its first symbol, because the channel's slow tail
+# after a balanced history sits near zero, and resting at the first bit's
+# level put its held samples 16 to 31 mV off those of one whole run at tt.
 set lane_includes [list [file join $channel channel.spice] [file join $root spice bazora_lane.spice]]
 set runs {}
 for {set segment 0} {$segment < $segments} {incr segment} {

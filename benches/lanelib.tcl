@@ -244,12 +244,22 @@ proc energy_pj_bit {charge vdd bits} {
 # ------------------------------------------------------------------------------
 # Bench transmitter
 # ------------------------------------------------------------------------------
-# PWL lists (ns) of both sides: common mode, swing a side, linear edges
-proc tx_pwl {bits start ui edge common swing} {
+# PWL lists (ns) of both sides: common mode, swing a side, linear edges. The
+# line rests at the first bit's level before START, or with REST set at the
+# common mode, where a balanced pattern's history leaves the channel's slow
+# tail.
+proc tx_pwl {bits start ui edge common swing {rest 0}} {
     set level [lindex $bits 0]
     set side [expr {$level ? $swing : -$swing}]
-    set p [list 0 [format %.4f [expr {$common + $side}]]]
-    set n [list 0 [format %.4f [expr {$common - $side}]]]
+    if {$rest} {
+        set p [list 0 [format %.4f $common] [format %.4fn $start] [format %.4f $common] \
+            [format %.4fn [expr {$start + $edge}]] [format %.4f [expr {$common + $side}]]]
+        set n [list 0 [format %.4f $common] [format %.4fn $start] [format %.4f $common] \
+            [format %.4fn [expr {$start + $edge}]] [format %.4f [expr {$common - $side}]]]
+    } else {
+        set p [list 0 [format %.4f [expr {$common + $side}]]]
+        set n [list 0 [format %.4f [expr {$common - $side}]]]
+    }
     for {set index 1} {$index < [llength $bits]} {incr index} {
         set next [lindex $bits $index]
         if {$next == $level} continue

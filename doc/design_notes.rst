@@ -1492,6 +1492,83 @@ took 1140 s, within the spread of the full-length runs, and the ss timing
 margin fell from 0.254 to 0.205 UI where the phase search moved, so the
 lane keeps 144 bits and 48 symbols.
 
+5.19 Comparator offset budget and latch sizes
+--------------------------------------------
+The offset budget of rx_cmp was taken on the schematic at tt by putting a
+10 mV source in series with one gate at a time, with mismatch off, and
+finding the trip point with the offset deck's search (resolution 0.16 mV,
+design run cmp-sens). The trip point moves by the following fraction of a
+gate's offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Size (µm)
+     - Trip per gate offset
+     - Kit sigma of Vt (mV)
+   * - Input pair Minp, Minn
+     - 3/0.6
+     - 1.11, 0.89
+     - 2.96
+   * - Reference pair Mrefp, Mrefn
+     - 3/0.6
+     - 1.13, 0.92
+     - 2.96
+   * - Latch NMOS Mna, Mnb
+     - 2/0.3
+     - 0.52
+     - 6.2
+   * - Latch PMOS, reset, tail, SR latch
+     - 0.42 to 4
+     - below 0.03
+     - not used
+
+The sigmas follow the kit's mismatch model (3.356 mV µm over the square root
+of the gate area, with its length and width factors). The input and
+reference pairs give 6.0 mV and the latch NMOS 4.5 mV, 7.5 mV together,
+which fits the two draws of note 5.17 (6.59 and 9.60 mV, 8.2 mV pooled).
+The input pair can't grow while it loads the hold capacitor (review R8), and
+a reference pair of another size would no longer match the input pair's
+gain, so the latch NMOS is the one device left to the comparator alone.
+Five latch sizes were tried on the schematic (design runs latch-a to
+latch-e, offset bench at tt on its 30 samples, clock deck at ss).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Latch NMOS, PMOS, reset PMOS, tail (µm)
+     - Offset sigma (mV)
+     - Decision margin at ss (ps)
+   * - 2/0.3, 0.6, 0.42, 4 (in use)
+     - 9.60
+     - 246
+   * - 6/0.3, 1.2, 0.42, 4
+     - 7.84
+     - none, the 1 mV decision no longer follows its sign
+   * - 6/0.3, 1.2, 0.84, 4
+     - not run
+     - 13.4
+   * - 4/0.3, 0.6, 0.42, 4
+     - not run
+     - 79.9
+   * - 4/0.3, 1.2, 0.84, 6
+     - 8.35
+     - 144
+   * - 6/0.3, 1.8, 0.84, 6
+     - one sample undecided
+     - 48.5
+
+A larger latch lowers its share of the offset but loads its own nodes, and
+the 1 mV decision at ss slows by about as much as the offset falls. With the
+0.42 µm reset devices the larger latch kept part of the previous decision,
+so at ss a 1 mV input of the other sign no longer flipped it. A 0.5 µm latch
+length did not resolve within its edge at tt. No size meets both the offset
+row and the 100 ps decision margin, so rx_cmp stays as it is and the offset
+row stays listed. An input stage that keeps the hold node off the comparator
+inputs, planned with the kickback fix of the sub-ADC, lets the input and
+reference pairs grow, which is where 6.0 of the 7.5 mV lie.
+
 6 Logic
 =======
 

@@ -62,6 +62,15 @@ def test_tx_pwl_edges_and_levels(tmp_path):
     assert n[2:6] == ["4.0000n", "1.6000", "4.0600n", "0.8000"]
 
 
+def test_tx_pwl_from_rest_at_the_common_mode(tmp_path):
+    done = value("tx_pwl {1 0 0} 2.0 1.0 0.06 1.2 0.4 1", tmp_path)
+    p, n = (side.strip("{}").split() for side in done.split("} {"))
+    assert p[:6] == ["0", "1.2000", "2.0000n", "1.2000", "2.0600n", "1.6000"]
+    assert n[:6] == ["0", "1.2000", "2.0000n", "1.2000", "2.0600n", "0.8000"]
+    # then the fall of p at symbol 1
+    assert p[6:10] == ["3.0000n", "1.6000", "3.0600n", "0.8000"]
+
+
 # tables and figures
 def test_sample_takes_the_nearest_grid_point(tmp_path):
     table = tmp_path / "t.txt"
