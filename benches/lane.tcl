@@ -320,8 +320,9 @@ proc lane_deck {first} {
 # keeps the samples of its own compared symbols (the first one its settling
 # symbols too, the last one the symbol after). A later segment's line rests
 # at the common mode before its first symbol, because the channel's slow tail
-# after a balanced history sits near zero, and resting at the first bit's
-# level put its held samples 16 to 31 mV off those of one whole run at tt.
+# after a balanced history sits near zero; resting at its first bit's level
+# put its held samples 16 to 31 mV off those of one whole run at tt
+# (design note 5.20).
 set lane_includes [list [file join $channel channel.spice] [file join $root spice bazora_lane.spice]]
 set runs {}
 for {set segment 0} {$segment < $segments} {incr segment} {
