@@ -86,11 +86,8 @@ set term_code [dict get $calibration term_code]
 
 # The ladder and front-end decks run beside the clock and track-and-hold
 # decks; their figures are read before the residue fit.
-set ladder [deck ladder_op.sp]
-if {![regsub -line {^\.param\s+tcode\s*=.*$} $ladder ".param tcode = $term_code" ladder]} {
-    fail "ladder_op.sp has no tcode parameter"
-}
-set ladder_run [start_deck ladder $ladder]
+set ladder [ladder_deck [deck ladder_op.sp] $header $netlist $term_code 1.2]
+set ladder_run [start_ngspice [file join $work ladder] deck $ladder ladder]
 set frontend [deck frontend_ac.sp]
 regsub -line {^\.param\s+tcode\s*=.*$} $frontend ".param tcode=$term_code" frontend
 set frontend_run [start_deck frontend $frontend]
