@@ -1492,6 +1492,25 @@ took 1140 s, within the spread of the full-length runs, and the ss timing
 margin fell from 0.254 to 0.205 UI where the phase search moved, so the
 lane keeps 144 bits and 48 symbols.
 
+A later search (design run newton-1, the first 30 ns of the ff lane deck
+and a bench of rx_clkbuf, rx_boost and four rx_th on ideal inputs, both
+without the sign-off start-up file) placed the cost in rx_clkbuf and not in
+the boost drivers. The clock buffer alone took 14.7k iterations at ff and
+−40 °C, 8.2k at 27 °C, and 8.9k with the old cell's loads on its outputs.
+Its eqb stage (32 µm PMOS, 8 µm NMOS) was sized for the 128 µm PMOS of the
+transmission gate's equaliser and now drives about 9 µm of gate and the
+wire. Newton takes about 21 iterations a point in two 25 ps windows of each
+equaliser pulse there, against 4 elsewhere. About 100 fF from eqb to vss
+(a 7 × 7 µm MIM capacitor in rx_th) brought the lane deck to 10.2k
+iterations, and the clock deck's rows held at tt, ss and ff (track_tau
+unchanged, decide_margin 491, 244 and 611 ps, pedestal 4.53, 4.29 and
+7.86 mV). It was not adopted, because it costs 0.35 mW of clock power and
+narrows the gap from the equaliser's release to tracking from 52 to 36 ps
+at ff. A smaller eqb stage (2/8 µm) gave 12.4k. The stage is to be sized
+for its load with the comparators' clock tree of the drawn sub-ADC. CI's
+time is met instead by running the lane transient in two segments at once
+(note 5.20).
+
 5.19 Comparator offset budget and latch sizes
 --------------------------------------------
 The offset budget of rx_cmp was taken on the schematic at tt by putting a
@@ -1568,6 +1587,40 @@ row and the 100 ps decision margin, so rx_cmp stays as it is and the offset
 row stays listed. An input stage that keeps the hold node off the comparator
 inputs, planned with the kickback fix of the sub-ADC, lets the input and
 reference pairs grow, which is where 6.0 of the 7.5 mV lie.
+
+5.20 Lane transient in two segments
+-----------------------------------
+The ff lane bench took 1634 s in run ``lane-ci15``, 1157 s of it in the
+transient, and set CI's wall time while the other benches had finished by
+480 s. The lane transient now runs as two segments at once, each one
+ngspice thread in its own folder. The first sends symbols 0 to 99 and keeps
+the samples of symbols 0 to 87, and the second sends symbols 72 to 171 and
+keeps 88 to 160, so the samples join into the same 161 codes as one run and
+the logic and the model judge them as before. Each segment takes about 59 %
+of one run's Newton iterations (31.0k against 52.9k at tt, design run
+lane-seg-2).
+
+The first segment's samples equal those of one whole run. When the second
+segment's line rested at its first bit's level before it started, its held
+samples lay 16 to 31 mV above those of the whole run (design run
+lane-seg-1, tt), because the channel's slow tail then carried the full
+level for the whole time before. Resting at the common mode, which a
+balanced history leaves, the model puts the tail's error at 0.97 mV RMS.
+The transistors still differ from the whole run by 8 to 12 mV (design run
+lane-seg-2), but against the model the second segment's mean error is
+0.1 mV, where the whole run's second half reads −8.2 mV and both first
+halves −4.0 mV, so the whole run drifts by about 4 mV over its second half
+from nodes that settle over hundreds of nanoseconds. That drift was not
+traced. At tt the sample error is 5.66 mV against 8.2 mV, the eye agreement
+2.9 % against 0.8 %, 5 of the 73 codes of the second half differ, and
+neither counts a bit error.
+
+The lane and model benches also start the ladder and front-end decks beside
+the clock and track-and-hold decks (about 90 s of the ff chain), and the
+logic bench runs its eleven cases after training as children of the bench,
+four at a time, which took it from 101 to 44 s on a busy machine with the
+same output; the fault run of the logic bench, which signoff runs after all
+benches, gains the same.
 
 6 Logic
 =======
