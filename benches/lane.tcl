@@ -84,13 +84,12 @@ if {![dict get $calibration cal_ok]} {
 }
 set term_code [dict get $calibration term_code]
 
-# The ladder and front-end decks run beside the clock and track-and-hold
-# decks; their figures are read before the residue fit.
+# ADC thresholds and front-end response at that code
 set ladder [ladder_deck [deck ladder_op.sp] $header $netlist $term_code 1.2]
-set ladder_run [start_ngspice [file join $work ladder] deck $ladder ladder]
+set ladder_output [run_ngspice [file join $work ladder] deck $ladder ladder]
 set frontend [deck frontend_ac.sp]
 regsub -line {^\.param\s+tcode\s*=.*$} $frontend ".param tcode=$term_code" frontend
-set frontend_run [start_deck frontend $frontend]
+set frontend_output [run_deck frontend $frontend]
 puts "term_code = $term_code"
 
 # The clock deck to 12 ns gives the hold instant alone; the clock_hold bench
@@ -134,16 +133,14 @@ puts "clkbuf_power_mw = [figure $output clkbuf_power_mw]"
 # ------------------------------------------------------------------------------
 # Ladder thresholds and front-end response
 # ------------------------------------------------------------------------------
-set output [finish_ngspice $ladder_run]
-puts "thr_error_mv = [figure $output thr_error_mv]"
+puts "thr_error_mv = [figure $ladder_output thr_error_mv]"
 set thresholds {}
 for {set j 0} {$j < 7} {incr j} {
-    lappend thresholds [figure $output thr${j}_mv]
+    lappend thresholds [figure $ladder_output thr${j}_mv]
 }
 
-set output [finish_ngspice $frontend_run]
 foreach name {ctle_boost_db ctle_bw_ghz ctle_dc_gain} {
-    puts "$name = [figure $output $name]"
+    puts "$name = [figure $frontend_output $name]"
 }
 lassign [read_table [file join $work frontend frontend.txt] 3] names rows
 set freqs {}

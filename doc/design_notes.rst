@@ -1615,12 +1615,15 @@ traced. At tt the sample error is 5.66 mV against 8.2 mV, the eye agreement
 2.9 % against 0.8 %, 5 of the 73 codes of the second half differ, and
 neither counts a bit error.
 
-The lane and model benches also start the ladder and front-end decks beside
-the clock and track-and-hold decks (about 90 s of the ff chain), and the
-logic bench runs its eleven cases after training as children of the bench,
-four at a time, which took it from 101 to 44 s on a busy machine with the
-same output; the fault run of the logic bench, which signoff runs after all
-benches, gains the same.
+The logic bench runs its eleven cases after training as children of the
+bench, four at a time, which took it from 101 to 44 s on a busy machine
+with the same output. Signoff runs the logic bench's fault after every
+other bench, where it took 47 s instead of 103 s in run ``lane-ci16``.
+Running the ladder and front-end decks of the lane and model benches beside
+the clock and track-and-hold decks was tried in the same run and dropped.
+It saves about 90 s on an idle machine, but it put more processes on the
+cores while every bench starts, and the ff lane bench took 12.4 minutes to
+reach its transient against 7.8 in run ``lane-ci15``.
 
 6 Logic
 =======

@@ -41,7 +41,9 @@ writes the ADC codes on which the logic trains.
 Each lane run measures the blocks at its corner, calibrates the termination
 with the transistor replica and the logic's search, trains the logic in Icarus
 from reset to frozen taps on the model's codes, and then runs the whole
-transistor lane. The transistor codes go through the logic in FROZEN mode, and
+transistor lane. The lane transient runs as two segments at once, each on
+half of the compared bits after 16 settling symbols of its own, and their
+samples join into one sequence (design note 5.20). The transistor codes go through the logic in FROZEN mode, and
 its words are compared with the bits sent. The model's Python equaliser decides
 the same codes with the same taps as a cross-check, and the bench fails unless
 the two agree bit for bit.
