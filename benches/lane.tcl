@@ -27,6 +27,9 @@ set work    $::env(SIGNOFF_DIR)
 set corner  $::env(SIGNOFF_CORNER)
 set vdd     $::env(SIGNOFF_VDD)
 set channel [file join $root build channel]
+if {$mode eq "model"} {
+    set ngspice_niceness 10
+}
 set python  [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
 if {![file exists [file join $channel channel.spice]]} {
     fail "no bench channel in $channel; build it first (make channel)"

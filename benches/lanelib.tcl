@@ -308,7 +308,19 @@ proc run_ngspice {folder name text what {may_fail {}}} {
 
 # start_ngspice runs the deck in the background and returns a handle, which
 # finish_ngspice waits on; each run is one ngspice thread in its own folder.
+# A bench off CI's longest path sets ngspice_niceness, so that the lane
+# bench, which sets CI's wall time, keeps its cores while every bench runs.
+set ngspice_niceness 0
+
 proc start_ngspice {folder name text what {may_fail {}}} {
+    global ngspice_niceness
+    if {![string is integer -strict $ngspice_niceness] || $ngspice_niceness < 0 || $ngspice_niceness > 19} {
+        fail "ngspice_niceness '$ngspice_niceness' is not from 0 to 19"
+    }
+    set command [list ngspice -b $name.sp]
+    if {$ngspice_niceness > 0} {
+        set command [linsert $command 0 nice -n $ngspice_niceness]
+    }
     set folder [file normalize $folder]
     file mkdir $folder
     spit [file join $folder $name.sp] $text
@@ -317,7 +329,7 @@ proc start_ngspice {folder name text what {may_fail {}}} {
     cd $folder
     # Tcl refuses a read pipe whose output goes to a file, so the pipe is
     # opened for writing; ngspice in batch mode reads nothing from it.
-    set status [catch {open |[list ngspice -b $name.sp >& $log] w} pipe]
+    set status [catch {open |[list {*}$command >& $log] w} pipe]
     cd $here
     if {$status} {
         fail "ngspice did not start on $what: $pipe"

@@ -21,6 +21,7 @@ set header  $::env(SIGNOFF_HEADER)
 set netlist $::env(SIGNOFF_NETLIST)
 set work    $::env(SIGNOFF_DIR)
 set vdd     $::env(SIGNOFF_VDD)
+set ngspice_niceness 10
 
 # ------------------------------------------------------------------------------
 # Replica decisions and the logic's calibration at each input common mode

@@ -159,6 +159,15 @@ def test_started_decks_run_together_and_finish_with_their_own_logs(tmp_path):
     assert (tmp_path / "one" / "deck.log").exists() and (tmp_path / "two" / "deck.log").exists()
 
 
+def test_a_deck_runs_at_a_lower_priority_and_refuses_a_bad_one(tmp_path):
+    deck = "divider\\nv1 a 0 2\\nr1 a b 1k\\nr2 b 0 3k\\n.control\\nop\\nprint v(b)\\n.endc\\n.end\\n"
+    done = tcl(f'set ngspice_niceness 10\nputs [run_ngspice run divider "{deck}" divider]', tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "v(b) = 1.500000e+00" in done.stdout
+    for niceness in ("-1", "20", "low"):
+        assert tcl(f'set ngspice_niceness {niceness}\nrun_ngspice run divider "{deck}" divider', tmp_path).returncode != 0
+
+
 def test_a_started_deck_that_fails_fails_when_finished(tmp_path):
     broken = "broken\\nv1 a 0 2\\nr1 a nowhere\\n.end\\n"
     done = tcl(f'set run [start_ngspice run broken "{broken}" broken]\nputs started\nfinish_ngspice $run', tmp_path)

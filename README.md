@@ -52,7 +52,7 @@ the two agree bit for bit.
 
 The figures below come from one run of `.ci/run` on a clean clone with an
 empty HOME on 2026-12-21, which runs `signoff run signoff/lane.toml` (run
-`lane-ci12`). Every transistor figure is from the schematic netlists, with
+`lane-ci17`). Every transistor figure is from the schematic netlists, with
 junction areas and estimated wire loads, since no block is drawn yet. Each
 lane run sends 172 PRBS7 symbols and compares 144 bits after 16 settling
 symbols, at each corner.
@@ -70,10 +70,10 @@ symbols, at each corner.
 | sub-ADC DNL (LSB) | ≤ 0.5 at ss | | not built | | extracted layout needed |
 | energy, analog path with clock buffers (pJ/bit) | ≤ 28 | 19.6 | | | schematic, over the 144 compared bits |
 | training, reset to frozen taps (µs) | ≤ 100 | 18.22 | 18.22 | 18.22 | logic in Icarus on the model's codes |
-| eye height at the ADC input, model against transistors (%) | ≤ 20 | 0.8 | 5.8 | 0.3 | model and schematic, same bits and instants |
-| held samples against the model, RMS (mV) | ≤ 19 (project row) | 8.2 | 11.2 | 11.3 | model and schematic, 144 samples |
+| eye height at the ADC input, model against transistors (%) | ≤ 20 | 2.9 | 5.5 | 2.9 | model and schematic, same bits and instants |
+| held samples against the model, RMS (mV) | ≤ 19 (project row) | 5.7 | 9.8 | 9.5 | model and schematic, 144 samples |
 | ladder thresholds at the calibrated code (mV), worst of 1.1, 1.2, 1.3 V | ≤ 3 (project row) | 2.12 | 4.46 | 2.69 | schematic, missed at ss |
-| ADC thresholds in the lane, read from held voltages and codes (mV) | ≤ 5 (project row) | 11.07 | 7.23 | 12.92 | schematic, missed |
+| ADC thresholds in the lane, read from held voltages and codes (mV) | ≤ 5 (project row) | 9.43 | 7.65 | 12.56 | schematic, missed |
 | tracking time constant (ns) | ≤ 0.3 (project row) | 0.162 | 0.254 | 0.123 | schematic, clock deck |
 | 1 mV decision before the equaliser takes 1 % (ps) | ≥ 100 (project row) | 488 | 246 | 617 | schematic, clock deck |
 | equaliser pulse while `pd` toggles, against a steady one | ≥ 0.9 (project row) | 0.986 | 0.987 | 0.992 | schematic, clock deck |
@@ -97,7 +97,12 @@ One row of the specification and two project rows are open and listed in
 samples. The previous draw of 30 samples read 6.59 mV (run `lane-ci10`), and
 a capacitor added to rx_term changed every sample's random draw, so the two
 draws together put the sigma near 8.2 mV, at its limit (design note 5.17).
-The in-situ ADC thresholds miss by 2.2 to 7.9 mV, mostly through the
+The kit's mismatch model puts 6.0 mV of it in the comparator's input and
+reference pairs, which load the hold capacitor, and 4.5 mV in its latch.
+A larger latch lowers the second share only by slowing the 1 mV decision at
+ss below its 100 ps margin, so five latch sizes were tried and none was
+adopted (design note 5.19).
+The in-situ ADC thresholds miss by 2.7 to 7.6 mV, mostly through the
 kickback of the six neighbouring comparators on a shared hold node, which is
 fixed with the drawn sub-ADC (design note 5.16). The ladder misses 3 mV at
 ss and a 1.1 V pad common mode, where the calibrated code lies two codes from
