@@ -1512,7 +1512,7 @@ time is met instead by running the lane transient in two segments at once
 (note 5.20).
 
 5.19 Comparator offset budget and latch sizes
---------------------------------------------
+---------------------------------------------
 The offset budget of rx_cmp was taken on the schematic at tt by putting a
 10 mV source in series with one gate at a time, with mismatch off, and
 finding the trip point with the offset deck's search (resolution 0.16 mV,
@@ -1623,7 +1623,13 @@ Running the ladder and front-end decks of the lane and model benches beside
 the clock and track-and-hold decks was tried in the same run and dropped.
 It saves about 90 s on an idle machine, but it put more processes on the
 cores while every bench starts, and the ff lane bench took 12.4 minutes to
-reach its transient against 7.8 in run ``lane-ci15``.
+reach its transient against 7.8 in run ``lane-ci15``. With the decks in
+turn it took 11.3 minutes (run ``lane-ci17``), because the tt and ss
+segments now run beside its track-and-hold deck. The model and term
+benches, which lie off CI's longest path, now run ngspice at nice 10. The ff
+lane bench then reached its transient after 8.2 minutes, and ``.ci/run``
+took 24.24 minutes and 127.69 CPU minutes (run ``lane-ci18``) against 26.25
+and 135.34 (run ``lane-ci17``), with the same figures.
 
 6 Logic
 =======

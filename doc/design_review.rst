@@ -496,7 +496,13 @@ below.
        and of the whole run (design note 5.11).
      - Run ``lane-ci10``: ``.ci/run`` took 18.7 minutes on 8 cores and
        80.5 CPU minutes. The offset bench's 30 samples took 3.1 CPU
-       minutes, against about 48 for the ramp (design note 5.13).
+       minutes, against about 48 for the ramp (design note 5.13). The
+       boosted track-and-holds of W1 took it back to 30.6 to 34.1 minutes
+       (runs ``lane-ci13`` to ``lane-ci15``, design note 5.18). The lane
+       transient now runs as two segments at once and the logic bench's
+       later cases as children, and the model and term benches run at a
+       lower priority (design note 5.20): run ``lane-ci18`` took 24.2
+       minutes and 127.7 CPU minutes.
 
 The logic findings L1 to L5 belong to the pipelined logic and its flow, and
 the model findings M1 to M5 to the model package. Each is covered by the

@@ -52,7 +52,7 @@ the two agree bit for bit.
 
 The figures below come from one run of `.ci/run` on a clean clone with an
 empty HOME on 2026-12-21, which runs `signoff run signoff/lane.toml` (run
-`lane-ci17`). Every transistor figure is from the schematic netlists, with
+`lane-ci18`). Every transistor figure is from the schematic netlists, with
 junction areas and estimated wire loads, since no block is drawn yet. Each
 lane run sends 172 PRBS7 symbols and compares 144 bits after 16 settling
 symbols, at each corner.
@@ -108,32 +108,39 @@ fixed with the drawn sub-ADC (design note 5.16). The ladder misses 3 mV at
 ss and a 1.1 V pad common mode, where the calibrated code lies two codes from
 that at 1.2 V (design note 2.27).
 
-The CI run and each bench's cost are listed below. Runs `lane-ci13` and
-`lane-ci14`, two more runs of `.ci/run` on clean clones of the same design,
-gave the same figures and took 31.3 and 34.1 minutes on 8 cores, over the 30
-that CI may take, because the ff lane transient alone takes 18 to 21 minutes
-with the boosted track-and-holds (design note 5.18). Each bench's CPU time was
+The CI run and each bench's cost are listed below. Run `lane-ci18` took
+24.24 minutes on 8 cores and 127.69 CPU minutes, and gave the same figures
+as runs `lane-ci16` and `lane-ci17` (28.67 and 26.25 minutes). The ff lane
+bench sets the wall time: its block decks and training reach the transient
+after about 8 minutes, and its transient runs as two segments at once, each
+on 72 of the 144 compared bits, in about 14 more (design note 5.20). The
+model and term benches run ngspice at a lower priority, so that the lane
+benches keep their cores while every bench runs. Each bench's CPU time was
 taken alone with `signoff sim -j 1` in the design runs named, and the budget
-is the bench's share of the 150 CPU minutes that CI may take in all. The lane transient took
-638.2, 574.8 and 1065.6 s at tt, ss and ff in run `lane-ci12`, 4.43, 3.99 and
-7.40 CPU s a compared bit (ngspice's analysis time of its single thread, with
-no more jobs than cores).
+is the bench's share of the 150 CPU minutes that CI may take in all. In run
+`lane-ci18` the two segments of the lane transient took 921.8, 886.0 and
+1610.5 CPU s together at tt, ss and ff, 6.40, 6.15 and 11.18 CPU s a
+compared bit (ngspice's analysis time of its single thread, while the other
+benches ran). Each segment needs about 59 % of the Newton iterations of one
+whole run, but with six segments and the other benches on the cores each
+iteration costs more, so the transients took 3418 CPU s against 2421 in run
+`lane-ci15`, a single run a corner.
 
 | step | CPU minutes, timed alone | budget (CPU minutes) | run |
 |---|---|---|---|
-| `make test` (pytest and synthesis check) | 1.7 | 3 | `lane-ci13` |
-| `lane`, block decks and transient, a corner | about 15 to 25, the ff transient 17.8 | 26 a corner | `lane-ci12` transient, block decks of design note 5.10 |
-| `model`, a corner | 3.6 at ss | 4 a corner | `th-7`, design note 3.23 |
+| `make test` (pytest and synthesis check) | 1.7 | 3 | `lane-ci18` |
+| `lane`, block decks and two transient segments, a corner | 22.2 at tt | 28 a corner | design run `lane-seg-2` |
+| `model`, a corner | 5.1 at tt | 6 a corner | design run `model-seq` |
 | `term`, three corners with 30 samples each (CI runs the samples at tt alone) | 19.2 | 20 | design runs of design note 2.27 |
 | `clock_hold`, a corner | 3.0 to 3.4 | 4 a corner | `th-6`, design note 3.25 |
 | `offset`, 30 samples | 3.1 | 4 | `offset-2`, design note 5.13 |
-| `logic` | 1.5 | 2 | design run `pre-logic` |
-| fault run of the logic bench | about 1.4 | 2 | `lane-ci10` |
-| whole `.ci/run`, 8 cores | 111.1 and 122.5 (31.3 and 34.1 wall, over) | 150 (30 wall) | `lane-ci13`, `lane-ci14` |
+| `logic` | 1.7, 0.7 wall | 2 | design run `logic-children` |
+| fault run of the logic bench | 0.7 wall | 2 | `lane-ci18` |
+| whole `.ci/run`, 8 cores | 127.69 (24.24 wall) | 150 (30 wall) | `lane-ci18` |
 
 The termination is calibrated at each input common mode as the lane would be
 in the field. The codes and figures of the `term` bench are listed below
-(run `lane-ci12`, schematic, pads and CTLE input included).
+(run `lane-ci18`, schematic, pads and CTLE input included).
 
 | corner | codes at 1.1, 1.2, 1.3 V | Rdiff at 1.1, 1.2, 1.3 V (Ω) | worst return loss (dB) | mid code 32 from reset (Ω, dB) | step (%) |
 |---|---|---|---|---|---|
@@ -142,7 +149,7 @@ in the field. The codes and figures of the `term` bench are listed below
 | ff | 17, 16, 16 | 101.5, 101.9, 101.5 | −18.7 | 81.5, −17.0 | 2.04 |
 
 The block figures that the lane, model and clock_hold benches measure at each
-corner are listed below (run `lane-ci12`, schematic).
+corner are listed below (run `lane-ci18`, schematic).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
