@@ -87,13 +87,35 @@ if {![dict get $calibration cal_ok]} {
 }
 set term_code [dict get $calibration term_code]
 
-# ADC thresholds and front-end response at that code
+# ADC thresholds at that code
 set ladder [ladder_deck [deck ladder_op.sp] $header $netlist $term_code 1.2]
-set ladder_output [run_ngspice [file join $work ladder] deck $ladder ladder]
+set output [run_ngspice [file join $work ladder] deck $ladder ladder]
+puts "thr_error_mv = [figure $output thr_error_mv]"
+set thresholds {}
+for {set j 0} {$j < 7} {incr j} {
+    lappend thresholds [figure $output thr${j}_mv]
+}
+puts "term_code = $term_code"
+
 set frontend [deck frontend_ac.sp]
 regsub -line {^\.param\s+tcode\s*=.*$} $frontend ".param tcode=$term_code" frontend
-set frontend_output [run_deck frontend $frontend]
-puts "term_code = $term_code"
+set output [run_deck frontend $frontend]
+foreach name {ctle_boost_db ctle_bw_ghz ctle_dc_gain} {
+    puts "$name = [figure $output $name]"
+}
+lassign [read_table [file join $work frontend frontend.txt] 3] names rows
+set freqs {}
+set reals {}
+set imags {}
+foreach row $rows {
+    lassign $row f re im
+    lappend freqs $f
+    lappend reals $re
+    lappend imags $im
+}
+if {[llength $rows] < 40} {
+    fail "frontend.txt has [llength $rows] rows, too few for a response"
+}
 
 # The clock deck to 12 ns gives the hold instant alone; the clock_hold bench
 # runs it whole.
@@ -104,6 +126,12 @@ if {![regsub -line {^\.param\s+tstop\s*=.*$} $clock ".param tstop = 12n" clock]}
 set output [run_deck clock_hold $clock]
 set clock_to_hold [figure $output clk_to_hold_ns]
 puts "clk_to_hold_ns = $clock_to_hold"
+
+# The front-end response is taken at a tracking hold capacitor, so the model
+# applies no tracking pole of its own. The track-and-hold residue is fitted
+# against this response, and fe.json is the response with the residue.
+set response [file join $work response.json]
+spit $response "{\n  \"corner\": \"$corner\",\n  \"freq_hz\": [json_list $freqs],\n  \"h_re\": [json_list $reals],\n  \"h_im\": [json_list $imags],\n  \"thresholds_mv\": [json_list $thresholds],\n  \"clock_to_hold_ns\": $clock_to_hold,\n  \"track_tau_ns\": 0,\n  \"term_code\": $term_code\n}\n"
 
 # ------------------------------------------------------------------------------
 # Track-and-hold residue at the corner
@@ -132,38 +160,6 @@ foreach {line text} [list \
 }
 set output [run_deck th_memory $memory]
 puts "clkbuf_power_mw = [figure $output clkbuf_power_mw]"
-
-# ------------------------------------------------------------------------------
-# Ladder thresholds and front-end response
-# ------------------------------------------------------------------------------
-puts "thr_error_mv = [figure $ladder_output thr_error_mv]"
-set thresholds {}
-for {set j 0} {$j < 7} {incr j} {
-    lappend thresholds [figure $ladder_output thr${j}_mv]
-}
-
-foreach name {ctle_boost_db ctle_bw_ghz ctle_dc_gain} {
-    puts "$name = [figure $frontend_output $name]"
-}
-lassign [read_table [file join $work frontend frontend.txt] 3] names rows
-set freqs {}
-set reals {}
-set imags {}
-foreach row $rows {
-    lassign $row f re im
-    lappend freqs $f
-    lappend reals $re
-    lappend imags $im
-}
-if {[llength $rows] < 40} {
-    fail "frontend.txt has [llength $rows] rows, too few for a response"
-}
-
-# The front-end response is taken at a tracking hold capacitor, so the model
-# applies no tracking pole of its own. The track-and-hold residue is fitted
-# against this response, and fe.json is the response with the residue.
-set response [file join $work response.json]
-spit $response "{\n  \"corner\": \"$corner\",\n  \"freq_hz\": [json_list $freqs],\n  \"h_re\": [json_list $reals],\n  \"h_im\": [json_list $imags],\n  \"thresholds_mv\": [json_list $thresholds],\n  \"clock_to_hold_ns\": $clock_to_hold,\n  \"track_tau_ns\": 0,\n  \"term_code\": $term_code\n}\n"
 
 set fe [file join $work fe.json]
 if {[catch {exec $python -m model.hold --response $response \
