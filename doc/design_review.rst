@@ -502,7 +502,8 @@ below.
        transient now runs as two segments at once and the logic bench's
        later cases as children, and the model and term benches run at a
        lower priority (design note 5.20): run ``lane-ci18`` took 24.2
-       minutes and 127.7 CPU minutes.
+       minutes and 127.7 CPU minutes, run ``lane-ci19`` 21.3 minutes and
+       114.6 CPU minutes.
 
 The logic findings L1 to L5 belong to the pipelined logic and its flow, and
 the model findings M1 to M5 to the model package. Each is covered by the

@@ -110,7 +110,10 @@ that at 1.2 V (design note 2.27).
 
 The CI run and each bench's cost are listed below. Run `lane-ci18` took
 24.24 minutes on 8 cores and 127.69 CPU minutes, and gave the same figures
-as runs `lane-ci16` and `lane-ci17` (28.67 and 26.25 minutes). The ff lane
+as runs `lane-ci16` and `lane-ci17` (28.67 and 26.25 minutes). Run
+`lane-ci19`, on the last change to the benches, which only restores the
+order in which the lane bench reads its block decks, took 21.29 minutes and
+114.57 CPU minutes with the same figures. The ff lane
 bench sets the wall time: its block decks and training reach the transient
 after about 8 minutes, and its transient runs as two segments at once, each
 on 72 of the 144 compared bits, in about 14 more (design note 5.20). The
@@ -136,7 +139,7 @@ iteration costs more, so the transients took 3418 CPU s against 2421 in run
 | `offset`, 30 samples | 3.1 | 4 | `offset-2`, design note 5.13 |
 | `logic` | 1.7, 0.7 wall | 2 | design run `logic-children` |
 | fault run of the logic bench | 0.7 wall | 2 | `lane-ci18` |
-| whole `.ci/run`, 8 cores | 127.69 (24.24 wall) | 150 (30 wall) | `lane-ci18` |
+| whole `.ci/run`, 8 cores | 127.69 (24.24 wall), 114.57 (21.29 wall) | 150 (30 wall) | `lane-ci18`, `lane-ci19` |
 
 The termination is calibrated at each input common mode as the lane would be
 in the field. The codes and figures of the `term` bench are listed below
