@@ -18,6 +18,7 @@ import numpy as np
 HOLD_S = 10e-12
 GRID_S = 1e-12
 CHUNK  = 64
+RANKED = 40
 GROUND = {"0", "gnd"}
 
 # kit MOSFETs are subcircuits with ports d g s b
@@ -312,10 +313,13 @@ def read_raw(path):
 # ------------------------------------------------------------------------------
 def held(values, span):
     """Lowest value over each window of span grid points, indexed by the window's start."""
-    if values.shape[-1] < span:
+    count = values.shape[-1] - span + 1
+    if count < 1:
         raise StressError("record shorter than the hold window")
-    windows = np.lib.stride_tricks.sliding_window_view(values, span, axis=-1)
-    return windows.min(axis=-1)
+    floor = values[..., :count].copy()
+    for shift in range(1, span):
+        np.minimum(floor, values[..., shift:shift + count], out=floor)
+    return floor
 
 
 def pair_waveforms(device, wave):
@@ -403,13 +407,21 @@ def report(results, log):
             log.append(f"{cell:<12} {kind:<9} {device.name:<28} {pair:<4} {value:7.3f} "
                        f"{instant * 1e9:9.3f} {peak:7.3f}")
 
+    # one line a device of a cell, at its worst instance
     for kind, title in (("terminal", "largest terminal voltages"), ("junction", "largest forward junctions")):
         log.append("")
-        log.append(title)
-        ranked = sorted((e for e in results if e[1] == kind), key=lambda e: -e[3])[:12]
-        for entry in ranked:
+        log.append(f"{title}, worst instance of each device of a cell")
+        log.append(f"{'cell':<12} {'device':<28} {'pair':<4} {'held V':>7} {'from ns':>9} {'peak V':>7}")
+        kept = {}
+        for entry in results:
+            if entry[1] != kind:
+                continue
+            key = (entry[0].cell, entry[0].name.rsplit(".", 1)[-1])
+            if key not in kept or entry[3] > kept[key][3]:
+                kept[key] = entry
+        for entry in sorted(kept.values(), key=lambda e: -e[3])[:RANKED]:
             device, _, pair, value, instant, peak = entry
-            log.append(f"{device.name:<28} {device.cell:<12} {pair:<4} {value:7.3f} "
+            log.append(f"{device.cell:<12} {device.name:<28} {pair:<4} {value:7.3f} "
                        f"{instant * 1e9:9.3f} {peak:7.3f}")
     return device_v, forward_v
 
