@@ -1631,6 +1631,118 @@ lane bench then reached its transient after 8.2 minutes, and ``.ci/run``
 took 24.24 minutes and 127.69 CPU minutes (run ``lane-ci18``) against 26.25
 and 135.34 (run ``lane-ci17``), with the same figures.
 
+5.21 Device voltages at full swing
+----------------------------------
+The ``stress`` bench runs the clock deck's rx_clkbuf, rx_boost and four
+rx_th with their 28 rx_cmp, whose references come from rx_ladder. Each of
+the four track-and-holds is driven from 70 Ω with ±300 mV differential about
+a copy of the CTLE replica's common mode, and the sign changes in the middle
+of every hold, so each track starts from the opposite held value. A fifth
+rx_th on phase 2's clocks follows rx_ctle behind rx_pad and rx_term. The
+bench transmitter drives the pads from 50 Ω a side with 250 fF, so that they
+step ±0.2 V a side with 60 ps edges, in runs of one to four bits (28 bits of
+1 ns). rx_bias, rx_term and rx_termcal run at mid code, with the replica
+calibrating and its comparator clocked once each way. ``pd`` is asserted from
+14.0 to 18.1 ns and the run ends at 30 ns, so every phase runs three cycles
+after the wake. Phase 2's buffers drive two track-and-holds, so its edges
+are slower than in the lane.
+
+The deck saves every circuit node except the kit models' internal body nodes
+(``save nointernals``) and writes them to a raw file, which the post script
+``benches/stress.py`` reads and deletes. The script finds every kit MOSFET of
+the deck and its cells under ngspice's node names and interpolates the node
+voltages onto a 1 ps grid. For each device it takes the lowest value of each
+quantity over every 10 ps window, so that an overshoot shorter than 10 ps
+does not count, and then the largest of these over the run. It prints the
+largest |VGS|, |VGD| or |VDS| as ``device_v`` and the largest forward bias of
+a source or drain junction to the body (V(b) − V(s) or V(b) − V(d) for NMOS,
+the reverse for PMOS) as ``forward_v``. A junction held in reverse counts as
+0. The rows ``stress_device_v`` and ``stress_forward_v`` hold them to 1.95 V
+and 0.3 V, the range in which the kit's 1.8 V models are valid. The worst
+device of each cell, with its terminal pair, the start of its worst 10 ps
+and its peak, is written to ``stress.log`` in the run folder.
+
+Today's cells miss both rows at every corner (runs stress-b3-tt,
+stress-b3-ss and stress-b3-ff, schematic). The worst held terminal voltage
+of each cell is listed below, with the device and the start of its worst
+10 ps at ff. rx_ladder and rx_pad hold no MOSFET.
+
+==========  =================================  =====  =====  =====  ========
+cell        device at ff, pair                 tt     ss     ff     ff from
+                                               (V)    (V)    (V)    (ns)
+==========  =================================  =====  =====  =====  ========
+rx_th       Mpp of xth4, VGS                   2.361  2.277  2.447  3.641
+rx_clkbuf   Mt0an2, VDS                        2.297  2.155  2.414  19.441
+rx_cmp      Mrxa of the replica's comparator,  2.079  2.029  2.155  22.281
+            VGD (tt and ss: Minp, VDS)
+rx_bias     Mipdn, VDS                         1.842  1.755  1.930  14.029
+rx_boost    Menn, VDS                          1.809  1.724  1.903  14.030
+rx_term     Mip4, VGD                          1.805  1.715  1.894  14.346
+rx_termcal  Mic4p, VGD                         1.802  1.712  1.892  22.196
+rx_ctle     Mpd, VGS                           1.800  1.710  1.890  14.100
+==========  =================================  =====  =====  =====  ========
+
+The worst held forward junction bias of each cell is listed below in the
+same way.
+
+==========  =================================  =====  =====  =====  ========
+cell        device at ff, junction             tt     ss     ff     ff from
+                                               (V)    (V)    (V)    (ns)
+==========  =================================  =====  =====  =====  ========
+rx_th       Mtopn of xth4, source              0.713  0.720  0.700  11.646
+rx_clkbuf   Mt1an0, drain                      0.513  0.452  0.560  16.446
+rx_cmp      Mrda of xc06, drain                0.426  0.466  0.456  4.384
+rx_bias     Mnc, source                        0.293  0.246  0.340  16.484
+rx_term     Ms0n, drain                        0.199  0.214  0.181  19.852
+rx_boost    Menp, drain                        0.009  0.014  0.013  14.030
+rx_termcal  Mic4p, drain                       0.002  0.002  0.002  22.196
+rx_ctle     every body on its source           0      0      0
+==========  =================================  =====  =====  =====  ========
+
+In rx_th, each time the boost capacitor's top plate meets the gate at the
+start of tracking or equalising, the bottom plate is pulled to about
+−0.57 V. The drivers Mpp, Mpn and Mpe then hold 2.24 to 2.45 V between gate
+and source, Mpup and Mpun hold up to 2.44 V from drain to source, the
+bottom-plate junctions of Mbotp, Mbtp, Mpp and Mpgp are forward-biased
+0.57 V, and the sources of Mtopp and Mtopn 0.69 to 0.72 V into their well.
+The boosted gates reach 2.62 to 2.68 V at tt and 2.80 to 2.84 V at ff, where
+Mgatee's VDS and Mtope's VGD hold 1.99 V. The equaliser's discharge cascode
+Mcase holds 1.89 V from drain to source at ff, 1.96 V at its peak, so it
+stays under the limit in this deck. These figures of the gates and of Mcase
+come from the tt and ff decks run again by hand with the raw file kept
+(runs stress-h-tt and stress-h-ff, schematic, with the same figures as
+stress-b3-tt and stress-b3-ff). In rx_cmp the input pair holds 2.03 to
+2.14 V from drain to source at the compare edge, and the precharge PMOS
+drains are forward-biased 0.43 to 0.47 V into their well, up to 0.53 V at
+the peak.
+
+Two cells miss that were not known before. In rx_clkbuf each phase's
+three-high NAND stack of the track path (Mt0an0 to Mt0an2 and its copies)
+is off from the ``pd`` toggle until the phase is enabled again. A falling
+input then couples the stack's inner nodes 0.45 to 0.57 V below ground,
+where they stay below −0.3 V for up to 2.0 ns (runs stress-h-tt and
+stress-h-ff), so the top device holds 2.16 to 2.41 V. The output inverters
+of the enable latches (Ml0dn to Ml3dp) hold 2.0 to 2.24 V across drain and
+gate or source, and 2.07 V at tt and 2.20 V at ff before the ``pd`` toggle
+(the same runs), because their outputs are kicked above vdd. In rx_bias the
+source of the cascode Mnc falls 0.25 to 0.34 V below ground while ``pd`` is
+asserted, over the limit at ff.
+
+The crossed corners of ``make crossed`` give the figures below (runs
+stress-x1, schematic).
+
+===========  ============  =============
+corner       device_v (V)  forward_v (V)
+===========  ============  =============
+ss_cold      2.298         0.730
+ff_hot       2.234         0.685
+ss_lowres    2.275         0.718
+ff_highres   2.447         0.702
+===========  ============  =============
+
+The bench takes 88, 82 and 137 CPU s at tt, ss and ff, each run alone,
+about 3 s of it in the post script.
+
 6 Logic
 =======
 

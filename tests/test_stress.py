@@ -206,6 +206,22 @@ def test_command_prints_figures_and_logs(tmp_path):
     assert not (tmp_path / "stress.raw").exists()
 
 
+@pytest.mark.parametrize("mid, cell, top, inverter", [(0.0, "top", 1.6, 1.0), (-1.2, "inverter", 1.6, 2.2)])
+def test_worst_device_of_each_cell_either_order(tmp_path, mid, cell, top, inverter):
+    # m1 holds 1.6 V from gate a to drain y, the first inverter a - mid
+    done, figures = run(tmp_path, CASES / "stress_pair.sp", [0.0, T_END],
+                        {"a": 1.0, "y": -0.6, "vdd": 0.0, "xbuf.mid": mid})
+    assert done.returncode == 0, done.stderr
+    assert figures["device_v"] == pytest.approx(max(top, inverter))
+    log = (tmp_path / "stress.log").read_text()
+    summary = next(line for line in log.splitlines() if line.startswith("worst terminal voltage:"))
+    assert f"({cell}, " in summary and f" vgd {max(top, inverter):.3f} V" in summary
+    rows = [line.split() for line in log.splitlines() if line.startswith(("top ", "inverter "))]
+    terminal = {row[0]: (row[2], float(row[4])) for row in rows if row[1] == "terminal"}
+    assert terminal["top"] == ("m1", pytest.approx(top))
+    assert terminal["inverter"][1] == pytest.approx(inverter)
+
+
 def test_raw_kept_on_request(tmp_path):
     done, _ = run(tmp_path, FREE, [0.0, T_END], free_nodes(), keep=True)
     assert done.returncode == 0, done.stderr
