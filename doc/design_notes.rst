@@ -1631,6 +1631,104 @@ lane bench then reached its transient after 8.2 minutes, and ``.ci/run``
 took 24.24 minutes and 127.69 CPU minutes (run ``lane-ci18``) against 26.25
 and 135.34 (run ``lane-ci17``), with the same figures.
 
+5.22 Comparator drains above vdd at the compare edge
+----------------------------------------------------
+At every compare edge the input-pair drains of rx_cmp, ``da`` and ``db``,
+rose above vdd. During reset the tail floats near 0.5 V, where the input
+and reference pairs' subthreshold current leaves it. When ``clk`` rises the
+tail falls to about 0.1 V within 40 ps, and the four 3/0.6 µm devices of the
+two pairs go from weak to strong inversion. The kit's model gives 40 % of a
+channel's charge to the drain (``xpart = 0``), so part of that charge is drawn
+through ``da`` and ``db``. Those nodes carry only a few femtofarads, and their
+precharge PMOS are already turning off at that point of the edge, so they
+rose by 0.43 to 0.56 V. The two devices of one drain node alone, with their
+source ramped from 0.53 to 0.1 V and their drain on 3 fF and a fully-on
+0.42 µm PMOS, still rose by 0.28, 0.11 and 0.05 V for 20, 100 and 300 ps
+ramps (design run cmp-iso, kit devices at tt), so a slower edge or a
+stronger precharge device only lowers the rise.
+
+The cure is a MOS capacitor from each drain node to the tail (``Mcapa``,
+``Mcapb``, nfet_01v8 1.5/0.5 µm, about 6 fF). As the tail falls it pulls
+charge out of ``da`` and ``db`` in step with the charge that the pairs draw
+in. Both scale with the tail's swing, so the balance held at every edge rate
+and corner tried. The two capacitors are matched, one on each half, and the input
+and reference pairs, the latch and the precharge devices keep their sizes.
+
+The figures below were read on a copy of the ``cmp_decide`` deck that writes
+every node (schematic, design runs full-old and full-new). Each MOSFET's
+largest terminal voltage and forward junction bias held for 10 ps is taken
+over the 30 ns record, which holds 8 compare edges of the two comparators
+clocked every 4 ns, one comparator held after a single edge and one held in
+reset. The drain's rise is read at its precharge PMOS's drain junction.
+Decision time and energy come from the ``cmp_decide`` bench (design runs
+dec-old and dec-new).
+
+=========  ====================  ====================  ==================
+corner     drain above vdd (V)   1 mV decision (ns)    energy (fJ)
+           before, after         before, after         before, after
+=========  ====================  ====================  ==================
+tt         0.529, 0.039          0.540, 0.562          154.4, 168.9
+ss         0.475, 0.037          0.800, 0.862          126.8, 139.9
+ff         0.508, 0.038          0.408, 0.421          182.4, 198.3
+ss_cold    0.426, 0.039          0.896, 0.904          119.9, 135.0
+ff_hot     0.562, 0.035          0.487, 0.512          149.5, 160.2
+=========  ====================  ====================  ==================
+
+The input and reference pairs' largest VDS held 10 ps was 2.03 to 2.15 V
+before. After the change it is 1.53 to 1.58 V on the two comparators clocked
+every cycle at tt, ss and ff (design runs cmp-b0 and cmp-n3, the same deck
+with those nodes written). On the clock deck at ff, where rx_clkbuf drives
+28 comparators, ``da`` and ``db`` of four of them rose by 0.46 to 0.55 V
+before and 0.03 to 0.04 V after (3 compare edges each, design runs clk-b0
+and clk-n3, the deck stepped at 5 ps). The ``decide_margin`` row at ss fell
+from 246 ps (run ``lane-ci18``) to 183.1 ps (design run ch-n3-ss), and the
+offset bench read a sigma of 9.59 mV on its 30 samples against 9.60 mV
+(design runs off-n3 and off-old). Each sample's trip point moved by 0.71 mV
+on average and 1.74 mV at most. The two capacitors are netlisted after the
+cell's other devices, which keeps the samples' draw. With the same devices
+in another order the 30 samples read 6.98 mV (design run off-n3s), a new
+draw and not a better comparator. In the term bench at tt (design runs
+term-n3 and term-old) every figure held, and 4 of the 30 mismatch samples
+calibrate one code higher (about 1.3 Ω lower), within the same span of 99.45
+to 103.12 Ω. The 1 mV decision at ss now takes
+0.862 ns, beyond the 0.8 ns of the rx_cmp row in the lane architecture
+(section 3, Analog blocks). A 5 or 6 µm tail brought it to 0.845 and
+0.835 ns (design runs cmp-t5 and cmp-t6) and was not adopted.
+
+Other cures were tried on the schematic at tt. The table gives the drain's
+peak rise above vdd on the two comparators clocked every cycle.
+
+=====================================================  ==========  ==========  ========
+change                                                 rise (V)    decision    run
+=====================================================  ==========  ==========  ========
+none                                                   0.425       0.541 ns    cmp-b0
+drain precharge released through two inverters         0.287       0.543 ns    cmp-a1
+the same with 0.84 µm precharge PMOS                   0.222       0.554 ns    cmp-a2
+the same with 1.68 µm precharge PMOS                   0.151       0.581 ns    cmp-v1
+every clocked gate behind two inverters, slower edge   0.28        0.70 ns     cmp-s1
+the same, second inverter at L = 0.3 µm                0.22        0.83 ns     cmp-s2
+1.0/1.0 µm gate, about 8 fF, from each drain to vss    0.15        0.582 ns    cmp-g1
+0.6/0.6 µm gate from an inverted clock to each drain   0.32        0.545 ns    cmp-c1
+1.0/0.6 µm gate from an inverted clock to each drain   0.30        0.548 ns    cmp-c2
+1.0/0.5 µm gate from each drain to the tail            0.08        0.555 ns    cmp-n1
+1.5/0.5 µm gate from each drain to the tail (adopted)  0.036       0.563 ns    cmp-n3
+=====================================================  ==========  ==========  ========
+
+Still open, and present before the change: the high one of ``xa`` and
+``xb`` rises 0.19 V (tt) and 0.22 V (ff) above vdd while the low one is
+precharged at the reset edge, which puts 1.99 V (tt) and 2.11 V (ff) on the
+gates of ``Mlna`` and ``Mlnb`` and across ``Mrxa``, ``Mrxb``, ``Mlpa`` and
+``Mlpb``. The SR latch's ``na`` and ``nb`` are left 0.15 V (tt) to 0.19 V
+(ff) below vss when their input device turns off, so ``Mlnqa`` and ``Mlnqb``
+hold a VDS of 1.945 V (tt, just inside the range) and 2.08 V (ff), and
+``sq`` and ``sqb`` reach vdd + 0.08 V at ff. At ss, ss_cold and ff_hot every device of rx_cmp stays
+within 1.95 V and 0.3 V. An equaliser PMOS between ``xa`` and ``xb``, with
+the ``xa`` and ``xb`` precharge released through two inverters (design run
+cmp-p1), kept both nodes within 0.04 V of vdd at both edges. It was not
+adopted, because it left the latch nodes as they were, pulled the low node
+0.1 V below vss at the reset edge, and its inverters' outputs overshot by up
+to 0.1 V at ff.
+
 6 Logic
 =======
 

@@ -4,167 +4,213 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -600 -400 0 0 {name=p1 lab=inp}
-C {ipin.sym} -600 -360 0 0 {name=p2 lab=inn}
-C {ipin.sym} -600 -320 0 0 {name=p3 lab=refp}
-C {ipin.sym} -600 -280 0 0 {name=p4 lab=refn}
-C {ipin.sym} -600 -240 0 0 {name=p5 lab=clk}
-C {opin.sym} -600 -200 0 0 {name=p6 lab=q}
-C {opin.sym} -600 -160 0 0 {name=p7 lab=qb}
-C {iopin.sym} -600 -120 0 0 {name=p8 lab=vdd}
-C {iopin.sym} -600 -80 0 0 {name=p9 lab=vss}
-T {rx_cmp.sch  -  StrongARM comparator with reference pair and SR latch} -600 -560 0 0 0.4 0.4 {}
-T {clocked tail and input pairs} -340 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -400 0 0 {name=Mtail L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -320 -400 0 0 {name=l1 lab=clk}
-C {lab_pin.sym} -280 -400 0 1 {name=l2 lab=vss}
-C {lab_pin.sym} -280 -430 0 1 {name=l3 lab=tail}
-C {lab_pin.sym} -280 -370 0 1 {name=l4 lab=vss}
-T {4 um for 0.73 ns at ss, 1 mV} -210 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -240 0 0 {name=Minp L=0.6 W=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -320 -240 0 0 {name=l5 lab=inp}
-C {lab_pin.sym} -280 -240 0 1 {name=l6 lab=vss}
-C {lab_pin.sym} -280 -270 0 1 {name=l7 lab=da}
-C {lab_pin.sym} -280 -210 0 1 {name=l8 lab=tail}
-T {1.8 um2 for 7 mV offset sigma} -210 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -80 0 0 {name=Minn L=0.6 W=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -320 -80 0 0 {name=l9 lab=inn}
-C {lab_pin.sym} -280 -80 0 1 {name=l10 lab=vss}
-C {lab_pin.sym} -280 -110 0 1 {name=l11 lab=db}
-C {lab_pin.sym} -280 -50 0 1 {name=l12 lab=tail}
-T {1.8 um2 for 7 mV offset sigma} -210 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 80 0 0 {name=Mrefp L=0.6 W=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -320 80 0 0 {name=l13 lab=refp}
-C {lab_pin.sym} -280 80 0 1 {name=l14 lab=vss}
-C {lab_pin.sym} -280 50 0 1 {name=l15 lab=db}
-C {lab_pin.sym} -280 110 0 1 {name=l16 lab=tail}
-T {same as input pair, unity threshold gain} -210 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 240 0 0 {name=Mrefn L=0.6 W=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -320 240 0 0 {name=l17 lab=refn}
-C {lab_pin.sym} -280 240 0 1 {name=l18 lab=vss}
-C {lab_pin.sym} -280 210 0 1 {name=l19 lab=da}
-C {lab_pin.sym} -280 270 0 1 {name=l20 lab=tail}
-T {same as input pair, unity threshold gain} -210 230 0 0 0.2 0.2 {}
-T {regenerative pair and precharge} 220 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 -400 0 0 {name=Mna L=0.3 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 240 -400 0 0 {name=l21 lab=xb}
-C {lab_pin.sym} 280 -400 0 1 {name=l22 lab=vss}
-C {lab_pin.sym} 280 -430 0 1 {name=l23 lab=xa}
-C {lab_pin.sym} 280 -370 0 1 {name=l24 lab=da}
-T {L 0.3 halves mismatch of L 0.15} 350 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 -240 0 0 {name=Mnb L=0.3 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 240 -240 0 0 {name=l25 lab=xa}
-C {lab_pin.sym} 280 -240 0 1 {name=l26 lab=vss}
-C {lab_pin.sym} 280 -270 0 1 {name=l27 lab=xb}
-C {lab_pin.sym} 280 -210 0 1 {name=l28 lab=db}
-T {L 0.3 halves mismatch of L 0.15} 350 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 -80 0 0 {name=Mpa L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 240 -80 0 0 {name=l29 lab=xb}
-C {lab_pin.sym} 280 -80 0 1 {name=l30 lab=vdd}
-C {lab_pin.sym} 280 -110 0 1 {name=l31 lab=vdd}
-C {lab_pin.sym} 280 -50 0 1 {name=l32 lab=xa}
-T {restores high side, little offset weight} 350 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 80 0 0 {name=Mpb L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 240 80 0 0 {name=l33 lab=xa}
-C {lab_pin.sym} 280 80 0 1 {name=l34 lab=vdd}
-C {lab_pin.sym} 280 50 0 1 {name=l35 lab=vdd}
-C {lab_pin.sym} 280 110 0 1 {name=l36 lab=xb}
-T {restores high side, little offset weight} 350 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 240 0 0 {name=Mrxa L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 240 240 0 0 {name=l37 lab=clk}
-C {lab_pin.sym} 280 240 0 1 {name=l38 lab=vdd}
-C {lab_pin.sym} 280 210 0 1 {name=l39 lab=vdd}
-C {lab_pin.sym} 280 270 0 1 {name=l40 lab=xa}
-T {minimum, resets within 1 ns at ss} 350 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 400 0 0 {name=Mrxb L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 240 400 0 0 {name=l41 lab=clk}
-C {lab_pin.sym} 280 400 0 1 {name=l42 lab=vdd}
-C {lab_pin.sym} 280 370 0 1 {name=l43 lab=vdd}
-C {lab_pin.sym} 280 430 0 1 {name=l44 lab=xb}
-T {minimum, resets within 1 ns at ss} 350 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 560 0 0 {name=Mrda L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 240 560 0 0 {name=l45 lab=clk}
-C {lab_pin.sym} 280 560 0 1 {name=l46 lab=vdd}
-C {lab_pin.sym} 280 530 0 1 {name=l47 lab=vdd}
-C {lab_pin.sym} 280 590 0 1 {name=l48 lab=da}
-T {minimum, resets within 1 ns at ss} 350 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 720 0 0 {name=Mrdb L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 240 720 0 0 {name=l49 lab=clk}
-C {lab_pin.sym} 280 720 0 1 {name=l50 lab=vdd}
-C {lab_pin.sym} 280 690 0 1 {name=l51 lab=vdd}
-C {lab_pin.sym} 280 750 0 1 {name=l52 lab=db}
-T {minimum, resets within 1 ns at ss} 350 710 0 0 0.2 0.2 {}
-T {NAND latch} 780 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 -400 0 0 {name=Mlpa L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 -400 0 0 {name=l53 lab=xa}
-C {lab_pin.sym} 840 -400 0 1 {name=l54 lab=vdd}
-C {lab_pin.sym} 840 -430 0 1 {name=l55 lab=vdd}
-C {lab_pin.sym} 840 -370 0 1 {name=l56 lab=sq}
-T {minimum load on the decision node} 910 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 -240 0 0 {name=Mlpqa L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 -240 0 0 {name=l57 lab=sqb}
-C {lab_pin.sym} 840 -240 0 1 {name=l58 lab=vdd}
-C {lab_pin.sym} 840 -270 0 1 {name=l59 lab=vdd}
-C {lab_pin.sym} 840 -210 0 1 {name=l60 lab=sq}
-T {minimum, latch holds only} 910 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 -80 0 0 {name=Mlna L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 -80 0 0 {name=l61 lab=xa}
-C {lab_pin.sym} 840 -80 0 1 {name=l62 lab=vss}
-C {lab_pin.sym} 840 -110 0 1 {name=l63 lab=na}
-C {lab_pin.sym} 840 -50 0 1 {name=l64 lab=vss}
-T {set input at the rail, no state-dependent load} 910 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 80 0 0 {name=Mlnqa L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 80 0 0 {name=l65 lab=sqb}
-C {lab_pin.sym} 840 80 0 1 {name=l66 lab=vss}
-C {lab_pin.sym} 840 50 0 1 {name=l67 lab=sq}
-C {lab_pin.sym} 840 110 0 1 {name=l68 lab=na}
-T {minimum, latch holds only} 910 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 240 0 0 {name=Mlpb L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 240 0 0 {name=l69 lab=xb}
-C {lab_pin.sym} 840 240 0 1 {name=l70 lab=vdd}
-C {lab_pin.sym} 840 210 0 1 {name=l71 lab=vdd}
-C {lab_pin.sym} 840 270 0 1 {name=l72 lab=sqb}
-T {minimum load on the decision node} 910 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 400 0 0 {name=Mlpqb L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 400 0 0 {name=l73 lab=sq}
-C {lab_pin.sym} 840 400 0 1 {name=l74 lab=vdd}
-C {lab_pin.sym} 840 370 0 1 {name=l75 lab=vdd}
-C {lab_pin.sym} 840 430 0 1 {name=l76 lab=sqb}
-T {minimum, latch holds only} 910 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 560 0 0 {name=Mlnb L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 560 0 0 {name=l77 lab=xb}
-C {lab_pin.sym} 840 560 0 1 {name=l78 lab=vss}
-C {lab_pin.sym} 840 530 0 1 {name=l79 lab=nb}
-C {lab_pin.sym} 840 590 0 1 {name=l80 lab=vss}
-T {set input at the rail, no state-dependent load} 910 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 720 0 0 {name=Mlnqb L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 720 0 0 {name=l81 lab=sq}
-C {lab_pin.sym} 840 720 0 1 {name=l82 lab=vss}
-C {lab_pin.sym} 840 690 0 1 {name=l83 lab=sqb}
-C {lab_pin.sym} 840 750 0 1 {name=l84 lab=nb}
-T {minimum, latch holds only} 910 710 0 0 0.2 0.2 {}
-T {output inverters} 1340 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1380 -400 0 0 {name=Mqp L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1360 -400 0 0 {name=l85 lab=sqb}
-C {lab_pin.sym} 1400 -400 0 1 {name=l86 lab=vdd}
-C {lab_pin.sym} 1400 -430 0 1 {name=l87 lab=vdd}
-C {lab_pin.sym} 1400 -370 0 1 {name=l88 lab=q}
-T {drives one logic input and wire} 1470 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 -240 0 0 {name=Mqn L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1360 -240 0 0 {name=l89 lab=sqb}
-C {lab_pin.sym} 1400 -240 0 1 {name=l90 lab=vss}
-C {lab_pin.sym} 1400 -270 0 1 {name=l91 lab=q}
-C {lab_pin.sym} 1400 -210 0 1 {name=l92 lab=vss}
-T {drives one logic input and wire} 1470 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1380 -80 0 0 {name=Mqbp L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1360 -80 0 0 {name=l93 lab=sq}
-C {lab_pin.sym} 1400 -80 0 1 {name=l94 lab=vdd}
-C {lab_pin.sym} 1400 -110 0 1 {name=l95 lab=vdd}
-C {lab_pin.sym} 1400 -50 0 1 {name=l96 lab=qb}
-T {drives one logic input and wire} 1470 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 80 0 0 {name=Mqbn L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1360 80 0 0 {name=l97 lab=sq}
-C {lab_pin.sym} 1400 80 0 1 {name=l98 lab=vss}
-C {lab_pin.sym} 1400 50 0 1 {name=l99 lab=qb}
-C {lab_pin.sym} 1400 110 0 1 {name=l100 lab=vss}
-T {drives one logic input and wire} 1470 70 0 0 0.2 0.2 {}
+T {rx_cmp.sch  -  StrongARM comparator with reference pair and SR latch} -100 -760 0 0 0.4 0.4 {}
+T {StrongARM} 400 -700 0 0 0.3 0.3 {}
+T {NAND latch} 1680 -700 0 0 0.3 0.3 {}
+T {output inverters} 2300 -700 0 0 0.3 0.3 {}
+N -100 -600 2700 -600 {lab=vdd}
+N -100 450 2700 450 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 580 300 0 0 {name=Mtail L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 600 300 0 1 {name=l11 lab=vss}
+T {4 um for 0.73 ns
+at ss, 1 mV} 620 345 0 0 0.2 0.2 {}
+N 500 300 560 300 {lab=clk}
+N 600 270 600 180 {lab=tail}
+N 600 330 600 450 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 460 50 0 0 {name=Minp L=0.6 W=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {ipin.sym} 400 50 0 0 {name=p1 lab=inp}
+C {lab_pin.sym} 480 50 0 1 {name=l10 lab=vss}
+T {1.8 um2 for 7 mV
+offset sigma} 390 220 0 0 0.2 0.2 {}
+N 400 50 440 50 {lab=inp}
+N 480 80 480 180 {lab=tail}
+N 0 180 1200 180 {lab=tail}
+C {lab_wire.sym} 340 180 0 0 {name=l38 lab=tail}
+C {sky130_fd_pr/nfet_01v8.sym} 740 50 0 1 {name=Minn L=0.6 W=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {ipin.sym} 800 50 0 1 {name=p2 lab=inn}
+C {lab_pin.sym} 720 50 0 0 {name=l19 lab=vss}
+T {1.8 um2 for 7 mV
+offset sigma} 710 220 0 0 0.2 0.2 {}
+N 760 50 800 50 {lab=inn}
+N 720 80 720 180 {lab=tail}
+C {sky130_fd_pr/nfet_01v8.sym} 980 50 0 1 {name=Mrefp L=0.6 W=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {ipin.sym} 1040 50 0 1 {name=p3 lab=refp}
+C {lab_pin.sym} 960 50 0 0 {name=l20 lab=vss}
+T {same as input pair,
+unity threshold gain} 920 220 0 0 0.2 0.2 {}
+N 1000 50 1040 50 {lab=refp}
+N 960 20 960 -100 {lab=db}
+N 960 80 960 180 {lab=tail}
+C {sky130_fd_pr/nfet_01v8.sym} 220 50 0 0 {name=Mrefn L=0.6 W=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {ipin.sym} 160 50 0 0 {name=p4 lab=refn}
+C {ipin.sym} 500 300 0 0 {name=p5 lab=clk}
+C {lab_pin.sym} 240 50 0 1 {name=l9 lab=vss}
+T {same as input pair,
+unity threshold gain} 150 220 0 0 0.2 0.2 {}
+N 160 50 200 50 {lab=refn}
+N 240 20 240 -100 {lab=da}
+N 240 80 240 180 {lab=tail}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -250 0 1 {name=Mna L=0.3 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 -250 0 0 {name=l7 lab=vss}
+T {L 0.3 halves mismatch
+of L 0.15} 330 -220 0 0 0.2 0.2 {}
+N 480 -220 480 20 {lab=da}
+N 520 -480 520 -250 {lab=xb}
+N 680 -480 680 -250 {lab=xa}
+N 480 -380 680 -380 {lab=xa}
+N 520 -330 720 -330 {lab=xb}
+N -40 -100 480 -100 {lab=da}
+C {lab_wire.sym} 160 -100 0 0 {name=l36 lab=da}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -250 0 0 {name=Mnb L=0.3 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -250 0 1 {name=l18 lab=vss}
+T {L 0.3 halves mismatch
+of L 0.15} 760 -220 0 0 0.2 0.2 {}
+N 720 -220 720 20 {lab=db}
+N 720 -100 1240 -100 {lab=db}
+C {lab_wire.sym} 1040 -100 0 0 {name=l37 lab=db}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -480 0 1 {name=Mpa L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 -480 0 0 {name=l6 lab=vdd}
+T {restores high side,
+little offset weight} 330 -560 0 0 0.2 0.2 {}
+N 480 -600 480 -510 {lab=vdd}
+N 480 -450 480 -280 {lab=xa}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -480 0 0 {name=Mpb L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -480 0 1 {name=l17 lab=vdd}
+T {restores high side,
+little offset weight} 760 -560 0 0 0.2 0.2 {}
+N 720 -600 720 -510 {lab=vdd}
+N 720 -450 720 -280 {lab=xb}
+C {sky130_fd_pr/pfet_01v8.sym} 260 -480 0 0 {name=Mrxa L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 240 -480 0 0 {name=l3 lab=clk}
+C {lab_pin.sym} 280 -480 0 1 {name=l4 lab=vdd}
+T {minimum, resets
+within 1 ns at ss} 290 -440 0 0 0.2 0.2 {}
+N 280 -600 280 -510 {lab=vdd}
+N 280 -450 280 -400 {lab=xa}
+N 280 -400 480 -400 {lab=xa}
+C {lab_pin.sym} 280 -400 0 0 {name=l5 lab=xa}
+C {sky130_fd_pr/pfet_01v8.sym} 940 -480 0 1 {name=Mrxb L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 -480 0 1 {name=l14 lab=clk}
+C {lab_pin.sym} 920 -480 0 0 {name=l15 lab=vdd}
+T {minimum, resets
+within 1 ns at ss} 820 -440 0 0 0.2 0.2 {}
+N 920 -600 920 -510 {lab=vdd}
+N 920 -450 920 -400 {lab=xb}
+N 920 -400 720 -400 {lab=xb}
+C {lab_pin.sym} 920 -400 0 1 {name=l16 lab=xb}
+C {sky130_fd_pr/pfet_01v8.sym} 60 -480 0 0 {name=Mrda L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 40 -480 0 0 {name=l1 lab=clk}
+C {lab_pin.sym} 80 -480 0 1 {name=l2 lab=vdd}
+T {minimum, resets
+within 1 ns at ss} 90 -440 0 0 0.2 0.2 {}
+N 80 -600 80 -510 {lab=vdd}
+N 80 -450 80 -100 {lab=da}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 -480 0 1 {name=Mrdb L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 -480 0 1 {name=l12 lab=clk}
+C {lab_pin.sym} 1120 -480 0 0 {name=l13 lab=vdd}
+T {minimum, resets
+within 1 ns at ss} 1020 -440 0 0 0.2 0.2 {}
+N 1120 -600 1120 -510 {lab=vdd}
+N 1120 -450 1120 -100 {lab=db}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 -480 0 0 {name=Mlpa L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 -480 0 0 {name=l22 lab=xa}
+C {lab_pin.sym} 1500 -480 0 1 {name=l23 lab=vdd}
+T {minimum load on
+the decision node} 1340 -560 0 0 0.2 0.2 {}
+N 1500 -600 1500 -510 {lab=vdd}
+N 1500 -450 1500 -400 {lab=sq}
+N 1500 -400 1620 -400 {lab=sq}
+N 1460 -480 1460 -100 {lab=xa}
+N 1460 -100 1580 -100 {lab=xa}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -480 0 0 {name=Mlpqa L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -480 0 1 {name=l24 lab=vdd}
+T {minimum, latch
+holds only} 1640 -560 0 0 0.2 0.2 {}
+N 1620 -600 1620 -510 {lab=vdd}
+N 1620 -450 1620 -280 {lab=sq}
+N 1580 -480 1580 -250 {lab=sqb}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=Mlna L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -100 0 1 {name=l26 lab=vss}
+T {set input at the rail,
+no state-dependent load} 1500 -40 0 0 0.2 0.2 {}
+N 1620 -70 1620 450 {lab=vss}
+N 1620 -340 2020 -340 {lab=sq}
+C {lab_wire.sym} 1820 -340 0 0 {name=l39 lab=sq}
+N 1580 -370 1980 -370 {lab=sqb}
+C {lab_wire.sym} 1820 -370 0 0 {name=l40 lab=sqb}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -250 0 0 {name=Mlnqa L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -250 0 1 {name=l25 lab=vss}
+T {minimum, latch
+holds only} 1640 -212 0 0 0.2 0.2 {}
+N 1620 -220 1620 -130 {lab=na}
+C {lab_wire.sym} 1620 -170 3 0 {name=l41 lab=na}
+C {sky130_fd_pr/pfet_01v8.sym} 2120 -480 0 1 {name=Mlpb L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2140 -480 0 1 {name=l27 lab=xb}
+C {lab_pin.sym} 2100 -480 0 0 {name=l28 lab=vdd}
+T {minimum load on
+the decision node} 2080 -560 0 0 0.2 0.2 {}
+N 2100 -600 2100 -510 {lab=vdd}
+N 2100 -450 2100 -400 {lab=sqb}
+N 2100 -400 1980 -400 {lab=sqb}
+N 2140 -480 2140 -100 {lab=xb}
+N 2140 -100 2020 -100 {lab=xb}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -480 0 1 {name=Mlpqb L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1980 -480 0 0 {name=l29 lab=vdd}
+T {minimum, latch
+holds only} 1860 -560 0 0 0.2 0.2 {}
+N 1980 -600 1980 -510 {lab=vdd}
+N 1980 -450 1980 -280 {lab=sqb}
+N 2020 -480 2020 -250 {lab=sq}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -100 0 1 {name=Mlnb L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1980 -100 0 0 {name=l31 lab=vss}
+T {set input at the rail,
+no state-dependent load} 1880 -40 0 0 0.2 0.2 {}
+N 1980 -70 1980 450 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -250 0 1 {name=Mlnqb L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1980 -250 0 0 {name=l30 lab=vss}
+T {minimum, latch
+holds only} 1860 -212 0 0 0.2 0.2 {}
+N 1980 -220 1980 -130 {lab=nb}
+C {lab_wire.sym} 1980 -170 3 0 {name=l42 lab=nb}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -480 0 0 {name=Mqp L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 -480 0 1 {name=l32 lab=vdd}
+N 2320 -600 2320 -510 {lab=vdd}
+N 2320 -450 2320 -280 {lab=q}
+N 2280 -480 2280 -250 {lab=sqb}
+N 1980 -310 2280 -310 {lab=sqb}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -250 0 0 {name=Mqn L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 -250 0 1 {name=l33 lab=vss}
+T {both inverters drive one
+logic input and wire} 2300 -160 0 0 0.2 0.2 {}
+N 2320 -220 2320 450 {lab=vss}
+N 2320 -420 2380 -420 {lab=q}
+C {opin.sym} 2380 -420 0 0 {name=p6 lab=q}
+C {sky130_fd_pr/pfet_01v8.sym} 2580 -480 0 0 {name=Mqbp L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2600 -480 0 1 {name=l34 lab=vdd}
+N 2600 -600 2600 -510 {lab=vdd}
+N 2600 -450 2600 -280 {lab=qb}
+N 2560 -480 2560 -250 {lab=sq}
+N 2020 -340 2560 -340 {lab=sq}
+C {sky130_fd_pr/nfet_01v8.sym} 2580 -250 0 0 {name=Mqbn L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2600 -250 0 1 {name=l35 lab=vss}
+N 2600 -220 2600 450 {lab=vss}
+N 2600 -420 2660 -420 {lab=qb}
+C {opin.sym} 2660 -420 0 0 {name=p7 lab=qb}
+C {sky130_fd_pr/nfet_01v8.sym} -20 50 0 0 {name=Mcapa L=0.5 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 0 50 0 1 {name=l8 lab=vss}
+T {6 fF to the falling tail
+cancels the pair's
+drain charge} -90 220 0 0 0.2 0.2 {}
+N -40 50 -40 -100 {lab=da}
+N 0 20 60 20 {lab=tail}
+N 60 20 60 180 {lab=tail}
+N 0 80 0 180 {lab=tail}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 50 0 1 {name=Mcapb L=0.5 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1200 50 0 0 {name=l21 lab=vss}
+T {matches Mcapa} 1160 220 0 0 0.2 0.2 {}
+N 1240 50 1240 -100 {lab=db}
+N 1200 20 1140 20 {lab=tail}
+N 1140 20 1140 180 {lab=tail}
+N 1200 80 1200 180 {lab=tail}
+C {iopin.sym} -100 -600 0 1 {name=p8 lab=vdd}
+C {iopin.sym} -100 450 0 1 {name=p9 lab=vss}
