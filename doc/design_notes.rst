@@ -1714,20 +1714,20 @@ the same, second inverter at L = 0.3 µm                0.22        0.83 ns     
 1.5/0.5 µm gate from each drain to the tail (adopted)  0.036       0.563 ns    cmp-n3
 =====================================================  ==========  ==========  ========
 
-Still open, and present before the change: the high one of ``xa`` and
-``xb`` rises 0.19 V (tt) and 0.22 V (ff) above vdd while the low one is
-precharged at the reset edge, which puts 1.99 V (tt) and 2.11 V (ff) on the
-gates of ``Mlna`` and ``Mlnb`` and across ``Mrxa``, ``Mrxb``, ``Mlpa`` and
-``Mlpb``. The SR latch's ``na`` and ``nb`` are left 0.15 V (tt) to 0.19 V
-(ff) below vss when their input device turns off, so ``Mlnqa`` and ``Mlnqb``
-hold a VDS of 1.945 V (tt, just inside the range) and 2.08 V (ff), and
-``sq`` and ``sqb`` reach vdd + 0.08 V at ff. At ss, ss_cold and ff_hot every device of rx_cmp stays
-within 1.95 V and 0.3 V. An equaliser PMOS between ``xa`` and ``xb``, with
-the ``xa`` and ``xb`` precharge released through two inverters (design run
-cmp-p1), kept both nodes within 0.04 V of vdd at both edges. It was not
-adopted, because it left the latch nodes as they were, pulled the low node
-0.1 V below vss at the reset edge, and its inverters' outputs overshot by up
-to 0.1 V at ff.
+Three excursions remain open, and all were present before the change. The
+high one of ``xa`` and ``xb`` rises 0.19 V (tt) and 0.22 V (ff) above vdd
+while the low one is precharged at the reset edge, which puts 1.99 V (tt)
+and 2.11 V (ff) on the gates of ``Mlna`` and ``Mlnb`` and across ``Mrxa``,
+``Mrxb``, ``Mlpa`` and ``Mlpb``. The SR latch's ``na`` and ``nb`` are left
+0.15 V (tt) to 0.19 V (ff) below vss when their input device turns off, so
+``Mlnqa`` and ``Mlnqb`` hold a VDS of 1.945 V (tt, just inside the range)
+and 2.08 V (ff). The latch outputs ``sq`` and ``sqb`` reach vdd + 0.08 V at
+ff. At ss, ss_cold and ff_hot every device of rx_cmp stays within 1.95 V and
+0.3 V. An equaliser PMOS between ``xa`` and ``xb``, with the ``xa`` and
+``xb`` precharge released through two inverters (design run cmp-p1), kept
+both nodes within 0.04 V of vdd at both edges. It was not adopted, because
+it left the latch nodes as they were, pulled the low node 0.1 V below vss at
+the reset edge, and its inverters' outputs overshot by up to 0.1 V at ff.
 
 6 Logic
 =======
