@@ -1651,8 +1651,9 @@ The cure is a MOS capacitor from each drain node to the tail (``Mcapa``,
 ``Mcapb``, nfet_01v8 1.5/0.5 µm, about 6 fF). As the tail falls it pulls
 charge out of ``da`` and ``db`` in step with the charge that the pairs draw
 in. Both scale with the tail's swing, so the balance held at every edge rate
-and corner tried. The two capacitors are matched, one on each half, and the input
-and reference pairs, the latch and the precharge devices keep their sizes.
+and corner tried. The two capacitors are matched, one on each half, and the
+input and reference pairs, the latch and the precharge devices keep their
+sizes.
 
 The figures below were read on a copy of the ``cmp_decide`` deck that writes
 every node (schematic, design runs full-old and full-new). Each MOSFET's
@@ -1690,10 +1691,10 @@ in another order the 30 samples read 6.98 mV (design run off-n3s), a new
 draw and not a better comparator. In the term bench at tt (design runs
 term-n3 and term-old) every figure held, and 4 of the 30 mismatch samples
 calibrate one code higher (about 1.3 Ω lower), within the same span of 99.45
-to 103.12 Ω. The 1 mV decision at ss now takes
-0.862 ns, beyond the 0.8 ns of the rx_cmp row in the lane architecture
-(section 3, Analog blocks). A 5 or 6 µm tail brought it to 0.845 and
-0.835 ns (design runs cmp-t5 and cmp-t6) and was not adopted.
+to 103.12 Ω. The 1 mV decision at ss now takes 0.862 ns, beyond the 0.8 ns
+of the rx_cmp row in the lane architecture (section 3, Analog blocks). A 5
+or 6 µm tail brought it to 0.845 and 0.835 ns (design runs cmp-t5 and
+cmp-t6) and was not adopted.
 
 Other cures were tried on the schematic at tt. The table gives the drain's
 peak rise above vdd on the two comparators clocked every cycle.
