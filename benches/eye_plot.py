@@ -35,7 +35,8 @@ def lane_waveform(path):
 
 
 def lane_segments(run):
-    """lane waveform, first symbol and kept symbols of each lane segment"""
+    """lane waveform, first symbol and the symbols each lane segment gives the
+    joined samples"""
     path = os.path.join(run, "segments.csv")
     with open(path) as handle:
         lines = handle.read().split()
@@ -60,7 +61,7 @@ def main(run, out, label):
     sent = prbs.prbs7(index[-1] + 2 + link.launched_ahead((delay_ns + 1.0) * 1e-9))
 
     # transistor traces folded on the sampling instant, two UI wide, each
-    # symbol from the lane segment that kept it
+    # symbol from the lane segment whose sample the joined sequence takes
     segments = lane_segments(run)
     figure, (left, right) = plt.subplots(1, 2, figsize=(7.0, 3.2), dpi=100)
     for n in compared:

@@ -43,6 +43,7 @@ set tx_start_ns 2.0
 set skip        16       ;# symbols before the compared ones (equaliser fill, start-up)
 set compared    144      ;# at least 127 compared bits, whole words of the logic
 set segments    2        ;# lane transients run at once, each on its share of the bits
+set overlap     6        ;# symbols after a segment's compared ones that it keeps for seam_mv
 set tail        12       ;# symbols sent after the last compared one
 set step_ns     0.010    ;# linearised grid of the lane waveforms
 
@@ -237,7 +238,6 @@ set per [expr {$compared / $segments}]
 if {$per * $segments != $compared || $per % 4} {
     fail "$compared compared bits do not split into $segments segments of whole clock cycles"
 }
-set stop_ns [expr {$tx_start_ns + $delay_ns + ($skip + $per + 1) * $ui_ns + 4.5}]
 set window_from [expr {$tx_start_ns + $delay_ns + $skip * $ui_ns}]
 set window_to   [expr {$window_from + $per * $ui_ns}]
 
@@ -256,11 +256,21 @@ for {set k 0} {$k < 4} {incr k} {
 }
 lappend probes v(xlane.ctlp) v(xlane.ctln)
 
+# A segment runs 4.5 ns past the sampling instant of its last kept symbol,
+# whose latches are read within 3.5 ns of that instant.
+proc segment_stop_ns {segment} {
+    global segments skip per overlap tx_start_ns delay_ns ui_ns
+    lassign [segment_symbols $segment $segments $skip $per $overlap] from to
+    return [expr {$tx_start_ns + $delay_ns + $to * $ui_ns + 4.5}]
+}
+
 # one deck a segment, its PRBS7 from symbol FIRST of the whole pattern
-proc lane_deck {first} {
-    global bits skip per tail tx_start_ns ui_ns phase term_code therm probes step_ns stop_ns window_from window_to
+proc lane_deck {segment} {
+    global bits skip per tail tx_start_ns ui_ns phase term_code therm probes step_ns window_from window_to
+    set first [expr {$segment * $per}]
+    set stop_ns [segment_stop_ns $segment]
     set sent [lrange $bits $first [expr {$first + $skip + $per + $tail - 1}]]
-    lassign [tx_pwl $sent $tx_start_ns $ui_ns 0.060 1.2 0.4 [expr {$first > 0}]] pwl_p pwl_n
+    lassign [tx_pwl $sent $tx_start_ns $ui_ns 0.060 1.2 0.4 1] pwl_p pwl_n
 
     set body "bazora lane, PRBS7 through pads and channel\n"
     append body "\n* supply, bias and controls\n"
@@ -308,26 +318,22 @@ proc lane_deck {first} {
     return $body
 }
 
-# The segments run at once. Each sends the symbols of the one before it as its
-# own settling symbols, so that the samples join into one sequence; a segment
-# keeps the samples of its own compared symbols (the first one its settling
-# symbols too, the last one the symbol after). A later segment's line rests
-# at the common mode before its first symbol, because the channel's slow tail
-# after a balanced history sits near zero; resting at its first bit's level
-# put its held samples 16 to 31 mV off those of one whole run at tt
-# (design note 5.20).
+# The segments run at once. Each sends the last symbols of the one before it
+# as its own settling symbols, and every line, the model's too, rests at the
+# common mode before its first symbol. A segment whose line rested at its
+# first bit's level held its samples 16 to 31 mV off one whole run at tt,
+# because the channel's slow tail carried that level (design note 5.20).
 set lane_includes [list [file join $channel channel.spice] [file join $root spice bazora_lane.spice]]
 set runs {}
 for {set segment 0} {$segment < $segments} {incr segment} {
-    lappend runs [start_deck lane_$segment [lane_deck [expr {$segment * $per}]] $lane_includes]
+    lappend runs [start_deck lane_$segment [lane_deck $segment] $lane_includes]
 }
 # ------------------------------------------------------------------------------
 # Codes and held voltages at each sampling instant
 # ------------------------------------------------------------------------------
 set charge 0.0
 set lane_seconds 0.0
-set found {}
-set listing "segment,first,from,to\n"
+set kept {}
 for {set segment 0} {$segment < $segments} {incr segment} {
     set output [finish_ngspice [lindex $runs $segment]]
     set charge [expr {$charge + [figure $output charge]}]
@@ -341,10 +347,10 @@ for {set segment 0} {$segment < $segments} {incr segment} {
     # Sub-ADC k holds at phase + k + 2 + 4m + clock_to_hold, decides 1 ns
     # later, and its latches are read 2.5 ns after that.
     set first [expr {$segment * $per}]
-    lassign [segment_symbols $segment $segments $skip $per] from to
-    append listing "lane_$segment,$first,[expr {$first + $from}],[expr {$first + $to}]\n"
+    lassign [segment_symbols $segment $segments $skip $per $overlap] from to
     lassign [read_table [file join $work lane_$segment lane.txt] [expr {1 + [llength $probes]}]] names rows
-    check_run_end $rows [expr {$stop_ns * 1e-9}] [expr {$step_ns * 1e-9}]
+    check_run_end $rows [expr {[segment_stop_ns $segment] * 1e-9}] [expr {$step_ns * 1e-9}]
+    set found {}
     for {set m -2} {4 * $m < $skip + $per + $tail + 8} {incr m} {
         for {set k 0} {$k < 4} {incr k} {
             set edge_ns [expr {$phase + $k + 2.0 + 4.0 * $m}]
@@ -361,16 +367,34 @@ for {set segment 0} {$segment < $segments} {incr segment} {
             lappend found [list [expr {$first + $n}] [thermometer_code $levels $vdd] [format %.3f $held]]
         }
     }
+    set path [file join $work lane_$segment samples.csv]
+    write_samples $path [lsort -integer -index 0 $found]
+    lappend kept [read_samples $path]
 }
-spit [file join $work segments.csv] $listing
 set energy [energy_pj_bit $charge $vdd $compared]
 
-set ordered [lsort -integer -index 0 $found]
-set samples "n,code,held_mv\n"
-foreach row $ordered {
-    append samples [join $row ,]\n
+# ------------------------------------------------------------------------------
+# One sequence of samples, and the seams between the segments
+# ------------------------------------------------------------------------------
+# A symbol that two segments keep takes the later segment's sample, so that
+# each segment gives its own compared symbols and seam_mv measures the
+# samples in use just after the join.
+set joined [join_segments $kept]
+set ordered [dict get $joined rows]
+write_samples [file join $work samples.csv] $ordered
+set listing "segment,first,from,to\n"
+set segment 0
+foreach range [dict get $joined ranges] {
+    append listing "lane_$segment,[expr {$segment * $per}],[join $range ,]\n"
+    incr segment
 }
-spit [file join $work samples.csv] $samples
+spit [file join $work segments.csv] $listing
+
+set seam [seam_error $kept]
+puts [format "seam_mv = %.2f" [dict get $seam seam_mv]]
+puts [format "seam_step_mv = %.2f" [dict get $seam step_mv]]
+puts "seam_codes = [dict get $seam codes]"
+puts "seam_symbols = [dict get $seam symbols]"
 
 # ------------------------------------------------------------------------------
 # ADC thresholds in situ, from the held voltages and their codes

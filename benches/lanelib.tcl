@@ -138,15 +138,21 @@ proc symbol_at {hold tx_start delay ui} {
 
 # Symbols, counted from its own first, whose samples segment SEGMENT of
 # SEGMENTS keeps, when each sends SKIP settling symbols before its PER compared
-# ones. The first keeps its settling symbols as well and the last the symbol
-# after its compared ones, so that the segments join into the samples of one
-# run.
-proc segment_symbols {segment segments skip per} {
-    if {$segments < 1 || $segment < 0 || $segment >= $segments || $skip < 0 || $per < 1} {
-        fail "no segment $segment of $segments with $skip settling and $per compared symbols"
+# ones. The first keeps its settling symbols as well, every segment but the
+# last the OVERLAP symbols after its compared ones, which the next segment
+# compares, and the last the symbol after its compared ones.
+proc segment_symbols {segment segments skip per overlap} {
+    foreach value [list $segment $segments $skip $per $overlap] {
+        if {![string is integer -strict $value]} {
+            fail "segment_symbols takes whole numbers, not '$value'"
+        }
+    }
+    if {$segments < 1 || $segment < 0 || $segment >= $segments || $skip < 0 || $per < 1
+            || $overlap < 0 || $overlap > $per} {
+        fail "no segment $segment of $segments with $skip settling, $per compared and $overlap overlap symbols"
     }
     set from [expr {$segment == 0 ? 0 : $skip}]
-    set to   [expr {$segment == $segments - 1 ? $skip + $per : $skip + $per - 1}]
+    set to   [expr {$segment == $segments - 1 ? $skip + $per : $skip + $per - 1 + $overlap}]
     return [list $from $to]
 }
 
@@ -179,6 +185,143 @@ proc read_samples {path} {
         lappend rows [split [string trim $line] ,]
     }
     return $rows
+}
+
+# n, code and held_mv of a sample row, or a failure that names the row
+proc sample_row {row} {
+    if {[llength $row] != 3} {
+        fail "sample row '$row' does not hold n, code and held_mv"
+    }
+    lassign $row n code held
+    if {![string is integer -strict $n] || ![string is integer -strict $code] || ![is_number $held]} {
+        fail "sample row '$row' is not numeric"
+    }
+    if {$code < 0 || $code > 7} {
+        fail "sample row '$row' has a code outside 0 to 7"
+    }
+    return [list $n $code $held]
+}
+
+# Sample rows of one segment as a dict from n to {code held_mv}
+proc segment_table {rows what} {
+    if {![llength $rows]} {
+        fail "$what kept no sample"
+    }
+    set table [dict create]
+    foreach row $rows {
+        lassign [sample_row $row] n code held
+        if {[dict exists $table $n]} {
+            fail "$what holds symbol $n twice"
+        }
+        dict set table $n [list $code $held]
+    }
+    return $table
+}
+
+# ------------------------------------------------------------------------------
+# Segments of the lane transient
+# ------------------------------------------------------------------------------
+set seam_symbols 6    ;# fewest symbols that neighbouring segments both keep
+
+# Joins the sample rows of the segments, earliest first, into one sequence,
+# each symbol from the latest segment that keeps it. Returns a dict of the
+# joined rows and, for each segment, the range {from to} it gives them.
+proc join_segments {segments} {
+    if {![llength $segments]} {
+        fail "no lane segment to join"
+    }
+    set tables {}
+    set starts {}
+    foreach rows $segments {
+        set table [segment_table $rows "lane segment [llength $tables]"]
+        set ns [lsort -integer [dict keys $table]]
+        if {[llength $starts] && [lindex $ns 0] <= [lindex $starts end]} {
+            fail "lane segment [llength $tables] starts at symbol [lindex $ns 0], not after the one before it"
+        }
+        lappend tables $table
+        lappend starts [lindex $ns 0]
+    }
+
+    set joined {}
+    set ranges {}
+    set last [llength $tables]
+    incr last -1
+    for {set segment 0} {$segment <= $last} {incr segment} {
+        set table [lindex $tables $segment]
+        set from [lindex $starts $segment]
+        if {$segment < $last} {
+            set to [expr {[lindex $starts [expr {$segment + 1}]] - 1}]
+        } else {
+            set to [tcl::mathfunc::max {*}[dict keys $table]]
+        }
+        for {set n $from} {$n <= $to} {incr n} {
+            if {![dict exists $table $n]} {
+                fail "no lane segment keeps symbol $n"
+            }
+            lappend joined [list $n {*}[dict get $table $n]]
+        }
+        lappend ranges [list $from $to]
+    }
+    return [dict create rows $joined ranges $ranges]
+}
+
+# RMS difference (mV) of the held differential voltages that neighbouring
+# segments give the symbols both keep, at the worst seam. Also returns that
+# seam's mean step (later less earlier segment), its count of codes that
+# differ, its symbols and the earlier segment's index.
+proc seam_error {segments} {
+    global seam_symbols
+    if {[llength $segments] < 2} {
+        fail "[llength $segments] lane segment, no seam to measure"
+    }
+    set tables {}
+    foreach rows $segments {
+        lappend tables [segment_table $rows "lane segment [llength $tables]"]
+    }
+
+    set worst {}
+    for {set segment 0} {$segment < [llength $tables] - 1} {incr segment} {
+        set earlier [lindex $tables $segment]
+        set later [lindex $tables [expr {$segment + 1}]]
+        set shared {}
+        foreach n [lsort -integer [dict keys $earlier]] {
+            if {[dict exists $later $n]} {
+                lappend shared $n
+            }
+        }
+        if {[llength $shared] < $seam_symbols} {
+            fail "lane segments $segment and [expr {$segment + 1}] share [llength $shared] symbols, fewer than $seam_symbols"
+        }
+
+        set squares 0.0
+        set sum 0.0
+        set codes 0
+        foreach n $shared {
+            lassign [dict get $earlier $n] code_before held_before
+            lassign [dict get $later $n] code_after held_after
+            set difference [expr {$held_after - $held_before}]
+            set squares [expr {$squares + $difference * $difference}]
+            set sum [expr {$sum + $difference}]
+            if {$code_after != $code_before} {
+                incr codes
+            }
+        }
+        set count [llength $shared]
+        set rms [expr {sqrt($squares / $count)}]
+        if {![llength $worst] || $rms > [dict get $worst seam_mv]} {
+            set worst [dict create seam_mv $rms step_mv [expr {$sum / $count}] codes $codes \
+                symbols $count segment $segment]
+        }
+    }
+    return $worst
+}
+
+proc write_samples {path rows} {
+    set text "n,code,held_mv\n"
+    foreach row $rows {
+        append text [join $row ,]\n
+    }
+    spit $path $text
 }
 
 # Worst distance (mV) by which a held voltage lies past a threshold

@@ -1204,6 +1204,28 @@ bypass would halve the remaining cost but stops at ss with a too-small time
 step at a pad diode, so it is not used. The remaining cost is 6 to 8 Newton
 iterations a time point once the clocks run.
 
+The check was repeated at ss and ff on the lane with boosted track-and-holds
+(design runs ``seam-tol-ss`` and ``seam-tol-ff``). The first segment's deck
+of design runs ``seam-ss`` and ``seam-ff`` (note 5.20) was stopped at 45 ns,
+which covers the samples of symbols 0 to 32, and ngspice ran it directly
+with one thread and the sign-off start-up file, once as CI runs it and once
+at reltol 1e-4 with a 5 ps maximum step. Stopped at 45 ns, the deck as CI
+runs it gave exactly the samples of the whole segment. The differences of
+the tight run are listed below (schematic, 33 samples a corner).
+
+======  ===============  ===========  ============  =====================
+corner  worst held       held RMS     codes that    CPU (s), as in CI
+        difference (mV)  (mV)         differ        and tight
+======  ===============  ===========  ============  =====================
+ss      2.12             0.86         0             129.7, 347.6
+ff      0.49             0.20         0             258.5, 452.4
+======  ===============  ===========  ============  =====================
+
+At ss seven samples of sub-ADCs 1 and 3 moved by 1.6 to 2.1 mV and the
+other 26 by less than 0.5 mV. The cause was not traced. This is more than
+the 0.9 mV of the first lane and about the size of ``seam_mv``, but it is
+far below the 75 mV LSB and changed no code.
+
 5.6 Block decks repeated in every bench
 ---------------------------------------
 With the benches of run ``lane-ci2`` the ``lane`` and ``model`` benches
@@ -1593,27 +1615,77 @@ reference pairs grow, which is where 6.0 of the 7.5 mV lie.
 The ff lane bench took 1634 s in run ``lane-ci15``, 1157 s of it in the
 transient, and set CI's wall time while the other benches had finished by
 480 s. The lane transient now runs as two segments at once, each one
-ngspice thread in its own folder. The first sends symbols 0 to 99 and keeps
-the samples of symbols 0 to 87, and the second sends symbols 72 to 171 and
-keeps 88 to 160, so the samples join into the same 161 codes as one run and
-the logic and the model judge them as before. Each segment takes about 59 %
-of one run's Newton iterations (31.0k against 52.9k at tt, design run
-lane-seg-2).
+ngspice thread in its own folder. The first sends symbols 0 to 99 and the
+second symbols 72 to 171, so the second's 16 settling symbols are the last
+compared symbols of the first. The first keeps the samples of symbols 0 to
+93 and the second those of 88 to 160. The joined sequence takes symbols 0
+to 87 from the first segment and 88 to 160 from the second, 161 codes as
+from one run, and the logic and the model judge it as before. Each segment
+takes about 59 % of one run's Newton iterations (31.0k against 52.9k at tt,
+design run lane-seg-2).
 
-The first segment's samples equal those of one whole run. When the second
-segment's line rested at its first bit's level before it started, its held
-samples lay 16 to 31 mV above those of the whole run (design run
-lane-seg-1, tt), because the channel's slow tail then carried the full
-level for the whole time before. Resting at the common mode, which a
-balanced history leaves, the model puts the tail's error at 0.97 mV RMS.
-The transistors still differ from the whole run by 8 to 12 mV (design run
-lane-seg-2), but against the model the second segment's mean error is
-0.1 mV, where the whole run's second half reads −8.2 mV and both first
-halves −4.0 mV, so the whole run drifts by about 4 mV over its second half
-from nodes that settle over hundreds of nanoseconds. That drift was not
-traced. At tt the sample error is 5.66 mV against 8.2 mV, the eye agreement
-2.9 % against 0.8 %, 5 of the 73 codes of the second half differ, and
-neither counts a bit error.
+Every segment's line rests at the common mode before its first symbol, and
+the model's line rests there before symbol 0. The line's round-trip echo
+leaves a slow tail beyond the 16 settling symbols (19.4 mV of a 257.9 mV
+main cursor at tt in the model), so the first samples of a segment carry
+the level at which its line rested. With the second segment resting at its
+first bit's level, its held samples lay 16 to 31 mV above those of one
+whole run (design run lane-seg-1, tt). With the second segment at the
+common mode but the first one and the model still at the first bit's
+level, the second segment's held samples lay 5.2 to 11.5 mV above one whole
+run at tt and 5 of its 73 codes differed. Over symbols 88 to 93, which the
+first segment also held before it stopped, the two segments differed by
+10.6, 9.3 and 11.7 mV at tt, ss and ff in run ``lane-ci18`` (design review,
+finding Y5).
+
+The first segment now runs until 4.5 ns past the sampling instant of symbol
+93, 4 ns longer than before, so both segments hold and decide symbols 88 to
+93. The second stops 4.5 ns past symbol 160, 1 ns earlier than before. A
+symbol that both keep takes the second segment's sample, so each segment
+gives its own compared symbols and the overlap measures the samples in use
+just after the join. The bench prints ``seam_mv``, the RMS difference of the
+differential held voltages that the two segments give these six symbols,
+together with its mean step (``seam_step_mv``, second less first) and the
+number of codes that differ (``seam_codes``). A project row holds
+``seam_mv`` to 3 mV at every corner, and the bench fails when two segments
+share fewer than six symbols. The step that remains agrees in sign and
+size with the echo tail of the symbols sent before the second segment's
+first, which that segment never sees. Over random bits the model's cursors
+from 17 to 86 UI give that tail 2.50, 2.41 and 2.55 mV RMS at tt, ss and
+ff. On the bits sent, with its line at the common mode before symbol 72,
+the model's samples lie +2.26, +2.14 and +2.30 mV above its whole run on
+average over symbols 88 to 93, and 0.97, 0.94 and 0.98 mV RMS from it over
+symbols 88 to 160, because the tail fades as the segment goes on.
+
+The lane bench with both rests at the common mode gave the figures listed
+below (design runs ``seam-tt``, ``seam-ss`` and ``seam-ff``, ``signoff sim``
+of the ``lane`` bench on the schematic netlists, 144 compared bits a
+corner), with those of run ``lane-ci18`` in parentheses.
+
+=========================================  =============  =============  =============
+figure                                     tt             ss             ff
+=========================================  =============  =============  =============
+``seam_mv`` (mV)                           1.73           1.35           2.04
+mean step over the overlap (mV)            +1.40          +1.28          +2.02
+codes that differ over the overlap         0              0              0
+bit errors in 144                          0 (0)          0 (0)          0 (0)
+eye agreement (%)                          2.03 (2.9)     5.49 (5.5)     1.59 (2.9)
+held samples against the model (mV RMS)    4.46 (5.7)     9.35 (9.8)     8.44 (9.5)
+ADC thresholds in the lane (mV)            9.43 (9.43)    7.65 (7.65)    12.56 (12.56)
+transient iterations, first and second     32.3k, 30.7k   29.8k, 28.4k   59.1k, 55.9k
+transient time, first and second (s)       287.1, 272.2   304.9, 282.9   551.5, 520.9
+=========================================  =============  =============  =============
+
+The logic's taps and the model's timing margins are those of run
+``lane-ci18``. Against the model, the held samples of symbols 16 to 87
+average +1.20 and those of 88 to 159 +0.04 mV at tt, +1.50 and −0.02 mV
+at ss, and +1.01 and +0.35 mV at ff. The tt figures come from design run
+``seam-tt-2``, which repeated ``seam-tt`` with the same samples. The first
+segment's extra 4 ns cost it about 5 % more iterations than the second,
+which now sets the transient's wall time. The transient times are ngspice's analysis times of design runs made
+one bench at a time on a machine that other work shared, and can't be set
+against the 921.8, 886.0 and 1610.5 s of run ``lane-ci18``, where every
+bench ran together.
 
 The logic bench runs its eleven cases after training as children of the
 bench, four at a time, which took it from 101 to 44 s on a busy machine

@@ -243,9 +243,9 @@ def launched_ahead(delay_s):
 def samples(pulse, bits, delay_s, indices=None):
     """Held voltage (mV) of symbols `indices` sampled `delay_s` after their launch.
 
-    `bits[m]` is symbol m, and the line rests at the level of bit 0 before
-    symbol 0. Symbols launched before the instant count too, so `bits` must
-    reach that far beyond the last index.
+    `bits[m]` is symbol m, and the line rests at the common mode before
+    symbol 0, as the lane bench's transmitter holds it. Symbols launched before the
+    instant count too, so `bits` must reach that far beyond the last index.
     """
     levels = 2.0 * np.asarray(bits, dtype=float) - 1.0
     first = -launched_ahead(delay_s)
@@ -258,8 +258,8 @@ def samples(pulse, bits, delay_s, indices=None):
                          "launched before the last instant")
     cursors = pulse.at(delay_s + np.arange(first, last + 1) * UI_S)
 
-    # symbols before 0 all sit at -1
-    padded = np.concatenate((-np.ones(last), levels))
+    # line at the common mode before symbol 0
+    padded = np.concatenate((np.zeros(last), levels))
     held = np.convolve(padded, cursors)[last - first:last - first + len(levels)]
     return held[indices]
 

@@ -69,6 +69,11 @@ def test_tx_pwl_from_rest_at_the_common_mode(tmp_path):
     assert n[:6] == ["0", "1.2000", "2.0000n", "1.2000", "2.0600n", "0.8000"]
     # then the fall of p at symbol 1
     assert p[6:10] == ["3.0000n", "1.6000", "3.0600n", "0.8000"]
+    # a first bit of 0 leaves the common mode the other way
+    done = value("tx_pwl {0 1} 2.0 1.0 0.06 1.2 0.4 1", tmp_path)
+    p, n = (side.strip("{}").split() for side in done.split("} {"))
+    assert p[:6] == ["0", "1.2000", "2.0000n", "1.2000", "2.0600n", "0.8000"]
+    assert n[:6] == ["0", "1.2000", "2.0000n", "1.2000", "2.0600n", "1.6000"]
 
 
 # tables and figures
@@ -238,23 +243,137 @@ def test_read_samples_reads_the_lane_file_and_refuses_others(tmp_path):
 
 
 # lane segments
-def segment_ranges(tmp_path, segments, skip, per):
+def segment_ranges(tmp_path, segments, skip, per, overlap):
     ranges = []
     for segment in range(segments):
-        low, high = value(f"segment_symbols {segment} {segments} {skip} {per}", tmp_path).split()
+        low, high = value(f"segment_symbols {segment} {segments} {skip} {per} {overlap}",
+                          tmp_path).split()
         ranges.append((segment * per + int(low), segment * per + int(high)))
     return ranges
 
 
 def test_one_segment_keeps_the_samples_of_a_whole_run(tmp_path):
-    assert segment_ranges(tmp_path, 1, 16, 144) == [(0, 160)]
+    assert segment_ranges(tmp_path, 1, 16, 144, 6) == [(0, 160)]
 
 
-def test_segments_join_without_a_gap_or_an_overlap(tmp_path):
-    assert segment_ranges(tmp_path, 2, 16, 72) == [(0, 87), (88, 160)]
-    assert segment_ranges(tmp_path, 3, 16, 48) == [(0, 63), (64, 111), (112, 160)]
+def test_segments_keep_the_overlap_after_their_compared_symbols(tmp_path):
+    assert segment_ranges(tmp_path, 2, 16, 72, 6) == [(0, 93), (88, 160)]
+    assert segment_ranges(tmp_path, 3, 16, 48, 6) == [(0, 69), (64, 117), (112, 160)]
+    assert segment_ranges(tmp_path, 2, 16, 72, 0) == [(0, 87), (88, 160)]
 
 
 def test_a_segment_outside_the_count_fails(tmp_path):
-    for arguments in ("2 2 16 72", "-1 2 16 72", "0 0 16 72", "0 2 16 0", "0 2 -1 72", "0 2 x 72"):
-        assert tcl(f"segment_symbols {arguments}", tmp_path).returncode != 0
+    for arguments in ("2 2 16 72 6", "-1 2 16 72 6", "0 0 16 72 6", "0 2 16 0 6", "0 2 -1 72 6",
+                      "0 2 x 72 6", "0 2 16 72 -1", "0 2 16 72 73", "0 2 16 72", "0 2 16 72 y"):
+        assert tcl(f"segment_symbols {arguments}", tmp_path).returncode != 0, arguments
+
+
+def rows(first, held, codes=None):
+    codes = codes or [4] * len(held)
+    return "{" + " ".join(f"{{{first + i} {c} {v}}}" for i, (c, v) in enumerate(zip(codes, held))) + "}"
+
+
+def seam(segments, tmp_path):
+    done = value(f"seam_error {{{' '.join(segments)}}}", tmp_path)
+    fields = done.split()
+    return {name: float(number) for name, number in zip(fields[0::2], fields[1::2])}
+
+
+def test_seam_known_answers(tmp_path):
+    earlier = [10.0, 20.0, 30.0, 40.0, 50.0, 60.0]
+    alternate = [v + d for v, d in zip(earlier, [3, -3, 3, -3, 3, -3])]
+    done = seam([rows(88, earlier), rows(88, alternate)], tmp_path)
+    assert done["seam_mv"] == pytest.approx(3.0)
+    assert done["step_mv"] == pytest.approx(0.0)
+    assert done["symbols"] == 6 and done["codes"] == 0 and done["segment"] == 0
+    # steps 1 to 6 mV, then twice as large
+    for scale in (1.0, 2.0):
+        later = [v + scale * d for v, d in zip(earlier, range(1, 7))]
+        done = seam([rows(88, earlier), rows(88, later)], tmp_path)
+        assert done["seam_mv"] == pytest.approx(scale * (91 / 6) ** 0.5)
+        assert done["step_mv"] == pytest.approx(scale * 3.5)
+
+
+def test_seam_step_is_the_later_segment_less_the_earlier(tmp_path):
+    low = [-100.0, 50.0, 0.0, 75.0, -20.0, 10.0]
+    high = [v + 2.0 for v in low]
+    done = seam([rows(88, low), rows(88, high)], tmp_path)
+    assert done["seam_mv"] == pytest.approx(2.0) and done["step_mv"] == pytest.approx(2.0)
+    done = seam([rows(88, high), rows(88, low)], tmp_path)
+    assert done["seam_mv"] == pytest.approx(2.0) and done["step_mv"] == pytest.approx(-2.0)
+    # equal samples, not their sum
+    assert seam([rows(88, low), rows(88, low)], tmp_path)["seam_mv"] == 0.0
+
+
+def test_seam_counts_only_the_shared_symbols_and_their_codes(tmp_path):
+    earlier = [0.0] * 10 + [5.0, 6.0, 7.0, 8.0, 9.0, 10.0]
+    later = [6.0, 7.0, 8.0, 9.0, 10.0, 11.0] + [500.0] * 10
+    done = seam([rows(78, earlier), rows(88, later, [4, 5, 4, 4, 3, 4] + [7] * 10)], tmp_path)
+    assert done["seam_mv"] == pytest.approx(1.0)
+    assert done["symbols"] == 6 and done["codes"] == 2
+
+
+def test_seam_takes_the_worst_in_either_order(tmp_path):
+    base = [10.0, -10.0, 20.0, -20.0, 30.0, -30.0]
+    for small, large in ((2.0, 5.0), (5.0, 2.0)):
+        # seam 0 steps by SMALL over 88 to 93, seam 1 by LARGE over 98 to 103
+        first = rows(82, [0.0] * 6 + base)
+        second = rows(88, [v + small for v in base] + [0.0] * 10)
+        third = rows(98, [large] * 6)
+        done = seam([first, second, third], tmp_path)
+        assert done["seam_mv"] == pytest.approx(max(small, large))
+        assert done["segment"] == (0 if small > large else 1)
+
+
+def test_an_overlap_shorter_than_six_symbols_fails(tmp_path):
+    five = tcl(f"seam_error {{{rows(88, [1.0] * 5)} {rows(88, [2.0] * 80)}}}", tmp_path)
+    assert five.returncode != 0 and "fewer than 6" in five.stderr
+    apart = tcl(f"seam_error {{{rows(0, [1.0] * 88)} {rows(88, [2.0] * 80)}}}", tmp_path)
+    assert apart.returncode != 0
+    assert tcl(f"seam_error {{{rows(88, [1.0] * 6)}}}", tmp_path).returncode != 0
+
+
+def test_seam_refuses_garbled_samples(tmp_path):
+    good = rows(88, [1.0] * 6)
+    for bad in ("{{88 4 1.0} {89 4 abc} {90 4 1} {91 4 1} {92 4 1} {93 4 1}}",
+                "{{88 4} {89 4 1} {90 4 1} {91 4 1} {92 4 1} {93 4 1}}",
+                "{{88 9 1.0} {89 4 1} {90 4 1} {91 4 1} {92 4 1} {93 4 1}}",
+                "{{88 4 1.0} {88 4 1} {90 4 1} {91 4 1} {92 4 1} {93 4 1}}",
+                "{}"):
+        assert tcl(f"seam_error {{{good} {bad}}}", tmp_path).returncode != 0, bad
+        assert tcl(f"seam_error {{{bad} {good}}}", tmp_path).returncode != 0, bad
+
+
+def test_join_takes_each_symbol_from_the_latest_segment_that_keeps_it(tmp_path):
+    earlier = rows(0, [1.0] * 94, [3] * 94)
+    later = rows(88, [2.0] * 73, [5] * 73)
+    script = (f"set joined [join_segments {{{earlier} {later}}}]\n"
+              "puts [dict get $joined ranges]\n"
+              "foreach row [dict get $joined rows] {puts [join $row ,]}")
+    done = tcl(script, tmp_path)
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.split("\n")
+    assert lines[0] == "{0 87} {88 160}"
+    joined = [line.split(",") for line in lines[1:] if line]
+    assert [int(n) for n, _, _ in joined] == list(range(161))
+    assert {(c, v) for n, c, v in joined if int(n) < 88} == {("3", "1.0")}
+    assert {(c, v) for n, c, v in joined if int(n) >= 88} == {("5", "2.0")}
+
+
+def test_join_fails_on_a_gap_or_segments_out_of_order(tmp_path):
+    early = rows(0, [1.0] * 80)
+    late = rows(88, [2.0] * 73)
+    assert tcl(f"join_segments {{{early} {late}}}", tmp_path).returncode != 0
+    assert tcl(f"join_segments {{{late} {rows(0, [1.0] * 94)}}}", tmp_path).returncode != 0
+    holed = "{{0 4 1.0} {1 4 1.0} {3 4 1.0}}"
+    assert tcl(f"join_segments {{{holed}}}", tmp_path).returncode != 0
+    assert tcl("join_segments {}", tmp_path).returncode != 0
+
+
+def test_samples_written_read_back(tmp_path):
+    path = tmp_path / "samples.csv"
+    done = tcl(f"write_samples {path} {{{{5 2 -80.250}} {{6 4 12.5}}}}\nputs [read_samples {path}]",
+               tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip() == "{5 2 -80.250} {6 4 12.5}"
+    assert path.read_text() == "n,code,held_mv\n5,2,-80.250\n6,4,12.5\n"

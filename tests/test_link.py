@@ -108,9 +108,22 @@ def test_samples_known_answer():
 
     bits = np.array([1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0])
     held = link.samples(pulse, bits, 4e-9, np.arange(8))
-    assert held.tolist() == pytest.approx([48, -52, 78, 112, -92, -108, 62, -52])
+    # the line rests at the common mode before symbol 0, so the post-cursors
+    # of symbols 0 to 2 reach back to no level
+    assert held.tolist() == pytest.approx([85, -45, 85, 112, -92, -108, 62, -52])
     with pytest.raises(ValueError):
         link.samples(pulse, bits, 4e-9, np.arange(9))
+
+
+def test_samples_rest_at_the_common_mode_before_symbol_0():
+    # a pulse of a lone post-cursor, 3 UI after the sampling instant
+    t = np.arange(-2e-9, 12e-9, link.UI_S / link.SAMPLES_PER_UI)
+    p = np.zeros_like(t)
+    p[int(np.argmin(np.abs(t - 7e-9)))] = 10.0
+    pulse = link.Pulse(t, p)
+    for bits, after in (([1, 0, 0, 1, 1], [10, -10]), ([0, 1, 1, 0, 0], [-10, 10])):
+        held = link.samples(pulse, np.array(bits + [0] * 4), 4e-9, np.arange(5))
+        assert held.tolist() == pytest.approx([0, 0, 0] + after)
 
 
 # ------------------------------------------------------------------------------
