@@ -1682,10 +1682,10 @@ average +1.20 and those of 88 to 159 +0.04 mV at tt, +1.50 and −0.02 mV
 at ss, and +1.01 and +0.35 mV at ff. The tt figures come from design run
 ``seam-tt-2``, which repeated ``seam-tt`` with the same samples. The first
 segment's extra 4 ns cost it about 5 % more iterations than the second,
-which now sets the transient's wall time. The transient times are ngspice's analysis times of design runs made
-one bench at a time on a machine that other work shared, and can't be set
-against the 921.8, 886.0 and 1610.5 s of run ``lane-ci18``, where every
-bench ran together.
+which now sets the transient's wall time. The transient times are
+ngspice's analysis times of design runs made one bench at a time on a
+machine that other work shared, and can't be set against the 921.8, 886.0
+and 1610.5 s of run ``lane-ci18``, where every bench ran together.
 
 The logic bench runs its eleven cases after training as children of the
 bench, four at a time, which took it from 101 to 44 s on a busy machine
