@@ -1842,6 +1842,122 @@ both nodes within 0.04 V of vdd at both edges. It was not adopted, because
 it left the latch nodes as they were, pulled the low node 0.1 V below vss at
 the reset edge, and its inverters' outputs overshot by up to 0.1 V at ff.
 
+The latch nodes are now held. ``na`` floats whenever ``xa`` and ``sqb`` are
+both low, which is the case at every evaluation that sets ``sq`` again. As
+``xa`` falls through the threshold of ``Mlna``, its gate pulls ``na`` below
+vss, and nothing restores it until the next reset. An NMOS keeper from each
+inner node to vss, gated by the output of the same half (``Mkna`` from ``na``
+gated by ``q``, ``Mknb`` from ``nb`` gated by ``qb``, nfet_01v8 0.42/0.15 µm),
+conducts only while ``sqb`` (or ``sq``) is low, when ``Mlnqa`` (or
+``Mlnqb``) is off and the inner node plays no part in the gate. The latch
+therefore keeps its logic, and ``xa`` and ``xb`` see no new load. The 1 mV
+decision is slightly shorter with the keepers. A likely reason, not checked
+on its own, is that a keeper stays on for the output inverter's delay while
+its half is pulled low, which adds a second path to vss. The keepers are
+netlisted after the cell's other devices, so the offset samples keep their
+draw.
+
+Putting the set input at the top of each NAND stack instead (design run
+cmp2-l1) left no inner node below vss, but the comparator then repeated its
+previous decision at 1 mV, most likely because the gate load of ``Mlna`` and
+``Mlnb`` then depends on the latch state. A PMOS from vdd to ``na`` gated by ``xa``
+(0.42/0.5 µm, design run cmp2-l2) held ``na`` above −0.02 V, lengthened the
+1 mV decision at tt from 0.562 to 0.586 ns, and lifted ``na`` up to 0.11 V
+above vdd.
+
+The figures below come from the same copy of the ``cmp_decide`` deck that
+writes every node (schematic, 8 compare edges on each of the two comparators
+clocked every 4 ns, design runs cmp2-b0 before and cmp2-k1 after). The
+lowest inner node and the largest held VDS of ``Mlnqa`` and ``Mlnqb`` are
+listed with the 1 mV decision time and the energy of a decision.
+
+======  ================  ==================  ================  ==============
+corner  lowest na, nb     VDS of Mlnqa,       1 mV decision     energy
+        (V)               Mlnqb (V)           (ns)              (fJ)
+        before, after     before, after       before, after     before, after
+======  ================  ==================  ================  ==============
+tt      −0.145, −0.016    1.944, 1.878        0.562, 0.557      168.9, 170.3
+ss      −0.124, −0.011    1.834, 1.792        0.862, 0.858      139.9, 141.0
+ff      −0.177, −0.019    2.066, 1.957        0.421, 0.409      198.3, 199.6
+======  ================  ==================  ================  ==============
+
+The 1.957 V left at ff comes from the third excursion, because ``sq`` rises
+above vdd while ``na`` is held. The ``decide_margin`` row at ss reads
+190.0 ps against 183.1 ps (design run ch-k1-ss). The offset bench reads a
+sigma of 9.62 mV against 9.59 mV on the same 30 samples (design runs off-k1
+and off-old), and each sample's trip point moved by 0.19 mV on average and
+0.32 mV at most. In the term bench at tt (design run term-k1) every row held,
+and the 30 mismatch samples span 99.38 to 103.12 Ω.
+
+With the keepers, the ``stress`` bench finds the worst held terminal voltage
+of rx_cmp listed below (design runs stress-k1-tt, stress-k1-ss, stress-k1-ff
+and stress-k1-x1 to stress-k1-x4, schematic). At every corner the worst
+device is one whose gate is ``xa`` or ``xb`` (``Mlna``, ``Mlnb`` or
+``Mlpa``), and the 2.118 V at ff and ff_highres matches the reset-edge rise
+described below. The bench was not run with the cell as it stood just before the
+keepers, so its figures are not compared here.
+
+==========  ===============
+corner      rx_cmp (V)
+==========  ===============
+tt          1.998
+ss          1.880
+ff          2.118
+ss_cold     1.898
+ff_hot      1.891
+ss_lowres   1.878
+ff_highres  2.118
+==========  ===============
+
+Two excursions remain open. The reset-edge rise of ``xa`` and ``xb`` is
+charge from the channel of ``Mna`` (or ``Mnb``). Its gate is the high node,
+and its channel follows ``da`` and the low node up by about 0.7 V within
+100 ps at ff, while the high node is held only by ``Mrxb`` and by ``Mpb``,
+which is turning off. The compare edge also lifts both nodes by 0.07 V for
+longer than 10 ps, through the channel charge and overlap of ``Mrxa`` and
+``Mrxb``, so at ff the high node reaches 1.959 V there too. The rise of
+``sq`` and ``sqb`` happens while ``xa`` and ``xb`` both sit near 0.85 V for
+150 to 200 ps at a 1 mV input. Both NAND halves are then partly on, so the
+low output and its inner node rise together through ``Mlnqa`` (or
+``Mlnqb``), whose channel lifts the gate, the high output. Both of that
+output's pull-ups are turning off at that moment. The cures tried on the
+schematic are listed below, with each rise above vdd at ff held for 10 ps.
+
+=========================================================  ========  ========  ========  ==========  =========
+change                                                     xa, xb    xa, xb    sq, sqb   1 mV tt,    run
+                                                           reset     compare             ss (ns)
+                                                           (V)       (V)       (V)
+=========================================================  ========  ========  ========  ==========  =========
+none                                                       0.223     0.069     0.073     0.562,      cmp2-b0
+                                                                                         0.862
+PMOS 0.42/0.15 µm from ``xa`` to ``xb`` gated by ``clk``   0.013     0.132     0.078     0.563       cmp2-i1
+NMOS 0.42/0.15 µm from ``xa`` to ``xb`` gated by an        0.114     0.048     0.070     0.570       cmp2-i2
+inverted clock from an inverter in the cell
+both of the above                                          0.014     0.098     0.072     0.572       cmp2-i3
+the PMOS, with 0.42/0.5 µm NMOS capacitors from ``xa``     0.016     0.070     0.058     0.608,      cmp2-i5
+and ``xb`` to the tail                                                                   0.926
+the same with 0.42/0.3 µm capacitors                       0.015     0.075     0.064     0.905 (ss)  cmp2-i5b
+the PMOS, with PMOS dummies on ``xa`` and ``xb`` gated by  0.010     0.088     0.067     0.587       cmp2-i9
+an inverted clock
+the PMOS, the 0.42/0.5 µm capacitors, the keepers and a    0.016     0.063     0.059     0.585,      cmp2-k3
+6 µm tail                                                                                0.892
+``Mpa`` and ``Mpb`` 1.2 µm wide                            0.204     0.060     0.105     0.546       cmp2-i4
+``Mrxa`` and ``Mrxb`` 1.0 µm wide                          0.153     0.125     0.077     0.563       cmp2-d2
+``Mrda`` and ``Mrdb`` at L = 0.5 µm                        0.163     0.073     0.078     none        cmp2-d1
+=========================================================  ========  ========  ========  ==========  =========
+
+The PMOS equaliser removes the reset-edge rise, but its own channel charge
+doubles the rise at the compare edge. Capacitors to the falling tail cancel
+that charge at a cost of 7 % in decision time, and even with the 6 µm tail
+(run cmp2-k3) the high node held 1.953 V at ff, so none of these was
+adopted. The inverter of run cmp2-i2 overshot to 1.997 V at ff. In run
+cmp2-d1 the comparator at tt repeated its decision, so no decision time was
+measured. The rise of ``sq`` and ``sqb`` grew with 1.2 µm ``Mpa`` and
+``Mpb`` (run cmp2-i4), and with ``Mlpa`` and ``Mlpb`` at L = 0.3 µm, which
+took it from 0.073 to 0.116 V on a copy that also held the equaliser, the
+capacitors, PMOS pull-ups of ``na`` and ``nb``, a 6 µm tail and 1.2 µm
+``Mpa`` and ``Mpb`` (runs cmp2-c2 and cmp2-c4).
+
 6 Logic
 =======
 

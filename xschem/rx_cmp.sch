@@ -142,7 +142,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 1600 -250 0 0 {name=Mlnqa L=0.15 W=0.42 nf=1 mult
 C {lab_pin.sym} 1620 -250 0 1 {name=l25 lab=vss}
 T {minimum, latch
 holds only} 1640 -212 0 0 0.2 0.2 {}
-N 1620 -220 1620 -130 {lab=na}
+N 1620 -220 1620 -170 {lab=na}
+N 1620 -170 1620 -130 {lab=na}
 C {lab_wire.sym} 1620 -170 3 0 {name=l41 lab=na}
 C {sky130_fd_pr/pfet_01v8.sym} 2120 -480 0 1 {name=Mlpb L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2140 -480 0 1 {name=l27 lab=xb}
@@ -170,7 +171,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 2000 -250 0 1 {name=Mlnqb L=0.15 W=0.42 nf=1 mult
 C {lab_pin.sym} 1980 -250 0 0 {name=l30 lab=vss}
 T {minimum, latch
 holds only} 1860 -212 0 0 0.2 0.2 {}
-N 1980 -220 1980 -130 {lab=nb}
+N 1980 -220 1980 -170 {lab=nb}
+N 1980 -170 1980 -130 {lab=nb}
 C {lab_wire.sym} 1980 -170 3 0 {name=l42 lab=nb}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 -480 0 0 {name=Mqp L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 -480 0 1 {name=l32 lab=vdd}
@@ -214,3 +216,16 @@ N 1140 20 1140 180 {lab=tail}
 N 1200 80 1200 180 {lab=tail}
 C {iopin.sym} -100 -600 0 1 {name=p8 lab=vdd}
 C {iopin.sym} -100 450 0 1 {name=p9 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 -140 0 1 {name=Mkna L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1540 -140 0 0 {name=l43 lab=vss}
+C {lab_pin.sym} 1540 -110 0 0 {name=l44 lab=vss}
+C {lab_pin.sym} 1580 -140 0 1 {name=l45 lab=q}
+T {minimum, holds na at
+vss while sqb is low} 1470 -235 0 0 0.2 0.2 {}
+N 1540 -170 1620 -170 {lab=na}
+C {sky130_fd_pr/nfet_01v8.sym} 2040 -140 0 0 {name=Mknb L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2060 -140 0 1 {name=l46 lab=vss}
+C {lab_pin.sym} 2060 -110 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 2020 -140 0 0 {name=l48 lab=qb}
+T {matches Mkna} 2030 -235 0 0 0.2 0.2 {}
+N 2060 -170 1980 -170 {lab=nb}
