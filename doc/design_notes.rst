@@ -1859,9 +1859,9 @@ draw.
 
 Putting the set input at the top of each NAND stack instead (design run
 cmp2-l1) left no inner node below vss, but the comparator then repeated its
-previous decision at 1 mV, most likely because the gate load of ``Mlna`` and
-``Mlnb`` then depends on the latch state. A PMOS from vdd to ``na`` gated by ``xa``
-(0.42/0.5 µm, design run cmp2-l2) held ``na`` above −0.02 V, lengthened the
+previous decision at 1 mV, most likely because the gate load of ``Mlna``
+and ``Mlnb`` then depends on the latch state. A PMOS from vdd to ``na`` gated
+by ``xa`` (0.42/0.5 µm, design run cmp2-l2) held ``na`` above −0.02 V, lengthened the
 1 mV decision at tt from 0.562 to 0.586 ns, and lifted ``na`` up to 0.11 V
 above vdd.
 
@@ -1894,8 +1894,8 @@ of rx_cmp listed below (design runs stress-k1-tt, stress-k1-ss, stress-k1-ff
 and stress-k1-x1 to stress-k1-x4, schematic). At every corner the worst
 device is one whose gate is ``xa`` or ``xb`` (``Mlna``, ``Mlnb`` or
 ``Mlpa``), and the 2.118 V at ff and ff_highres matches the reset-edge rise
-described below. The bench was not run with the cell as it stood just before the
-keepers, so its figures are not compared here.
+described below. The bench was not run with the cell as it stood just
+before the keepers, so its figures are not compared here.
 
 ==========  ===============
 corner      rx_cmp (V)
@@ -1921,7 +1921,8 @@ longer than 10 ps, through the channel charge and overlap of ``Mrxa`` and
 low output and its inner node rise together through ``Mlnqa`` (or
 ``Mlnqb``), whose channel lifts the gate, the high output. Both of that
 output's pull-ups are turning off at that moment. The cures tried on the
-schematic are listed below, with each rise above vdd at ff held for 10 ps.
+schematic, on the same deck, are listed below, with each rise above vdd at
+ff held for 10 ps.
 
 =========================================================  ========  ========  ========  ==========  =========
 change                                                     xa, xb    xa, xb    sq, sqb   1 mV tt,    run
