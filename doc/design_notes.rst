@@ -1743,6 +1743,171 @@ ff_highres   2.447         0.702
 The bench takes 88, 82 and 137 CPU s at tt, ss and ff, each run alone,
 about 3 s of it in the post script.
 
+5.23 Clock buffer and bias nodes outside the device range
+----------------------------------------------------------
+The stress bench of design note 5.21 was run again on the unchanged
+netlists (runs clk-s0-tt, clk-s0-ss and clk-s0-ff, schematic) with the
+figures of runs stress-b3, and the node voltages of rx_clkbuf and rx_bias
+were read from the ff raw file kept by hand. Every cause lies inside the two
+cells. None of the kicks comes from rx_th's boosted switches.
+
+In rx_clkbuf every gate that takes a static enable had the enable on a
+switch away from the rail, so a stack node between two open switches could
+float. The track NAND had c1 at the bottom, c2 in the middle and en at the
+top. While a phase is off, c1 and c2 hold both stack nodes at ground, and
+their falling gates then couple the nodes 0.45 to 0.57 V below ground, where
+they stay until c1 rises again. The equaliser NAND (c0, dd, then the
+previous phase's enable at the top) fell the same way by 0.25 to 0.33 V.
+The compare NOR had dis on the pfet next to cp, and while the phase is off
+its stack node was lifted to 2.12 V by each rising nr. The clocked inverters
+of the ``pd`` latch left their stack nodes open whenever the latch changed
+state, so Mlcn1 held 2.09 V across a node at −0.20 V after each wake. The
+latch outputs were kicked by the gates they drive. The enable drives the
+6 um switch of the track NAND, whose channel rose with the stack node each
+time c1 fell, which lifted en to 2.21 V, and dis drove the 10 um pfet of the
+compare NOR next to cp, whose channel pulled dis to −0.36 V as cp fell.
+
+In rx_bias the sink mirror's cascodes Mnc and Mnco lose both gates in
+``pd``, since Mnd pulls xn to ground and yn follows through Rn. Their
+sources follow the two large gates down to −0.34 V at ff and stay there
+for the whole of ``pd``.
+
+Each gate now has its enable at the rail and no stack node that can be
+left at a rail voltage when its upper switch opens. The changes are listed
+below.
+
+=============  ==========================================================
+gate           change
+=============  ==========================================================
+track NAND     en at the bottom, then c1, then c2 at the output
+equaliser      enp at the bottom, then dd, then c0 at the output
+NAND
+compare NOR    dis on the pfet at vdd, nr at the output, and a 0.42 um
+               nfet Mcbn2 (gate dis) that holds the stack node at ground
+               while the phase is off
+pd latch       each clocked inverter is an inverter and a transmission
+               gate, its pfet and nfet nodes joined
+rx_bias        1 um nfets Mnsd and Mnosd (gate ``pd``) hold the cascode
+               sources at ground in ``pd``
+=============  ==========================================================
+
+The input that falls first sits lower in each NAND, so that its node is
+held by the switch above it while the output rises. The order c0 below dd was
+tried first and left the node between them at ground when c0 fell, with
+2.43 V across Mean1 at ff (design run clk-d1-ff, schematic). With the
+enable at the rail, the enable's own switch no longer carries a moving
+channel, and en and dis now stay between −0.04 and 1.92 V at ff (design
+run clk-d2-ff, schematic, the same netlist as below).
+
+The worst held device voltage and junction bias of each cell after the
+change are listed below (runs clk-s1-tt, clk-s1-ss and clk-s1-ff,
+schematic), with those before (runs clk-s0, the same as stress-b3). The
+four phases are now instances of rx_clkphase, which ``stress.log`` lists
+as a cell of its own, and rx_clkbuf holds only the three load copies Mk1c
+to Mk3c.
+
+==========================  ======  ======  ======
+cell, quantity              tt (V)  ss (V)  ff (V)
+==========================  ======  ======  ======
+rx_clkbuf before, device    2.297   2.155   2.414
+rx_clkphase after, device   1.953   1.873   2.038
+rx_clkbuf before, forward   0.513   0.452   0.560
+rx_clkphase after, forward  0.159   0.163   0.178
+rx_bias before, device      1.842   1.755   1.930
+rx_bias after, device       1.842   1.755   1.930
+rx_bias before, forward     0.293   0.246   0.340
+rx_bias after, forward      0.042   0.045   0.040
+==========================  ======  ======  ======
+
+rx_bias is now within the range at every corner. rx_clkbuf is within it at
+ss, and still misses at tt and ff. The devices that remain over are
+ordinary gate outputs that overshoot the rail for 20 to 60 ps on a fast
+edge, through the gate-drain capacitance of the stage that drives them. At
+tt only Md0n of phase 1 remains, at 1.953 V, where the first delay stage's
+output rises to 1.98 V as c1 rises for the first time after the wake. c1
+is faster there because the c1 switch of a phase that is off now has its
+source at 1.2 V and takes little gate charge. At ff, with 60 mV between
+the 1.89 V supply and the limit, 184 devices of the clock buffer hold 1.95
+to 2.04 V (design run clk-d2-ff, schematic), led by the delay stage outputs
+dl0 and dl1, cp, c0 and dis. The unchanged cell had the same overshoots
+(Md10n held 2.039 V in run clk-s0-ff). Widening Md0n from 0.42 to 0.5 and 0.6 um gave 1.949 and
+1.951 V at tt (design runs clk-d3a-tt and clk-d3b-tt, schematic), no more
+than noise, so the device was left as it was. These overshoots stay unmet.
+
+The clock deck gives the figures below before (runs clk-ch0-tt, clk-ch0-ss
+and clk-ch0-ff, schematic) and after (runs clk-ch2-tt, clk-ch2-ss and
+clk-ch2-ff, schematic).
+
+===================  ================  ================  ================
+figure               tt before, after  ss before, after  ff before, after
+===================  ================  ================  ================
+track_tau_ns         0.162, 0.163      0.254, 0.255      0.123, 0.123
+decide_margin_ps     488, 507          246, 258          617, 630
+eq_gate_ratio        0.986, 0.991      0.987, 0.989      0.992, 1.001
+clk_to_hold_ns       0.443, 0.423      0.553, 0.527      0.345, 0.330
+skew_ps              7.5, 8.4          15.6, 16.4        4.5, 3.8
+bbm_track_ps         673, 656          851, 830          519, 506
+bbm_track_hold_ps    274, 278          358, 365          204, 206
+bbm_reset_ps         696, 658          888, 833          547, 521
+bbm_reset_hold_ps    297, 279          395, 368          232, 221
+eq_track_gap_ps      79, 65            101, 83           52, 42
+eq_width_ns          0.400, 0.408      0.503, 0.518      0.317, 0.319
+clkbuf_power_mw      3.67, 3.58        3.40, 3.31        3.96, 3.88
+===================  ================  ================  ================
+
+The three rows of the clock deck hold, and the decision margin grows by 12
+to 19 ps. The hold edge comes 15 to 26 ps earlier after the clock. With c2
+next to the output, the track NAND charges one stack node instead of two
+when c1 falls, which would account for it, but the deck does not probe the
+stack nodes. The reset gaps shrink by 11 to 54 ps (5 to 7 %), and the gap
+from the end of the equaliser pulse to the start of tracking by 10 to 17 ps
+(17 to 19 %), with the equaliser pulse 2 to 14 ps longer. No row limits
+these gaps, but they are margins, and they are smaller than before.
+Retuning the track or equaliser NAND to restore them was not done.
+
+The model bench at tt gives the lane's bias after the change (run
+clk-m1-tt, schematic). Its ladder deck was run again with the earlier
+rx_bias for the figures before (design run clk-lad0-tt, schematic), as
+listed below. The pull-downs are off outside ``pd``, and the currents move
+by 0.01 uA at most.
+
+============================  =============  =============
+figure                        before         after
+============================  =============  =============
+ladder current (uA)           49.530         49.530
+isrc and isnk (uA)            49.49, 49.57   49.49, 49.57
+source against sink (%)       −0.160         −0.162
+CTLE tail reference (uA)      101.09         101.08
+worst ladder threshold (mV)   0.148          0.146
+============================  =============  =============
+
+The model bench's training and timing margin rows hold at 18.22 us and
+0.2648 UI.
+
+rx_clkbuf is drawn as four instances of rx_clkphase, each phase's buffer
+chain as gates and inverter stages, and three MOS capacitors that copy the
+clk250 load on phases 1 to 3. Phase 0's tap drives clk250, each phase's
+enable feeds the next phase's equaliser, and each phase's compare clock
+fires the next phase's comparators, as before. ``scripts/netlist.tcl``
+sets ``XSCHEM_USER_LIBRARY_PATH`` to ``xschem/``, which the kit's
+xschemrc appends to the symbol path, so that xschem finds the sub-cell's
+symbol. The sub-cell's ``.subckt`` is written into
+``build/xschem/rx_clkbuf.spice`` after ``.subckt rx_clkbuf``, so the
+Makefile's CELLS and the library's cells keep rx_clkbuf alone and list no
+sub-cell. The stress, clock_hold and model benches ran on that file.
+
+The netlist of rx_clkbuf before and after the redrawing was flattened
+device for device and compared by device kind, W, L, nf and m and by
+connectivity, with drain and source taken as interchangeable, matching
+xphK's device Mabc with the earlier MaKbc. Against the earlier netlist with
+the changes of the table above applied to its text, all 359 devices match
+with no parameter difference and one consistent mapping of 171 nets, the
+ports mapping onto themselves. Against the earlier netlist itself, 355
+devices match by name and parameters, the four Mcbn2 are new, and the
+only conflicts, 16 device terminals in each phase, lie on the nets that
+the changes reconnect (the stack nodes of the two NANDs and the compare
+NOR, and the joined latch nodes).
+
 6 Logic
 =======
 

@@ -16,6 +16,10 @@ file mkdir $outdir
 # xschem exits 1 with no netlist when HOME has no .xschem
 file mkdir [file join $::env(HOME) .xschem]
 
+# the kit's xschemrc adds this path, where rx_clkbuf finds its rx_clkphase
+# symbol; the sub-cell's .subckt lands in the parent's netlist
+set ::env(XSCHEM_USER_LIBRARY_PATH) [file join $root xschem]
+
 foreach cell [lrange $argv 1 end] {
     set schematic [file join $root xschem $cell.sch]
     set netlist [file join $outdir $cell.spice]
