@@ -999,7 +999,9 @@ made by rx_boost, an lvt source follower from vdd with 10 pF of
 cap_mim_m3_1 and a 10 kΩ floor. In hold a boost capacitor is charged to vdd
 with its bottom plate at vss. While its switch conducts the bottom plate
 sits on ``vbt`` and the top plate on the switch gate, so the gate stands at
-about 0.8 × (vdd + ``vbt``), 2.1 to 2.6 V over the corners. The equaliser
+about 0.9 × (vdd + ``vbt``). In steady running it stood at 2.66 V at tt and
+2.84 to 2.86 V at ff (design review, findings on the lane with every corner
+mended, Y2), not at the 2.1 to 2.6 V first given here. The equaliser
 is driven the same way. The CTLE output then sees only the switches' channel
 charge, and in the lane at ss its common mode read 0.897 V with this cell and
 with the transmission gate alike (design run rail-1).
@@ -1067,6 +1069,126 @@ switches', the equaliser left 5.0 % of the held difference at ss, against
 gate rose late in a 418 ps pulse (``model`` bench, design run rail-6). The
 equaliser's discharge is back to 8 µm, and it leaves 0.41 % at ss (design
 run rail-7). Its release time doesn't set a sampling instant.
+
+3.37 Boost drivers within the device range
+------------------------------------------
+At every track and equaliser start the bottom plate of the boost capacitor
+was pulled to −0.57 to −0.60 V and the top plate fell 0.70 to 0.73 V below
+vdd, so several driver devices saw 2.4 to 2.5 V and junctions were forward
+biased 0.6 to 0.7 V (design review, findings on the lane with every corner
+mended, Y1). A design copy of the clock deck, with a fifth rx_th fed by an
+rx_ctle whose pads step ±0.2 V a side, reads every terminal pair of rx_th and
+rx_boost held for 10 ps or more. It is a design probe, not a project bench.
+On the old cell at ff it read 2.45 V (XMpp, VGS) and 0.70 V forward at the
+source of XMtopp (design run th-b0, schematic, 30 ns).
+
+Two causes were found. The gate discharge was on ``trkb``, so it stayed on
+while Mgate began to charge the gate, and the discharge current and the gate
+charge both came through the boost capacitor from the bottom plate, which
+only a 1 µm device held. The bottom plate then followed the top plate down.
+Also, ``trk`` leads ``trkb`` by only 35 to 50 ps at the track start at ff,
+too little to sequence the plate from the two clocks.
+
+The cell now sequences itself. ``trkn``, a local inverse of ``trk``, turns
+the discharge off as tracking starts and on at hold, so the hold instant
+follows ``trk``. A 32 µm NMOS holds the bottom plate at vss while the gate
+takes its first charge from the top plate. An NMOS with its gate at vdd
+connects the boosted gate to ``det`` through a series device on ``trk``, and
+keeps ``det`` low until the gate passes about vdd less a threshold. ``det``
+then rises, ``sel`` falls, the plate is released and Mbt lifts it to ``vbt``.
+The release follows the gate itself, not a fixed delay. At hold, ``trkn``
+pulls ``det`` low, so the plate falls with the discharge. The equaliser does
+the same from ``eq`` and ``eqb`` with its own detector, and its plate
+pull-down is 48 µm because its 48 µm switch draws more charge. Further
+changes are listed below.
+
+* Mgate is 16 µm, so the gate reaches its first level in about 60 ps.
+* Mtop is 6 µm. At 2 µm the top plate recovered only to 1.73 to 1.80 V at
+  ff before the next start.
+* Mpg is removed. At hold it tied Mgate's gate to the falling plate and kept
+  Mgate on, so the discharge drained the top plate.
+* The NMOS dummies are on ``trkn`` and 36 µm, so that their charge arrives
+  as the switch opens. The PMOS dummies stay on ``trkb``.
+* The equaliser's discharge is 4 µm under an 8 µm cascode, which keeps the
+  cascode's source up while the gate falls.
+
+The clock deck rows and hold figures are listed below, before (runs lane-ci12
+and lane-ci18 at ss and ff, th-a0 at tt) and after (run th-c2), all on the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - tracking time constant (ns)
+     - 0.162 / 0.163
+     - 0.254 / 0.263
+     - 0.123 / 0.123
+   * - 1 mV decision to equaliser margin (ps)
+     - 488 / 443
+     - 246 / 148
+     - 617 / 591
+   * - equaliser pulse while ``pd`` toggles
+     - 0.986 / 0.984
+     - 0.987 / 0.991
+     - 0.992 / 0.993
+   * - pedestal (mV)
+     - 8.16 / 5.18
+     - 3.97 / 3.61
+     - 9.42 / 9.37
+   * - held common mode at hold (mV)
+     - −3.25 / −3.66
+     - 2.5 to 4.0 / −2.21
+     - 2.5 to 4.0 / −4.67
+   * - clock to hold instant (ns)
+     - 0.443 / 0.493
+     - not read / 0.612
+     - not read / 0.388
+
+The device voltages of the new cell over 80 ns, with 16 ``pd`` edges, are
+listed below (design probe, run th-c2, schematic). The figures cover steady
+running, the ``pd`` toggles and the wakes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - largest VGS, VGD or VDS in rx_th and rx_boost (V)
+     - 1.947, XMswn VGD
+     - 1.922, XMswp VGS
+     - 1.963, XMoffe VGS
+   * - largest forward junction bias (V)
+     - 0.232
+     - 0.205
+     - 0.268
+   * - highest boosted gate (V)
+     - 2.62
+     - 2.48
+     - 2.80
+   * - ``vbt`` (V)
+     - 0.77 to 1.02
+     - 0.67 to 0.90
+     - 0.85 to 1.14
+
+Both switch figures come from the rx_th fed by the CTLE under full swing. At
+ff the worst device, 1.963 V, has its gate on ``eqb``, which rx_clkbuf drives
+70 mV above vdd. The worst that rx_th makes itself is 1.951 V (XMbotp VGD,
+the plate 61 mV below vss while ``sel`` is at vdd), and ``trk`` above vdd
+gives 1.952 V across XMi1n. These three stay over the 1.95 V range by 1 to
+13 mV. rx_clkbuf's own devices read up to 2.20 V at ff (XMl0dn VDS, design
+run th-b9clk), and were not changed here.
+
+The first equaliser pulses after the start, before any tracking, find the
+hold nodes at their leakage level and give XMeq 1.96 V at tt, 2.33 V at ss
+and 2.04 V at ff. A wake after an idle long enough for the hold nodes to
+leak would do the same. The deck's 4 ns ``pd`` toggles do not show it. This
+is not fixed.
 
 4 Model and equaliser
 =====================
