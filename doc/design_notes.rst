@@ -1190,6 +1190,69 @@ and 2.04 V at ff. A wake after an idle long enough for the hold nodes to
 leak would do the same. The deck's 4 ns ``pd`` toggles do not show it. This
 is not fixed.
 
+The crossings were run with the same cell (run th-c2, schematic,
+``clock_hold`` through ``signoff sim`` on ``benches/crossed.toml``, and the
+design probe). They are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss, 1.71 V, −40 °C
+     - ff, 1.71 V, 105 °C
+     - ss, low R and C
+     - ff, −40 °C, high R and C
+   * - tracking time constant (ns)
+     - 0.244
+     - 0.161
+     - 0.234
+     - 0.151
+   * - 1 mV decision to equaliser margin (ps)
+     - 113
+     - 480
+     - 277
+     - 563
+   * - equaliser pulse while ``pd`` toggles
+     - 0.986
+     - 0.991
+     - 0.991
+     - 0.992
+   * - pedestal, held common mode (mV)
+     - 4.92, −3.81
+     - 5.29, −1.80
+     - 6.33, −0.41
+     - 4.19, −6.80
+   * - largest VGS, VGD or VDS after the start (V)
+     - 1.891
+     - 1.772
+     - 1.793
+     - 2.156, XMswn VGS
+   * - largest forward junction bias (V)
+     - 0.194
+     - 0.255
+     - 0.236
+     - 0.228
+   * - XMeq at the first equaliser pulses (V)
+     - 1.846
+     - 2.205
+     - 2.238
+     - 2.119
+
+At ff with high resistors the rx_th fed by the CTLE misses the range. The
+CTLE output there falls to 0.55 V under the ±0.2 V pad steps, while the
+boosted gate stands at 2.83 V, so the track switch sees 2.16 V. With a gate
+fixed by the rail, the switch needs about 2.44 V of gate at ss to track at
+1.35 V within 0.3 ns, and at most 2.62 V at ff with high resistors. Since the
+gate stands at about 0.95 × (vdd + ``vbt``), that leaves a ``vbt`` held within
+about 0.86 to 0.87 V at both corners, which a follower from vdd does not
+give. A gate that follows the input, or a lower CTLE swing, is needed. This
+is not fixed.
+
+The equaliser now shorts the pair sooner after its clock, so the worst
+decision to equaliser margin over the crossings fell from 184 ps (run
+crossed-4) to 113 ps, at ss and −40 °C, still above the 100 ps of the locked
+row at ss.
+
 4 Model and equaliser
 =====================
 
