@@ -999,7 +999,7 @@ made by rx_boost, an lvt source follower from vdd with 10 pF of
 cap_mim_m3_1 and a 10 kΩ floor. In hold a boost capacitor is charged to vdd
 with its bottom plate at vss. While its switch conducts the bottom plate
 sits on ``vbt`` and the top plate on the switch gate, so the gate stands at
-about 0.9 × (vdd + ``vbt``). In steady running it stood at 2.66 V at tt and
+about 0.95 × (vdd + ``vbt``). In steady running it stood at 2.66 V at tt and
 2.84 to 2.86 V at ff (design review, findings on the lane with every corner
 mended, Y2), not at the 2.1 to 2.6 V first given here. The equaliser
 is driven the same way. The CTLE output then sees only the switches' channel

@@ -235,9 +235,9 @@ N 920 -680 1120 -680 {lab=outp}
 N 1120 -680 1180 -680 {lab=outp}
 N 1180 -680 1280 -680 {lab=outp}
 N 1280 -680 1340 -680 {lab=outp}
-N 1340 -680 1420 -680 {lab=outp}
-N 1420 -680 1480 -680 {lab=outp}
-C {opin.sym} 1480 -680 0 0 {name=p_outp lab=outp}
+N 1340 -680 1460 -680 {lab=outp}
+N 1460 -680 1520 -680 {lab=outp}
+C {opin.sym} 1520 -680 0 0 {name=p_outp lab=outp}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -560 0 0 {name=Mdump L=0.15 W=36 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {full size, on trkn} 1040 -480 0 0 0.15 0.15 {}
@@ -260,10 +260,10 @@ N 1340 -510 1340 -680 {lab=outp}
 N 1280 -560 1300 -560 {lab=vdd}
 C {lab_pin.sym} 1300 -560 0 1 {name=l45 lab=vdd}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 -560 0 0 {name=Chp W=24 L=24 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 -560 0 0 {name=Chp W=24 L=24 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {1.17 pF, over 70 x comparator input} 1360 -400 0 0 0.15 0.15 {}
-N 1420 -680 1420 -590 {lab=outp}
-N 1420 -530 1420 -160 {lab=vss}
+N 1460 -680 1460 -590 {lab=outp}
+N 1460 -530 1460 -160 {lab=vss}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -840 0 0 {name=Mpue L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {as Mpup} 1600 -900 0 0 0.15 0.15 {}
@@ -448,9 +448,9 @@ N 3480 -680 3280 -680 {lab=outn}
 N 3280 -680 3220 -680 {lab=outn}
 N 3220 -680 3120 -680 {lab=outn}
 N 3120 -680 3060 -680 {lab=outn}
-N 3060 -680 2980 -680 {lab=outn}
-N 2980 -680 2920 -680 {lab=outn}
-C {opin.sym} 2920 -680 0 1 {name=p_outn lab=outn}
+N 3060 -680 2940 -680 {lab=outn}
+N 2940 -680 2880 -680 {lab=outn}
+C {opin.sym} 2880 -680 0 1 {name=p_outn lab=outn}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 -560 0 1 {name=Mdumn L=0.15 W=36 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {as Mdump} 3260 -480 0 0 0.15 0.15 {}
@@ -472,7 +472,7 @@ N 3060 -510 3060 -680 {lab=outn}
 N 3120 -560 3100 -560 {lab=vdd}
 C {lab_pin.sym} 3100 -560 0 0 {name=l77 lab=vdd}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2980 -560 0 0 {name=Chn W=24 L=24 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {as Chp} 2960 -400 0 0 0.15 0.15 {}
-N 2980 -680 2980 -590 {lab=outn}
-N 2980 -530 2980 -160 {lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2940 -560 0 0 {name=Chn W=24 L=24 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {as Chp} 2920 -400 0 0 0.15 0.15 {}
+N 2940 -680 2940 -590 {lab=outn}
+N 2940 -530 2940 -160 {lab=vss}
