@@ -1112,8 +1112,8 @@ changes are listed below.
 * The equaliser's discharge is 4 µm under an 8 µm cascode, which keeps the
   cascode's source up while the gate falls.
 
-The clock deck rows and hold figures are listed below, before (runs lane-ci12
-and lane-ci18 at ss and ff, th-a0 at tt) and after (run th-c2), all on the
+The clock deck rows and hold figures are listed below, before (runs th-a0,
+th-a2 and th-a1 at tt, ss and ff) and after (run th-c2), all on the
 schematic.
 
 .. list-table::
@@ -1141,12 +1141,16 @@ schematic.
      - 9.42 / 9.37
    * - held common mode at hold (mV)
      - −3.25 / −3.66
-     - 2.5 to 4.0 / −2.21
-     - 2.5 to 4.0 / −4.67
+     - −2.51 / −2.21
+     - −4.05 / −4.67
    * - clock to hold instant (ns)
      - 0.443 / 0.493
-     - not read / 0.612
-     - not read / 0.388
+     - 0.553 / 0.612
+     - 0.345 / 0.388
+
+The hold instant moved 40 to 60 ps later, and the lane and the model take it
+from the clock deck at each corner. The clock deck takes the same time with
+either cell (367 and 375 CPU s at ff, runs th-c2u and th-a1 side by side).
 
 The device voltages of the new cell over 80 ns, with 16 ``pd`` edges, are
 listed below (design probe, run th-c2, schematic). The figures cover steady
@@ -1252,6 +1256,16 @@ The equaliser now shorts the pair sooner after its clock, so the worst
 decision to equaliser margin over the crossings fell from 184 ps (run
 crossed-4) to 113 ps, at ss and −40 °C, still above the 100 ps of the locked
 row at ss.
+
+The ``model`` bench at tt (run th-m1, schematic) fits the residue with
+β = −0.183 and 0.77 mV RMS after the terms, trains the logic to FROZEN in
+18.22 µs and estimates a timing margin of 0.306 UI. The whole lane at tt
+(run th-l1, schematic, 144 PRBS7 bits compared) made no bit error. Its eye
+agreed with the model within 2.18 %, its held samples lay 5.56 mV RMS from
+the model's, and its in-situ ADC thresholds missed by 12.75 mV, against
+9.43 mV in run lane-ci18. It took 22.06 pJ/bit against 19.6, for the plate
+drivers, the detectors and the charge that ``vbt`` loses while a plate is
+handed over.
 
 4 Model and equaliser
 =====================
