@@ -1185,8 +1185,9 @@ ff the worst device, 1.963 V, has its gate on ``eqb``, which rx_clkbuf drives
 70 mV above vdd. The worst that rx_th makes itself is 1.951 V (XMbotp VGD,
 the plate 61 mV below vss while ``sel`` is at vdd), and ``trk`` above vdd
 gives 1.952 V across XMi1n. These three stay over the 1.95 V range by 1 to
-13 mV. rx_clkbuf's own devices read up to 2.20 V at ff (XMl0dn VDS, design
-run th-b9clk), and were not changed here.
+13 mV. rx_clkbuf's own devices read up to 2.20 V at ff in steady running
+(XMl0dn VDS, design run th-b9clk) and 2.42 V at a ``pd`` edge (XMt1an2 VDS,
+design run th-c2s), and were not changed here.
 
 The first equaliser pulses after the start, before any tracking, find the
 hold nodes at their leakage level and give XMeq 1.96 V at tt, 2.33 V at ss
