@@ -682,3 +682,127 @@ findings, working the changes through by hand. The five faults are below.
        minutes as its budget.
      - README, section 2, with run ``lane-ci10`` (80.5 CPU minutes in
        all).
+
+8 Review of the lane with every corner mended
+=============================================
+
+The lane with the boosted track-and-hold, the two-segment transient and the
+offset search was reviewed at the transistors. Every MOSFET of the clock
+deck had its terminal voltages read over 80 ns at tt, ss, ff, ff at 105 °C
+and ss at 1.71 V and −40 °C, the tt lane ran once as one continuous
+transient beside its two segments, and the model's pulse engine was run on
+public channel files that the project had never seen. The kit's device
+details give the range where the 1.8 V models are valid as VGS and VDS 0 to
+1.95 V and VBS +0.3 to −1.95 V. The findings Y1 to Y8 are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Y1
+     - At every track and equaliser start the bottom plate of rx_th's
+       boost capacitor, held by a 1 µm NMOS while ``trkb`` still falls, is
+       pulled to −0.57 to −0.60 V and the top plate falls 0.70 to 0.73 V
+       below vdd. The boost drivers see VGS 2.48 V and VDS 2.47 V at ff, the
+       bottom-plate n+ junctions are forward-biased 0.60 V and the top-plate
+       PMOS sources 0.73 V into their well.
+     - breaks
+     - Fixed. The gate discharge follows a local inverse of ``trk``, a
+       32 µm NMOS holds the bottom plate at vss until a detector on the
+       boosted gate releases it to ``vbt``, and the equaliser's driver works
+       the same way (design note 3.37). The drivers' own devices now stay
+       within 1.95 V and 0.3 V at tt, ss and ff in steady running.
+     - ``stress`` bench, rows ``stress_device_v`` and
+       ``stress_forward_v`` at tt, ss and ff (run ``lane-ci20``) and at the
+       crossings (run ``crossed-5``). What still misses is listed in
+       ``signoff/pending`` with its device.
+   * - Y2
+     - The boosted gate stands at 2.66 V at tt and 2.84 to 2.86 V at ff,
+       because ``vbt`` is 1.15 to 1.21 V at ff. The equaliser's discharge
+       cascode and its gate and top-plate devices see 2.05 to 2.09 V, and
+       the track switch keeps 38 mV of VGS margin under full CTLE swing.
+     - breaks
+     - Partly fixed. The equaliser's discharge is a 4 µm device under an
+       8 µm cascode, and the top plate is recharged by a 6 µm PMOS, so the
+       gate network stays within the range at tt, ss and ff. The gate still
+       stands at about 0.95 × (vdd + ``vbt``), 2.80 to 2.83 V at ff, and
+       with high resistors at ff, −40 °C the CTLE's swing takes the track
+       switch to 2.16 V. A rail from a follower can't hold ``vbt`` within
+       the 0.86 to 0.87 V that both ss and that crossing need, so a gate that
+       follows the input, or a smaller CTLE swing, is still needed.
+     - ``stress`` bench at ff_highres (run ``crossed-5``), listed in
+       ``signoff/pending``; ``track_tau`` at ss with the 1.35 V step
+       (``clock_hold``, run ``lane-ci20``).
+   * - Y3
+     - The input-pair drains of rx_cmp jump to vdd + 0.43 to 0.50 V for
+       about 11 ps at each compare edge, and the pair conducts with VDS
+       2.00 to 2.20 V.
+     - breaks
+     - Fixed at its cause. The channel charge that the pairs draw from the
+       drains as the tail falls is returned by a 1.5/0.5 µm MOS capacitor
+       from each drain to the tail, and the drains stay within 0.04 V of vdd
+       (design note 5.22). The SR latch's inner nodes are held by keepers.
+       The high one of ``xa`` and ``xb`` still rises 0.22 V above vdd at
+       the reset edge at ff, and the cures tried for it are recorded in the
+       same note.
+     - ``stress`` bench (run ``lane-ci20``); ``decide_margin`` at ss and
+       the offset bench (run ``lane-ci20``).
+   * - Y4
+     - No bench read device voltages, and the sign-off command does not
+       either, so the clock deck's rows passed every corner while Y1 to Y3
+       stood.
+     - breaks
+     - The ``stress`` bench runs the clock deck's blocks at full swing, a
+       track-and-hold behind the CTLE under ±0.2 V pad steps, and the
+       termination, replica, ladder and bias at their operating points,
+       through a ``pd`` toggle and a wake. Its measure prints the largest
+       terminal voltage and forward junction bias of any MOSFET held for
+       10 ps, with short tests (design note 5.21). It also found rx_clkbuf's
+       floating stack nodes and rx_bias's cascode sources, since mended
+       (design note 5.23).
+     - Rows ``stress_device_v`` and ``stress_forward_v`` at tt, ss and ff
+       (run ``lane-ci20``), and ``make crossed`` (run ``crossed-5``).
+   * - Y5
+     - The lane's second transient segment started from another line
+       history than the first, so its held samples sat 5.2 to 11.5 mV high
+       and the overlap differed by about 10 mV, which no bench compared.
+     - margin
+     - Fixed. Every segment and the model rest the line at the common mode
+       before their first symbol, both segments hold six shared symbols,
+       and the lane prints ``seam_mv`` (design note 5.20).
+     - Project row ``seam`` at tt, ss and ff (run ``lane-ci20``).
+   * - Y6
+     - The line's echo leaves a slow tail beyond the model's 96 UI window
+       (17.0 mV beyond 86 UI at tt), and the front end is swept from
+       10 MHz, where its phase is already +10.3°.
+     - margin
+     - Open. The front end is to be swept from 100 kHz and the pulse span
+       to follow the channel's delay and tail, with the tail checked
+       against the DC gain.
+     - The model's channel reading and its tests, which come with the
+       model package.
+   * - Y7
+     - The kit's mismatch model puts the comparator's offset sigma at
+       7.5 mV against the 8 mV limit, so no draw of 30 samples can be
+       relied on (6.59 and 9.60 mV read).
+     - breaks
+     - Open. The comparator is to be sized for about 5 to 6 mV behind an
+       input stage that keeps its pairs off the hold node.
+     - The offset bench, which comes with the final sub-ADC circuit;
+       listed in ``signoff/pending`` as ``comparator_offset``.
+   * - Y8
+     - rx_th's schematic was written by a script, so it was not the edited
+       source of the cell.
+     - margin
+     - Fixed. ``xschem/rx_th.sch`` is drawn and edited as a schematic and
+       the writer is gone. rx_cmp and rx_clkbuf, changed for Y3 and Y4,
+       were redrawn as circuits too, rx_clkbuf as four instances of a phase
+       sub-cell, with the netlist compared device for device (design note
+       5.23).
+     - ``make netlist`` and ``tests/test_ip_devices.py`` in ``make test``
+       (run ``lane-ci20``).

@@ -459,12 +459,14 @@ N 2120 -10 2120 20 {lab=yn}
 N 2120 -130 2060 -130 {lab=xn}
 N 2060 -130 2060 50 {lab=xn}
 N 2060 50 2080 50 {lab=xn}
-N 2120 80 2120 110 {lab=nd}
-N 2120 110 2120 140 {lab=nd}
-C {sky130_fd_pr/nfet3_01v8.sym} 2070 90 1 0 {name=Mnsd W=1 L=0.15 body=vss nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 2100 110 2120 110 {lab=nd}
-N 2000 110 2040 110 {lab=vss}
-C {lab_pin.sym} 2070 70 0 0 {name=l99 lab=pd}
+N 2120 80 2120 90 {lab=nd}
+N 2120 90 2120 140 {lab=nd}
+C {sky130_fd_pr/nfet3_01v8.sym} 1940 120 0 0 {name=Mnsd W=1 L=0.15 body=vss nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1960 90 2120 90 {lab=nd}
+N 1960 150 1960 180 {lab=vss}
+C {lab_pin.sym} 1920 120 0 0 {name=l99 lab=pd}
+C {lab_pin.sym} 1960 180 0 0 {name=l102 lab=vss}
+T {1/0.15, holds nd at vss in pd} 1830 190 0 0 0.15 0.15 {}
 N 2120 -10 2180 -10 {lab=yn}
 N 2180 -10 2180 170 {lab=yn}
 N 2180 170 2180 260 {lab=yn}
@@ -484,15 +486,16 @@ N 2260 -130 2260 50 {lab=xn}
 N 2260 50 2280 50 {lab=xn}
 N 2320 20 2320 -20 {lab=isnk}
 C {lab_pin.sym} 2320 -20 0 1 {name=l94 lab=isnk}
-N 2320 80 2320 100 {lab=no}
-N 2320 100 2320 140 {lab=no}
-C {sky130_fd_pr/nfet3_01v8.sym} 2350 120 3 0 {name=Mnosd W=1 L=0.15 body=vss nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 2380 100 2420 100 {lab=vss}
-C {lab_pin.sym} 2420 100 0 1 {name=l100 lab=vss}
-C {lab_pin.sym} 2350 140 0 1 {name=l101 lab=pd}
+N 2320 80 2320 85 {lab=no}
+N 2320 85 2320 140 {lab=no}
+N 2320 85 2460 85 {lab=no}
+C {sky130_fd_pr/nfet3_01v8.sym} 2480 115 0 1 {name=Mnosd W=1 L=0.15 body=vss nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2460 145 2460 175 {lab=vss}
+C {lab_pin.sym} 2460 175 0 1 {name=l100 lab=vss}
+C {lab_pin.sym} 2500 115 0 1 {name=l101 lab=pd}
 T {Mnsd and Mnosd hold the cascode sources at
 ground in pd, where both gates fall and
-would pull them below ground} 2460 120 0 0 0.15 0.15 {}
+would pull them below ground} 2540 150 0 0 0.15 0.15 {}
 N 2180 260 2380 260 {lab=yn}
 N 2380 260 2380 170 {lab=yn}
 N 2380 170 2360 170 {lab=yn}
