@@ -335,16 +335,7 @@ proc adc_threshold_error {rows first} {
     set disagree 0
     set compared 0
     foreach row $rows {
-        if {[llength $row] != 3} {
-            fail "sample row '$row' does not hold n, code and held_mv"
-        }
-        lassign $row n code held
-        if {![string is integer -strict $n] || ![string is integer -strict $code] || ![is_number $held]} {
-            fail "sample row '$row' is not numeric"
-        }
-        if {$code < 0 || $code > 7} {
-            fail "sample row '$row' has a code outside 0 to 7"
-        }
+        lassign [sample_row $row] n code held
         if {$n < $first} continue
         incr compared
 
