@@ -729,6 +729,30 @@ took 16.95 pJ/bit. The in-situ ADC thresholds missed by 18.44 mV, with the
 ladder 3.37 mV off at the calibrated code and the rest the kickback of note
 5.16.
 
+With the sequenced boost drivers of note 3.37, the comparator of note 5.22,
+the clock buffer and bias of note 5.23 and the common-mode rest of note 5.20,
+``make crossed`` ran ``cmp_decide``, ``clock_hold``, ``stress``, ``term`` and
+``model`` at the four crossings again (run crossed-5, schematic), and ``make
+lane-cold`` ran the whole lane at ss, 1.71 V and −40 °C (run lane-cold-3,
+schematic). Every crossing still calibrates, 100.5 to 102.5 Ω at 1.1, 1.2 and
+1.3 V with return loss −17.9 dB or better, tracks with a time constant of
+0.150 to 0.244 ns, keeps the equaliser pulse whole (0.987 to 0.994), and
+trains the logic to FROZEN in 18.22 µs with model timing margins of 0.238 to
+0.285 UI. A 1 mV decision comes 135 ps before the equaliser takes 1 % at ss
+and −40 °C and 273 to 568 ps at the others, against 184 to 607 ps in run
+crossed-4, because the equaliser now shorts the pair sooner after its
+clock. The ladder misses by 5.58, 10.93, 31.18 and 28.01 mV at the
+calibrated codes. In the ``stress`` bench ss at −40 °C keeps every device
+within 1.95 V (1.94 V, the track switch behind the CTLE) and every crossing
+keeps its junctions within 0.3 V (0.21 to 0.28 V). At ff and 105 °C and at
+ss with low resistors the equaliser switch reads 2.22 and 2.25 V at its first
+pulses after the start, and at ff with high resistors the track switch
+behind the CTLE reads 2.23 V (note 3.37). The whole lane at ss and −40 °C
+compared 144 PRBS7 bits with no error, its eye agreed with the model within
+1.90 %, its held samples lay 2.70 mV RMS from the model's, the segments met
+at their join within 1.33 mV RMS, and it took 19.27 pJ/bit. Its in-situ ADC
+thresholds missed by 24.45 mV.
+
 3.21 Bootstrapped track switch not adopted
 ------------------------------------------
 The transmission-gate track switch (lvt nfet 48 µm, pfet 96 µm) reads
@@ -1339,6 +1363,28 @@ asked of the lane, so an instant scores well only when the margin holds over
 that spread. On the same front ends the choice moved to 7.781 ns at tt
 (0.265 UI) and to 7.750 ns at ff (0.281 UI), and stayed at 7.906 ns at ss
 (0.253 UI). This is also the cause of note 4.6.
+
+4.8 Residue fit on two nearly equal terms
+-----------------------------------------
+With the boost drivers of note 3.37 and the clock buffer of note 5.23 the ff
+lane's held samples lay 19.3 mV RMS from the model's against the 19 mV of
+the project row, while the eye agreed within 2.4 % (run ``lane-ci20``,
+schematic, 144 samples). At tt and ss they lay 3.5 and 7.3 mV from it. The
+residue fit at ff gave β = +0.265 and α₁ = −0.320 with 0.66 mV RMS left on
+the ``th_memory`` record. The reconnection of the next track-and-hold lies
+0.71 ns before the hold there, close to one symbol, so the two columns of the
+fit are nearly the same, and plain least squares on 43 held samples
+returned a pair of large opposite shares that follows the bench pattern's
+own spectrum and not the lane's. The fit now adds a ridge term of 10⁻³ of
+the columns' mean square. On the records and lane samples of run
+``lane-ci20`` it gives β = −0.145, −0.237 and +0.116 and α₁ = −0.039,
+−0.018 and −0.203 at tt, ss and ff, leaves 0.89, 1.43 and 1.09 mV on the
+records, and puts the held samples 3.02, 6.99 and 10.26 mV RMS from the
+model's (design run ridge-1, the model's own fit and judge on the saved
+files). A weight of 10⁻² gave 3.96, 6.12 and 3.04 mV but left 1.21 to
+1.96 mV on the records and moved the eye agreement at ss to 6.7 %, so the
+smaller weight was kept. The sampling phase that the model picks follows
+the fit, so the lane figures of a later run differ from these.
 
 5 Lane bench
 ============

@@ -31,6 +31,7 @@ RELEASE_NS     = 0.5       # latest switch release after its track clock falls
 SUB_ADCS       = link.SUB_ADCS
 COMPARATORS    = link.COMPARATORS
 HOLD_TERMS     = link.HOLD_TERMS
+RIDGE          = 1e-3      # ridge weight on the fit, of the columns' mean square
 
 
 # ------------------------------------------------------------------------------
@@ -204,7 +205,12 @@ def waveform(pulse, bits, start_s, edge_s, t_s):
 
 
 def fit_terms(held, linear, reconnect, back):
-    """Least squares of held - linear on the reconnection term and the symbols back.
+    """Ridge least squares of held - linear on the reconnection term and the symbols back.
+
+    The reconnection can lie close to one symbol before the hold, where its
+    column and that of symbol n-1 are nearly the same. Plain least squares then
+    returns a large pair of opposite shares that fits the bench pattern alone,
+    so a small ridge term keeps the shares to what the record needs.
 
     Returns beta, alpha[0..HOLD_TERMS-1] (symbol n-1 first) and the RMS of the
     difference before and after the terms.
@@ -213,7 +219,9 @@ def fit_terms(held, linear, reconnect, back):
     columns = np.column_stack([reconnect] + [back[:, j] for j in range(HOLD_TERMS)])
     if len(error) < 3 * columns.shape[1]:
         raise ValueError(f"{len(error)} held samples are too few for the fit")
-    solution = np.linalg.lstsq(columns, error, rcond=None)[0]
+    weight = RIDGE * len(error) * np.mean(columns ** 2)
+    normal = columns.T @ columns + weight * np.eye(columns.shape[1])
+    solution = np.linalg.solve(normal, columns.T @ error)
     remains = error - columns @ solution
     return (float(solution[0]), [float(a) for a in solution[1:]],
             float(np.sqrt(np.mean(error ** 2))), float(np.sqrt(np.mean(remains ** 2))))

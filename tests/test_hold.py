@@ -95,12 +95,28 @@ def test_fit_recovers_terms_and_sign():
     back = rng.normal(0, 100, (80, hold.HOLD_TERMS))
     held = linear - 0.15 * reconnect + 0.04 * back[:, 2]
     beta, alpha, before, after = hold.fit_terms(held, linear, reconnect, back)
-    assert beta == pytest.approx(-0.15, abs=1e-9)
-    assert alpha == pytest.approx([0.0, 0.0, 0.04, 0.0], abs=1e-9)
-    assert after == pytest.approx(0.0, abs=1e-9)
+    # the ridge term takes about a thousandth of each share
+    assert beta == pytest.approx(-0.15, abs=1e-3)
+    assert alpha == pytest.approx([0.0, 0.0, 0.04, 0.0], abs=1e-3)
+    assert after < 0.05
     assert before == pytest.approx(np.sqrt(np.mean((held - linear) ** 2)))
     with pytest.raises(ValueError):
         hold.fit_terms(held[:10], linear[:10], reconnect[:10], back[:10])
+
+
+def test_fit_keeps_collinear_terms_small():
+    # reconnection half a millivolt from symbol n-1, 1 mV of noise on the
+    # held samples; plain least squares splits 0.2 into 0.497 and -0.299 here
+    rng = np.random.default_rng(3)
+    linear = rng.normal(0, 100, 40)
+    back = rng.normal(0, 100, (40, hold.HOLD_TERMS))
+    reconnect = back[:, 0] + rng.normal(0, 0.5, 40)
+    held = linear + 0.1 * reconnect + 0.1 * back[:, 0] + rng.normal(0, 1.0, 40)
+    beta, alpha, _, after = hold.fit_terms(held, linear, reconnect, back)
+    assert beta + alpha[0] == pytest.approx(0.2, abs=0.01)
+    assert beta == pytest.approx(0.1, abs=0.02)
+    assert alpha[0] == pytest.approx(0.1, abs=0.02)
+    assert after < 1.5
 
 
 def test_crossings_direction_and_instant():

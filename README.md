@@ -6,7 +6,10 @@ runs at quarter rate: a calibrated termination, a CTLE with a fixed boost,
 four interleaved track-and-holds and four 3-bit flash sub-ADCs that share one
 reference ladder. The track switches are lvt NMOS devices whose gates are
 boosted from a rail, not the transmission gates of the specification, which
-barely conduct at ss, 1.71 V and −40 °C (design review, finding W1). Equalisation is digital. A 3-tap FFE and a 2-tap DFE work on
+barely conduct at ss, 1.71 V and −40 °C (design review, finding W1). Each
+boost capacitor's bottom plate is held at vss until the gate has taken its
+first charge and is then lifted to the rail, so the drivers stay within the
+kit's voltage range (design note 3.37). Equalisation is digital. A 3-tap FFE and a 2-tap DFE work on
 the ADC codes, and sign-sign LMS trains their taps. The lane calibrates its
 termination against a bench reference resistor and trains itself from reset,
 and the taps are first trained on a model of the link built from the channel's
@@ -43,10 +46,21 @@ with the transistor replica and the logic's search, trains the logic in Icarus
 from reset to frozen taps on the model's codes, and then runs the whole
 transistor lane. The lane transient runs as two segments at once, each on
 half of the compared bits after 16 settling symbols of its own, and their
-samples join into one sequence (design note 5.20). The transistor codes go through the logic in FROZEN mode, and
+samples join into one sequence. Every segment's line, and the model's, rests
+at the common mode before its first symbol, and both segments hold the six
+symbols after the join, where their held samples must agree within 3 mV RMS
+(design note 5.20). The transistor codes go through the logic in FROZEN mode, and
 its words are compared with the bits sent. The model's Python equaliser decides
 the same codes with the same taps as a cross-check, and the bench fails unless
 the two agree bit for bit.
+
+The `stress` bench runs the clock buffers, the boost rail, four
+track-and-holds with their 28 comparators at full swing, a fifth
+track-and-hold behind the CTLE under ±0.2 V pad steps, and the termination,
+replica, ladder and bias at their operating points, through a `pd` toggle
+and a wake. It reads the largest VGS, VGD or VDS and the largest forward
+junction bias of every MOSFET held for 10 ps or more, against the 1.95 V and
+0.3 V within which the kit's 1.8 V models are valid (design note 5.21).
 
 ## 2 Results
 
@@ -282,7 +296,7 @@ The files are laid out as listed below.
 | `xschem/` | leaf schematics and symbols |
 | `rtl/` | the lane's logic in SystemVerilog and its Yosys script |
 | `spice/bazora_lane.spice` | lane above the leaves, with estimated wire loads |
-| `benches/` | block decks, `lane.tcl` (characterisation, calibration, training and the PRBS run), `term.tcl`, `logic.tcl`, the Icarus testbenches in `benches/logic/` and `crossed.toml` for `make crossed` |
+| `benches/` | block decks, `lane.tcl` (characterisation, calibration, training and the PRBS run), `term.tcl`, `logic.tcl`, `stress.sp` with its measure `stress.py` (device voltages), the Icarus testbenches in `benches/logic/` and `crossed.toml` for `make crossed` |
 | `channel/` | bench channel description, Touchstone and ladder writer |
 | `model/` | link model, bit-exact equaliser, budget |
 | `scripts/` | netlisting, the device-kind check of the IP netlists and the synthesis check |
