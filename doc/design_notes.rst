@@ -734,11 +734,13 @@ the clock buffer and bias of note 5.23 and the common-mode rest of note 5.20,
 ``make crossed`` ran ``cmp_decide``, ``clock_hold``, ``stress``, ``term`` and
 ``model`` at the four crossings again (run crossed-5, schematic), and ``make
 lane-cold`` ran the whole lane at ss, 1.71 V and −40 °C (run lane-cold-3,
-schematic). Every crossing still calibrates, 100.5 to 102.5 Ω at 1.1, 1.2 and
+schematic). Both were run once more with the residue fit of note 4.8 (runs
+crossed-6 and lane-cold-4), which changed only the model's figures and the
+lane's samples; the figures below are those of the later runs. Every crossing still calibrates, 100.5 to 102.5 Ω at 1.1, 1.2 and
 1.3 V with return loss −17.9 dB or better, tracks with a time constant of
 0.150 to 0.244 ns, keeps the equaliser pulse whole (0.987 to 0.994), and
 trains the logic to FROZEN in 18.22 µs with model timing margins of 0.238 to
-0.285 UI. A 1 mV decision comes 135 ps before the equaliser takes 1 % at ss
+0.285 UI (0.246 UI at ff with high resistors, 0.276 UI in run crossed-5). A 1 mV decision comes 135 ps before the equaliser takes 1 % at ss
 and −40 °C and 273 to 568 ps at the others, against 184 to 607 ps in run
 crossed-4, because the equaliser now shorts the pair sooner after its
 clock. The ladder misses by 5.58, 10.93, 31.18 and 28.01 mV at the
@@ -749,7 +751,7 @@ ss with low resistors the equaliser switch reads 2.22 and 2.25 V at its first
 pulses after the start, and at ff with high resistors the track switch
 behind the CTLE reads 2.23 V (note 3.37). The whole lane at ss and −40 °C
 compared 144 PRBS7 bits with no error, its eye agreed with the model within
-1.90 %, its held samples lay 2.70 mV RMS from the model's, the segments met
+2.13 %, its held samples lay 2.67 mV RMS from the model's, the segments met
 at their join within 1.33 mV RMS, and it took 19.27 pJ/bit. Its in-situ ADC
 thresholds missed by 24.45 mV.
 

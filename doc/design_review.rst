@@ -718,8 +718,8 @@ details give the range where the 1.8 V models are valid as VGS and VDS 0 to
        the same way (design note 3.37). The drivers' own devices now stay
        within 1.95 V and 0.3 V at tt, ss and ff in steady running.
      - ``stress`` bench, rows ``stress_device_v`` and
-       ``stress_forward_v`` at tt, ss and ff (run ``lane-ci20``) and at the
-       crossings (run ``crossed-5``). What still misses is listed in
+       ``stress_forward_v`` at tt, ss and ff (run ``lane-ci21``) and at the
+       crossings (run ``crossed-6``). What still misses is listed in
        ``signoff/pending`` with its device.
    * - Y2
      - The boosted gate stands at 2.66 V at tt and 2.84 to 2.86 V at ff,
@@ -730,14 +730,15 @@ details give the range where the 1.8 V models are valid as VGS and VDS 0 to
      - Partly fixed. The equaliser's discharge is a 4 µm device under an
        8 µm cascode, and the top plate is recharged by a 6 µm PMOS, so the
        gate network stays within the range at tt, ss and ff. The gate still
-       stands at about 0.95 × (vdd + ``vbt``), 2.80 to 2.83 V at ff, and
-       with high resistors at ff, −40 °C the CTLE's swing takes the track
-       switch to 2.16 V. A rail from a follower can't hold ``vbt`` within
-       the 0.86 to 0.87 V that both ss and that crossing need, so a gate that
-       follows the input, or a smaller CTLE swing, is still needed.
-     - ``stress`` bench at ff_highres (run ``crossed-5``), listed in
+       stands at about 0.95 × (vdd + ``vbt``), 2.80 to 2.83 V at ff, so under
+       the CTLE's full swing the track switch behind it sees 2.02, 1.97 and
+       2.00 V at tt, ss and ff and 2.23 V at ff with high resistors. A rail
+       from a follower can't hold ``vbt`` within the 0.86 to 0.87 V that
+       both ss and that crossing need, so a gate that follows the input, or
+       a smaller CTLE swing, is still needed.
+     - ``stress`` bench at ff_highres (run ``crossed-6``), listed in
        ``signoff/pending``; ``track_tau`` at ss with the 1.35 V step
-       (``clock_hold``, run ``lane-ci20``).
+       (``clock_hold``, run ``lane-ci21``).
    * - Y3
      - The input-pair drains of rx_cmp jump to vdd + 0.43 to 0.50 V for
        about 11 ps at each compare edge, and the pair conducts with VDS
@@ -750,8 +751,8 @@ details give the range where the 1.8 V models are valid as VGS and VDS 0 to
        The high one of ``xa`` and ``xb`` still rises 0.22 V above vdd at
        the reset edge at ff, and the cures tried for it are recorded in the
        same note.
-     - ``stress`` bench (run ``lane-ci20``); ``decide_margin`` at ss and
-       the offset bench (run ``lane-ci20``).
+     - ``stress`` bench (run ``lane-ci21``); ``decide_margin`` at ss and
+       the offset bench (run ``lane-ci21``).
    * - Y4
      - No bench read device voltages, and the sign-off command does not
        either, so the clock deck's rows passed every corner while Y1 to Y3
@@ -766,7 +767,7 @@ details give the range where the 1.8 V models are valid as VGS and VDS 0 to
        floating stack nodes and rx_bias's cascode sources, since mended
        (design note 5.23).
      - Rows ``stress_device_v`` and ``stress_forward_v`` at tt, ss and ff
-       (run ``lane-ci20``), and ``make crossed`` (run ``crossed-5``).
+       (run ``lane-ci21``), and ``make crossed`` (run ``crossed-6``).
    * - Y5
      - The lane's second transient segment started from another line
        history than the first, so its held samples sat 5.2 to 11.5 mV high
@@ -775,7 +776,7 @@ details give the range where the 1.8 V models are valid as VGS and VDS 0 to
      - Fixed. Every segment and the model rest the line at the common mode
        before their first symbol, both segments hold six shared symbols,
        and the lane prints ``seam_mv`` (design note 5.20).
-     - Project row ``seam`` at tt, ss and ff (run ``lane-ci20``).
+     - Project row ``seam`` at tt, ss and ff (run ``lane-ci21``).
    * - Y6
      - The line's echo leaves a slow tail beyond the model's 96 UI window
        (17.0 mV beyond 86 UI at tt), and the front end is swept from
@@ -805,4 +806,4 @@ details give the range where the 1.8 V models are valid as VGS and VDS 0 to
        sub-cell, with the netlist compared device for device (design note
        5.23).
      - ``make netlist`` and ``tests/test_ip_devices.py`` in ``make test``
-       (run ``lane-ci20``).
+       (run ``lane-ci21``).

@@ -66,7 +66,7 @@ junction bias of every MOSFET held for 10 ps or more, against the 1.95 V and
 
 The figures below come from one run of `.ci/run` on a clean clone with an
 empty HOME on 2026-12-21, which runs `signoff run signoff/lane.toml` (run
-`lane-ci18`). Every transistor figure is from the schematic netlists, with
+`lane-ci21`). Every transistor figure is from the schematic netlists, with
 junction areas and estimated wire loads, since no block is drawn yet. Each
 lane run sends 172 PRBS7 symbols and compares 144 bits after 16 settling
 symbols, at each corner.
@@ -75,23 +75,26 @@ symbols, at each corner.
 |---|---|---|---|---|---|
 | PRBS7 bit errors, logic's trained taps | 0 | 0 | 0 | 0 | schematic, logic in FROZEN mode |
 | bits compared | ≥ 127 | 144 | 144 | 144 | schematic |
-| termination after calibration (Ω), worst of 1.1, 1.2, 1.3 V | 94 to 106 | 101.8 | 103.0 | 101.9 | schematic, code from the logic |
+| termination after calibration (Ω), worst of 1.1, 1.2, 1.3 V | 94 to 106 | 101.8 | 103.0 | 103.1 | schematic, code from the logic |
 | termination, 30 mismatch samples (Ω) | 94 to 106 (project row) | 99.4 to 103.1 | | | schematic, range of the samples |
 | calibration succeeds, 30 mismatch samples | every sample (project row) | 30 of 30 | | | schematic and the logic |
-| return loss, 50 MHz to 1 GHz (dB) | ≤ −16 | −18.4 | −18.1 | −18.7 | schematic |
-| return loss, stretch (dB) | ≤ −20 | −18.4 | −18.1 | −18.7 | schematic, missed |
-| comparator offset sigma (mV) | ≤ 8 | 9.60 | | | schematic, 30 mismatch samples at tt, missed |
+| return loss, 50 MHz to 1 GHz (dB) | ≤ −16 | −18.4 | −18.1 | −18.5 | schematic |
+| return loss, stretch (dB) | ≤ −20 | −18.4 | −18.1 | −18.5 | schematic, missed |
+| comparator offset sigma (mV) | ≤ 8 | 9.20 | | | schematic, 30 mismatch samples at tt, missed |
 | sub-ADC DNL (LSB) | ≤ 0.5 at ss | | not built | | extracted layout needed |
-| energy, analog path with clock buffers (pJ/bit) | ≤ 28 | 19.6 | | | schematic, over the 144 compared bits |
+| energy, analog path with clock buffers (pJ/bit) | ≤ 28 | 22.1 | | | schematic, over the 144 compared bits |
 | training, reset to frozen taps (µs) | ≤ 100 | 18.22 | 18.22 | 18.22 | logic in Icarus on the model's codes |
-| eye height at the ADC input, model against transistors (%) | ≤ 20 | 2.9 | 5.5 | 2.9 | model and schematic, same bits and instants |
-| held samples against the model, RMS (mV) | ≤ 19 (project row) | 5.7 | 9.8 | 9.5 | model and schematic, 144 samples |
-| ladder thresholds at the calibrated code (mV), worst of 1.1, 1.2, 1.3 V | ≤ 3 (project row) | 2.12 | 4.46 | 2.69 | schematic, missed at ss |
-| ADC thresholds in the lane, read from held voltages and codes (mV) | ≤ 5 (project row) | 9.43 | 7.65 | 12.56 | schematic, missed |
-| tracking time constant (ns) | ≤ 0.3 (project row) | 0.162 | 0.254 | 0.123 | schematic, clock deck |
-| 1 mV decision before the equaliser takes 1 % (ps) | ≥ 100 (project row) | 488 | 246 | 617 | schematic, clock deck |
-| equaliser pulse while `pd` toggles, against a steady one | ≥ 0.9 (project row) | 0.986 | 0.987 | 0.992 | schematic, clock deck |
-| timing margin at 1e-12 (UI), stretch | ≥ 0.2 | 0.265 | 0.254 | 0.281 | model estimate |
+| eye height at the ADC input, model against transistors (%) | ≤ 20 | 3.1 | 3.9 | 1.5 | model and schematic, same bits and instants |
+| held samples against the model, RMS (mV) | ≤ 19 (project row) | 3.3 | 7.0 | 14.6 | model and schematic, 144 samples |
+| transient segments at their join, RMS over six symbols (mV) | ≤ 3 (project row) | 1.49 | 1.52 | 2.10 | schematic, both segments' held samples |
+| ladder thresholds at the calibrated code (mV), worst of 1.1, 1.2, 1.3 V | ≤ 3 (project row) | 2.12 | 4.46 | 0.11 | schematic, missed at ss |
+| ADC thresholds in the lane, read from held voltages and codes (mV) | ≤ 5 (project row) | 16.85 | 12.05 | 17.62 | schematic, missed |
+| tracking time constant (ns) | ≤ 0.3 (project row) | 0.164 | 0.264 | 0.123 | schematic, clock deck |
+| 1 mV decision before the equaliser takes 1 % (ps) | ≥ 100 (project row) | 440 | 109 | 613 | schematic, clock deck |
+| equaliser pulse while `pd` toggles, against a steady one | ≥ 0.9 (project row) | 0.991 | 0.997 | 0.993 | schematic, clock deck |
+| largest VGS, VGD or VDS of any MOSFET, held 10 ps (V) | ≤ 1.95 (project row) | 2.02 | 2.34 | 2.12 | schematic, stress bench, missed |
+| largest forward junction bias, held 10 ps (V) | ≤ 0.3 (project row) | 0.246 | 0.225 | 0.292 | schematic, stress bench |
+| timing margin at 1e-12 (UI), stretch | ≥ 0.2 | 0.318 | 0.255 | 0.273 | model estimate |
 | logic bench failed checks, cases | 0, ≥ 9 | 0, 20 | | | logic in Icarus around the model |
 | calibration time-out flagged, unknown outputs after reset | ≥ 1, 0 | 1, 0 | | | logic in Icarus |
 | routed logic: violations, slack at slow and fast | 0, ≥ 0 | | not built | | OpenROAD flow needed |
@@ -106,82 +109,84 @@ over ±0.2 UI (design note 4.7). The logic's own PRBS7 checker counted 4, 4 and
 4 flips at tt, ss and ff. It counts from the load of the taps, so the
 settling symbols that the comparison skips are counted too.
 
-One row of the specification and two project rows are open and listed in
-`signoff/pending`. The comparator offset sigma reads 9.60 mV over 30
-samples. The previous draw of 30 samples read 6.59 mV (run `lane-ci10`), and
-a capacitor added to rx_term changed every sample's random draw, so the two
-draws together put the sigma near 8.2 mV, at its limit (design note 5.17).
-The kit's mismatch model puts 6.0 mV of it in the comparator's input and
-reference pairs, which load the hold capacitor, and 4.5 mV in its latch.
-A larger latch lowers the second share only by slowing the 1 mV decision at
-ss below its 100 ps margin, so five latch sizes were tried and none was
-adopted (design note 5.19).
-The in-situ ADC thresholds miss by 2.7 to 7.6 mV, mostly through the
-kickback of the six neighbouring comparators on a shared hold node, which is
-fixed with the drawn sub-ADC (design note 5.16). The ladder misses 3 mV at
-ss and a 1.1 V pad common mode, where the calibrated code lies two codes from
-that at 1.2 V (design note 2.27).
+One row of the specification and three project rows are open and listed in
+`signoff/pending`. The comparator offset sigma reads 9.20 mV over 30
+samples, and read 9.60 mV in run `lane-ci18`, before the comparator's drain
+capacitors and latch keepers (design note 5.22). The kit's mismatch model
+puts its expected value at 7.5 mV, so the comparator is to be sized again
+behind an input stage that keeps its pairs off the hold node (design notes
+5.17 and 5.19). The in-situ ADC thresholds miss by 7 to 13 mV, mostly
+through the kickback of the six neighbouring comparators on a shared hold
+node (design note 5.16), and the ladder misses 3 mV at ss and a 1.1 V pad
+common mode, where the calibrated code lies two codes from that at 1.2 V
+(design note 2.27).
 
-The CI run and each bench's cost are listed below. Run `lane-ci18` took
-24.24 minutes on 8 cores and 127.69 CPU minutes, and gave the same figures
-as runs `lane-ci16` and `lane-ci17` (28.67 and 26.25 minutes). Run
-`lane-ci19`, on the last change to the benches, which only restores the
-order in which the lane bench reads its block decks, took 21.29 minutes and
-114.57 CPU minutes with the same figures. The ff lane
-bench sets the wall time: its block decks and training reach the transient
-after about 8 minutes, and its transient runs as two segments at once, each
-on 72 of the 144 compared bits, in about 14 more (design note 5.20). The
-model and term benches run ngspice at a lower priority, so that the lane
-benches keep their cores while every bench runs. Each bench's CPU time was
-taken alone with `signoff sim -j 1` in the design runs named, and the budget
-is the bench's share of the 150 CPU minutes that CI may take in all. In run
-`lane-ci18` the two segments of the lane transient took 921.8, 886.0 and
-1610.5 CPU s together at tt, ss and ff, 6.40, 6.15 and 11.18 CPU s a
-compared bit (ngspice's analysis time of its single thread, while the other
-benches ran). Each segment needs about 59 % of the Newton iterations of one
-whole run, but with six segments and the other benches on the cores each
-iteration costs more, so the transients took 3418 CPU s against 2421 in run
-`lane-ci15`, a single run a corner.
+The stress bench finds no junction forward-biased beyond 0.3 V, but three
+cases still put more than 1.95 V across a device (design notes 3.37, 5.22 and
+5.23). At tt the track switch of the track-and-hold behind the CTLE sees
+2.02 V, because under the ±0.2 V pad steps the CTLE output falls to about
+0.6 V below a gate that the rail fixes. At ss the equaliser switch sees
+2.34 V at its first pulses after the start, while the hold nodes still sit
+at their leakage level. At ff the comparator's regenerative nodes rise
+0.22 V above the 1.89 V supply at the reset edge (2.12 V), and the clock
+buffers' inverters overshoot the rail on their fastest edges (up to 2.04 V).
+The boost drivers of the track-and-holds, which the review found at 2.45 V
+and 0.70 V forward, now stay within the range at every corner.
+
+The CI run and each bench's cost are listed below. Run `lane-ci21` took
+21.55 minutes on 8 cores and 127.30 CPU minutes. The ff lane bench sets the
+wall time: its block decks and training reach the transient after about
+9 minutes, and its transient runs as two segments at once, each on 72 of the
+144 compared bits, in about 11 more (design note 5.20). The model and term
+benches run ngspice at a lower priority, so that the lane benches keep their
+cores while every bench runs. Each bench's CPU time was taken alone with
+`signoff sim -j 1` in the design runs named, and the budget is the bench's
+share of the 150 CPU minutes that CI may take in all. In run `lane-ci21` the
+two segments of the lane transient took 973.7, 864.0 and 1251.1 CPU s
+together at tt, ss and ff, 6.76, 6.00 and 8.69 CPU s a compared bit
+(ngspice's analysis time of its single thread, while the other benches ran).
 
 | step | CPU minutes, timed alone | budget (CPU minutes) | run |
 |---|---|---|---|
-| `make test` (pytest and synthesis check) | 1.7 | 3 | `lane-ci18` |
+| `make test` (pytest and synthesis check) | 2.1 | 3 | `lane-ci21` |
 | `lane`, block decks and two transient segments, a corner | 22.2 at tt | 28 a corner | design run `lane-seg-2` |
 | `model`, a corner | 5.1 at tt | 6 a corner | design run `model-seq` |
 | `term`, three corners with 30 samples each (CI runs the samples at tt alone) | 19.2 | 20 | design runs of design note 2.27 |
 | `clock_hold`, a corner | 3.0 to 3.4 | 4 a corner | `th-6`, design note 3.25 |
+| `stress`, a corner | 1.9 at tt, 1.7 at ss, 2.4 at ff | 3 a corner | design run `stress-alone` |
 | `offset`, 30 samples | 3.1 | 4 | `offset-2`, design note 5.13 |
 | `logic` | 1.7, 0.7 wall | 2 | design run `logic-children` |
 | fault run of the logic bench | 0.7 wall | 2 | `lane-ci18` |
-| whole `.ci/run`, 8 cores | 127.69 (24.24 wall), 114.57 (21.29 wall) | 150 (30 wall) | `lane-ci18`, `lane-ci19` |
+| whole `.ci/run`, 8 cores | 127.30 (21.55 wall) | 150 (30 wall) | `lane-ci21` |
 
 The termination is calibrated at each input common mode as the lane would be
 in the field. The codes and figures of the `term` bench are listed below
-(run `lane-ci18`, schematic, pads and CTLE input included).
+(run `lane-ci21`, schematic, pads and CTLE input included).
 
 | corner | codes at 1.1, 1.2, 1.3 V | Rdiff at 1.1, 1.2, 1.3 V (Ω) | worst return loss (dB) | mid code 32 from reset (Ω, dB) | step (%) |
 |---|---|---|---|---|---|
 | tt | 30, 29, 29 | 101.4, 101.8, 101.5 | −18.4 | 98.0, −18.5 | 2.04 |
 | ss | 45, 43, 42 | 100.7, 102.1, 103.0 | −18.1 | 116.1, −16.5 | 2.04 |
-| ff | 17, 16, 16 | 101.5, 101.9, 101.5 | −18.7 | 81.5, −17.0 | 2.04 |
+| ff | 16, 16, 16 | 103.1, 101.9, 101.5 | −18.5 | 81.5, −17.0 | 2.04 |
 
 The block figures that the lane, model and clock_hold benches measure at each
-corner are listed below (run `lane-ci18`, schematic).
+corner are listed below (run `lane-ci21`, schematic).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | calibrated termination code at 1.2 V | 29 | 43 | 16 |
-| front-end boost at 500 MHz at a tracking hold capacitor (dB) | 10.12 | 8.97 | 10.41 |
+| front-end boost at 500 MHz at a tracking hold capacitor (dB) | 10.12 | 8.98 | 10.41 |
 | CTLE −3 dB bandwidth at its output (GHz) | 1.08 | 0.80 | 1.53 |
 | front-end DC gain at the hold capacitor | 0.693 | 0.735 | 0.639 |
-| bench clock edge to hold instant, where the switch lets go (ns) | 0.443 | 0.553 | 0.345 |
-| tracking time constant, worst of two common modes (ns) | 0.162 | 0.254 | 0.123 |
-| comparator 1 mV decision after the compare edge (ns) | 0.562 | 0.824 | 0.423 |
-| clock buffer power in the lane's front end (mW) | 3.87 | 3.58 | 4.18 |
-| track-and-hold residue β, α₁, α₃ | −0.071, −0.119, −0.006 | −0.130, −0.148, −0.009 | 0.082, −0.170, −0.006 |
-| held against linear response, before and after the residue terms (mV RMS) | 24.6, 1.06 | 34.3, 1.49 | 15.8, 0.61 |
-| sampling instant after launch, from the model (ns) | 7.781 | 7.906 | 7.750 |
-| logic's taps pre, post, h1, h2, dlev | 0, −1, 1, −14, 100 | 1, 0, 0, −13, 99 | 0, 1, −1, −13, 98 |
+| bench clock edge to hold instant, where the switch lets go (ns) | 0.475 | 0.585 | 0.373 |
+| skew of the four hold instants (ps) | 11.8 | 24.4 | 5.4 |
+| tracking time constant, worst of two common modes (ns) | 0.164 | 0.264 | 0.123 |
+| comparator 1 mV decision after the compare edge (ns) | 0.579 | 0.881 | 0.424 |
+| clock buffer power in the lane's front end (mW) | 3.60 | 3.32 | 3.90 |
+| track-and-hold residue β, α₁, α₃ | −0.145, −0.039, −0.005 | −0.237, −0.018, −0.008 | 0.116, −0.203, −0.011 |
+| held against linear response, before and after the residue terms (mV RMS) | 24.1, 0.89 | 32.7, 1.43 | 15.0, 1.09 |
+| sampling instant after launch, from the model (ns) | 7.828 | 7.875 | 7.828 |
+| logic's taps pre, post, h1, h2, dlev | −1, 0, 0, −12, 100 | 0, −1, 1, −12, 100 | −1, 0, 0, −11, 99 |
 
 The channel loses 14.0 dB at 500 MHz (`python3 -m channel.build` in the same
 run, from the channel description, `doc/channel_loss.png`). The eye at the
@@ -196,23 +201,30 @@ ADC input at tt, transistors against the model, is in `doc/eye_tt.png`.
 `make crossed` runs the block benches once outside CI at four crossings of
 the specification's ranges (`benches/crossed.toml`): ss at 1.71 V and −40 °C;
 ff at 1.71 V and 105 °C; ss at 105 °C with low resistors and capacitors; ff
-at −40 °C with high ones. In run crossed-4 (schematic, design note 3.20)
-every crossing calibrates at 1.1, 1.2 and 1.3 V pad common mode, 100.4 to
+at −40 °C with high ones. In run crossed-6 (schematic, design note 3.20)
+every crossing calibrates at 1.1, 1.2 and 1.3 V pad common mode, 100.5 to
 102.5 Ω with return loss −17.9 dB or better, tracks with a time constant of
-0.150 to 0.231 ns, decides 1 mV 184 to 607 ps before the equaliser takes
+0.150 to 0.244 ns, decides 1 mV 135 to 568 ps before the equaliser takes
 1 %, and trains the logic to FROZEN in 18.22 µs with model timing margins of
-0.270 to 0.288 UI. The ADC thresholds at the calibrated code miss by 5.6 to
+0.238 to 0.285 UI. Every junction stays within 0.3 V (0.21 to 0.28 V), and
+at ss and −40 °C every device within 1.95 V. The equaliser switch at its
+first pulses after the start reads 2.22 V at ff and 105 °C and 2.25 V at ss
+with low resistors, the track switch behind the CTLE 2.23 V at ff with high
+resistors, and the ADC thresholds at the calibrated code miss by 5.6 to
 31.2 mV. `make lane-cold` ran the whole lane at ss, 1.71 V and −40 °C (run
-lane-cold-2): 0 errors in 144 PRBS7 bits, eye agreement 3.57 %, held samples
-13.73 mV RMS from the model's, 16.95 pJ/bit, and in-situ ADC thresholds
-18.44 mV off. Each miss is listed in `signoff/pending`.
+lane-cold-4): 0 errors in 144 PRBS7 bits, eye agreement 2.13 %, held samples
+2.67 mV RMS from the model's, segments within 1.33 mV at their join,
+19.27 pJ/bit, and in-situ ADC thresholds 24.45 mV off. Each miss is listed
+in `signoff/pending`.
 
 Not yet built or not yet met, and so listed in `signoff/pending`: the drawn
 sub-ADC (DNL), the logic's OpenROAD flow and its five rows, the circuit and
-layout faults, the comparator offset and the two open project rows above,
-the front-end boost at ff and the CTLE's bandwidth against the plan, the
-track-and-hold's pedestal, the termination's pad capacitance, and the misses
-at the crossed corners (design notes, sections 2, 3 and 5).
+layout faults, the comparator offset, the device voltages and the two open
+threshold rows above, the front-end boost at ff and the CTLE's bandwidth
+against the plan, the track-and-hold's pedestal, the hold instants' skew and
+the comparator's decision time at ss against the plan, the termination's pad
+capacitance, and the misses at the crossed corners (design notes, sections
+2, 3 and 5).
 
 ## 3 Registers
 
