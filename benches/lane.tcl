@@ -367,9 +367,9 @@ for {set segment 0} {$segment < $segments} {incr segment} {
             lappend found [list [expr {$first + $n}] [thermometer_code $levels $vdd] [format %.3f $held]]
         }
     }
-    set path [file join $work lane_$segment samples.csv]
-    write_samples $path [lsort -integer -index 0 $found]
-    lappend kept [read_samples $path]
+    set rows [lsort -integer -index 0 $found]
+    write_samples [file join $work lane_$segment samples.csv] $rows
+    lappend kept $rows
 }
 set energy [energy_pj_bit $charge $vdd $compared]
 

@@ -223,6 +223,15 @@ proc segment_table {rows what} {
 # ------------------------------------------------------------------------------
 set seam_symbols 6    ;# fewest symbols that neighbouring segments both keep
 
+# Sample rows of each segment as tables from n to {code held_mv}
+proc segment_tables {segments} {
+    set tables {}
+    foreach rows $segments {
+        lappend tables [segment_table $rows "lane segment [llength $tables]"]
+    }
+    return $tables
+}
+
 # Joins the sample rows of the segments, earliest first, into one sequence,
 # each symbol from the latest segment that keeps it. Returns a dict of the
 # joined rows and, for each segment, the range {from to} it gives them.
@@ -230,16 +239,14 @@ proc join_segments {segments} {
     if {![llength $segments]} {
         fail "no lane segment to join"
     }
-    set tables {}
+    set tables [segment_tables $segments]
     set starts {}
-    foreach rows $segments {
-        set table [segment_table $rows "lane segment [llength $tables]"]
-        set ns [lsort -integer [dict keys $table]]
-        if {[llength $starts] && [lindex $ns 0] <= [lindex $starts end]} {
-            fail "lane segment [llength $tables] starts at symbol [lindex $ns 0], not after the one before it"
+    foreach table $tables {
+        set start [tcl::mathfunc::min {*}[dict keys $table]]
+        if {[llength $starts] && $start <= [lindex $starts end]} {
+            fail "lane segment [llength $starts] starts at symbol $start, not after the one before it"
         }
-        lappend tables $table
-        lappend starts [lindex $ns 0]
+        lappend starts $start
     }
 
     set joined {}
@@ -274,10 +281,7 @@ proc seam_error {segments} {
     if {[llength $segments] < 2} {
         fail "[llength $segments] lane segment, no seam to measure"
     }
-    set tables {}
-    foreach rows $segments {
-        lappend tables [segment_table $rows "lane segment [llength $tables]"]
-    }
+    set tables [segment_tables $segments]
 
     set worst {}
     for {set segment 0} {$segment < [llength $tables] - 1} {incr segment} {
