@@ -2,7 +2,7 @@
 # Makefile  -  Bazora receive lane build, benches and tests
 # ==============================================================================
 
-CELLS   := rx_pad rx_term rx_termcal rx_ctle rx_th rx_ladder rx_cmp rx_clkbuf rx_bias rx_boost
+CELLS   := rx_pad rx_term rx_termcal rx_ctle rx_th rx_ladder rx_cmp rx_subadc rx_clkbuf rx_bias rx_boost
 PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -2444,6 +2444,85 @@ only conflicts, 16 device terminals in each phase, lie on the nets that
 the changes reconnect (the stack nodes of the two NANDs and the compare
 NOR, and the joined latch nodes).
 
+5.25 Sub-ADC cell
+-----------------
+Each phase's sample is digitised in one cell, rx_subadc. It holds one rx_th
+(``xth``) and the seven rx_cmp (``xc0`` to ``xc6``) that read its hold pair.
+Comparator k takes its reference pair from the shared ladder and trips at
+(k − 3) × 75 mV, as listed below. Its ``q`` is the thermometer bit ``tk``,
+and its ``qb`` is left open inside the cell.
+
+========  =========  =========  ==========
+instance  refp       refn       threshold
+========  =========  =========  ==========
+xc0       lm3        lp3        −225 mV
+xc1       lm2        lp2        −150 mV
+xc2       lm1        lp1        −75 mV
+xc3       l0         l0         0 mV
+xc4       lp1        lm1        +75 mV
+xc5       lp2        lm2        +150 mV
+xc6       lp3        lm3        +225 mV
+========  =========  =========  ==========
+
+The lane SPICE instantiates the cell four times (``xadc0`` to ``xadc3``).
+Its ports and the lane nets of phase K are given in the following table.
+
+================================  =========  =============================
+port                              direction  lane net
+================================  =========  =============================
+inp, inn                          in         ctlp, ctln
+hp, hn                            out        hKp, hKn
+lm3, lm2, lm1, l0, lp1, lp2, lp3  in         ladder taps of the same names
+trk, trkb, eq, eqb                in         trkK, trkbK, eqK, eqbK
+cmp                               in         cmpK
+vbt                               in         vbt
+t0 to t6                          out        tK_0 to tK_6
+vdd, vss                          supply     vdd, vss
+================================  =========  =============================
+
+The hold pair is a port because its estimated wire loads (15 fF a side)
+stay on ``hKp`` and ``hKn`` in the lane SPICE until the cell is drawn, and
+because the lane bench reads the held samples there. Every other wire load
+of the lane SPICE stays on its net as well.
+
+``scripts/netlist.tcl`` reads the library cells of ``signoff/lane.toml``
+and hands them to xschem as ``xschem_libs``, so the netlist of rx_subadc
+calls rx_th and rx_cmp and defines neither. The other ten netlists are
+byte for byte the same as before. rx_subadc is not a library cell, because
+signoff writes a listed cell's netlist with every subcircuit under it, and a
+listed rx_subadc would therefore load rx_th and rx_cmp a second time. The
+lane bench includes ``build/xschem/rx_subadc.spice`` with the lane SPICE,
+after the leaf netlists that signoff supplies, and fails when that file is
+missing.
+
+The lane before and after the change was flattened in two ways from the
+same schematic netlists and compared. The old instance paths ``xthK`` and
+``xcmpK_J`` were renamed ``xadcK.xth`` and ``xadcK.xcJ``, and the old open
+nets ``tbK_J`` were renamed ``xadcK.net1`` to ``xadcK.net7``, the names
+xschem gives the open ``qb`` nets inside the cell. No bench or test reads
+those nets.
+
+- A flattening script, not kept in the project, expanded the lane down to
+  kit devices, capacitors and resistors. Both lanes give 1701 elements on
+  740 nets. After the renaming every element has the same model, nodes and
+  parameters, in the same order. The 372 nets outside the moved instances
+  and the open nets, among them ``h0p`` to ``h3n``, ``t0_0`` to ``t3_6``,
+  ``ctlp``, ``ctln`` and the ladder taps, keep their names. With
+  ``refp`` and ``refn`` of one comparator swapped, the same script reported
+  8 differing devices.
+- ngspice's expanded listing (``listing e``) of both lanes with the kit's
+  tt models gives 1908 element lines (1542 MOSFETs, 222 capacitors, 140
+  resistors, 4 diodes). After the renaming they are identical and in the
+  same order, so a mismatch sample keeps its draw.
+
+A 12 ns transient of each lane at tt was run with the four clocks running
+and no channel, each pad driven through 50 Ω from 1.2 V and stepped by
+100 mV in opposite senses at 1 ns and back across at 5 ns (design runs
+subadc-old and subadc-new, schematic). Both gave the same hold pairs and
+thermometer outputs at all 1201 points of a 10 ps grid, with a largest
+difference of 0 V. Each run took 44 s of analysis. The lane bench itself
+was not run with the cell, so no lane figure comes from it.
+
 6 Logic
 =======
 

@@ -7,7 +7,7 @@ import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-CELLS = ["rx_pad", "rx_term", "rx_termcal", "rx_ctle", "rx_th", "rx_ladder", "rx_cmp", "rx_clkbuf", "rx_bias", "rx_boost"]
+CELLS = ["rx_pad", "rx_term", "rx_termcal", "rx_ctle", "rx_th", "rx_ladder", "rx_cmp", "rx_subadc", "rx_clkbuf", "rx_bias", "rx_boost"]
 
 
 def lister(*paths):
