@@ -229,3 +229,24 @@ C {lab_pin.sym} 2060 -110 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 2020 -140 0 0 {name=l48 lab=qb}
 T {matches Mkna} 2030 -235 0 0 0.2 0.2 {}
 N 2060 -170 1980 -170 {lab=nb}
+C {sky130_fd_pr/nfet_01v8.sym} 200 350 0 0 {name=Mrtp L=0.6 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 140 350 0 0 {name=l49 lab=inp}
+N 140 350 180 350 {lab=inp}
+C {lab_pin.sym} 220 350 0 1 {name=l50 lab=vss}
+N 220 320 220 290 {lab=clk}
+C {lab_pin.sym} 220 290 0 1 {name=l51 lab=clk}
+N 220 380 220 410 {lab=clk}
+C {lab_pin.sym} 220 410 0 1 {name=l52 lab=clk}
+T {returns the channel charge
+Minp draws from the hold
+node at the compare edge,
+0.5 of its gate area} 300 325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 350 0 1 {name=Mrtn L=0.6 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 350 0 1 {name=l53 lab=inn}
+N 1060 350 1020 350 {lab=inn}
+C {lab_pin.sym} 980 350 0 0 {name=l54 lab=vss}
+N 980 320 980 290 {lab=clk}
+C {lab_pin.sym} 980 290 0 0 {name=l55 lab=clk}
+N 980 380 980 410 {lab=clk}
+C {lab_pin.sym} 980 410 0 0 {name=l56 lab=clk}
+T {matches Mrtp} 820 300 0 0 0.2 0.2 {}
