@@ -202,19 +202,39 @@ if {[catch {exec $python -m model stimulus --channel $channel --fe $fe --out $co
         --delay $delay_ns 2>@stderr} written]} {
     fail "no model codes for the logic: $written"
 }
-set trained [logic_train $logic_dir $codes $table]
-if {[dict get $trained state] ne "FROZEN"} {
-    fail "the logic ended training in [dict get $trained state], flags [dict get $trained flags]"
-}
-foreach name {decision_mismatches tap_mismatches code_mismatches pass_mismatches prbs_mismatches} {
-    if {[dict get $trained $name] != 0} {
-        fail "the logic's training differs from the model's equaliser: $name = [dict get $trained $name]"
+
+proc check_training_replay {trained} {
+    foreach name {decision_mismatches tap_mismatches code_mismatches pass_mismatches prbs_mismatches} {
+        if {[dict get $trained $name] != 0} {
+            fail "the logic's training differs from the model's equaliser: $name = [dict get $trained $name]"
+        }
     }
 }
+
+set trained [logic_train $logic_dir $codes $table]
+check_training_replay $trained
 if {[dict get $trained term_code] != $term_code} {
     fail "the logic trained at term_code [dict get $trained term_code], the blocks at $term_code"
 }
-foreach name {training_us pre post h1 h2 dlev} {
+
+# A training that ends in FAIL leaves no frozen taps for the lane transient.
+# The model bench runs the logic on to the end of its window instead, and
+# gives that window as the training time, a lower bound, because FAIL holds
+# until a restart.
+set training_us [dict get $trained training_us]
+if {[dict get $trained state] ne "FROZEN"} {
+    set ended "the logic ended training in [dict get $trained state], flags [dict get $trained flags]"
+    if {$mode eq "lane"} {
+        fail $ended
+    }
+    puts stderr "lane: $ended"
+    set whole [logic_train $logic_dir $codes $table train_whole {} -1]
+    check_training_replay $whole
+    lassign [logic_log [dict get $whole run]] words
+    set training_us [logic_unfrozen_us $words]
+}
+puts "training_us = $training_us"
+foreach name {pre post h1 h2 dlev} {
     puts "$name = [dict get $trained $name]"
 }
 if {$mode eq "model"} {

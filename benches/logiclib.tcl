@@ -9,6 +9,7 @@ set logic_compiled {}
 
 # clk62 cycle and the sequencer of rx_logic
 set logic_word_us 0.016
+set logic_train_words 6400    ;# 102.4 us, past the time-outs' 99.3 us
 set logic_states  {RESET CAL RANGE ADAPT FROZEN FAIL}
 set logic_fields  {cycle state mode pd restart pre post h1 h2 dlev term cal_code cal_en
                    cal_swap cal_clk status errors codes_valid pd_now word codes}
@@ -244,9 +245,10 @@ proc logic_calibrate {folder table} {
 # Reset to the end of the sequence on the model's codes.
 # Returns term_code, pre, post, h1, h2, dlev, training_us (reset to FROZEN
 # or FAIL), state, flags (status bits 3..6), log (the per-word log) and the
-# model's replay figures (decision_mismatches and the others).
-proc logic_train {folder codes table {name train} {actions {}}} {
-    set run [logic_run $folder $name $codes $table $actions 6400 16]
+# model's replay figures (decision_mismatches and the others). The run stops
+# SETTLE words after FROZEN or FAIL, or with SETTLE -1 at its whole length.
+proc logic_train {folder codes table {name train} {actions {}} {settle 16}} {
+    set run [logic_run $folder $name $codes $table $actions $::logic_train_words $settle]
     lassign [logic_log $run] words
     set ended [logic_first $words {FROZEN FAIL}]
     if {$ended eq ""} {
@@ -261,6 +263,28 @@ proc logic_train {folder codes table {name train} {actions {}}} {
         dict set result [string map {term term_code} $name] [logic_field $last $name]
     }
     return [dict merge $result [logic_replay $run]]
+}
+
+# Reset to the end of a training run that never froze its taps (us), from
+# its word lines. FAIL holds until a restart, so a run that fails and then
+# goes on to its whole length bounds the time to frozen taps from below.
+proc logic_unfrozen_us {words} {
+    global logic_train_words logic_word_us
+    if {![llength $words]} {
+        fail "logic_unfrozen_us: no word lines"
+    }
+    set frozen [logic_first $words FROZEN]
+    if {$frozen ne ""} {
+        fail "the taps froze at word [logic_field $frozen cycle], so the run has a training time"
+    }
+    set last [lindex $words end]
+    if {[logic_state $last] ne "FAIL"} {
+        fail "the run ended in [logic_state $last], not in FAIL"
+    }
+    if {[logic_field $last cycle] < $logic_train_words} {
+        fail "the run stopped at word [logic_field $last cycle], short of its $logic_train_words"
+    }
+    return [expr {[logic_field $last cycle] * $logic_word_us}]
 }
 
 # Taps loaded by register writes, frozen without training, codes fed once.

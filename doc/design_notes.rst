@@ -2444,6 +2444,82 @@ only conflicts, 16 device terminals in each phase, lie on the nets that
 the changes reconnect (the stack nodes of the two NANDs and the compare
 NOR, and the joined latch nodes).
 
+5.26 Circuit fault on the model
+-------------------------------
+The circuit fault that moves a row of the model leaves the CTLE's
+degeneration capacitors Cs1 and Cs2 at the size with which the
+cap_mim_m3_1 symbol is placed, 1 × 1 µm with MF=1, in place of
+20.5 × 20.5 µm with MF=4. Each capacitor then has 1 µm² of its 1681 µm²,
+so the degeneration zero moves up by about three decades and the CTLE keeps
+no peaking. ``tests/faults/ctle_degeneration_size.patch`` makes the slip in
+a copy of the project, and the entry's build, ``make netlist``, writes the
+netlists again there. A project test netlists the patched schematic and
+finds both capacitors at W=1, L=1 and m=1.
+
+The figures of the model bench with and without the fault are listed
+below. Each cell gives the product's figure and then the fault's. The
+product's come from run ``lane-ci21`` and, at tt, again from design run
+mfault-clean-tt on this tree, which gave the same figures. The fault's come
+from run fault-ctle-1, the fault's own run of the training row in a
+patched copy. All are schematic.
+
+=================================  ===============  ===============  ===============
+figure                             tt               ss               ff
+=================================  ===============  ===============  ===============
+front-end boost at 500 MHz (dB)    10.12, −7.27     8.98, −9.01      10.41, −5.44
+CTLE −3 dB bandwidth (GHz)         1.08, 0.228      0.80, 0.171      1.53, 0.309
+front-end DC gain                  0.693, 0.672     0.735, 0.701     0.639, 0.628
+timing margin at 1e-12 (UI)        0.318, −0.014    0.255, −0.014    0.273, −0.014
+logic's training ends in           FROZEN, FROZEN   FROZEN, FAIL     FROZEN, FAIL
+``training_us``                    18.22, 18.22     18.22, 102.4     18.22, 102.4
+=================================  ===============  ===============  ===============
+
+The DC gain moves by 2 to 5 %, and the response at 500 MHz falls by 16 to
+18 dB. With the fault the model's main cursor at its chosen instant is
+56.8, 53.7 and 59.0 mV at tt, ss and ff, below one 75 mV step of the
+converter, against 81.1, 73.7 and 87.1 mV of intersymbol interference. Its
+voltage margin at 1e-12 is −63.9, −59.5 and −68.1 mV, so the eye is closed
+at the instant itself, and the timing margin reads minus the jitter
+allowance (7.03 × 2 ps) at every corner. With its own frozen taps the
+model counts 0, 7 and 10 errors in 2030 bits. At tt the logic still trains
+to FROZEN in 18.22 µs, with dlev 19 against 100 in the product. At ss and
+ff no ADAPT pass ends on clean words, and the logic ends in FAIL with flags
+12 (cal_ok and the ADAPT time-out) after its 4160 words of ADAPT, 68.4 µs
+from reset at ss. The training row fails at ss and ff and holds at tt.
+
+Until this fault, the model bench exited with an error when the logic
+ended training in FAIL, so the training row was not measured at that
+corner, and signoff counts no such run as a catch. The model bench now
+runs the logic a second time without stopping at FAIL, to the end of its
+6400-word window, checks the model's replay of that run and that no word
+of it is FROZEN, and prints the window, 102.4 µs, as ``training_us``.
+FAIL holds until a restart, so the figure is a lower bound on the time to
+frozen taps. The window is longer than the 99.3 µs of the three time-outs
+and than the row's 100 µs, which a project test checks. The second run
+takes 24 s and follows only a failed training, so a training that reaches
+FROZEN runs as before. The lane bench still stops on a failed training,
+because its transient needs frozen taps. With the bench as committed the
+fault's model bench at ss printed 102.4 µs and the row failed there
+(design run fault-ctle-2-ss).
+
+The timing margin moves further than the training time, but it is a
+stretch row, and signoff judges no stretch row for a fault (a spec run
+with ``--items=timing_margin`` judged nothing). The spec check names its
+items by row alone, so ``fails = "spec:training:ss"`` judged nothing
+either, and the entry names the whole training row.
+
+A fault on the training row runs the model bench at tt, ss and ff. Run
+fault-ctle-1, the patch, ``make netlist`` and the spec run of the training
+row on two cores while other simulations shared the machine, took 18.9 CPU
+minutes and 13.9 wall minutes. The model bench under the fault took 6.0,
+5.0 and 8.6 CPU minutes at tt, ss and ff (design runs mfault-1-tt,
+mfault-1-ss and mfault-1-ff, which stopped at FAIL at ss and ff), and 5.8
+at ss with the second logic run (fault-ctle-2-ss). The clean side of the
+comparison is the spec check's own result in a whole run and costs nothing
+more. In CI the faults run after every other check, each on half of the
+eight cores, so this fault adds about the wall time of the ff model bench
+to the run.
+
 6 Logic
 =======
 

@@ -2,6 +2,7 @@
 # test_logiclib.py  -  the Icarus harness reads a replica table as the logic does
 # ==============================================================================
 import pathlib
+import tomllib
 
 import tclrun
 
@@ -75,3 +76,53 @@ def test_a_later_case_needs_its_name_and_state(tmp_path):
                                  capture_output=True, text=True, cwd=ROOT)
     assert done.returncode != 0
     assert "usage" in done.stderr
+
+
+# ------------------------------------------------------------------------------
+# Training time of a run that never froze
+# ------------------------------------------------------------------------------
+# word lines from {cycle state} pairs, every other field 0
+WORDS = """
+proc words {pairs} {
+    global logic_fields logic_states
+    set rows {}
+    foreach {cycle state} $pairs {
+        set row [lrepeat [llength $logic_fields] 0]
+        lset row [lsearch -exact $logic_fields cycle] $cycle
+        lset row [lsearch -exact $logic_fields status] [lsearch -exact $logic_states $state]
+        lappend rows $row
+    }
+    return $rows
+}
+"""
+
+
+def unfrozen(tmp_path, pairs):
+    return tclrun.tcl(LIBRARY, USES + WORDS + f"puts [logic_unfrozen_us [words {{{pairs}}}]]", tmp_path)
+
+
+def test_a_failed_run_gives_its_whole_length(tmp_path):
+    done = unfrozen(tmp_path, "1 CAL 2 RANGE 3 ADAPT 4275 FAIL 6400 FAIL")
+    assert done.returncode == 0, done.stderr
+    assert float(done.stdout) == 102.4
+    done = unfrozen(tmp_path, "1 ADAPT 7000 FAIL")
+    assert done.returncode == 0, done.stderr
+    assert float(done.stdout) == 112.0
+
+
+def test_a_run_that_froze_or_stopped_short_fails(tmp_path):
+    cases = {"3 ADAPT 1139 FROZEN 6400 FAIL": "the taps froze at word 1139",
+             "3 ADAPT 6400 ADAPT": "not in FAIL",
+             "3 ADAPT 4275 FAIL 4291 FAIL": "short of its 6400",
+             "": "no word lines"}
+    for pairs, said in cases.items():
+        done = unfrozen(tmp_path, pairs)
+        assert done.returncode != 0, pairs
+        assert said in done.stderr, (pairs, done.stderr)
+
+
+def test_the_training_window_is_longer_than_the_training_limit(tmp_path):
+    limits = tomllib.loads((ROOT / "signoff" / "lane.limits.toml").read_text())
+    limit = next(row["max"] for row in limits["spec"] if row["name"] == "training")
+    window = float(tclrun.value(LIBRARY, USES + "expr {$logic_train_words * $logic_word_us}", tmp_path))
+    assert window > limit
