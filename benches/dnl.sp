@@ -160,8 +160,9 @@ end
 * differences read on the hold pair and not the levels asked for. The first
 * level is the ladder's tap and the second lies 4 mV away on the side that
 * the first decision points to, twice as far each time it decides the same
-* way. The bracket is then halved down to 1 mV. A decision that contradicts
-* one end of the bracket drops that end, and the search goes on from there.
+* way, and a step that would go beyond 0.4 V from the tap stops at 0.4 V. The
+* bracket is then halved down to 1 mV. A decision that contradicts one end of
+* the bracket drops that end, and the search goes on from there.
 let trip = vector(7)
 let tap = vector(7)
 let gain = 1
@@ -196,11 +197,16 @@ while comparator lt 7
   let reach_out = half_span
   let want = centre
   let found = 0
+  let at_reach = 0
 
   while found eq 0
     if abs(want - centre) gt reach
-      echo "error: comparator $&comparator has no trip point within $&reach V of its tap"
-      quit 1
+      if at_reach
+        echo "error: comparator $&comparator has no trip point within $&reach V of its tap"
+        quit 1
+      end
+      let want = centre + reach*(want - centre)/abs(want - centre)
+      let at_reach = 1
     end
     if edges ge limit - 1
       echo "error: no result within $&limit edges"

@@ -1,0 +1,167 @@
+# ==============================================================================
+# test_dnl_deck.py  -  trip point search of the dnl deck
+# ==============================================================================
+import pathlib
+import re
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "dnl.sp"
+STANDINS = ROOT / "tests" / "cases" / "dnl_standins.spice"
+SUBADC = ".include $ROOT/build/xschem/rx_subadc.spice"
+TRANSIENT = ".tran 10p 244n 0 25p"
+
+
+def run_deck(tmp_path, errors_mv, crossed=None, swings=None, gain=1.0, offset_mv=0.0,
+             step_mv=75.0, transient=TRANSIENT):
+    params = {
+        "vdd": 1.8,
+        "hold_gain": gain,
+        "hold_offset": offset_mv * 1e-3,
+        "ladder_step": step_mv * 1e-3,
+    }
+    for index, error in enumerate(errors_mv):
+        params[f"error{index}"] = error * 1e-3
+        params[f"polarity{index}"] = -1 if index == crossed else 1
+        params[f"swing{index}"] = swings[index] if swings else 1.0
+
+    # the stand-in sub-ADC takes the place of the netlist built from xschem
+    title, body = DECK.read_text().split("\n", 1)
+    assert body.count(SUBADC) == 1 and body.count(TRANSIENT) == 1
+    body = body.replace(SUBADC, f".include {STANDINS}").replace(TRANSIENT, transient)
+    line = ".param " + " ".join(f"{name}={value!r}" for name, value in params.items())
+    path = tmp_path / "dnl.sp"
+    path.write_text(f"{title}\n{line}\n{body}")
+    return subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path)
+
+
+def figure(done, name):
+    found = re.findall(rf"^{name} = (\S+)$", done.stdout, re.MULTILINE)
+    assert len(found) == 1, done.stdout
+    return float(found[0])
+
+
+def trips_mv(errors_mv, crossed=None, step_mv=75.0):
+    return [(-1 if index == crossed else 1) * (index - 3) * step_mv + error
+            for index, error in enumerate(errors_mv)]
+
+
+def worst_dnl(trips):
+    lsb = (trips[6] - trips[0]) / 6
+    return max(abs((trips[index + 1] - trips[index]) / lsb - 1) for index in range(6))
+
+
+def check_figures(done, errors_mv, crossed=None, step_mv=75.0):
+    assert done.returncode == 0, done.stdout + done.stderr
+    trips = trips_mv(errors_mv, crossed, step_mv)
+    for index, trip in enumerate(trips):
+        assert figure(done, f"thr{index}_mv") == pytest.approx(trip - (index - 3) * step_mv, abs=0.5)
+        assert figure(done, f"trip{index}_mv") == pytest.approx(trip, abs=0.5)
+    thresholds = [abs(trip - (index - 3) * step_mv) for index, trip in enumerate(trips)]
+    assert figure(done, "thr_error_mv") == pytest.approx(max(thresholds), abs=0.5)
+    assert figure(done, "lsb_mv") == pytest.approx((trips[6] - trips[0]) / 6, abs=0.2)
+    assert figure(done, "dnl_lsb") == pytest.approx(worst_dnl(trips), abs=0.02)
+
+
+# ------------------------------------------------------------------------------
+# known answers
+# ------------------------------------------------------------------------------
+SMALL = [1.3, -2.2, 3.4, 0.6, -1.7, 2.8, -3.1]
+
+
+# unequal small errors, on both ladder steps
+@pytest.mark.parametrize("step_mv", [75.0, 70.0])
+def test_search_finds_the_stand_in_trip_points(tmp_path, step_mv):
+    done = run_deck(tmp_path, SMALL, step_mv=step_mv)
+    check_figures(done, SMALL, step_mv=step_mv)
+    assert figure(done, "lsb_mv") == pytest.approx(step_mv + (-3.1 - 1.3) / 6, abs=0.2)
+
+
+# code 2 at 1.25 LSB and code 3 at 0.85 LSB, so a factor of 2 is far outside
+def test_dnl_from_unequal_code_widths(tmp_path):
+    errors = [0.7, -1.1, 0.4, 19.6, 8.3, -0.6, 1.2]
+    done = run_deck(tmp_path, errors)
+    check_figures(done, errors)
+    assert worst_dnl(trips_mv(errors)) == pytest.approx(0.2546, abs=1e-3)
+    assert figure(done, "dnl_lsb") == pytest.approx(0.2546, abs=0.02)
+
+
+# worst error and code at either end, of either sign
+@pytest.mark.parametrize("errors", [
+    [14.6, -1.2, 0.7, -2.3, 1.6, -0.4, 2.1],
+    [-14.6, -1.2, 0.7, -2.3, 1.6, -0.4, 2.1],
+    [2.1, -0.4, 1.6, -2.3, 0.7, -1.2, 14.6],
+    [2.1, -0.4, 1.6, -2.3, 0.7, -1.2, -14.6],
+])
+def test_worst_is_taken_at_either_end(tmp_path, errors):
+    done = run_deck(tmp_path, errors)
+    check_figures(done, errors)
+    assert figure(done, "thr_error_mv") == pytest.approx(14.6, abs=0.5)
+
+
+# the search corrects its levels for the hold pair, so from comparator 1 on
+# the first held difference is the tap
+def test_hold_gain_and_offset_leave_the_trip_points(tmp_path):
+    done = run_deck(tmp_path, SMALL, gain=0.97, offset_mv=0.5)
+    check_figures(done, SMALL)
+    first = {}
+    pattern = r"^edge \d+ comparator (\d) held (\S+) decided"
+    for comparator, held in re.findall(pattern, done.stdout, re.MULTILINE):
+        first.setdefault(int(comparator), float(held))
+    assert sorted(first) == list(range(7))
+    for comparator in range(1, 7):
+        assert first[comparator] * 1e3 == pytest.approx((comparator - 3) * 75.0, abs=0.1)
+
+
+# ------------------------------------------------------------------------------
+# far trip points
+# ------------------------------------------------------------------------------
+# A crossed reference pair trips at minus its tap, 300 mV from the tap on
+# comparators 1 and 5, beyond the widening steps' 252 mV.
+@pytest.mark.parametrize("crossed", [1, 5])
+def test_crossed_reference_pair_is_found(tmp_path, crossed):
+    done = run_deck(tmp_path, SMALL, crossed=crossed)
+    check_figures(done, SMALL, crossed=crossed)
+    assert figure(done, "thr_error_mv") > 290
+
+
+def test_trip_point_just_within_reach_is_found(tmp_path):
+    errors = [1.3, -2.2, 3.4, 390.0, -1.7, 2.8, -3.1]
+    done = run_deck(tmp_path, errors)
+    check_figures(done, errors)
+
+
+@pytest.mark.parametrize("index, error_mv", [(6, 450.0), (0, -450.0)])
+def test_trip_point_beyond_reach_voids_the_run(tmp_path, index, error_mv):
+    errors = list(SMALL)
+    errors[index] = error_mv
+    done = run_deck(tmp_path, errors)
+    assert done.returncode != 0
+    assert f"comparator {index} has no trip point" in done.stdout
+    assert "thr_error_mv" not in done.stdout
+
+
+# ------------------------------------------------------------------------------
+# void runs
+# ------------------------------------------------------------------------------
+def test_output_without_logic_level_voids_the_run(tmp_path):
+    done = run_deck(tmp_path, SMALL, swings=[1, 1, 1, 1, 1, 0.3, 1])
+    assert done.returncode != 0
+    assert "comparator 5 at" in done.stdout
+    assert "thr_error_mv" not in done.stdout
+
+
+def test_transient_ending_early_voids_the_run(tmp_path):
+    done = run_deck(tmp_path, SMALL, transient=".tran 10p 20n 0 25p")
+    assert done.returncode != 0
+    assert "not stopped" in done.stdout
+    assert "thr_error_mv" not in done.stdout
+
+
+def test_search_beyond_the_edge_limit_voids_the_run(tmp_path):
+    done = run_deck(tmp_path, [100.0, -100.0, 100.0, -100.0, 100.0, -100.0, 100.0])
+    assert done.returncode != 0
+    assert "no result within 60 edges" in done.stdout
+    assert "thr_error_mv" not in done.stdout
