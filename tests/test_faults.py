@@ -11,6 +11,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
 CTLE_PATCH = FAULTS / "ctle_degeneration_size.patch"
+SUBADC_PATCH = FAULTS / "subadc_crossed_reference.patch"
 
 
 def entries():
@@ -70,6 +71,7 @@ def test_the_ctle_fault_builds_with_the_netlists():
 def test_the_patched_ctle_netlists_with_default_size_capacitors(tmp_path):
     shutil.copytree(ROOT / "xschem", tmp_path / "xschem")
     shutil.copytree(ROOT / "scripts", tmp_path / "scripts")
+    shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
     netlist = tmp_path / "build" / "rx_ctle.spice"
 
     def build():
@@ -83,3 +85,41 @@ def test_the_patched_ctle_netlists_with_default_size_capacitors(tmp_path):
                           capture_output=True, text=True, cwd=tmp_path)
     assert done.returncode == 0, done.stdout
     assert build() == {"XCs1": (1.0, 1.0, 1), "XCs2": (1.0, 1.0, 1)}
+
+
+# ------------------------------------------------------------------------------
+# Sub-ADC fault: one comparator's reference pair crossed
+# ------------------------------------------------------------------------------
+def comparators(netlist):
+    """{instance: (refp, refn)} of the comparators of an rx_subadc netlist"""
+    found = {}
+    for line in netlist.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[-1] == "rx_cmp":
+            found[fields[0]] = (fields[3], fields[4])
+    return found
+
+
+def test_the_subadc_fault_crosses_one_reference_pair(tmp_path):
+    entry = next(entry for entry in entries() if entry.get("patch") == str(SUBADC_PATCH.relative_to(ROOT)))
+    assert entry["build"] == "make netlist"
+    shutil.copytree(ROOT / "xschem", tmp_path / "xschem")
+    shutil.copytree(ROOT / "scripts", tmp_path / "scripts")
+    shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
+    netlist = tmp_path / "build" / "rx_subadc.spice"
+
+    def build():
+        done = subprocess.run(["tclsh", "scripts/netlist.tcl", "build", "rx_subadc"],
+                              capture_output=True, text=True, cwd=tmp_path)
+        assert done.returncode == 0, done.stderr
+        return comparators(netlist)
+
+    product = build()
+    assert product["xc5"] == ("lp2", "lm2")
+    done = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(SUBADC_PATCH)],
+                          capture_output=True, text=True, cwd=tmp_path)
+    assert done.returncode == 0, done.stdout
+    faulty = build()
+    assert faulty["xc5"] == ("lm2", "lp2")
+    assert {name: pair for name, pair in faulty.items() if name != "xc5"} == \
+        {name: pair for name, pair in product.items() if name != "xc5"}
