@@ -2444,6 +2444,166 @@ only conflicts, 16 device terminals in each phase, lie on the nets that
 the changes reconnect (the stack nodes of the two NANDs and the compare
 NOR, and the joined latch nodes).
 
+5.24 Comparator kickback and offset
+-----------------------------------
+The in-situ ADC thresholds of note 5.16 missed because the seven
+comparators on a hold pair pulled the held difference toward zero at the
+compare edge. The pull is set by the gate charge of the input pair, not by
+the drain swing. In reset the tail floats near 0.5 V and ``Minp`` and
+``Minn`` sit near threshold, so their gates hold little charge. When the
+tail falls at the compare edge, each input device draws a channel charge of
+about Cox W L (Vg − Vt − Vtail) from its hold capacitor. The two sides
+differ by Cox W L times the held difference, so the comparators act as a
+capacitive divider on the held pair, and the common part pulls the held
+pair below the ladder, which carries 12.5 pF a tap and barely moves. The
+kick deck below read a change of 5.0 % of the held difference at 224 mV and
+4.9 % at 148 mV (tt), with the common mode 40 mV lower.
+
+Cross-coupled MOS capacitors from each gate to the opposite drain (the
+neutralisation of a drain's Miller charge) made it worse. Once the drains
+fall, their channels form too and add gate charge of the same sign (runs
+kick-n0 and kick-n1 in the table below).
+
+The fix cancels the gate charge where it is drawn. Each input device has a
+dummy NMOS at its length and 0.84 of its width (``Mdinp``, ``Mdinn``,
+4.2/0.6 µm, nf = 2), gate on the same input, source and drain on
+``clkd``. Two inverters in the cell (``Mckp``, ``Mckn``, ``Mcdp``,
+``Mcdn``) make ``clkd`` from ``clk``. In reset ``clkd`` is low and the
+dummy is inverted, holding about the charge that the input device takes in
+evaluation. At the compare edge ``clkd`` rises while the tail falls, the
+dummy's channel empties, and its gate charge returns to the hold capacitor
+as the input device draws its own. Both charges follow the same gate
+voltage and threshold, so the differential and the common-mode parts
+largely cancel at tt, ss and ff (table below). A full-width dummy
+overcompensated (run kick-d1, +2.5 and +1.6 mV at tt 0.25 and 0.5 ns after
+the edge, against −10.3 and −11.3 mV without dummies), and 0.84 lies
+between the ratios 0.80 and 0.88 that these give. The reference pair has
+no dummies, because the ladder taps hold their charge.
+
+With the kick removed, the input and reference pairs grow to 5/0.6 µm
+(nf = 2, all four alike), and ``Mcapa`` and ``Mcapb`` of note 5.22 grow
+with them to 2.5/0.5 µm. The latch, precharge, reset and SR latch devices
+and the 4 µm tail keep their sizes. The new devices are netlisted after
+the others, but the resized devices draw new mismatch values, so the
+offset samples below are a new draw.
+
+The kick was read on a design deck (not a bench): rx_clkbuf, rx_boost,
+four rx_th with seven rx_cmp each, and the front end, rx_bias, the CTLE
+replica and rx_ladder as in the offset bench, with the inputs of the
+other three track-and-holds held. Phase 0 is driven to ±220, ±145 and
++220 mV differential in turn. The table gives, at +220 mV, the change of the
+held difference from 20 ps before the compare edge to 0.5 ns after it, the
+change of the held common mode, the change of the ±225 mV ladder tap
+difference, and the change from the instant at which the lane bench reads
+the held sample (0.4 ns after the hold instant) to 0.5 ns after the compare
+edge (schematic, one comparator clock of each phase per 4 ns, 6 compare
+edges a run).
+
+============  ===========  =========  ===========  ==========  ===============
+run           corner       held diff  common mode  ±225 mV     from the lane's
+                           (mV)       (mV)         taps (mV)   read (mV)
+============  ===========  =========  ===========  ==========  ===============
+kick-b0       tt           −11.27     −40.6        −0.28       −11.08
+kick-b0       ss           −9.63      −24.1        −0.28       −9.43
+kick-b0       ff           −14.01     −58.1        −0.21       −13.83
+kick-n0       tt           −17.39     −60.8        −0.42       not read
+kick-n1       tt           −28.19     −96.1        −0.60       not read
+kick-d1       tt           +1.56      +5.3         −0.28       not read
+kick-c1       tt           −1.32      −3.7         −0.43       −1.03
+kick-c1       ss           −2.89      +3.6         −0.42       −2.32
+kick-c1       ff           −2.15      −7.8         −0.51       −1.94
+============  ===========  =========  ===========  ==========  ===============
+
+Run kick-b0 is the cell before the change, kick-n0 adds 1.5/0.6 µm
+neutralising capacitors to it, kick-n1 has the 5/0.6 µm pairs with
+2.5/0.6 µm neutralising capacitors and no dummies, kick-d1 the old pairs
+with full-width dummies, and kick-c1 the cell as drawn. At ±145 mV the
+change fell from −7.37 to −0.70 mV at tt. The held difference drifts by
+0.2 to 0.6 mV between the lane's read and the compare edge, before and
+after. The ±225 mV taps, shared by 28 comparators, move by 0.4 to 0.5 mV
+where they moved 0.2 to 0.3 mV. The ``dnl`` bench, whose trip-point search
+gives ``thr_error_mv`` in situ, was not yet in the project, so the in-situ
+threshold error was not run with the new cell.
+
+The offset budget was taken again as in note 5.19 (design run cmp-sens2,
+schematic, tt, 10 mV in series with one gate at a time, resolution
+0.16 mV). The kit sigmas follow its mismatch model with its length and
+width factors. The estimate by device group is listed below beside the
+offset bench's 30 samples.
+
+========================================  ============  ===============  ==============  ==========
+devices                                   size (µm)     trip per gate    kit sigma of    share (mV)
+                                                        offset           Vt (mV)
+========================================  ============  ===============  ==============  ==========
+input pair ``Minp``, ``Minn``             5/0.6         1.11, 0.89       2.20            3.12
+reference pair ``Mrefp``, ``Mrefn``       5/0.6         1.13, 0.92       2.20            3.20
+latch NMOS ``Mna``, ``Mnb``               2/0.3         0.47, 0.47       6.20            4.12
+``Mcapa``, ``Mcapb``                      2.5/0.5       0.09, 0.10       3.73            0.50
+dummies ``Mdinp``, ``Mdinn``              4.2/0.6       below 0.02       2.43            0.03
+every other device                        0.42 to 4     below 0.02       not used        not used
+expected sigma                                                                           6.1
+offset bench, 30 samples (run off-c1)                                                    7.33
+offset bench before the change (off-b0)                                                  9.20
+========================================  ============  ===============  ==============  ==========
+
+The pairs' share fell from 6.0 to 4.5 mV, and the latch's from 4.5 to
+4.1 mV, because the larger pairs raise the gain ahead of the latch only a
+little at the same tail current. The expected 6.1 mV sits at the top of
+the intended 5 to 6 mV. The 30-sample figure lies 1.2 mV above the
+estimate, inside the spread of a 30-sample sigma (about ±25 % at 95 %).
+
+A larger latch was tried with the new pairs (schematic). With 3/0.3 µm
+latch NMOS and a 6 µm tail (design runs off-c6, ch-c6 and stress-c6-ff) the
+estimate is 5.9 mV, the 30 samples read 6.99 mV and the decision margin at
+ss is 142.5 ps. At ff, however, the high one of ``xa`` and ``xb`` rose to
+2.126 V at the reset edge, above the 2.118 V of note 5.22, which fits the
+rise coming from the channel charge of ``Mna`` and ``Mnb``. With the 4 µm
+tail the 3/0.3 and 4/0.3 µm latches decided 1 mV in 0.873 and 0.931 ns at
+ss (``cmp_decide``, design runs dec-c3 and dec-c4), and the 3/0.3 µm latch
+with a 5 µm tail in 0.848 ns (dec-c5). None was adopted.
+
+The decision time, margin and load before and after are listed below
+(schematic, ``cmp_decide`` and ``clock_hold`` benches at ss, design runs
+dec-b0, dec-c1, ch-b0 and ch-c1).
+
+===============================================  =========  =========
+figure at ss                                     before     after
+===============================================  =========  =========
+1 mV decision, ``cmp_decide`` (ns)               0.858      0.818
+1 mV decision, ``clock_hold`` (ns)               0.881      0.832
+``decide_margin`` (ps)                           108.99     164.13
+energy of a decision (fJ)                        141.0      279.8
+input capacitance in reset, evaluating (fF)      4.2, 13.8  26.3, 28.5
+``track_tau`` (ns)                               0.264      0.284
+pedestal on 300 mV (mV)                          2.90       6.31
+held error against 300 mV (mV)                   5.51       6.76
+===============================================  =========  =========
+
+The larger pairs speed the decision. The energy doubles with the larger
+drain nodes and the dummies' channel charge, against the 150 fJ of the
+rx_cmp row in the lane architecture (section 3, Analog blocks), and adds
+about 1 pJ a bit to the lane at 28 comparators (ss). Each comparator now
+loads its hold pair with about 28 fF in reset and in evaluation, 200 fF for
+seven, so the 1.15 pF hold capacitor is 5.8 times the load it drives where
+the architecture asks for 10. Tracking still meets its 0.3 ns at ss. The
+pedestal grows because the tracked value now lies closer to the input
+(within 0.57 mV of ±300 mV, 2.99 mV before), while the held value lies
+1.25 mV further from it.
+
+The stress bench reads the worst held terminal voltage of rx_cmp as 1.967,
+1.855 and 2.088 V at tt, ss and ff (design runs stress-c1-tt, -ss, -ff),
+against 1.998, 1.880 and 2.118 V in note 5.22. At ff the worst devices
+are still those with a gate or drain on ``xa`` or ``xb`` (``Mlna``,
+``Mlpa``, ``Mrxa``). Of the new devices the clock copy's
+inverters come closest, with 1.859, 1.773 and 1.948 V (VDS of ``Mcdn`` at
+ff), because they follow the overshoot of rx_clkbuf's compare clock.
+``da`` and ``db`` stay within 0.029, 0.038 and 0.041 V above vdd, so the
+larger ``Mcapa`` and ``Mcapb`` keep the balance of note 5.22. The bench's
+worst forward bias, in rx_th, is 0.246, 0.225 and 0.294 V.
+In the term bench at tt (design run term-c1) every row holds, with
+102.75 Ω at the calibrated code and the 30 mismatch samples from 100.70 to
+104.24 Ω, all calibrated.
+
 6 Logic
 =======
 

@@ -9,31 +9,33 @@ T {StrongARM} 400 -700 0 0 0.3 0.3 {}
 T {NAND latch} 1680 -700 0 0 0.3 0.3 {}
 T {output inverters} 2300 -700 0 0 0.3 0.3 {}
 N -100 -600 2700 -600 {lab=vdd}
-N -100 450 2700 450 {lab=vss}
+N -100 650 2700 650 {lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 580 300 0 0 {name=Mtail L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 600 300 0 1 {name=l11 lab=vss}
-T {4 um for 0.73 ns
+T {4 um for 0.82 ns
 at ss, 1 mV} 620 345 0 0 0.2 0.2 {}
 N 500 300 560 300 {lab=clk}
 N 600 270 600 180 {lab=tail}
-N 600 330 600 450 {lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 460 50 0 0 {name=Minp L=0.6 W=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 600 330 600 650 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 460 50 0 0 {name=Minp L=0.6 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {ipin.sym} 400 50 0 0 {name=p1 lab=inp}
 C {lab_pin.sym} 480 50 0 1 {name=l10 lab=vss}
-T {1.8 um2 for 7 mV
-offset sigma} 390 220 0 0 0.2 0.2 {}
+T {3 um2 for 2.2 mV
+Vt sigma, gain over
+the latch} 390 220 0 0 0.2 0.2 {}
 N 400 50 440 50 {lab=inp}
 N 480 80 480 180 {lab=tail}
 N 0 180 1200 180 {lab=tail}
 C {lab_wire.sym} 340 180 0 0 {name=l38 lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 740 50 0 1 {name=Minn L=0.6 W=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 740 50 0 1 {name=Minn L=0.6 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {ipin.sym} 800 50 0 1 {name=p2 lab=inn}
 C {lab_pin.sym} 720 50 0 0 {name=l19 lab=vss}
-T {1.8 um2 for 7 mV
-offset sigma} 710 220 0 0 0.2 0.2 {}
+T {3 um2 for 2.2 mV
+Vt sigma, gain over
+the latch} 710 220 0 0 0.2 0.2 {}
 N 760 50 800 50 {lab=inn}
 N 720 80 720 180 {lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 980 50 0 1 {name=Mrefp L=0.6 W=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 980 50 0 1 {name=Mrefp L=0.6 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {ipin.sym} 1040 50 0 1 {name=p3 lab=refp}
 C {lab_pin.sym} 960 50 0 0 {name=l20 lab=vss}
 T {same as input pair,
@@ -41,7 +43,7 @@ unity threshold gain} 920 220 0 0 0.2 0.2 {}
 N 1000 50 1040 50 {lab=refp}
 N 960 20 960 -100 {lab=db}
 N 960 80 960 180 {lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 220 50 0 0 {name=Mrefn L=0.6 W=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 220 50 0 0 {name=Mrefn L=0.6 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {ipin.sym} 160 50 0 0 {name=p4 lab=refn}
 C {ipin.sym} 500 300 0 0 {name=p5 lab=clk}
 C {lab_pin.sym} 240 50 0 1 {name=l9 lab=vss}
@@ -133,7 +135,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=Mlna L=0.15 W=0.42 nf=1 mult=
 C {lab_pin.sym} 1620 -100 0 1 {name=l26 lab=vss}
 T {set input at the rail,
 no state-dependent load} 1500 -40 0 0 0.2 0.2 {}
-N 1620 -70 1620 450 {lab=vss}
+N 1620 -70 1620 650 {lab=vss}
 N 1620 -340 2020 -340 {lab=sq}
 C {lab_wire.sym} 1820 -340 0 0 {name=l39 lab=sq}
 N 1580 -370 1980 -370 {lab=sqb}
@@ -166,7 +168,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2000 -100 0 1 {name=Mlnb L=0.15 W=0.42 nf=1 mult=
 C {lab_pin.sym} 1980 -100 0 0 {name=l31 lab=vss}
 T {set input at the rail,
 no state-dependent load} 1880 -40 0 0 0.2 0.2 {}
-N 1980 -70 1980 450 {lab=vss}
+N 1980 -70 1980 650 {lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -250 0 1 {name=Mlnqb L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 -250 0 0 {name=l30 lab=vss}
 T {minimum, latch
@@ -184,7 +186,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2300 -250 0 0 {name=Mqn L=0.15 W=0.42 nf=1 mult=1
 C {lab_pin.sym} 2320 -250 0 1 {name=l33 lab=vss}
 T {both inverters drive one
 logic input and wire} 2300 -160 0 0 0.2 0.2 {}
-N 2320 -220 2320 450 {lab=vss}
+N 2320 -220 2320 650 {lab=vss}
 N 2320 -420 2380 -420 {lab=q}
 C {opin.sym} 2380 -420 0 0 {name=p6 lab=q}
 C {sky130_fd_pr/pfet_01v8.sym} 2580 -480 0 0 {name=Mqbp L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -195,19 +197,19 @@ N 2560 -480 2560 -250 {lab=sq}
 N 2020 -340 2560 -340 {lab=sq}
 C {sky130_fd_pr/nfet_01v8.sym} 2580 -250 0 0 {name=Mqbn L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2600 -250 0 1 {name=l35 lab=vss}
-N 2600 -220 2600 450 {lab=vss}
+N 2600 -220 2600 650 {lab=vss}
 N 2600 -420 2660 -420 {lab=qb}
 C {opin.sym} 2660 -420 0 0 {name=p7 lab=qb}
-C {sky130_fd_pr/nfet_01v8.sym} -20 50 0 0 {name=Mcapa L=0.5 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -20 50 0 0 {name=Mcapa L=0.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 0 50 0 1 {name=l8 lab=vss}
-T {6 fF to the falling tail
-cancels the pair's
+T {10 fF to the falling tail
+cancels the pairs'
 drain charge} -90 220 0 0 0.2 0.2 {}
 N -40 50 -40 -100 {lab=da}
 N 0 20 60 20 {lab=tail}
 N 60 20 60 180 {lab=tail}
 N 0 80 0 180 {lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 1220 50 0 1 {name=Mcapb L=0.5 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 50 0 1 {name=Mcapb L=0.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1200 50 0 0 {name=l21 lab=vss}
 T {matches Mcapa} 1160 220 0 0 0.2 0.2 {}
 N 1240 50 1240 -100 {lab=db}
@@ -215,7 +217,7 @@ N 1200 20 1140 20 {lab=tail}
 N 1140 20 1140 180 {lab=tail}
 N 1200 80 1200 180 {lab=tail}
 C {iopin.sym} -100 -600 0 1 {name=p8 lab=vdd}
-C {iopin.sym} -100 450 0 1 {name=p9 lab=vss}
+C {iopin.sym} -100 650 0 1 {name=p9 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 -140 0 1 {name=Mkna L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1540 -140 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 1540 -110 0 0 {name=l44 lab=vss}
@@ -229,3 +231,48 @@ C {lab_pin.sym} 2060 -110 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 2020 -140 0 0 {name=l48 lab=qb}
 T {matches Mkna} 2030 -235 0 0 0.2 0.2 {}
 N 2060 -170 1980 -170 {lab=nb}
+T {gate-charge dummies} 760 290 0 0 0.3 0.3 {}
+N 760 340 960 340 {lab=vdd}
+C {lab_pin.sym} 760 340 0 0 {name=l49 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 780 380 0 0 {name=Mckp L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 380 0 1 {name=l50 lab=vdd}
+N 800 340 800 350 {lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 780 480 0 0 {name=Mckn L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 480 0 1 {name=l51 lab=vss}
+N 800 510 800 650 {lab=vss}
+N 760 380 760 480 {lab=clk}
+N 740 430 760 430 {lab=clk}
+C {lab_pin.sym} 740 430 0 0 {name=l52 lab=clk}
+N 800 410 800 450 {lab=clkb}
+T {minimum, one
+gate load on clk} 640 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 380 0 0 {name=Mcdp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 380 0 1 {name=l53 lab=vdd}
+N 960 340 960 350 {lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 940 480 0 0 {name=Mcdn L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 480 0 1 {name=l54 lab=vss}
+N 960 510 960 650 {lab=vss}
+N 920 380 920 480 {lab=clkb}
+N 800 430 920 430 {lab=clkb}
+C {lab_wire.sym} 860 430 0 0 {name=l60 lab=clkb}
+N 960 410 960 450 {lab=clkd}
+T {drives the dummies'
+about 40 fF} 980 590 0 0 0.2 0.2 {}
+N 960 430 1040 430 {lab=clkd}
+N 1040 430 1040 560 {lab=clkd}
+N 1040 560 1400 560 {lab=clkd}
+C {lab_wire.sym} 1100 560 0 0 {name=l55 lab=clkd}
+C {sky130_fd_pr/nfet_01v8.sym} 1180 520 0 0 {name=Mdinp L=0.6 W=4.2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 520 0 0 {name=l56 lab=inp}
+C {lab_pin.sym} 1200 520 0 1 {name=l57 lab=vss}
+N 1200 490 1300 490 {lab=clkd}
+N 1300 490 1300 560 {lab=clkd}
+N 1200 550 1200 560 {lab=clkd}
+C {sky130_fd_pr/nfet_01v8.sym} 1420 520 0 1 {name=Mdinn L=0.6 W=4.2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1440 520 0 1 {name=l58 lab=inn}
+C {lab_pin.sym} 1400 520 0 0 {name=l59 lab=vss}
+N 1400 490 1300 490 {lab=clkd}
+N 1400 550 1400 560 {lab=clkd}
+T {0.84 of Minp, on in reset: gives
+back the gate charge that its input
+device draws at the compare edge} 1160 590 0 0 0.2 0.2 {}
