@@ -2455,75 +2455,99 @@ tail falls at the compare edge, each input device draws a channel charge of
 about Cox W L (Vg − Vt − Vtail) from its hold capacitor. The two sides
 differ by Cox W L times the held difference, so the comparators act as a
 capacitive divider on the held pair, and the common part pulls the held
-pair below the ladder, which carries 12.5 pF a tap and barely moves. The
-kick deck below read a change of 5.0 % of the held difference at 224 mV and
-4.9 % at 148 mV (tt), with the common mode 40 mV lower.
+pair below the ladder, which carries 12.5 pF a tap and barely moves.
 
-Cross-coupled MOS capacitors from each gate to the opposite drain (the
-neutralisation of a drain's Miller charge) made it worse. Once the drains
-fall, their channels form too and add gate charge of the same sign (runs
-kick-n0 and kick-n1 in the table below).
+The fix returns that charge from a dummy on each input. ``Mdinp`` and
+``Mdinn`` (2.1/0.6 µm, nf = 2, 0.42 of the input device's width at its
+length) have their gate on the input and their source and drain on
+``clk``. In reset ``clk`` is low and the dummy is inverted. At the compare
+edge ``clk`` rises as the tail falls, the dummy's channel empties, and its
+gate charge returns to the hold capacitor while the input device draws its
+own. Both charges follow the same gate voltage and threshold. The reference
+pair has no dummies, because the ladder taps hold their charge. The dummies
+replace ``Mrtp`` and ``Mrtn`` (1.5/0.6 µm, half the gate area of the
+3/0.6 µm input devices), which the cell carried when the ``dnl`` bench was
+added, and take the same place in the netlist order.
 
-The fix cancels the gate charge where it is drawn. Each input device has a
-dummy NMOS at its length and 0.84 of its width (``Mdinp``, ``Mdinn``,
-4.2/0.6 µm, nf = 2), gate on the same input, source and drain on
-``clkd``. Two inverters in the cell (``Mckp``, ``Mckn``, ``Mcdp``,
-``Mcdn``) make ``clkd`` from ``clk``. In reset ``clkd`` is low and the
-dummy is inverted, holding about the charge that the input device takes in
-evaluation. At the compare edge ``clkd`` rises while the tail falls, the
-dummy's channel empties, and its gate charge returns to the hold capacitor
-as the input device draws its own. Both charges follow the same gate
-voltage and threshold, so the differential and the common-mode parts
-largely cancel at tt, ss and ff (table below). A full-width dummy
-overcompensated (run kick-d1, +2.5 and +1.6 mV at tt 0.25 and 0.5 ns after
-the edge, against −10.3 and −11.3 mV without dummies), and 0.84 lies
-between the ratios 0.80 and 0.88 that these give. The reference pair has
-no dummies, because the ladder taps hold their charge.
+With the charge returned, the input and reference pairs grow to 5/0.6 µm
+(nf = 2, all four alike) for the offset, and ``Mcapa`` and ``Mcapb`` of
+note 5.22 grow with them to 2.5/0.5 µm. The latch, precharge, reset and SR
+latch devices and the 4 µm tail keep their sizes. The resized devices draw
+new mismatch values, so the offset samples below are a new draw.
 
-With the kick removed, the input and reference pairs grow to 5/0.6 µm
-(nf = 2, all four alike), and ``Mcapa`` and ``Mcapb`` of note 5.22 grow
-with them to 2.5/0.5 µm. The latch, precharge, reset and SR latch devices
-and the 4 µm tail keep their sizes. The new devices are netlisted after
-the others, but the resized devices draw new mismatch values, so the
-offset samples below are a new draw.
+5.24.1 Threshold error
+~~~~~~~~~~~~~~~~~~~~~~
 
-The kick was read on a design deck (not a bench): rx_clkbuf, rx_boost,
-four rx_th with seven rx_cmp each, and the front end, rx_bias, the CTLE
-replica and rx_ladder as in the offset bench, with the inputs of the
-other three track-and-holds held. Phase 0 is driven to ±220, ±145 and
-+220 mV differential in turn. The table gives, at +220 mV, the change of the
-held difference from 20 ps before the compare edge to 0.5 ns after it, the
-change of the held common mode, the change of the ±225 mV ladder tap
-difference, and the change from the instant at which the lane bench reads
-the held sample (0.4 ns after the hold instant) to 0.5 ns after the compare
-edge (schematic, one comparator clock of each phase per 4 ns, 6 compare
-edges a run).
+The ``dnl`` bench searches each comparator's trip point on the held pair of
+one sub-ADC behind rx_clkbuf, with all seven deciding. Its worst distance
+from the ladder tap, ``thr_error_mv``, is listed below for the cell before
+the change, the cell with ``Mrtp`` and ``Mrtn``, and the designs tried with
+the 5/0.6 µm pairs (schematic, no mismatch, design runs named in the
+table).
 
-============  ===========  =========  ===========  ==========  ===============
-run           corner       held diff  common mode  ±225 mV     from the lane's
-                           (mV)       (mV)         taps (mV)   read (mV)
-============  ===========  =========  ===========  ==========  ===============
-kick-b0       tt           −11.27     −40.6        −0.28       −11.08
-kick-b0       ss           −9.63      −24.1        −0.28       −9.43
-kick-b0       ff           −14.01     −58.1        −0.21       −13.83
-kick-n0       tt           −17.39     −60.8        −0.42       not read
-kick-n1       tt           −28.19     −96.1        −0.60       not read
-kick-d1       tt           +1.56      +5.3         −0.28       not read
-kick-c1       tt           −1.32      −3.7         −0.43       −1.03
-kick-c1       ss           −2.89      +3.6         −0.42       −2.32
-kick-c1       ff           −2.15      −7.8         −0.51       −1.94
-============  ===========  =========  ===========  ==========  ===============
+=====================================================  ======  ======  ======  =========
+input pairs and dummies (µm)                           tt      ss      ff      run
+                                                       (mV)    (mV)    (mV)
+=====================================================  ======  ======  ======  =========
+3/0.6, no dummies                                      18.82   not     not     dnl-b0
+                                                               run     run
+3/0.6, 1.5/0.6 on ``clk`` (``Mrtp``, ``Mrtn``)         1.54    not     not     dnl-m0
+                                                               run     run
+5/0.6, 4.2/0.6 on a copy of ``clk`` two                25.10   8.85    not     dnl-c1
+inverters later                                                        run
+5/0.6, 3/0.6 on ``clk``                                9.92    not     not     dnl-c8
+                                                               run     run
+5/0.6, 2.5/0.6 on ``clk``                              4.96    not     not     dnl-c9
+                                                               run     run
+5/0.6, 2.2/0.6 on ``clk``                              1.27    5.55    0.86    dnl-c10
+5/0.6, 2.1/0.6 on ``clk`` (adopted)                    1.32    2.57    0.81    dnl-c11
+=====================================================  ======  ======  ======  =========
 
-Run kick-b0 is the cell before the change, kick-n0 adds 1.5/0.6 µm
-neutralising capacitors to it, kick-n1 has the 5/0.6 µm pairs with
-2.5/0.6 µm neutralising capacitors and no dummies, kick-d1 the old pairs
-with full-width dummies, and kick-c1 the cell as drawn. At ±145 mV the
-change fell from −7.37 to −0.70 mV at tt. The held difference drifts by
-0.2 to 0.6 mV between the lane's read and the compare edge, before and
-after. The ±225 mV taps, shared by 28 comparators, move by 0.4 to 0.5 mV
-where they moved 0.2 to 0.3 mV. The ``dnl`` bench, whose trip-point search
-gives ``thr_error_mv`` in situ, was not yet in the project, so the in-situ
-threshold error was not run with the new cell.
+The trip points follow the dummy's width almost linearly. Without dummies
+they lie 8 % outside the taps at tt, and the 2.5/0.6 µm dummies put them
+2 % inside. At 2.2 µm comparator 0 tripped 5.55 mV inside its tap at ss,
+and 2.1 µm leaves 2.57 mV there.
+
+The first design tried put 0.84-width dummies on a copy of ``clk`` made by
+two inverters in the cell, sized on a design deck (not a bench) that read
+the held difference 20 ps before and 0.5 ns after the compare edge with
+seven rx_cmp on an rx_th, 21 more on three other rx_th, rx_clkbuf, rx_boost
+and the offset bench's front end and ladder, 6 compare edges a run. The
+table gives the change at +220 mV held (schematic).
+
+============  ===========  =========  ===========  ==========
+run           corner       held diff  common mode  ±225 mV
+                           (mV)       (mV)         taps (mV)
+============  ===========  =========  ===========  ==========
+kick-b0       tt           −11.27     −40.6        −0.28
+kick-b0       ss           −9.63      −24.1        −0.28
+kick-b0       ff           −14.01     −58.1        −0.21
+kick-n0       tt           −17.39     −60.8        −0.42
+kick-n1       tt           −28.19     −96.1        −0.60
+kick-d1       tt           +1.56      +5.3         −0.28
+kick-c1       tt           −1.32      −3.7         −0.43
+kick-c1       ss           −2.89      +3.6         −0.42
+kick-c1       ff           −2.15      −7.8         −0.51
+============  ===========  =========  ===========  ==========
+
+Run kick-b0 is the cell before the change. The change was 5.0 % of the held
+difference at 224 mV and 4.9 % at 148 mV, which fits the capacitive divider
+above. In kick-n0 and kick-n1, cross-coupled MOS capacitors from each gate
+to the opposite drain (1.5/0.6 µm on the old pairs, 2.5/0.6 µm on the
+5/0.6 µm pairs with no dummies) made it worse, because their channels form
+once the drains fall and add gate charge of the same sign, so the
+neutralisation of a drain's Miller charge was not pursued. Run kick-d1 has
+full-width dummies on the old pairs, and kick-c1 the delayed dummies with
+the 5/0.6 µm pairs. The delayed dummies nearly cancelled the change 0.5 ns
+after the edge and still missed in the ``dnl`` bench by 25.1 mV at tt. The
+comparator decides within the first 100 to 200 ps, while the input devices
+draw their charge as the tail falls and the delayed dummies had not yet
+released theirs, so the deck's reading came too late to show the error.
+The ``dnl`` bench is therefore the measure, and the dummies sit on ``clk``
+itself.
+
+5.24.2 Offset
+~~~~~~~~~~~~~
 
 The offset budget was taken again as in note 5.19 (design run cmp-sens2,
 schematic, tt, 10 mV in series with one gate at a time, resolution
@@ -2535,74 +2559,236 @@ offset bench's 30 samples.
 devices                                   size (µm)     trip per gate    kit sigma of    share (mV)
                                                         offset           Vt (mV)
 ========================================  ============  ===============  ==============  ==========
-input pair ``Minp``, ``Minn``             5/0.6         1.11, 0.89       2.20            3.12
-reference pair ``Mrefp``, ``Mrefn``       5/0.6         1.13, 0.92       2.20            3.20
-latch NMOS ``Mna``, ``Mnb``               2/0.3         0.47, 0.47       6.20            4.12
-``Mcapa``, ``Mcapb``                      2.5/0.5       0.09, 0.10       3.73            0.50
-dummies ``Mdinp``, ``Mdinn``              4.2/0.6       below 0.02       2.43            0.03
-every other device                        0.42 to 4     below 0.02       not used        not used
+input pair ``Minp``, ``Minn``             5/0.6         1.09, 0.91       2.20            3.12
+reference pair ``Mrefp``, ``Mrefn``       5/0.6         1.14, 0.87       2.20            3.14
+latch NMOS ``Mna``, ``Mnb``               2/0.3         0.47, 0.49       6.20            4.19
+``Mcapa``, ``Mcapb``                      2.5/0.5       0.09, 0.08       3.73            0.46
+dummies ``Mdinp``, ``Mdinn``              2.1/0.6       below 0.02       3.71            0.05
+``Mpa``, ``Mrxa``                         0.6, 0.42     below 0.02       not used        not used
 expected sigma                                                                           6.1
-offset bench, 30 samples (run off-c1)                                                    7.33
+offset bench, 30 samples (run off-c11)                                                   7.23
 offset bench before the change (off-b0)                                                  9.20
 ========================================  ============  ===============  ==============  ==========
 
-The pairs' share fell from 6.0 to 4.5 mV, and the latch's from 4.5 to
-4.1 mV, because the larger pairs raise the gain ahead of the latch only a
-little at the same tail current. The expected 6.1 mV sits at the top of
-the intended 5 to 6 mV. The 30-sample figure lies 1.2 mV above the
-estimate, inside the spread of a 30-sample sigma (about ±25 % at 95 %).
+The other devices were read on the cell with the delayed dummies (design
+run cmp-sens2a), all below 0.02. With no source on any gate the cell trips
+at −1.09 mV, where the cell with the delayed dummies tripped at +0.54 mV.
 
-A larger latch was tried with the new pairs (schematic). With 3/0.3 µm
-latch NMOS and a 6 µm tail (design runs off-c6, ch-c6 and stress-c6-ff) the
-estimate is 5.9 mV, the 30 samples read 6.99 mV and the decision margin at
-ss is 142.5 ps. At ff, however, the high one of ``xa`` and ``xb`` rose to
-2.126 V at the reset edge, above the 2.118 V of note 5.22, which fits the
-rise coming from the channel charge of ``Mna`` and ``Mnb``. With the 4 µm
-tail the 3/0.3 and 4/0.3 µm latches decided 1 mV in 0.873 and 0.931 ns at
-ss (``cmp_decide``, design runs dec-c3 and dec-c4), and the 3/0.3 µm latch
-with a 5 µm tail in 0.848 ns (dec-c5). None was adopted.
+The pairs' share fell from 6.0 to 4.5 mV and the latch's from 4.5 to
+4.2 mV, because the larger pairs raise the gain ahead of the latch only a
+little at the same tail current. The expected 6.1 mV sits at the top of
+the intended 5 to 6 mV. A 30-sample sigma spreads about ±25 % at 95 %.
+
+A larger latch was tried with the 5/0.6 µm pairs and the delayed dummies
+(schematic). With 3/0.3 µm latch NMOS and a 6 µm tail (design runs off-c6,
+ch-c6 and stress-c6-ff) the estimate was 5.9 mV, the 30 samples read
+6.99 mV and the decision margin at ss was 142.5 ps. At ff, however, the
+high one of ``xa`` and ``xb`` rose to 2.126 V at the reset edge, above the
+2.118 V of note 5.22, which fits the rise coming from the channel charge
+of ``Mna`` and ``Mnb``. With the 4 µm tail the 3/0.3 and 4/0.3 µm latches
+decided 1 mV in 0.873 and 0.931 ns at ss (``cmp_decide``, design runs
+dec-c3 and dec-c4), and the 3/0.3 µm latch with a 5 µm tail in 0.848 ns
+(dec-c5). None was adopted.
+
+5.24.3 Decision, load and device voltages
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The decision time, margin and load before and after are listed below
 (schematic, ``cmp_decide`` and ``clock_hold`` benches at ss, design runs
-dec-b0, dec-c1, ch-b0 and ch-c1).
+dec-b0, dec-c11, ch-b0 and ch-c11).
 
 ===============================================  =========  =========
 figure at ss                                     before     after
 ===============================================  =========  =========
 1 mV decision, ``cmp_decide`` (ns)               0.858      0.818
-1 mV decision, ``clock_hold`` (ns)               0.881      0.832
-``decide_margin`` (ps)                           108.99     164.13
-energy of a decision (fJ)                        141.0      279.8
-input capacitance in reset, evaluating (fF)      4.2, 13.8  26.3, 28.5
-``track_tau`` (ns)                               0.264      0.284
-pedestal on 300 mV (mV)                          2.90       6.31
-held error against 300 mV (mV)                   5.51       6.76
+1 mV decision, ``clock_hold`` (ns)               0.881      0.839
+``decide_margin`` (ps)                           108.99     113.14
+energy of a decision from vdd (fJ)               141.0      193.6
+input capacitance in reset, evaluating (fF)      4.2, 13.8  16.6, 25.8
+``track_tau`` (ns)                               0.264      0.293
+pedestal on 300 mV (mV)                          2.90       5.70
+held error against 300 mV (mV)                   5.51       9.07
 ===============================================  =========  =========
 
-The larger pairs speed the decision. The energy doubles with the larger
-drain nodes and the dummies' channel charge, against the 150 fJ of the
-rx_cmp row in the lane architecture (section 3, Analog blocks), and adds
-about 1 pJ a bit to the lane at 28 comparators (ss). Each comparator now
-loads its hold pair with about 28 fF in reset and in evaluation, 200 fF for
-seven, so the 1.15 pF hold capacitor is 5.8 times the load it drives where
-the architecture asks for 10. Tracking still meets its 0.3 ns at ss. The
-pedestal grows because the tracked value now lies closer to the input
-(within 0.57 mV of ±300 mV, 2.99 mV before), while the held value lies
-1.25 mV further from it.
+The larger pairs shorten the 1 mV decision, but the dummies load
+rx_clkbuf's compare clock with about 21 fF of channel a comparator, and the
+decision margin grows only from 109 to 113 ps, short of the 130 ps aimed
+for. The delayed dummies gave 164.1 ps (design run ch-c1), because they
+left the compare clock unloaded. The energy from vdd leaves out the
+dummies' channel charge, about 13 fC a comparator at each compare edge,
+which the clock buffer supplies. Each comparator now loads its hold pair
+with 16.6 fF in reset and 25.8 fF in evaluation, 180 fF for seven, so the
+1.15 pF hold capacitor is 6.4 times the load it drives where the
+architecture asks for 10 (section 3, Analog blocks). Tracking meets its
+0.3 ns at ss with 7 ps to spare. The held value at ss lies 9.07 mV above 300 mV, 3.56 mV
+further than before, and that difference is not analysed here.
 
 The stress bench reads the worst held terminal voltage of rx_cmp as 1.967,
-1.855 and 2.088 V at tt, ss and ff (design runs stress-c1-tt, -ss, -ff),
-against 1.998, 1.880 and 2.118 V in note 5.22. At ff the worst devices
-are still those with a gate or drain on ``xa`` or ``xb`` (``Mlna``,
-``Mlpa``, ``Mrxa``). Of the new devices the clock copy's
-inverters come closest, with 1.859, 1.773 and 1.948 V (VDS of ``Mcdn`` at
-ff), because they follow the overshoot of rx_clkbuf's compare clock.
-``da`` and ``db`` stay within 0.029, 0.038 and 0.041 V above vdd, so the
+1.855 and 2.088 V at tt, ss and ff (design runs stress-c11-tt, -ss and
+-ff), against 1.998, 1.880 and 2.118 V in note 5.22. At ff the worst
+devices are still those with a gate or drain on ``xa`` or ``xb``
+(``Mlna``, ``Mlpa``). The dummies reach 1.648, 1.655 and 1.809 V, and
+``da`` and ``db`` stay within 0.030, 0.039 and 0.043 V above vdd, so the
 larger ``Mcapa`` and ``Mcapb`` keep the balance of note 5.22. The bench's
-worst forward bias, in rx_th, is 0.246, 0.225 and 0.294 V.
-In the term bench at tt (design run term-c1) every row holds, with
-102.75 Ω at the calibrated code and the 30 mismatch samples from 100.70 to
-104.24 Ω, all calibrated.
+worst forward bias, in rx_th, is 0.246, 0.225 and 0.293 V. In the term
+bench at tt (design run term-c11) every row holds, with 102.75 Ω at the
+calibrated code and the 30 mismatch samples from 100.70 to 104.24 Ω, all
+calibrated.
+
+5.25 Sub-ADC cell
+-----------------
+Each phase's sample is digitised in one cell, rx_subadc. It holds one rx_th
+(``xth``) and the seven rx_cmp (``xc0`` to ``xc6``) that read its hold pair.
+Comparator k takes its reference pair from the shared ladder and trips at
+(k − 3) × 75 mV, as listed below. Its ``q`` is the thermometer bit ``tk``,
+and its ``qb`` is left open inside the cell.
+
+========  =========  =========  ==========
+instance  refp       refn       threshold
+========  =========  =========  ==========
+xc0       lm3        lp3        −225 mV
+xc1       lm2        lp2        −150 mV
+xc2       lm1        lp1        −75 mV
+xc3       l0         l0         0 mV
+xc4       lp1        lm1        +75 mV
+xc5       lp2        lm2        +150 mV
+xc6       lp3        lm3        +225 mV
+========  =========  =========  ==========
+
+The lane SPICE instantiates the cell four times (``xadc0`` to ``xadc3``).
+Its ports and the lane nets of phase K are given in the following table.
+
+================================  =========  =============================
+port                              direction  lane net
+================================  =========  =============================
+inp, inn                          in         ctlp, ctln
+hp, hn                            out        hKp, hKn
+lm3, lm2, lm1, l0, lp1, lp2, lp3  in         ladder taps of the same names
+trk, trkb, eq, eqb                in         trkK, trkbK, eqK, eqbK
+cmp                               in         cmpK
+vbt                               in         vbt
+t0 to t6                          out        tK_0 to tK_6
+vdd, vss                          supply     vdd, vss
+================================  =========  =============================
+
+The hold pair is a port because its estimated wire loads (15 fF a side)
+stay on ``hKp`` and ``hKn`` in the lane SPICE until the cell is drawn, and
+because the lane bench reads the held samples there. Every other wire load
+of the lane SPICE stays on its net as well.
+
+``scripts/netlist.tcl`` reads the library cells of ``signoff/lane.toml``
+and hands them to xschem as ``xschem_libs``, so the netlist of rx_subadc
+calls rx_th and rx_cmp and defines neither. The other ten netlists are
+byte for byte the same as before. rx_subadc is not a library cell, because
+signoff writes a listed cell's netlist with every subcircuit under it, and a
+listed rx_subadc would therefore load rx_th and rx_cmp a second time. The
+lane bench includes ``build/xschem/rx_subadc.spice`` with the lane SPICE,
+after the leaf netlists that signoff supplies, and fails when that file is
+missing.
+
+The lane before and after the change was flattened in two ways from the
+same schematic netlists and compared. The old instance paths ``xthK`` and
+``xcmpK_J`` were renamed ``xadcK.xth`` and ``xadcK.xcJ``, and the old open
+nets ``tbK_J`` were renamed ``xadcK.net1`` to ``xadcK.net7``, the names
+xschem gives the open ``qb`` nets inside the cell. No bench or test reads
+those nets.
+
+- A flattening script, not kept in the project, expanded the lane down to
+  kit devices, capacitors and resistors. Both lanes give 1701 elements on
+  740 nets. After the renaming every element has the same model, nodes and
+  parameters, in the same order. The 372 nets outside the moved instances
+  and the open nets, among them ``h0p`` to ``h3n``, ``t0_0`` to ``t3_6``,
+  ``ctlp``, ``ctln`` and the ladder taps, keep their names. With
+  ``refp`` and ``refn`` of one comparator swapped, the same script reported
+  8 differing devices.
+- ngspice's expanded listing (``listing e``) of both lanes with the kit's
+  tt models gives 1908 element lines (1542 MOSFETs, 222 capacitors, 140
+  resistors, 4 diodes). After the renaming they are identical and in the
+  same order, so a mismatch sample keeps its draw.
+
+A 12 ns transient of each lane at tt was run with the four clocks running
+and no channel, each pad driven through 50 Ω from 1.2 V and stepped by
+100 mV in opposite senses at 1 ns and back across at 5 ns (design runs
+subadc-old and subadc-new, schematic). Both gave the same hold pairs and
+thermometer outputs at all 1201 points of a 10 ps grid, with a largest
+difference of 0 V. Each run took 44 s of analysis. The lane bench itself
+was not run with the cell, so no lane figure comes from it.
+
+5.26 Circuit fault on the model
+-------------------------------
+The circuit fault that moves a row of the model leaves the CTLE's
+degeneration capacitors Cs1 and Cs2 at the size with which the
+cap_mim_m3_1 symbol is placed, 1 × 1 µm with MF=1, in place of
+20.5 × 20.5 µm with MF=4. Each capacitor then has 1 µm² of its 1681 µm²,
+so the degeneration zero moves up by about three decades and the CTLE keeps
+no peaking. ``tests/faults/ctle_degeneration_size.patch`` makes the slip in
+a copy of the project, and the entry's build, ``make netlist``, writes the
+netlists again there. A project test netlists the patched schematic and
+finds both capacitors at W=1, L=1 and m=1.
+
+The figures of the model bench with and without the fault are listed
+below. Each cell gives the product's figure and then the fault's. The
+product's come from run ``lane-ci21`` and, at tt, again from design run
+mfault-clean-tt on this tree, which gave the same figures. The fault's come
+from run fault-ctle-1, the fault's own run of the training row in a
+patched copy. All are schematic.
+
+=================================  ===============  ===============  ===============
+figure                             tt               ss               ff
+=================================  ===============  ===============  ===============
+front-end boost at 500 MHz (dB)    10.12, −7.27     8.98, −9.01      10.41, −5.44
+CTLE −3 dB bandwidth (GHz)         1.08, 0.228      0.80, 0.171      1.53, 0.309
+front-end DC gain                  0.693, 0.672     0.735, 0.701     0.639, 0.628
+timing margin at 1e-12 (UI)        0.318, −0.014    0.255, −0.014    0.273, −0.014
+logic's training ends in           FROZEN, FROZEN   FROZEN, FAIL     FROZEN, FAIL
+``training_us``                    18.22, 18.22     18.22, 102.4     18.22, 102.4
+=================================  ===============  ===============  ===============
+
+The DC gain moves by 2 to 5 %, and the response at 500 MHz falls by 16 to
+18 dB. With the fault the model's main cursor at its chosen instant is
+56.8, 53.7 and 59.0 mV at tt, ss and ff, below one 75 mV step of the
+converter, against 81.1, 73.7 and 87.1 mV of intersymbol interference. Its
+voltage margin at 1e-12 is −63.9, −59.5 and −68.1 mV, so the eye is closed
+at the instant itself, and the timing margin reads minus the jitter
+allowance (7.03 × 2 ps) at every corner. With its own frozen taps the
+model counts 0, 7 and 10 errors in 2030 bits. At tt the logic still trains
+to FROZEN in 18.22 µs, with dlev 19 against 100 in the product. At ss and
+ff no ADAPT pass ends on clean words, and the logic ends in FAIL with flags
+12 (cal_ok and the ADAPT time-out) after its 4160 words of ADAPT, 68.4 µs
+from reset at ss. The training row fails at ss and ff and holds at tt.
+
+Until this fault, the model bench exited with an error when the logic
+ended training in FAIL, so the training row was not measured at that
+corner, and signoff counts no such run as a catch. The model bench now
+runs the logic a second time without stopping at FAIL, to the end of its
+6400-word window, checks the model's replay of that run and that no word
+of it is FROZEN, and prints the window, 102.4 µs, as ``training_us``.
+FAIL holds until a restart, so the figure is a lower bound on the time to
+frozen taps. The window is longer than the 99.3 µs of the three time-outs
+and than the row's 100 µs, which a project test checks. The second run
+takes 24 s and follows only a failed training, so a training that reaches
+FROZEN runs as before. The lane bench still stops on a failed training,
+because its transient needs frozen taps. With the bench as committed the
+fault's model bench at ss printed 102.4 µs and the row failed there
+(design run fault-ctle-2-ss).
+
+The timing margin moves further than the training time, but it is a
+stretch row, and signoff judges no stretch row for a fault (a spec run
+with ``--items=timing_margin`` judged nothing). The spec check names its
+items by row alone, so ``fails = "spec:training:ss"`` judged nothing
+either, and the entry names the whole training row.
+
+A fault on the training row runs the model bench at tt, ss and ff. Run
+fault-ctle-1, the patch, ``make netlist`` and the spec run of the training
+row on two cores while other simulations shared the machine, took 18.9 CPU
+minutes and 13.9 wall minutes. The model bench under the fault took 6.0,
+5.0 and 8.6 CPU minutes at tt, ss and ff (design runs mfault-1-tt,
+mfault-1-ss and mfault-1-ff, which stopped at FAIL at ss and ff), and 5.8
+at ss with the second logic run (fault-ctle-2-ss). The clean side of the
+comparison is the spec check's own result in a whole run and costs nothing
+more. In CI the faults run after every other check, each on half of the
+eight cores, so this fault adds about the wall time of the ff model bench
+to the run.
 
 6 Logic
 =======

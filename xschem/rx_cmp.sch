@@ -231,48 +231,20 @@ C {lab_pin.sym} 2060 -110 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 2020 -140 0 0 {name=l48 lab=qb}
 T {matches Mkna} 2030 -235 0 0 0.2 0.2 {}
 N 2060 -170 1980 -170 {lab=nb}
-T {gate-charge dummies} 760 290 0 0 0.3 0.3 {}
-N 760 340 960 340 {lab=vdd}
-C {lab_pin.sym} 760 340 0 0 {name=l49 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 780 380 0 0 {name=Mckp L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 380 0 1 {name=l50 lab=vdd}
-N 800 340 800 350 {lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 780 480 0 0 {name=Mckn L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 480 0 1 {name=l51 lab=vss}
-N 800 510 800 650 {lab=vss}
-N 760 380 760 480 {lab=clk}
-N 740 430 760 430 {lab=clk}
-C {lab_pin.sym} 740 430 0 0 {name=l52 lab=clk}
-N 800 410 800 450 {lab=clkb}
-T {minimum, one
-gate load on clk} 640 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 940 380 0 0 {name=Mcdp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 960 380 0 1 {name=l53 lab=vdd}
-N 960 340 960 350 {lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 940 480 0 0 {name=Mcdn L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 960 480 0 1 {name=l54 lab=vss}
-N 960 510 960 650 {lab=vss}
-N 920 380 920 480 {lab=clkb}
-N 800 430 920 430 {lab=clkb}
-C {lab_wire.sym} 860 430 0 0 {name=l60 lab=clkb}
-N 960 410 960 450 {lab=clkd}
-T {drives the dummies'
-about 40 fF} 980 590 0 0 0.2 0.2 {}
-N 960 430 1040 430 {lab=clkd}
-N 1040 430 1040 560 {lab=clkd}
-N 1040 560 1400 560 {lab=clkd}
-C {lab_wire.sym} 1100 560 0 0 {name=l55 lab=clkd}
-C {sky130_fd_pr/nfet_01v8.sym} 1180 520 0 0 {name=Mdinp L=0.6 W=4.2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 520 0 0 {name=l56 lab=inp}
-C {lab_pin.sym} 1200 520 0 1 {name=l57 lab=vss}
-N 1200 490 1300 490 {lab=clkd}
-N 1300 490 1300 560 {lab=clkd}
-N 1200 550 1200 560 {lab=clkd}
-C {sky130_fd_pr/nfet_01v8.sym} 1420 520 0 1 {name=Mdinn L=0.6 W=4.2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1440 520 0 1 {name=l58 lab=inn}
-C {lab_pin.sym} 1400 520 0 0 {name=l59 lab=vss}
-N 1400 490 1300 490 {lab=clkd}
-N 1400 550 1400 560 {lab=clkd}
-T {0.84 of Minp, on in reset: gives
+T {gate-charge dummies} 740 430 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 520 0 0 {name=Mdinp L=0.6 W=2.1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 520 0 0 {name=l56 lab=inp}
+C {lab_pin.sym} 840 520 0 1 {name=l57 lab=vss}
+N 840 490 940 490 {lab=clk}
+N 940 490 940 560 {lab=clk}
+N 840 550 840 560 {lab=clk}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 520 0 1 {name=Mdinn L=0.6 W=2.1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1080 520 0 1 {name=l58 lab=inn}
+C {lab_pin.sym} 1040 520 0 0 {name=l59 lab=vss}
+N 1040 490 940 490 {lab=clk}
+N 1040 550 1040 560 {lab=clk}
+N 740 560 1040 560 {lab=clk}
+C {lab_pin.sym} 740 560 0 0 {name=l55 lab=clk}
+T {0.42 of Minp, on in reset: gives
 back the gate charge that its input
-device draws at the compare edge} 1160 590 0 0 0.2 0.2 {}
+device draws at the compare edge} 800 590 0 0 0.2 0.2 {}
