@@ -2444,6 +2444,197 @@ only conflicts, 16 device terminals in each phase, lie on the nets that
 the changes reconnect (the stack nodes of the two NANDs and the compare
 NOR, and the joined latch nodes).
 
+5.24 Comparator kickback and offset
+-----------------------------------
+The in-situ ADC thresholds of note 5.16 missed because the seven
+comparators on a hold pair pulled the held difference toward zero at the
+compare edge. The pull is set by the gate charge of the input pair, not by
+the drain swing. In reset the tail floats near 0.5 V and ``Minp`` and
+``Minn`` sit near threshold, so their gates hold little charge. When the
+tail falls at the compare edge, each input device draws a channel charge of
+about Cox W L (Vg − Vt − Vtail) from its hold capacitor. The two sides
+differ by Cox W L times the held difference, so the comparators act as a
+capacitive divider on the held pair, and the common part pulls the held
+pair below the ladder, which carries 12.5 pF a tap and barely moves.
+
+The fix returns that charge from a dummy on each input. ``Mdinp`` and
+``Mdinn`` (2.1/0.6 µm, nf = 2, 0.42 of the input device's width at its
+length) have their gate on the input and their source and drain on
+``clk``. In reset ``clk`` is low and the dummy is inverted. At the compare
+edge ``clk`` rises as the tail falls, the dummy's channel empties, and its
+gate charge returns to the hold capacitor while the input device draws its
+own. Both charges follow the same gate voltage and threshold. The reference
+pair has no dummies, because the ladder taps hold their charge. The dummies
+replace ``Mrtp`` and ``Mrtn`` (1.5/0.6 µm, half the gate area of the
+3/0.6 µm input devices), which the cell carried when the ``dnl`` bench was
+added, and take the same place in the netlist order.
+
+With the charge returned, the input and reference pairs grow to 5/0.6 µm
+(nf = 2, all four alike) for the offset, and ``Mcapa`` and ``Mcapb`` of
+note 5.22 grow with them to 2.5/0.5 µm. The latch, precharge, reset and SR
+latch devices and the 4 µm tail keep their sizes. The resized devices draw
+new mismatch values, so the offset samples below are a new draw.
+
+5.24.1 Threshold error
+~~~~~~~~~~~~~~~~~~~~~~
+
+The ``dnl`` bench searches each comparator's trip point on the held pair of
+one sub-ADC behind rx_clkbuf, with all seven deciding. Its worst distance
+from the ladder tap, ``thr_error_mv``, is listed below for the cell before
+the change, the cell with ``Mrtp`` and ``Mrtn``, and the designs tried with
+the 5/0.6 µm pairs (schematic, no mismatch, design runs named in the
+table).
+
+=====================================================  ======  ======  ======  =========
+input pairs and dummies (µm)                           tt      ss      ff      run
+                                                       (mV)    (mV)    (mV)
+=====================================================  ======  ======  ======  =========
+3/0.6, no dummies                                      18.82   not     not     dnl-b0
+                                                               run     run
+3/0.6, 1.5/0.6 on ``clk`` (``Mrtp``, ``Mrtn``)         1.54    not     not     dnl-m0
+                                                               run     run
+5/0.6, 4.2/0.6 on a copy of ``clk`` two                25.10   8.85    not     dnl-c1
+inverters later                                                        run
+5/0.6, 3/0.6 on ``clk``                                9.92    not     not     dnl-c8
+                                                               run     run
+5/0.6, 2.5/0.6 on ``clk``                              4.96    not     not     dnl-c9
+                                                               run     run
+5/0.6, 2.2/0.6 on ``clk``                              1.27    5.55    0.86    dnl-c10
+5/0.6, 2.1/0.6 on ``clk`` (adopted)                    1.32    2.57    0.81    dnl-c11
+=====================================================  ======  ======  ======  =========
+
+The trip points follow the dummy's width almost linearly. Without dummies
+they lie 8 % outside the taps at tt, and the 2.5/0.6 µm dummies put them
+2 % inside. At 2.2 µm comparator 0 tripped 5.55 mV inside its tap at ss,
+and 2.1 µm leaves 2.57 mV there.
+
+The first design tried put 0.84-width dummies on a copy of ``clk`` made by
+two inverters in the cell, sized on a design deck (not a bench) that read
+the held difference 20 ps before and 0.5 ns after the compare edge with
+seven rx_cmp on an rx_th, 21 more on three other rx_th, rx_clkbuf, rx_boost
+and the offset bench's front end and ladder, 6 compare edges a run. The
+table gives the change at +220 mV held (schematic).
+
+============  ===========  =========  ===========  ==========
+run           corner       held diff  common mode  ±225 mV
+                           (mV)       (mV)         taps (mV)
+============  ===========  =========  ===========  ==========
+kick-b0       tt           −11.27     −40.6        −0.28
+kick-b0       ss           −9.63      −24.1        −0.28
+kick-b0       ff           −14.01     −58.1        −0.21
+kick-n0       tt           −17.39     −60.8        −0.42
+kick-n1       tt           −28.19     −96.1        −0.60
+kick-d1       tt           +1.56      +5.3         −0.28
+kick-c1       tt           −1.32      −3.7         −0.43
+kick-c1       ss           −2.89      +3.6         −0.42
+kick-c1       ff           −2.15      −7.8         −0.51
+============  ===========  =========  ===========  ==========
+
+Run kick-b0 is the cell before the change. The change was 5.0 % of the held
+difference at 224 mV and 4.9 % at 148 mV, which fits the capacitive divider
+above. In kick-n0 and kick-n1, cross-coupled MOS capacitors from each gate
+to the opposite drain (1.5/0.6 µm on the old pairs, 2.5/0.6 µm on the
+5/0.6 µm pairs with no dummies) made it worse, because their channels form
+once the drains fall and add gate charge of the same sign, so the
+neutralisation of a drain's Miller charge was not pursued. Run kick-d1 has
+full-width dummies on the old pairs, and kick-c1 the delayed dummies with
+the 5/0.6 µm pairs. The delayed dummies nearly cancelled the change 0.5 ns
+after the edge and still missed in the ``dnl`` bench by 25.1 mV at tt. The
+comparator decides within the first 100 to 200 ps, while the input devices
+draw their charge as the tail falls and the delayed dummies had not yet
+released theirs, so the deck's reading came too late to show the error.
+The ``dnl`` bench is therefore the measure, and the dummies sit on ``clk``
+itself.
+
+5.24.2 Offset
+~~~~~~~~~~~~~
+
+The offset budget was taken again as in note 5.19 (design run cmp-sens2,
+schematic, tt, 10 mV in series with one gate at a time, resolution
+0.16 mV). The kit sigmas follow its mismatch model with its length and
+width factors. The estimate by device group is listed below beside the
+offset bench's 30 samples.
+
+========================================  ============  ===============  ==============  ==========
+devices                                   size (µm)     trip per gate    kit sigma of    share (mV)
+                                                        offset           Vt (mV)
+========================================  ============  ===============  ==============  ==========
+input pair ``Minp``, ``Minn``             5/0.6         1.09, 0.91       2.20            3.12
+reference pair ``Mrefp``, ``Mrefn``       5/0.6         1.14, 0.87       2.20            3.14
+latch NMOS ``Mna``, ``Mnb``               2/0.3         0.47, 0.49       6.20            4.19
+``Mcapa``, ``Mcapb``                      2.5/0.5       0.09, 0.08       3.73            0.46
+dummies ``Mdinp``, ``Mdinn``              2.1/0.6       below 0.02       3.71            0.05
+``Mpa``, ``Mrxa``                         0.6, 0.42     below 0.02       not used        not used
+expected sigma                                                                           6.1
+offset bench, 30 samples (run off-c11)                                                   7.23
+offset bench before the change (off-b0)                                                  9.20
+========================================  ============  ===============  ==============  ==========
+
+The other devices were read on the cell with the delayed dummies (design
+run cmp-sens2a), all below 0.02. With no source on any gate the cell trips
+at −1.09 mV, where the cell with the delayed dummies tripped at +0.54 mV.
+
+The pairs' share fell from 6.0 to 4.5 mV and the latch's from 4.5 to
+4.2 mV, because the larger pairs raise the gain ahead of the latch only a
+little at the same tail current. The expected 6.1 mV sits at the top of
+the intended 5 to 6 mV. A 30-sample sigma spreads about ±25 % at 95 %.
+
+A larger latch was tried with the 5/0.6 µm pairs and the delayed dummies
+(schematic). With 3/0.3 µm latch NMOS and a 6 µm tail (design runs off-c6,
+ch-c6 and stress-c6-ff) the estimate was 5.9 mV, the 30 samples read
+6.99 mV and the decision margin at ss was 142.5 ps. At ff, however, the
+high one of ``xa`` and ``xb`` rose to 2.126 V at the reset edge, above the
+2.118 V of note 5.22, which fits the rise coming from the channel charge
+of ``Mna`` and ``Mnb``. With the 4 µm tail the 3/0.3 and 4/0.3 µm latches
+decided 1 mV in 0.873 and 0.931 ns at ss (``cmp_decide``, design runs
+dec-c3 and dec-c4), and the 3/0.3 µm latch with a 5 µm tail in 0.848 ns
+(dec-c5). None was adopted.
+
+5.24.3 Decision, load and device voltages
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The decision time, margin and load before and after are listed below
+(schematic, ``cmp_decide`` and ``clock_hold`` benches at ss, design runs
+dec-b0, dec-c11, ch-b0 and ch-c11).
+
+===============================================  =========  =========
+figure at ss                                     before     after
+===============================================  =========  =========
+1 mV decision, ``cmp_decide`` (ns)               0.858      0.818
+1 mV decision, ``clock_hold`` (ns)               0.881      0.839
+``decide_margin`` (ps)                           108.99     113.14
+energy of a decision from vdd (fJ)               141.0      193.6
+input capacitance in reset, evaluating (fF)      4.2, 13.8  16.6, 25.8
+``track_tau`` (ns)                               0.264      0.293
+pedestal on 300 mV (mV)                          2.90       5.70
+held error against 300 mV (mV)                   5.51       9.07
+===============================================  =========  =========
+
+The larger pairs shorten the 1 mV decision, but the dummies load
+rx_clkbuf's compare clock with about 21 fF of channel a comparator, and the
+decision margin grows only from 109 to 113 ps, short of the 130 ps aimed
+for. The delayed dummies gave 164.1 ps (design run ch-c1), because they
+left the compare clock unloaded. The energy from vdd leaves out the
+dummies' channel charge, about 13 fC a comparator at each compare edge,
+which the clock buffer supplies. Each comparator now loads its hold pair
+with 16.6 fF in reset and 25.8 fF in evaluation, 180 fF for seven, so the
+1.15 pF hold capacitor is 6.4 times the load it drives where the
+architecture asks for 10 (section 3, Analog blocks). Tracking meets its
+0.3 ns at ss with 7 ps to spare. The held value at ss lies 9.07 mV above 300 mV, 3.56 mV
+further than before, and that difference is not analysed here.
+
+The stress bench reads the worst held terminal voltage of rx_cmp as 1.967,
+1.855 and 2.088 V at tt, ss and ff (design runs stress-c11-tt, -ss and
+-ff), against 1.998, 1.880 and 2.118 V in note 5.22. At ff the worst
+devices are still those with a gate or drain on ``xa`` or ``xb``
+(``Mlna``, ``Mlpa``). The dummies reach 1.648, 1.655 and 1.809 V, and
+``da`` and ``db`` stay within 0.030, 0.039 and 0.043 V above vdd, so the
+larger ``Mcapa`` and ``Mcapb`` keep the balance of note 5.22. The bench's
+worst forward bias, in rx_th, is 0.246, 0.225 and 0.293 V. In the term
+bench at tt (design run term-c11) every row holds, with 102.75 Ω at the
+calibrated code and the 30 mismatch samples from 100.70 to 104.24 Ω, all
+calibrated.
+
 5.25 Sub-ADC cell
 -----------------
 Each phase's sample is digitised in one cell, rx_subadc. It holds one rx_th
