@@ -45,7 +45,7 @@ if {$mode eq "lane" && ![file exists $subadc]} {
 set ui_ns       1.0
 set tx_start_ns 2.0
 set skip        16       ;# symbols before the compared ones (equaliser fill, start-up)
-set compared    144      ;# at least 127 compared bits, whole words of the logic
+set compared    128      ;# at least 127 compared bits, one PRBS7 period, whole words of the logic
 set segments    2        ;# lane transients run at once, each on its share of the bits
 set overlap     6        ;# symbols after a segment's compared ones that it keeps for seam_mv
 set tail        12       ;# symbols sent after the last compared one
