@@ -41,7 +41,7 @@ lane: setup build
 # record the results
 CROSSED := ss_cold,ff_hot,ss_lowres,ff_highres
 crossed: setup build
-	signoff sim benches/crossed.toml cmp_decide clock_hold stress term model --corner $(CROSSED) --out build/signoff/crossed
+	signoff sim benches/crossed.toml cmp_decide clock_hold dnl stress term model --corner $(CROSSED) --out build/signoff/crossed
 
 # the whole transistor lane at ss, 1.71 V and -40 C, outside CI
 lane-cold: setup build

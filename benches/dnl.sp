@@ -76,14 +76,15 @@ Cwp1  lp1   0  40f
 Cwp2  lp2   0  40f
 Cwp3  lp3   0  40f
 
-* differential input about vcm from a 70 ohm source, set by the search below
-* The levels follow vcm through a copy, so that the sub-ADC's kick returns to
-* the bench and not into the CTLE replica.
+* differential input about vcm, set by the search below, through the CTLE's
+* output resistance: the kit's res_high_po in the geometry of the CTLE's load
+* (222 ohm at tt). The levels follow vcm through a copy, so that the
+* sub-ADC's kick returns to the bench and not into the CTLE replica.
 Ecm   vcmf  0     vcm 0  1
 Vinp  sinp  vcmf  0
 Vinn  sinn  vcmf  0
-Rinp  sinp  inp   70
-Rinn  sinn  inn   70
+XRinp sinp  inp   vss  sky130_fd_pr__res_high_po W=2.85 L=11.7 mult=6 m=6
+XRinn sinn  inn   vss  sky130_fd_pr__res_high_po W=2.85 L=11.7 mult=6 m=6
 Cwip  inp   0     40f
 Cwin  inn   0     40f
 
@@ -123,7 +124,7 @@ Xn    y a vss vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.121
 * The transient covers the most edges that a search may use, and the control
 * block stops it before and after each edge.
 .options klu
-.tran 10p 244n 0 25p
+.tran 10p 326n 0 25p
 .save v(hp) v(hn) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
 +     v(lm3) v(lm2) v(lm1) v(l0) v(lp1) v(lp2) v(lp3) v(vdd)
 
@@ -136,7 +137,7 @@ set num_threads=1
 let half_span  = 4e-3
 let resolution = 1e-3
 let reach      = 0.4
-let limit      = 60
+let limit      = 80
 let lead       = 0.25e-9
 let settle     = 2.0e-9
 

@@ -30,6 +30,7 @@ set channel [file join $root build channel]
 if {$mode eq "model"} {
     set ngspice_niceness 10
 }
+set deck_store [file join $root build deck_store]
 set python  [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
 if {![file exists [file join $channel channel.spice]]} {
     fail "no bench channel in $channel; build it first (make channel)"
@@ -92,35 +93,14 @@ if {![dict get $calibration cal_ok]} {
 }
 set term_code [dict get $calibration term_code]
 
-# ADC thresholds at that code
+# ADC thresholds at that code, and the front end, run while the clock deck
+# and the track-and-hold residue follow, since only the residue's deck waits
+# on the hold instant
 set ladder [ladder_deck [deck ladder_op.sp] $header $netlist $term_code 1.2]
-set output [run_ngspice [file join $work ladder] deck $ladder ladder]
-puts "thr_error_mv = [figure $output thr_error_mv]"
-set thresholds {}
-for {set j 0} {$j < 7} {incr j} {
-    lappend thresholds [figure $output thr${j}_mv]
-}
-puts "term_code = $term_code"
-
+set ladder_run [start_ngspice [file join $work ladder] deck $ladder ladder]
 set frontend [deck frontend_ac.sp]
 regsub -line {^\.param\s+tcode\s*=.*$} $frontend ".param tcode=$term_code" frontend
-set output [run_deck frontend $frontend]
-foreach name {ctle_boost_db ctle_bw_ghz ctle_dc_gain} {
-    puts "$name = [figure $output $name]"
-}
-lassign [read_table [file join $work frontend frontend.txt] 3] names rows
-set freqs {}
-set reals {}
-set imags {}
-foreach row $rows {
-    lassign $row f re im
-    lappend freqs $f
-    lappend reals $re
-    lappend imags $im
-}
-if {[llength $rows] < 40} {
-    fail "frontend.txt has [llength $rows] rows, too few for a response"
-}
+set frontend_run [start_deck frontend $frontend]
 
 # The clock deck to 12 ns gives the hold instant alone; the clock_hold bench
 # runs it whole.
@@ -130,13 +110,6 @@ if {![regsub -line {^\.param\s+tstop\s*=.*$} $clock ".param tstop = 12n" clock]}
 }
 set output [run_deck clock_hold $clock]
 set clock_to_hold [figure $output clk_to_hold_ns]
-puts "clk_to_hold_ns = $clock_to_hold"
-
-# The front-end response is taken at a tracking hold capacitor, so the model
-# applies no tracking pole of its own. The track-and-hold residue is fitted
-# against this response, and fe.json is the response with the residue.
-set response [file join $work response.json]
-spit $response "{\n  \"corner\": \"$corner\",\n  \"freq_hz\": [json_list $freqs],\n  \"h_re\": [json_list $reals],\n  \"h_im\": [json_list $imags],\n  \"thresholds_mv\": [json_list $thresholds],\n  \"clock_to_hold_ns\": $clock_to_hold,\n  \"track_tau_ns\": 0,\n  \"term_code\": $term_code\n}\n"
 
 # ------------------------------------------------------------------------------
 # Track-and-hold residue at the corner
@@ -163,7 +136,42 @@ foreach {line text} [list \
         fail "th_memory.sp has no line matching $line"
     }
 }
-set output [run_deck th_memory $memory]
+set memory_run [start_deck th_memory $memory]
+
+set output [finish_ngspice $ladder_run]
+puts "thr_error_mv = [figure $output thr_error_mv]"
+set thresholds {}
+for {set j 0} {$j < 7} {incr j} {
+    lappend thresholds [figure $output thr${j}_mv]
+}
+puts "term_code = $term_code"
+
+set output [finish_ngspice $frontend_run]
+foreach name {ctle_boost_db ctle_bw_ghz ctle_dc_gain} {
+    puts "$name = [figure $output $name]"
+}
+lassign [read_table [file join $work frontend frontend.txt] 3] names rows
+set freqs {}
+set reals {}
+set imags {}
+foreach row $rows {
+    lassign $row f re im
+    lappend freqs $f
+    lappend reals $re
+    lappend imags $im
+}
+if {[llength $rows] < 40} {
+    fail "frontend.txt has [llength $rows] rows, too few for a response"
+}
+puts "clk_to_hold_ns = $clock_to_hold"
+
+# The front-end response is taken at a tracking hold capacitor, so the model
+# applies no tracking pole of its own. The track-and-hold residue is fitted
+# against this response, and fe.json is the response with the residue.
+set response [file join $work response.json]
+spit $response "{\n  \"corner\": \"$corner\",\n  \"freq_hz\": [json_list $freqs],\n  \"h_re\": [json_list $reals],\n  \"h_im\": [json_list $imags],\n  \"thresholds_mv\": [json_list $thresholds],\n  \"clock_to_hold_ns\": $clock_to_hold,\n  \"track_tau_ns\": 0,\n  \"term_code\": $term_code\n}\n"
+
+set output [finish_ngspice $memory_run]
 puts "clkbuf_power_mw = [figure $output clkbuf_power_mw]"
 
 set fe [file join $work fe.json]

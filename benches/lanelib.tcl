@@ -450,17 +450,57 @@ proc run_ngspice {folder name text what {may_fail {}}} {
 # bench, which sets CI's wall time, keeps its cores while every bench runs.
 set ngspice_niceness 0
 
+# A bench that sets deck_store shares its runs with any other bench at the
+# same corner. The lane and model benches run the same block decks, and a
+# deck whose text and included files are the same is run once: the first
+# bench to reach it runs it and leaves its folder in the store under a hash
+# of that text, and the other copies the folder from there. A shared run
+# takes no niceness, since the lane bench may be waiting on it.
+set deck_store ""
+set deck_store_polls 14400     ;# half-second polls while another bench runs a deck
+
+# The key is the deck with its included files in place of their .include
+# lines and without comment lines, which name the bench.
+proc deck_key {text} {
+    set expanded ""
+    foreach line [split $text "\n"] {
+        if {[regexp {^\.include\s+"([^"]+)"\s*$} $line -> path]} {
+            foreach included [split [slurp $path] "\n"] {
+                if {![string match {\**} $included]} {
+                    append expanded $included "\n"
+                }
+            }
+        } elseif {![string match {\**} $line]} {
+            append expanded $line "\n"
+        }
+    }
+    if {[catch {exec sha256sum << $expanded} sum]} {
+        fail "can't hash a deck: $sum"
+    }
+    return [lindex $sum 0]
+}
+
 proc start_ngspice {folder name text what {may_fail {}}} {
-    global ngspice_niceness
+    global ngspice_niceness deck_store
     if {![string is integer -strict $ngspice_niceness] || $ngspice_niceness < 0 || $ngspice_niceness > 19} {
         fail "ngspice_niceness '$ngspice_niceness' is not from 0 to 19"
     }
-    set command [list ngspice -b $name.sp]
-    if {$ngspice_niceness > 0} {
-        set command [linsert $command 0 nice -n $ngspice_niceness]
-    }
     set folder [file normalize $folder]
     file mkdir $folder
+    set niceness $ngspice_niceness
+    set shared ""
+    if {$deck_store ne ""} {
+        set shared [file join $deck_store [deck_key $text]]
+        file mkdir $shared
+        if {[file exists [file join $shared done]] || [catch {close [open [file join $shared lock] {WRONLY CREAT EXCL}]}]} {
+            return [list wait $shared $folder $name $what $may_fail]
+        }
+        set niceness 0
+    }
+    set command [list ngspice -b $name.sp]
+    if {$niceness > 0} {
+        set command [linsert $command 0 nice -n $niceness]
+    }
     spit [file join $folder $name.sp] $text
     set log [file join $folder $name.log]
     set here [pwd]
@@ -470,19 +510,64 @@ proc start_ngspice {folder name text what {may_fail {}}} {
     set status [catch {open |[list {*}$command >& $log] w} pipe]
     cd $here
     if {$status} {
+        if {$shared ne ""} {
+            spit [file join $shared failed] "ngspice did not start"
+        }
         fail "ngspice did not start on $what: $pipe"
     }
-    return [list $pipe $log $what $may_fail]
+    return [list $pipe $log $what $may_fail $shared $folder]
 }
 
 proc finish_ngspice {handle} {
-    lassign $handle pipe log what may_fail
+    global deck_store_polls
+    if {[lindex $handle 0] eq "wait"} {
+        lassign $handle - shared folder name what may_fail
+        for {set poll 0} {$poll < $deck_store_polls} {incr poll} {
+            if {[file exists [file join $shared done]] || [file exists [file join $shared failed]]} {
+                break
+            }
+            after 500
+        }
+        if {[file exists [file join $shared failed]]} {
+            fail "ngspice failed on $what in the bench that ran it; see $shared"
+        }
+        if {![file exists [file join $shared done]]} {
+            fail "$what did not finish in the bench that ran it within $deck_store_polls polls; see $shared"
+        }
+        foreach path [glob -nocomplain -directory $shared *] {
+            if {[file tail $path] ni {lock done}} {
+                file copy -force $path $folder
+            }
+        }
+        set log [file join $folder $name.log]
+        set output [slurp $log]
+        set problem [spice_problem $output $may_fail]
+        if {$problem ne ""} {
+            fail "ngspice reported on $what: $problem; see $log"
+        }
+        return $output
+    }
+
+    lassign $handle pipe log what may_fail shared folder
     set status [catch {close $pipe}]
     set output [slurp $log]
+    set problem ""
+    if {!$status} {
+        set problem [spice_problem $output $may_fail]
+    }
+    if {$shared ne ""} {
+        if {$status || $problem ne ""} {
+            spit [file join $shared failed] "see $log"
+        } else {
+            foreach path [glob -nocomplain -directory $folder *] {
+                file copy -force $path $shared
+            }
+            spit [file join $shared done] ""
+        }
+    }
     if {$status} {
         fail "ngspice failed on $what; see $log"
     }
-    set problem [spice_problem $output $may_fail]
     if {$problem ne ""} {
         fail "ngspice reported on $what: $problem; see $log"
     }

@@ -2778,7 +2778,7 @@ with ``--items=timing_margin`` judged nothing). The spec check names its
 items by row alone, so ``fails = "spec:training:ss"`` judged nothing
 either, and the entry names the whole training row.
 
-A fault on the training row runs the model bench at tt, ss and ff. Run
+A fault on the whole training row runs the model bench at tt, ss and ff. Run
 fault-ctle-1, the patch, ``make netlist`` and the spec run of the training
 row on two cores while other simulations shared the machine, took 18.9 CPU
 minutes and 13.9 wall minutes. The model bench under the fault took 6.0,
@@ -2786,9 +2786,83 @@ minutes and 13.9 wall minutes. The model bench under the fault took 6.0,
 mfault-1-ss and mfault-1-ff, which stopped at FAIL at ss and ff), and 5.8
 at ss with the second logic run (fault-ctle-2-ss). The clean side of the
 comparison is the spec check's own result in a whole run and costs nothing
-more. In CI the faults run after every other check, each on half of the
-eight cores, so this fault adds about the wall time of the ff model bench
-to the run.
+more.
+
+The fault therefore names the project row ``training_slow``, which repeats
+the training row at ss alone, and runs one model bench. The three would
+have taken CI past its 150 CPU minutes. The fault fails at ss and ff, so a
+row at ss shows it, and the training row itself is still judged at every
+corner.
+
+5.27 Sub-ADC trip points
+------------------------
+The ``dnl`` bench finds the trip point of each comparator of one sub-ADC
+where the lane uses it, on the held pair with all seven deciding at every
+compare edge. rx_subadc runs behind rx_clkbuf and rx_boost, with rx_bias,
+rx_ladder and the CTLE's replica common mode (its inputs at 1.2 V), the
+termination code at mid range (32), estimated wire loads and a logic input
+on each output. Phases 1 to 3 of the clock buffer drive estimated gate
+loads. The input comes from a 70 Ω source a side about the replica's
+common mode. The deck includes the sub-ADC's netlist from the build, as the
+lane bench does, because rx_subadc is not a library cell (note 5.25), so a
+fault planted in its schematic reaches the bench through ``make netlist``.
+
+The control block stops the transient 0.25 ns after each cycle edge, after
+the hold instant and before the compare edge at every corner, and again
+2 ns after it, once every comparator has decided. Each comparator's trip
+point is then bracketed between a held difference that it decides low and
+one that it decides high. The first level is its tap and the next 4 mV
+away in the direction of the decision, doubling while the decisions agree,
+up to 0.4 V from the tap, and the bracket is then halved to 1 mV. The ends
+are the differences read on the hold pair, and the levels asked for are
+corrected by the hold pair's gain and offset as read so far. The bench
+prints each trip point's distance from its tap read at the ladder
+(``thrK_mv``), the worst of the seven (``thr_error_mv``, project row
+``dnl_threshold``, at most 5 mV), the endpoint LSB and the worst DNL of the
+six inner codes (``dnl_lsb``). A run is void when a stop lands off its
+time, when any output has no logic level, when a trip point lies beyond
+0.4 V from its tap, or after 80 edges. The project tests run the deck on
+behavioural stand-ins with known trip errors, gains and crossed pairs.
+
+The bench was run on the comparator before and after the change of note
+5.24 (design runs dnl-old-tt, -ss, -ff and dnl-c11-tt, -ss, -ff,
+schematic). Before it, every outer threshold acted outside its tap by
+about 9 % of the tap, the kickback of note 5.24 seen as a gain.
+
+=====================================  ========================  ========================
+figure                                 before (tt, ss, ff)       after (tt, ss, ff)
+=====================================  ========================  ========================
+``thr0_mv`` at −3 LSB (mV)             −18.82, −21.25, −18.22    −0.20, +2.45, −0.81
+``thr6_mv`` at +3 LSB (mV)             +18.55, +21.32, +18.52    +1.32, −2.51, +0.45
+``thr_error_mv`` (mV)                  18.82, 21.32, 18.52       1.32, 2.57, 0.81
+``dnl_lsb``                            0.015, 0.008, 0.017       0.021, 0.027, 0.011
+edges searched                         51, 51, 52                30, 39, 31
+=====================================  ========================  ========================
+
+COSTLINE The sub-ADC fault,
+comparator ``xc5`` with its reference pair crossed, trips at −165.7 mV
+against its +165.6 mV tap at ss and mid code, and ``dnl_lsb`` reads 4.0
+(design run dnl-fault-ss, 44 edges, with the charge-return capacitors of
+an earlier design). The DNL stays below 0.03 LSB at every corner,
+because the seven trip points move together with the ladder.
+
+The hold capacitor keeps its 1.15 pF. With the kick cancelled, a smaller
+one would shorten the tracking time constant, which the larger pairs bring
+to 0.293 ns at ss against the row's 0.3 ns, but the charge-return dummies
+would need sizing again for the new ratio, and the pedestal of note 3.35,
+already above the planned 5 mV at tt and ff, would grow in proportion. No
+smaller capacitor was run.
+
+5.28 Lane on one PRBS7 period
+-----------------------------
+The lane bench now compares 128 bits, one whole PRBS7 period of 127 and
+eight words of the logic, where it compared 144 (note 5.18). The two
+transient segments carry 64 compared bits each, with the same 16 settling
+symbols, six-symbol overlap and 12-symbol tail. The change returns about
+an eighth of the transient's CPU time, which the ``dnl`` bench and the two
+circuit faults now take in CI. Note 5.18 tried 128 bits together with a
+residue fit on 36 symbols, and the timing margin moved there with the fit,
+so the fit keeps its 48 symbols here.
 
 6 Logic
 =======

@@ -31,7 +31,7 @@ RELEASE_NS     = 0.5       # latest switch release after its track clock falls
 SUB_ADCS       = link.SUB_ADCS
 COMPARATORS    = link.COMPARATORS
 HOLD_TERMS     = link.HOLD_TERMS
-RIDGE          = 1e-3      # ridge weight on the fit, of the columns' mean square
+RIDGE          = 1e-2      # ridge weight on the fit, of the columns' mean square
 
 
 # ------------------------------------------------------------------------------

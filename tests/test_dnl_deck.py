@@ -11,7 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "dnl.sp"
 STANDINS = ROOT / "tests" / "cases" / "dnl_standins.spice"
 SUBADC = ".include $ROOT/build/xschem/rx_subadc.spice"
-TRANSIENT = ".tran 10p 244n 0 25p"
+TRANSIENT = ".tran 10p 326n 0 25p"
 
 
 def run_deck(tmp_path, errors_mv, crossed=None, swings=None, gain=1.0, offset_mv=0.0,
@@ -161,7 +161,7 @@ def test_transient_ending_early_voids_the_run(tmp_path):
 
 
 def test_search_beyond_the_edge_limit_voids_the_run(tmp_path):
-    done = run_deck(tmp_path, [100.0, -100.0, 100.0, -100.0, 100.0, -100.0, 100.0])
+    done = run_deck(tmp_path, [200.0, -200.0, 200.0, -200.0, 200.0, -200.0, 200.0])
     assert done.returncode != 0
-    assert "no result within 60 edges" in done.stdout
+    assert "no result within 80 edges" in done.stdout
     assert "thr_error_mv" not in done.stdout

@@ -95,10 +95,10 @@ def test_fit_recovers_terms_and_sign():
     back = rng.normal(0, 100, (80, hold.HOLD_TERMS))
     held = linear - 0.15 * reconnect + 0.04 * back[:, 2]
     beta, alpha, before, after = hold.fit_terms(held, linear, reconnect, back)
-    # the ridge term takes about a thousandth of each share
-    assert beta == pytest.approx(-0.15, abs=1e-3)
-    assert alpha == pytest.approx([0.0, 0.0, 0.04, 0.0], abs=1e-3)
-    assert after < 0.05
+    # the ridge term takes about a hundredth of each share
+    assert beta == pytest.approx(-0.15, abs=3e-3)
+    assert alpha == pytest.approx([0.0, 0.0, 0.04, 0.0], abs=3e-3)
+    assert after < 0.3
     assert before == pytest.approx(np.sqrt(np.mean((held - linear) ** 2)))
     with pytest.raises(ValueError):
         hold.fit_terms(held[:10], linear[:10], reconnect[:10], back[:10])

@@ -377,3 +377,56 @@ def test_samples_written_read_back(tmp_path):
     assert done.returncode == 0, done.stderr
     assert done.stdout.strip() == "{5 2 -80.250} {6 4 12.5}"
     assert path.read_text() == "n,code,held_mv\n5,2,-80.250\n6,4,12.5\n"
+
+
+# decks shared between benches
+DIVIDER = "divider\\nv1 a 0 2\\nr1 a b 1k\\nr2 b 0 3k\\n.control\\nop\\nprint v(b)\\nwrdata data.txt v(b)\\n.endc\\n.end\\n"
+
+
+def test_a_shared_deck_runs_once_and_reaches_both_folders(tmp_path):
+    script = (f'set deck_store [file join [pwd] store]\n'
+              f'set one [start_ngspice one deck "{DIVIDER}" first]\n'
+              f'set two [start_ngspice two deck "{DIVIDER}" second]\n'
+              'puts [lindex $two 0]\nputs [finish_ngspice $one]\nputs [finish_ngspice $two]')
+    done = tcl(script, tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines()[0] == "wait"
+    assert done.stdout.count("v(b) = 1.500000e+00") == 2
+    assert (tmp_path / "two" / "data.txt").read_text() == (tmp_path / "one" / "data.txt").read_text()
+    keys = [path for path in (tmp_path / "store").iterdir()]
+    assert len(keys) == 1 and (keys[0] / "done").exists()
+
+
+def test_a_deck_with_other_text_or_included_values_runs_apart(tmp_path):
+    (tmp_path / "a.spice").write_text("* cells of bench lane\nr2 b 0 3k\n")
+    (tmp_path / "b.spice").write_text("* cells of bench model\nr2 b 0 3k\n")
+    (tmp_path / "c.spice").write_text("* cells of bench model\nr2 b 0 1k\n")
+    deck = "divider\\nv1 a 0 2\\nr1 a b 1k\\n.include \\\"{}\\\"\\n.control\\nop\\nprint v(b)\\n.endc\\n.end\\n"
+    script = ('set deck_store [file join [pwd] store]\n'
+              f'puts [finish_ngspice [start_ngspice one deck "{deck.format(tmp_path / "a.spice")}" a]]\n'
+              f'puts [finish_ngspice [start_ngspice two deck "{deck.format(tmp_path / "b.spice")}" b]]\n'
+              f'puts [finish_ngspice [start_ngspice three deck "{deck.format(tmp_path / "c.spice")}" c]]')
+    done = tcl(script, tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.count("v(b) = 1.500000e+00") == 2
+    assert done.stdout.count("v(b) = 1.000000e+00") == 1
+    assert len(list((tmp_path / "store").iterdir())) == 2
+    assert not (tmp_path / "two" / "deck.sp").read_text().count("b.spice")
+
+
+def test_a_shared_deck_that_fails_fails_in_the_waiting_bench(tmp_path):
+    broken = "broken\\nv1 a 0 2\\nr1 a nowhere\\n.end\\n"
+    store = 'set deck_store [file join [pwd] store]\n'
+    first = tcl(store + f'finish_ngspice [start_ngspice one deck "{broken}" first]', tmp_path)
+    assert first.returncode != 0 and "first" in first.stderr
+    second = tcl(store + f'finish_ngspice [start_ngspice two deck "{broken}" second]', tmp_path)
+    assert second.returncode != 0 and "in the bench that ran it" in second.stderr
+
+
+def test_a_shared_deck_left_unfinished_fails_after_its_polls(tmp_path):
+    script = (f'set deck_store [file join [pwd] store]\nset deck_store_polls 3\n'
+              f'set key [file join $deck_store [deck_key "{DIVIDER}"]]\n'
+              'file mkdir $key\nclose [open [file join $key lock] w]\n'
+              f'finish_ngspice [start_ngspice two deck "{DIVIDER}" second]')
+    done = tcl(script, tmp_path)
+    assert done.returncode != 0 and "did not finish" in done.stderr

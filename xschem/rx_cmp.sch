@@ -232,19 +232,19 @@ C {lab_pin.sym} 2020 -140 0 0 {name=l48 lab=qb}
 T {matches Mkna} 2030 -235 0 0 0.2 0.2 {}
 N 2060 -170 1980 -170 {lab=nb}
 T {gate-charge dummies} 740 430 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 520 0 0 {name=Mdinp L=0.6 W=2.1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 820 520 0 0 {name=Mdinp L=0.6 W=1.6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 520 0 0 {name=l56 lab=inp}
 C {lab_pin.sym} 840 520 0 1 {name=l57 lab=vss}
 N 840 490 940 490 {lab=clk}
 N 940 490 940 560 {lab=clk}
 N 840 550 840 560 {lab=clk}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 520 0 1 {name=Mdinn L=0.6 W=2.1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 520 0 1 {name=Mdinn L=0.6 W=1.6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 520 0 1 {name=l58 lab=inn}
 C {lab_pin.sym} 1040 520 0 0 {name=l59 lab=vss}
 N 1040 490 940 490 {lab=clk}
 N 1040 550 1040 560 {lab=clk}
 N 740 560 1040 560 {lab=clk}
 C {lab_pin.sym} 740 560 0 0 {name=l55 lab=clk}
-T {0.42 of Minp, on in reset: gives
+T {0.32 of Minp, on in reset: gives
 back the gate charge that its input
 device draws at the compare edge} 800 590 0 0 0.2 0.2 {}

@@ -140,3 +140,7 @@ Rleak  d  s  1g
 Cgate  g  s  1f
 Rleak  d  s  1g
 .ends
+
+.subckt sky130_fd_pr__res_high_po r0 r1 b W=1 L=1 mult=1
+R1     r0 r1  {325*L/W}
+.ends

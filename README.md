@@ -9,7 +9,11 @@ boosted from a rail, not the transmission gates of the specification, which
 barely conduct at ss, 1.71 V and −40 °C (design review, finding W1). Each
 boost capacitor's bottom plate is held at vss until the gate has taken its
 first charge and is then lifted to the rail, so the drivers stay within the
-kit's voltage range (design note 3.37). Equalisation is digital. A 3-tap FFE and a 2-tap DFE work on
+kit's voltage range (design note 3.37). At the compare edge each comparator's
+input devices draw their channel charge from the hold capacitor, and a dummy
+on each input, clocked with the comparator, gives the same charge back, so
+the seven comparators of a sub-ADC trip within 3 mV of their ladder taps
+(design note 5.24). Equalisation is digital. A 3-tap FFE and a 2-tap DFE work on
 the ADC codes, and sign-sign LMS trains their taps. The lane calibrates its
 termination against a bench reference resistor and trains itself from reset,
 and the taps are first trained on a model of the link built from the channel's
@@ -21,7 +25,7 @@ design's own technique.
 ```
  bench TX ── TX pad ── channel (coupled RLGC ladder, via stub, package) ──┐ rxp/rxn
  ┌─────────────────────────────── bazora_lane ───────────────────────────┴──────┐
- │ rx_pad ── rx_term ── rx_ctle ──┬── rx_th 0..3 ── 7 × rx_cmp each ── therm0..3 ─┼─┐
+ │ rx_pad ── rx_term ── rx_ctle ──┬── rx_subadc 0..3 (rx_th, 7 rx_cmp) ─ therm ──┼─┐
  │             ▲ term_code        │        ▲ rx_ladder (7 references, vcm)       │ │
  │ rx_termcal (replica, rref, rx_cmp) ── cal_out ◄── cal_code, cal_swap, cal_en  │ │
  │ rx_bias (iref mirrors, ladder current ∝ 1/(F + code))                        │ │
@@ -32,8 +36,9 @@ design's own technique.
              registers → word[15:0], codes[47:0], clk62
 ```
 
-The leaf cells are xschem schematics in `xschem/`, and the lane above them is
-SPICE (`spice/bazora_lane.spice`). The logic (`rtl/`) is synthesisable
+The leaf cells are xschem schematics in `xschem/`, and so is the sub-ADC
+`rx_subadc`, one track-and-hold with its seven comparators. The lane above
+them is SPICE (`spice/bazora_lane.spice`), with the estimated wire loads. The logic (`rtl/`) is synthesisable
 SystemVerilog and is simulated in Icarus. The bench channel (`channel/`) is
 one RLGC description that writes both the Touchstone files and the ngspice
 ladder. The model (`model/`) turns the Touchstone data into causal pulse
