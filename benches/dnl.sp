@@ -164,6 +164,9 @@ end
 * way, and a step that would go beyond 0.4 V from the tap stops at 0.4 V. The
 * bracket is then halved down to 1 mV. A decision that contradicts one end of
 * the bracket drops that end, and the search goes on from there.
+* The held difference keeps a little of the level before it, so near the
+* trip point a halving can land beside its target; after three decisions
+* that each narrow the bracket by less than a tenth, the bracket stands.
 let trip = vector(7)
 let tap = vector(7)
 let gain = 1
@@ -199,6 +202,7 @@ while comparator lt 7
   let want = centre
   let found = 0
   let at_reach = 0
+  let stalls = 0
 
   while found eq 0
     if abs(want - centre) gt reach
@@ -267,6 +271,8 @@ while comparator lt 7
     echo "edge $&edges comparator $&comparator held $&held decided $&up"
 
     * bracket
+    let bracketed = low_seen and high_seen
+    let before = high - low
     if up
       if low_seen and held le low
         let low_seen = 0
@@ -282,8 +288,11 @@ while comparator lt 7
     end
 
     * next level
+    if bracketed and low_seen and high_seen and high - low gt 0.9*before
+      let stalls = stalls + 1
+    end
     if low_seen and high_seen
-      if high - low le resolution
+      if high - low le resolution or stalls ge 3
         let found = 1
       else
         let want = (low + high)/2

@@ -1388,6 +1388,23 @@ files). A weight of 10⁻² gave 3.96, 6.12 and 3.04 mV but left 1.21 to
 smaller weight was kept. The sampling phase that the model picks follows
 the fit, so the lane figures of a later run differ from these.
 
+4.9 Residue fit at ff
+---------------------
+At ff the residue fit of note 4.8 again split the reconnection term and
+symbol n−1 into a large opposite pair (β 0.229, α₁ −0.304 in run
+``lane-ci24``), which fitted the ``th_memory`` record within 1.6 mV but
+put the model's held samples 19.17 mV RMS from the lane's, over the 19 mV
+row. The ridge weight is now 1e-2 of the columns' mean square, where it
+was 1e-3, the weight that note 4.8 set aside for its effect at ss. On the
+records of run ``lane-ci24`` (design run ridge-2, the model re-fitted and
+judged against the same transistor samples and taps),
+the sample error is 4.54, 6.07 and 4.52 mV at tt, ss and ff against 6.76,
+5.65 and 19.17 mV, the eye agreement 2.86, 6.98 and 3.90 % against 3.47,
+4.92 and 0.46 %, and the fit's own residual 0.91, 1.47 and 2.92 mV. A
+weight of 3e-3 left 9.98 mV at ff, and 3e-2 gave 3.75 mV at ff but 7.92 mV
+and 9.79 % at ss. The shares shrink by about 1 %, which a project test
+allows for.
+
 5 Lane bench
 ============
 
@@ -2467,7 +2484,10 @@ own. Both charges follow the same gate voltage and threshold. The reference
 pair has no dummies, because the ladder taps hold their charge. The dummies
 replace ``Mrtp`` and ``Mrtn`` (1.5/0.6 µm, half the gate area of the
 3/0.6 µm input devices), which the cell carried when the ``dnl`` bench was
-added, and take the same place in the netlist order.
+added, and take the same place in the netlist order. The runs of this note
+drove the hold pair from a 70 Ω source. Behind the CTLE's output
+resistance the 2.1 µm dummies return too much charge, and they are now
+1.6/0.6 µm (note 5.27).
 
 With the charge returned, the input and reference pairs grow to 5/0.6 µm
 (nf = 2, all four alike) for the offset, and ``Mcapa`` and ``Mcapb`` of
@@ -2500,7 +2520,7 @@ inverters later                                                        run
 5/0.6, 2.5/0.6 on ``clk``                              4.96    not     not     dnl-c9
                                                                run     run
 5/0.6, 2.2/0.6 on ``clk``                              1.27    5.55    0.86    dnl-c10
-5/0.6, 2.1/0.6 on ``clk`` (adopted)                    1.32    2.57    0.81    dnl-c11
+5/0.6, 2.1/0.6 on ``clk`` (adopted, 70 Ω)             1.32    2.57    0.81    dnl-c11
 =====================================================  ======  ======  ======  =========
 
 The trip points follow the dummy's width almost linearly. Without dummies
@@ -2569,6 +2589,9 @@ expected sigma                                                                  
 offset bench, 30 samples (run off-c11)                                                   7.23
 offset bench before the change (off-b0)                                                  9.20
 ========================================  ============  ===============  ==============  ==========
+
+With the dummies at 1.6/0.6 µm (note 5.27) their share stays below 0.1 mV,
+and the offset bench reads OFFSETCI mV on its 30 samples (run CIRUN).
 
 The other devices were read on the cell with the delayed dummies (design
 run cmp-sens2a), all below 0.02. With no source on any gate the cell trips
@@ -2802,10 +2825,12 @@ compare edge. rx_subadc runs behind rx_clkbuf and rx_boost, with rx_bias,
 rx_ladder and the CTLE's replica common mode (its inputs at 1.2 V), the
 termination code at mid range (32), estimated wire loads and a logic input
 on each output. Phases 1 to 3 of the clock buffer drive estimated gate
-loads. The input comes from a 70 Ω source a side about the replica's
-common mode. The deck includes the sub-ADC's netlist from the build, as the
-lane bench does, because rx_subadc is not a library cell (note 5.25), so a
-fault planted in its schematic reaches the bench through ``make netlist``.
+loads. The input comes about the replica's common mode through the CTLE's
+output resistance, the kit's res_high_po in the geometry of the CTLE's load
+(222 Ω a side at tt), so that it tracks and recovers as behind the CTLE.
+The deck includes the sub-ADC's netlist from the build, as the lane bench
+does, because rx_subadc is not a library cell (note 5.25), so a fault
+planted in its schematic reaches the bench through ``make netlist``.
 
 The control block stops the transient 0.25 ns after each cycle edge, after
 the hold instant and before the compare edge at every corner, and again
@@ -2824,34 +2849,48 @@ time, when any output has no logic level, when a trip point lies beyond
 0.4 V from its tap, or after 80 edges. The project tests run the deck on
 behavioural stand-ins with known trip errors, gains and crossed pairs.
 
-The bench was run on the comparator before and after the change of note
-5.24 (design runs dnl-old-tt, -ss, -ff and dnl-c11-tt, -ss, -ff,
-schematic). Before it, every outer threshold acted outside its tap by
-about 9 % of the tap, the kickback of note 5.24 seen as a gain.
+The bench first drove the track-and-hold from a 70 Ω source, the source of
+the ``track_tau`` row. On it the dummies of note 5.24 at 2.1/0.6 µm put
+every trip point within 2.6 mV of its tap, while the lane, whose
+track-and-holds sit on the CTLE's 222 Ω, read its outer thresholds 5.6 and
+10.3 mV inside k × 75 mV at tt and ss (run ``lane-ci24``). With a 300 Ω
+source the bench read them 9.7 mV inside at ss, and with the CTLE's
+resistance 6.5 and 10.3 mV inside at tt and ss, as the lane did. The
+source's resistance therefore sets part of the balance between the charge
+that the input devices draw and the charge that the dummies return, which
+points to the kicks that fall inside a tracking window (the comparators'
+reset, 0.8 ns before the next hold instant) rather than at the compare edge,
+but the mechanism was not isolated. The bench now uses the CTLE's
+resistance, and the dummies are 1.6/0.6 µm for it. The runs are listed
+below (schematic, thr_error_mv at tt, ss and ff; the kickback before the
+change is seen as a gain, every outer threshold acting about 9 % outside
+its tap).
 
-=====================================  ========================  ========================
-figure                                 before (tt, ss, ff)       after (tt, ss, ff)
-=====================================  ========================  ========================
-``thr0_mv`` at −3 LSB (mV)             −18.82, −21.25, −18.22    −0.20, +2.45, −0.81
-``thr6_mv`` at +3 LSB (mV)             +18.55, +21.32, +18.52    +1.32, −2.51, +0.45
-``thr_error_mv`` (mV)                  18.82, 21.32, 18.52       1.32, 2.57, 0.81
-``dnl_lsb``                            0.015, 0.008, 0.017       0.021, 0.027, 0.011
-edges searched                         51, 51, 52                30, 39, 31
-=====================================  ========================  ========================
+==========================================  =====================  ======================  ====================
+comparator                                  source                 ``thr_error_mv`` (mV)   design runs
+==========================================  =====================  ======================  ====================
+3/0.6 µm pairs, no dummies                  70 Ω                   18.82, 21.32, 18.52     dnl-old
+5/0.6 µm pairs, 2.1/0.6 µm dummies          70 Ω                   1.32, 2.57, 0.81        dnl-c11
+the same                                    300 Ω (ss alone)       9.67                    dnl-r300
+the same                                    CTLE's resistance      6.47, 10.31, not run    dnl-rh
+5/0.6 µm pairs, 1.6/0.6 µm dummies          CTLE's resistance      1.56, 4.13, 0.42        dnl-d16
+==========================================  =====================  ======================  ====================
 
-COSTLINE The sub-ADC fault,
-comparator ``xc5`` with its reference pair crossed, trips at −165.7 mV
-against its +165.6 mV tap at ss and mid code, and ``dnl_lsb`` reads 4.0
-(design run dnl-fault-ss, 44 edges, with the charge-return capacitors of
-an earlier design). The DNL stays below 0.03 LSB at every corner,
-because the seven trip points move together with the ladder.
+With the 1.6 µm dummies the DNL is 0.010, 0.020 and 0.011 LSB at tt, ss and
+ff, because the seven trip points move together, and each search takes 31
+to 37 edges. A run costs about COSTCPU CPU minutes alone (COSTRUN). The
+sub-ADC fault, comparator ``xc5`` with its reference pair crossed, trips at
+−165.7 mV against its +165.6 mV tap at ss and mid code, and ``dnl_lsb``
+reads 4.0 (design run dnl-fault-ss, 44 edges, with the charge-return
+capacitors of an earlier design). The fault names the DNL row, judged at
+ss alone, so that it runs one bench.
 
 The hold capacitor keeps its 1.15 pF. With the kick cancelled, a smaller
 one would shorten the tracking time constant, which the larger pairs bring
-to 0.293 ns at ss against the row's 0.3 ns, but the charge-return dummies
-would need sizing again for the new ratio, and the pedestal of note 3.35,
-already above the planned 5 mV at tt and ff, would grow in proportion. No
-smaller capacitor was run.
+to 0.293 ns at ss against the row's 0.3 ns, but the dummies would need
+sizing again for the new ratio, and the pedestal of note 3.35, already
+above the planned 5 mV at tt and ff, would grow in proportion. No smaller
+capacitor was run.
 
 5.28 Lane on one PRBS7 period
 -----------------------------
@@ -2863,6 +2902,30 @@ an eighth of the transient's CPU time, which the ``dnl`` bench and the two
 circuit faults now take in CI. Note 5.18 tried 128 bits together with a
 residue fit on 36 symbols, and the timing margin moved there with the fit,
 so the fit keeps its 48 symbols here.
+
+5.29 Block decks shared by the lane and model benches
+----------------------------------------------------
+Run ``lane-ci24`` took 34.1 minutes on 8 cores and 170.0 CPU minutes, over
+CI's 30 and 150, with the ``dnl`` bench, the two circuit faults and the
+larger comparators. The lane and model benches ran the same block decks
+at each corner, among them the ``th_memory`` deck of about 3.5 CPU minutes.
+The two benches now share them. A deck is keyed by a hash of its text with
+the included header and cell netlists in place of their ``.include``
+lines and without comment lines, which name the bench. The first bench to
+reach a key runs the deck at full priority and leaves its folder in
+``build/deck_store``, and the other waits for it and copies the folder,
+log and data files alike, into its own run folder. A deck that fails there
+fails in both benches, and one that does not finish within 14,400
+half-second polls fails the waiting bench. A fault's copy netlists its
+patch into new keys. In a checkout the store keeps its entries between
+runs, which is safe because the key covers every input; an interrupted run
+can leave a key locked, and ``make clean`` clears it.
+
+The ladder and front-end decks now run while the clock deck and the
+residue deck follow, since only the residue deck waits on the hold
+instant. The model bench at tt took 5.37 minutes wall and 6.6 CPU minutes
+with both changes (design run model-st, two ``dnl`` runs on the machine
+at the same time).
 
 6 Logic
 =======

@@ -452,11 +452,14 @@ below.
      - Fixed. The pull is the input devices' channel charge, drawn from the
        hold capacitor when the tail falls, about 9 % of the held difference
        for seven comparators. Drain neutralisation made it worse. Each input
-       device now has a dummy at 0.42 of its width on the comparator's clock,
-       which gives the same charge back at the same edge (design note 5.24).
+       device now has a dummy at 0.32 of its width on the comparator's clock,
+       which gives the charge back at the same edge (design note 5.24). The
+       balance depends on the source's resistance, so the ``dnl`` bench
+       drives the track-and-hold through the CTLE's own output resistance
+       and the dummies are sized there (design note 5.27).
      - ``dnl`` bench, row ``dnl_threshold``: 18.82, 21.32 and 18.52 mV
-       before, 1.32, 2.57 and 0.81 mV after at tt, ss and ff (design runs of
-       design note 5.27). ``lane`` bench, row ``adc_threshold`` (run CIRUN).
+       before (70 Ω source), DNLTT, DNLSS and DNLFF mV after at tt, ss and ff
+       (run CIRUN). ``lane`` bench, row ``adc_threshold`` (run CIRUN).
    * - W4
      - The ff lane under the trapezoidal rule stops at 103.31 ns on a time
        step of 3e-23 s in a pad diode, at a clock edge shared by two

@@ -15,9 +15,11 @@ TRANSIENT = ".tran 10p 326n 0 25p"
 
 
 def run_deck(tmp_path, errors_mv, crossed=None, swings=None, gain=1.0, offset_mv=0.0,
-             step_mv=75.0, transient=TRANSIENT):
+             step_mv=75.0, transient=TRANSIENT, hysteresis_mv=0.0, memory=0.0):
     params = {
         "vdd": 1.8,
+        "hysteresis": hysteresis_mv * 1e-3,
+        "hold_memory": memory,
         "hold_gain": gain,
         "hold_offset": offset_mv * 1e-3,
         "ladder_step": step_mv * 1e-3,
@@ -165,3 +167,15 @@ def test_search_beyond_the_edge_limit_voids_the_run(tmp_path):
     assert done.returncode != 0
     assert "no result within 80 edges" in done.stdout
     assert "thr_error_mv" not in done.stdout
+
+
+# a held difference that keeps part of the levels before it stalls the
+# halving beside its target
+@pytest.mark.parametrize("memory", [0.3, 0.45])
+def test_a_stalled_bracket_stands_after_three_decisions(tmp_path, memory):
+    errors = [1.3, -2.2, 3.4, 0.6, -1.7, 2.8, -3.1]
+    done = run_deck(tmp_path, errors, memory=memory)
+    assert done.returncode == 0, done.stdout + done.stderr
+    for index, error in enumerate(errors):
+        assert figure(done, f"thr{index}_mv") == pytest.approx(error, abs=2.0)
+    assert figure(done, "thr_error_mv") == pytest.approx(3.4, abs=2.0)

@@ -68,23 +68,29 @@ def test_the_ctle_fault_builds_with_the_netlists():
     assert "rx_ctle" in rule.stdout
 
 
-def test_the_patched_ctle_netlists_with_default_size_capacitors(tmp_path):
-    shutil.copytree(ROOT / "xschem", tmp_path / "xschem")
-    shutil.copytree(ROOT / "scripts", tmp_path / "scripts")
-    shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
-    netlist = tmp_path / "build" / "rx_ctle.spice"
+def copy_for_netlisting(tmp_path):
+    for folder in ("xschem", "scripts", "signoff"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
 
-    def build():
-        done = subprocess.run(["tclsh", "scripts/netlist.tcl", "build", "rx_ctle"],
-                              capture_output=True, text=True, cwd=tmp_path)
-        assert done.returncode == 0, done.stderr
-        return capacitors(netlist)
 
-    assert build() == {"XCs1": (20.5, 20.5, 4), "XCs2": (20.5, 20.5, 4)}
-    done = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(CTLE_PATCH)],
+def netlist_cell(tmp_path, cell):
+    done = subprocess.run(["tclsh", "scripts/netlist.tcl", "build", cell],
+                          capture_output=True, text=True, cwd=tmp_path)
+    assert done.returncode == 0, done.stderr
+    return tmp_path / "build" / f"{cell}.spice"
+
+
+def apply(tmp_path, patch):
+    done = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)],
                           capture_output=True, text=True, cwd=tmp_path)
     assert done.returncode == 0, done.stdout
-    assert build() == {"XCs1": (1.0, 1.0, 1), "XCs2": (1.0, 1.0, 1)}
+
+
+def test_the_patched_ctle_netlists_with_default_size_capacitors(tmp_path):
+    copy_for_netlisting(tmp_path)
+    assert capacitors(netlist_cell(tmp_path, "rx_ctle")) == {"XCs1": (20.5, 20.5, 4), "XCs2": (20.5, 20.5, 4)}
+    apply(tmp_path, CTLE_PATCH)
+    assert capacitors(netlist_cell(tmp_path, "rx_ctle")) == {"XCs1": (1.0, 1.0, 1), "XCs2": (1.0, 1.0, 1)}
 
 
 # ------------------------------------------------------------------------------
@@ -103,23 +109,11 @@ def comparators(netlist):
 def test_the_subadc_fault_crosses_one_reference_pair(tmp_path):
     entry = next(entry for entry in entries() if entry.get("patch") == str(SUBADC_PATCH.relative_to(ROOT)))
     assert entry["build"] == "make netlist"
-    shutil.copytree(ROOT / "xschem", tmp_path / "xschem")
-    shutil.copytree(ROOT / "scripts", tmp_path / "scripts")
-    shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
-    netlist = tmp_path / "build" / "rx_subadc.spice"
-
-    def build():
-        done = subprocess.run(["tclsh", "scripts/netlist.tcl", "build", "rx_subadc"],
-                              capture_output=True, text=True, cwd=tmp_path)
-        assert done.returncode == 0, done.stderr
-        return comparators(netlist)
-
-    product = build()
+    copy_for_netlisting(tmp_path)
+    product = comparators(netlist_cell(tmp_path, "rx_subadc"))
     assert product["xc5"] == ("lp2", "lm2")
-    done = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(SUBADC_PATCH)],
-                          capture_output=True, text=True, cwd=tmp_path)
-    assert done.returncode == 0, done.stdout
-    faulty = build()
+    apply(tmp_path, SUBADC_PATCH)
+    faulty = comparators(netlist_cell(tmp_path, "rx_subadc"))
     assert faulty["xc5"] == ("lm2", "lp2")
     assert {name: pair for name, pair in faulty.items() if name != "xc5"} == \
         {name: pair for name, pair in product.items() if name != "xc5"}

@@ -6,9 +6,10 @@
 * sub-ADC, wired as xschem/rx_subadc.sch
 * ------------------------------------------------------------------------------
 * The comparators' stand-in parameters come from the deck's own .param line
-* (hold_gain, hold_offset, and errorK, polarityK, swingK for K = 0 to 6).
+* (hold_gain, hold_offset, hold_memory, and errorK, polarityK, swingK for
+* K = 0 to 6).
 .subckt rx_subadc inp inn hp hn lm3 lm2 lm1 l0 lp1 lp2 lp3 trk trkb eq eqb cmp vbt t0 t1 t2 t3 t4 t5 t6 vdd vss
-xth inp inn hp hn trk trkb eq eqb vbt vdd vss rx_th gain={hold_gain} offset={hold_offset}
+xth inp inn hp hn trk trkb eq eqb vbt vdd vss rx_th gain={hold_gain} offset={hold_offset} memory={hold_memory}
 xc0 hp hn lm3 lp3 cmp t0 net1 vdd vss rx_cmp error={error0} polarity={polarity0} swing={swing0}
 xc1 hp hn lm2 lp2 cmp t1 net2 vdd vss rx_cmp error={error1} polarity={polarity1} swing={swing1}
 xc2 hp hn lm1 lp1 cmp t2 net3 vdd vss rx_cmp error={error2} polarity={polarity2} swing={swing2}
@@ -24,15 +25,19 @@ xc6 hp hn lp3 lm3 cmp t6 net7 vdd vss rx_cmp error={error6} polarity={polarity6}
 * The difference and common mode follow the input while trk is high and are
 * held from its falling edge. The output difference is gain times the held
 * difference plus offset (V).
-.subckt rx_th inp inn outp outn trk trkb eq eqb vbt vdd vss gain=1 offset=0
+.subckt rx_th inp inn outp outn trk trkb eq eqb vbt vdd vss gain=1 offset=0 memory=0
 Bdif   dif    0     V = v(inp) - v(inn)
 Bcom   com    0     V = (v(inp) + v(inn))/2
 Sdif   dif    hdif  trk  0  closed_high
 Scom   com    hcom  trk  0  closed_high
 Chdif  hdif   0     10f
 Chcom  hcom   0     10f
-Boutp  outp   vss   V = v(hcom) + (gain*v(hdif) + offset)/2
-Boutn  outn   vss   V = v(hcom) - (gain*v(hdif) + offset)/2
+Rlow   dif    low   8k
+Clow   low    0     1p
+Slow   low    hlow  trk  0  closed_high
+Chlow  hlow   0     10f
+Boutp  outp   vss   V = v(hcom) + (gain*v(hdif) + offset + memory*(v(hlow) - v(hdif)))/2
+Boutn  outn   vss   V = v(hcom) - (gain*v(hdif) + offset + memory*(v(hlow) - v(hdif)))/2
 .model closed_high sw vt=0.9 vh=0.05 ron=100 roff=1e12
 .ends
 
@@ -42,9 +47,11 @@ Boutn  outn   vss   V = v(hcom) - (gain*v(hdif) + offset)/2
 * It decides high when inp - inn exceeds polarity x (refp - refn) + error, so
 * polarity = -1 stands for a crossed reference pair. The decision is taken at
 * the rising edge of clk and held for the cycle. swing scales q and qb about
-* mid supply, so a value below 1 gives outputs with no logic level.
+* mid supply, so a value below 1 gives outputs with no logic level. The
+* global hysteresis moves the trip point by half its value toward the last
+* decision.
 .subckt rx_cmp inp inn refp refn clk q qb vdd vss error=0 polarity=1 swing=1
-Bsign  sign   0       V = v(vdd)*u(v(inp) - v(inn) - polarity*(v(refp) - v(refn)) - error)
+Bsign  sign   0       V = v(vdd)*u(v(inp) - v(inn) - polarity*(v(refp) - v(refn)) - error + hysteresis*(v(slave)/v(vdd) - 0.5))
 Bclkb  clkb   0       V = v(vdd) - v(clk)
 Smas   sign   master  clkb 0  closed_high
 Cmas   master 0       10f

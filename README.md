@@ -313,7 +313,7 @@ The files are laid out as listed below.
 | `xschem/` | leaf schematics and symbols |
 | `rtl/` | the lane's logic in SystemVerilog and its Yosys script |
 | `spice/bazora_lane.spice` | lane above the leaves, with estimated wire loads |
-| `benches/` | block decks, `lane.tcl` (characterisation, calibration, training and the PRBS run), `term.tcl`, `logic.tcl`, `stress.sp` with its measure `stress.py` (device voltages), the Icarus testbenches in `benches/logic/` and `crossed.toml` for `make crossed` |
+| `benches/` | block decks, `lane.tcl` (characterisation, calibration, training and the PRBS run), `term.tcl`, `logic.tcl`, `dnl.sp` (the sub-ADC's trip points), `stress.sp` with its measure `stress.py` (device voltages), the Icarus testbenches in `benches/logic/` and `crossed.toml` for `make crossed` |
 | `channel/` | bench channel description, Touchstone and ladder writer |
 | `model/` | link model, bit-exact equaliser, budget |
 | `scripts/` | netlisting, the device-kind check of the IP netlists and the synthesis check |
