@@ -55,7 +55,7 @@ signoff: build
 RUN ?= build/signoff/lane/spec/lane/tt
 plots: channel
 	$(PYTHON) -m channel.plot
-	PYTHONPATH=. $(PYTHON) benches/eye_plot.py $(RUN) doc/eye_tt.png "run lane-ci21 at tt: schematic against the model, 144 bits"
+	PYTHONPATH=. $(PYTHON) benches/eye_plot.py $(RUN) doc/eye_tt.png "run lane-ci26 at tt: schematic against the model, 128 bits"
 
 clean:
 	rm -rf build

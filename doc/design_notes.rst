@@ -2591,7 +2591,7 @@ offset bench before the change (off-b0)                                         
 ========================================  ============  ===============  ==============  ==========
 
 With the dummies at 1.6/0.6 µm (note 5.27) their share stays below 0.1 mV,
-and the offset bench reads OFFSETCI mV on its 30 samples (run CIRUN).
+and the offset bench reads 7.31 mV on its 30 samples (run ``lane-ci26``).
 
 The other devices were read on the cell with the delayed dummies (design
 run cmp-sens2a), all below 0.02. With no source on any gate the cell trips
@@ -2878,12 +2878,15 @@ the same                                    CTLE's resistance      6.47, 10.31, 
 
 With the 1.6 µm dummies the DNL is 0.010, 0.020 and 0.011 LSB at tt, ss and
 ff, because the seven trip points move together, and each search takes 31
-to 37 edges. A run costs about COSTCPU CPU minutes alone (COSTRUN). The
+to 37 edges. A run costs 1.7 CPU minutes alone at tt (design run dnl-alone). The
 sub-ADC fault, comparator ``xc5`` with its reference pair crossed, trips at
-−165.7 mV against its +165.6 mV tap at ss and mid code, and ``dnl_lsb``
-reads 4.0 (design run dnl-fault-ss, 44 edges, with the charge-return
-capacitors of an earlier design). The fault names the DNL row, judged at
-ss alone, so that it runs one bench.
+−163.1 mV, 328.7 mV from its tap at ss and mid code, and ``dnl_lsb`` reads
+4.01 (the fault's run in run ``lane-ci26``, 54 edges). The fault names the
+DNL row, judged at ss alone, so that it runs one bench. In an earlier
+faulted run the halving stalled on a comparator whose held difference kept
+0.6 mV of the level before it, alternating between two ends 1.27 mV apart
+until the edge limit, so a bracket that three decisions narrow by less than
+a tenth each now stands.
 
 The hold capacitor keeps its 1.15 pF. With the kick cancelled, a smaller
 one would shorten the tracking time constant, which the larger pairs bring
@@ -2925,7 +2928,9 @@ The ladder and front-end decks now run while the clock deck and the
 residue deck follow, since only the residue deck waits on the hold
 instant. The model bench at tt took 5.37 minutes wall and 6.6 CPU minutes
 with both changes (design run model-st, two ``dnl`` runs on the machine
-at the same time).
+at the same time). Run ``lane-ci26``, with the store, the parallel decks,
+the lane's 128 bits and the faults on one corner each, took 26.21 minutes
+on 8 cores and 133.32 CPU minutes, the faults 4.07 minutes of it.
 
 6 Logic
 =======

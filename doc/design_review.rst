@@ -303,7 +303,7 @@ hold node, belongs to the drawn sub-ADC and is entered with it.
        rail, and finds each trip point on the held pair with all seven
        deciding. A project row holds the worst to 5 mV at every corner.
      - ``dnl`` bench, row ``dnl_threshold`` (design note 5.27); figures in
-       the README (run CIRUN).
+       the README (run ``lane-ci26``).
 
 5 Review of the track-and-hold equaliser
 ========================================
@@ -442,7 +442,8 @@ below.
      - ``ladder_op`` deck: ``vcm`` within 0.9 mV of the output common mode
        at 300 mV out (design note 2.15). ``lane`` bench, row
        ``adc_threshold``: 11.07, 7.23 and 12.92 mV at tt, ss and ff
-       with the boosted track switches of W1 (run ``lane-ci12``), open.
+       with the boosted track switches of W1 (run ``lane-ci12``), and 1.39,
+       8.93 and 2.79 mV with the comparator of W3 (run ``lane-ci26``), open at ss.
    * - W3
      - The kickback of V6 stands in the schematic: the +225 mV comparator
        trips +0.8 to +5 mV off its tap with its six neighbours deciding and
@@ -458,8 +459,9 @@ below.
        drives the track-and-hold through the CTLE's own output resistance
        and the dummies are sized there (design note 5.27).
      - ``dnl`` bench, row ``dnl_threshold``: 18.82, 21.32 and 18.52 mV
-       before (70 Ω source), DNLTT, DNLSS and DNLFF mV after at tt, ss and ff
-       (run CIRUN). ``lane`` bench, row ``adc_threshold`` (run CIRUN).
+       before (70 Ω source), 1.56, 4.13 and 0.42 mV after at tt, ss and ff
+       (run ``lane-ci26``). ``lane`` bench, row ``adc_threshold``: 1.39, 8.93 and
+       2.79 mV (run ``lane-ci26``), open at ss (see W2).
    * - W4
      - The ff lane under the trapezoidal rule stops at 103.31 ns on a time
        step of 3e-23 s in a pad diode, at a clock edge shared by two
@@ -817,8 +819,8 @@ details give the range where the 1.8 V models are valid as VGS and VDS 0 to
        of it in the pairs and 4.2 mV in the latch NMOS (design note 5.24).
        A larger latch would lower it further but raises the reset overshoot
        at ff.
-     - ``offset`` bench, row ``comparator_offset``: 7.23 mV over 30 samples
-       (run CIRUN).
+     - ``offset`` bench, row ``comparator_offset``: 7.31 mV over 30 samples
+       (run ``lane-ci26``).
    * - Y8
      - rx_th's schematic was written by a script, so it was not the edited
        source of the cell.

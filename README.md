@@ -71,35 +71,36 @@ junction bias of every MOSFET held for 10 ps or more, against the 1.95 V and
 
 The figures below come from one run of `.ci/run` on a clean clone with an
 empty HOME on 2026-12-21, which runs `signoff run signoff/lane.toml` (run
-`lane-ci21`). Every transistor figure is from the schematic netlists, with
+`lane-ci26`). Every transistor figure is from the schematic netlists, with
 junction areas and estimated wire loads, since no block is drawn yet. Each
-lane run sends 172 PRBS7 symbols and compares 144 bits after 16 settling
-symbols, at each corner.
+lane run sends 156 PRBS7 symbols and compares 128 bits, one whole PRBS7
+period, after 16 settling symbols, at each corner.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, logic's trained taps | 0 | 0 | 0 | 0 | schematic, logic in FROZEN mode |
-| bits compared | ≥ 127 | 144 | 144 | 144 | schematic |
-| termination after calibration (Ω), worst of 1.1, 1.2, 1.3 V | 94 to 106 | 101.8 | 103.0 | 103.1 | schematic, code from the logic |
-| termination, 30 mismatch samples (Ω) | 94 to 106 (project row) | 99.4 to 103.1 | | | schematic, range of the samples |
+| bits compared | ≥ 127 | 128 | 128 | 128 | schematic |
+| termination after calibration (Ω), worst of 1.1, 1.2, 1.3 V | 94 to 106 | 102.7 | 103.0 | 103.5 | schematic, code from the logic |
+| termination, 30 mismatch samples (Ω) | 94 to 106 (project row) | 100.7 to 104.2 | | | schematic, range of the samples |
 | calibration succeeds, 30 mismatch samples | every sample (project row) | 30 of 30 | | | schematic and the logic |
-| return loss, 50 MHz to 1 GHz (dB) | ≤ −16 | −18.4 | −18.1 | −18.5 | schematic |
-| return loss, stretch (dB) | ≤ −20 | −18.4 | −18.1 | −18.5 | schematic, missed |
-| comparator offset sigma (mV) | ≤ 8 | 9.20 | | | schematic, 30 mismatch samples at tt, missed |
-| sub-ADC DNL (LSB) | ≤ 0.5 at ss | | not built | | extracted layout needed |
-| energy, analog path with clock buffers (pJ/bit) | ≤ 28 | 22.1 | | | schematic, over the 144 compared bits |
+| return loss, 50 MHz to 1 GHz (dB) | ≤ −16 | −18.3 | −18.1 | −18.5 | schematic |
+| return loss, stretch (dB) | ≤ −20 | −18.3 | −18.1 | −18.5 | schematic, missed |
+| comparator offset sigma (mV) | ≤ 8 | 7.31 | | | schematic, 30 mismatch samples at tt |
+| sub-ADC DNL (LSB) | ≤ 0.5 at ss | | 0.020 | | schematic, `dnl` bench; the specification asks for the extracted layout |
+| sub-ADC trip points against the ladder taps (mV) | ≤ 5 (project row) | 1.56 | 4.13 | 0.42 | schematic, `dnl` bench, no mismatch |
+| energy, analog path with clock buffers (pJ/bit) | ≤ 28 | 22.8 | | | schematic, over the 128 compared bits |
 | training, reset to frozen taps (µs) | ≤ 100 | 18.22 | 18.22 | 18.22 | logic in Icarus on the model's codes |
-| eye height at the ADC input, model against transistors (%) | ≤ 20 | 3.1 | 3.9 | 1.5 | model and schematic, same bits and instants |
-| held samples against the model, RMS (mV) | ≤ 19 (project row) | 3.3 | 7.0 | 14.6 | model and schematic, 144 samples |
-| transient segments at their join, RMS over six symbols (mV) | ≤ 3 (project row) | 1.49 | 1.52 | 2.10 | schematic, both segments' held samples |
-| ladder thresholds at the calibrated code (mV), worst of 1.1, 1.2, 1.3 V | ≤ 3 (project row) | 2.12 | 4.46 | 0.11 | schematic, missed at ss |
-| ADC thresholds in the lane, read from held voltages and codes (mV) | ≤ 5 (project row) | 16.85 | 12.05 | 17.62 | schematic, missed |
-| tracking time constant (ns) | ≤ 0.3 (project row) | 0.164 | 0.264 | 0.123 | schematic, clock deck |
-| 1 mV decision before the equaliser takes 1 % (ps) | ≥ 100 (project row) | 440 | 109 | 613 | schematic, clock deck |
-| equaliser pulse while `pd` toggles, against a steady one | ≥ 0.9 (project row) | 0.991 | 0.997 | 0.993 | schematic, clock deck |
-| largest VGS, VGD or VDS of any MOSFET, held 10 ps (V) | ≤ 1.95 (project row) | 2.02 | 2.34 | 2.12 | schematic, stress bench, missed |
-| largest forward junction bias, held 10 ps (V) | ≤ 0.3 (project row) | 0.246 | 0.225 | 0.292 | schematic, stress bench |
-| timing margin at 1e-12 (UI), stretch | ≥ 0.2 | 0.318 | 0.255 | 0.273 | model estimate |
+| eye height at the ADC input, model against transistors (%) | ≤ 20 | 3.4 | 8.4 | 3.5 | model and schematic, same bits and instants |
+| held samples against the model, RMS (mV) | ≤ 19 (project row) | 4.4 | 6.7 | 4.3 | model and schematic, 128 samples |
+| transient segments at their join, RMS over six symbols (mV) | ≤ 3 (project row) | 0.40 | 0.33 | 0.45 | schematic, both segments' held samples |
+| ladder thresholds at the calibrated code (mV), worst of 1.1, 1.2, 1.3 V | ≤ 3 (project row) | 0.16 | 2.53 | 2.61 | schematic |
+| ADC thresholds in the lane, read from held voltages and codes (mV) | ≤ 5 (project row) | 1.39 | 8.93 | 2.79 | schematic, missed at ss |
+| tracking time constant (ns) | ≤ 0.3 (project row) | 0.178 | 0.290 | 0.134 | schematic, clock deck |
+| 1 mV decision before the equaliser takes 1 % (ps) | ≥ 100 (project row) | 407 | 126 | 572 | schematic, clock deck |
+| equaliser pulse while `pd` toggles, against a steady one | ≥ 0.9 (project row) | 0.990 | 0.996 | 0.993 | schematic, clock deck |
+| largest VGS, VGD or VDS of any MOSFET, held 10 ps (V) | ≤ 1.95 (project row) | 2.02 | 2.34 | 2.09 | schematic, stress bench, missed |
+| largest forward junction bias, held 10 ps (V) | ≤ 0.3 (project row) | 0.246 | 0.225 | 0.293 | schematic, stress bench |
+| timing margin at 1e-12 (UI), stretch | ≥ 0.2 | 0.308 | 0.237 | 0.285 | model estimate |
 | logic bench failed checks, cases | 0, ≥ 9 | 0, 20 | | | logic in Icarus around the model |
 | calibration time-out flagged, unknown outputs after reset | ≥ 1, 0 | 1, 0 | | | logic in Icarus |
 | routed logic: violations, slack at slow and fast | 0, ≥ 0 | | not built | | OpenROAD flow needed |
@@ -108,23 +109,26 @@ The timing margin is a model estimate from peak-distortion analysis with
 2 mV RMS noise, 2 ps RMS jitter and 8 mV comparator offset sigma at 3σ, at the
 model's own trained taps. It is the one-sided distance from the chosen phase
 to the edge of a worst-pattern eye, not a statistical contour, and no
-measured error rate. 144 bits a corner prove no low error rate either. The
+measured error rate. 128 bits a corner prove no low error rate either. The
 sampling instant is the one whose trained taps keep the widest worst margin
-over ±0.2 UI (design note 4.7). The logic's own PRBS7 checker counted 4, 4 and
-4 flips at tt, ss and ff. It counts from the load of the taps, so the
+over ±0.2 UI (design note 4.7). The logic's own PRBS7 checker counted 3, 3 and
+3 flips at tt, ss and ff. It counts from the load of the taps, so the
 settling symbols that the comparison skips are counted too.
 
-One row of the specification and three project rows are open and listed in
-`signoff/pending`. The comparator offset sigma reads 9.20 mV over 30
-samples, and read 9.60 mV in run `lane-ci18`, before the comparator's drain
-capacitors and latch keepers (design note 5.22). The kit's mismatch model
-puts its expected value at 7.5 mV, so the comparator is to be sized again
-behind an input stage that keeps its pairs off the hold node (design notes
-5.17 and 5.19). The in-situ ADC thresholds miss by 7 to 13 mV, mostly
-through the kickback of the six neighbouring comparators on a shared hold
-node (design note 5.16), and the ladder misses 3 mV at ss and a 1.1 V pad
-common mode, where the calibrated code lies two codes from that at 1.2 V
-(design note 2.27).
+The sub-ADC's seven comparators trip within 4.2 mV of their ladder taps at
+every corner in the `dnl` bench, which drives one sub-ADC through the
+CTLE's own output resistance. Each comparator's input devices draw their
+channel charge from the hold capacitor at the compare edge, and a dummy on
+each input gives it back (design notes 5.24 and 5.27). Before, every outer
+threshold acted about 9 % outside its tap, 18.5 to 21.3 mV. The comparator's
+input and reference pairs grew to 5/0.6 µm with the kickback gone, and its
+offset is estimated at 6.1 mV by device group from the kit's mismatch model,
+against the 7.31 mV read on 30 samples.
+
+One project row is open at a corner and listed in `signoff/pending`. In the
+lane the outer thresholds still act up to 8.9 mV inside k × 75 mV at ss,
+about 5 mV more than the `dnl` bench shows there, and that part was not
+isolated (design note 5.27).
 
 The stress bench finds no junction forward-biased beyond 0.3 V, but three
 cases still put more than 1.95 V across a device (design notes 3.37, 5.22 and
@@ -133,65 +137,68 @@ cases still put more than 1.95 V across a device (design notes 3.37, 5.22 and
 0.6 V below a gate that the rail fixes. At ss the equaliser switch sees
 2.34 V at its first pulses after the start, while the hold nodes still sit
 at their leakage level. At ff the comparator's regenerative nodes rise
-0.22 V above the 1.89 V supply at the reset edge (2.12 V), and the clock
-buffers' inverters overshoot the rail on their fastest edges (up to 2.04 V).
+above the 1.89 V supply at the reset edge (2.09 V), and the clock buffers'
+inverters overshoot the rail on their fastest edges.
 The boost drivers of the track-and-holds, which the review found at 2.45 V
 and 0.70 V forward, now stay within the range at every corner.
 
-The CI run and each bench's cost are listed below. Run `lane-ci21` took
-21.55 minutes on 8 cores and 127.30 CPU minutes. The ff lane bench sets the
-wall time: its block decks and training reach the transient after about
-9 minutes, and its transient runs as two segments at once, each on 72 of the
-144 compared bits, in about 11 more (design note 5.20). The model and term
-benches run ngspice at a lower priority, so that the lane benches keep their
-cores while every bench runs. Each bench's CPU time was taken alone with
-`signoff sim -j 1` in the design runs named, and the budget is the bench's
-share of the 150 CPU minutes that CI may take in all. In run `lane-ci21` the
-two segments of the lane transient took 973.7, 864.0 and 1251.1 CPU s
-together at tt, ss and ff, 6.76, 6.00 and 8.69 CPU s a compared bit
-(ngspice's analysis time of its single thread, while the other benches ran).
+The CI run and each bench's cost are listed below. Run `lane-ci26` took
+26.21 minutes on 8 cores and 133.32 CPU minutes. The ff lane bench sets the
+spec check's wall time, and the three faults follow it. The lane and model
+benches at one corner share their block decks: the first to reach a deck
+runs it and the other copies its results (design note 5.29). The model and
+term benches run ngspice at a lower priority, except for the decks that
+they share, so that the lane benches keep their cores while every bench
+runs. Each bench's CPU time was taken alone with `signoff sim -j 1` in the
+design runs named, and the budget is the bench's share of the 150 CPU
+minutes that CI may take in all. In run `lane-ci26` the two segments of the
+lane transient took 1040.5, 938.1 and 1371.5 CPU s together at tt, ss and ff,
+8.13, 7.33 and 10.71 CPU s a compared bit
+(ngspice's analysis time of its single thread, while the other benches
+ran).
 
 | step | CPU minutes, timed alone | budget (CPU minutes) | run |
 |---|---|---|---|
-| `make test` (pytest and synthesis check) | 2.1 | 3 | `lane-ci21` |
-| `lane`, block decks and two transient segments, a corner | 22.2 at tt | 28 a corner | design run `lane-seg-2` |
-| `model`, a corner | 5.1 at tt | 6 a corner | design run `model-seq` |
+| `make test` (pytest and synthesis check) | 2.8 | 3 | `lane-ci26` |
+| `lane`, block decks and two transient segments, a corner | 22.2 at tt, 144 bits | 28 a corner | design run `lane-seg-2` |
+| `model`, a corner, its block decks shared with `lane` | 5.1 at tt unshared | 6 a corner | design run `model-seq` |
 | `term`, three corners with 30 samples each (CI runs the samples at tt alone) | 19.2 | 20 | design runs of design note 2.27 |
 | `clock_hold`, a corner | 3.0 to 3.4 | 4 a corner | `th-6`, design note 3.25 |
+| `dnl`, a corner | 1.7 at tt | 2 a corner | design run `dnl-alone` |
 | `stress`, a corner | 1.9 at tt, 1.7 at ss, 2.4 at ff | 3 a corner | design run `stress-alone` |
 | `offset`, 30 samples | 3.1 | 4 | `offset-2`, design note 5.13 |
 | `logic` | 1.7, 0.7 wall | 2 | design run `logic-children` |
-| fault run of the logic bench | 0.7 wall | 2 | `lane-ci18` |
-| whole `.ci/run`, 8 cores | 127.30 (21.55 wall) | 150 (30 wall) | `lane-ci21` |
+| faults: the logic bench, the `dnl` bench at ss, the model bench at ss | not timed alone | 10 | `lane-ci26`, 4.07 minutes wall |
+| whole `.ci/run`, 8 cores | 133.32 (26.21 wall) | 150 (30 wall) | `lane-ci26` |
 
 The termination is calibrated at each input common mode as the lane would be
 in the field. The codes and figures of the `term` bench are listed below
-(run `lane-ci21`, schematic, pads and CTLE input included).
+(run `lane-ci26`, schematic, pads and CTLE input included).
 
 | corner | codes at 1.1, 1.2, 1.3 V | Rdiff at 1.1, 1.2, 1.3 V (Ω) | worst return loss (dB) | mid code 32 from reset (Ω, dB) | step (%) |
 |---|---|---|---|---|---|
-| tt | 30, 29, 29 | 101.4, 101.8, 101.5 | −18.4 | 98.0, −18.5 | 2.04 |
-| ss | 45, 43, 42 | 100.7, 102.1, 103.0 | −18.1 | 116.1, −16.5 | 2.04 |
-| ff | 16, 16, 16 | 103.1, 101.9, 101.5 | −18.5 | 81.5, −17.0 | 2.04 |
+| tt | 29, 29, 29 | 102.7, 101.8, 101.5 | −18.3 | 98.0, −18.5 | 2.04 |
+| ss | 44, 43, 42 | 101.7, 102.1, 103.0 | −18.1 | 116.1, −16.5 | 2.04 |
+| ff | 16, 15, 15 | 103.1, 103.5, 103.1 | −18.5 | 81.5, −17.0 | 2.04 |
 
 The block figures that the lane, model and clock_hold benches measure at each
-corner are listed below (run `lane-ci21`, schematic).
+corner are listed below (run `lane-ci26`, schematic).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| calibrated termination code at 1.2 V | 29 | 43 | 16 |
-| front-end boost at 500 MHz at a tracking hold capacitor (dB) | 10.12 | 8.98 | 10.41 |
-| CTLE −3 dB bandwidth at its output (GHz) | 1.08 | 0.80 | 1.53 |
-| front-end DC gain at the hold capacitor | 0.693 | 0.735 | 0.639 |
+| calibrated termination code at 1.2 V | 29 | 43 | 15 |
+| front-end boost at 500 MHz at a tracking hold capacitor (dB) | 9.81 | 8.68 | 10.12 |
+| CTLE −3 dB bandwidth at its output (GHz) | 1.06 | 0.79 | 1.50 |
+| front-end DC gain at the hold capacitor | 0.693 | 0.735 | 0.644 |
 | bench clock edge to hold instant, where the switch lets go (ns) | 0.475 | 0.585 | 0.373 |
-| skew of the four hold instants (ps) | 11.8 | 24.4 | 5.4 |
-| tracking time constant, worst of two common modes (ns) | 0.164 | 0.264 | 0.123 |
-| comparator 1 mV decision after the compare edge (ns) | 0.579 | 0.881 | 0.424 |
-| clock buffer power in the lane's front end (mW) | 3.60 | 3.32 | 3.90 |
-| track-and-hold residue β, α₁, α₃ | −0.145, −0.039, −0.005 | −0.237, −0.018, −0.008 | 0.116, −0.203, −0.011 |
-| held against linear response, before and after the residue terms (mV RMS) | 24.1, 0.89 | 32.7, 1.43 | 15.0, 1.09 |
-| sampling instant after launch, from the model (ns) | 7.828 | 7.875 | 7.828 |
-| logic's taps pre, post, h1, h2, dlev | −1, 0, 0, −12, 100 | 0, −1, 1, −12, 100 | −1, 0, 0, −11, 99 |
+| skew of the four hold instants (ps) | 11.9 | 23.5 | 5.3 |
+| tracking time constant, worst of two common modes (ns) | 0.178 | 0.290 | 0.134 |
+| comparator 1 mV decision after the compare edge (ns) | 0.580 | 0.838 | 0.432 |
+| clock buffer power in the lane's front end (mW) | 3.81 | 3.49 | 4.14 |
+| track-and-hold residue β, α₁, α₃ | −0.065, −0.108, −0.007 | −0.167, −0.075, −0.008 | −0.006, −0.115, −0.012 |
+| held against linear response, before and after the residue terms (mV RMS) | 24.7, 0.76 | 32.8, 1.56 | 16.1, 2.75 |
+| sampling instant after launch, from the model (ns) | 7.844 | 7.938 | 7.813 |
+| logic's taps pre, post, h1, h2, dlev | −1, 0, 0, −12, 100 | 0, 0, 0, −12, 100 | −1, 0, 0, −10, 97 |
 
 The channel loses 14.0 dB at 500 MHz (`python3 -m channel.build` in the same
 run, from the channel description, `doc/channel_loss.png`). The eye at the
@@ -203,10 +210,13 @@ ADC input at tt, transistors against the model, is in `doc/eye_tt.png`.
 
 ### Crossed corners
 
-`make crossed` runs the block benches once outside CI at four crossings of
-the specification's ranges (`benches/crossed.toml`): ss at 1.71 V and −40 °C;
-ff at 1.71 V and 105 °C; ss at 105 °C with low resistors and capacitors; ff
-at −40 °C with high ones. In run crossed-6 (schematic, design note 3.20)
+`make crossed` runs the block benches, the `dnl` bench among them, once
+outside CI at four crossings of the specification's ranges
+(`benches/crossed.toml`): ss at 1.71 V and −40 °C; ff at 1.71 V and 105 °C;
+ss at 105 °C with low resistors and capacitors; ff at −40 °C with high ones.
+The figures below come from runs made before the comparator of design
+notes 5.24 and 5.27, and the crossings were not run again with it. In run
+crossed-6 (schematic, design note 3.20)
 every crossing calibrates at 1.1, 1.2 and 1.3 V pad common mode, 100.5 to
 102.5 Ω with return loss −17.9 dB or better, tracks with a time constant of
 0.150 to 0.244 ns, decides 1 mV 135 to 568 ps before the equaliser takes
@@ -223,13 +233,14 @@ lane-cold-4): 0 errors in 144 PRBS7 bits, eye agreement 2.13 %, held samples
 in `signoff/pending`.
 
 Not yet built or not yet met, and so listed in `signoff/pending`: the drawn
-sub-ADC (DNL), the logic's OpenROAD flow and its five rows, the circuit and
-layout faults, the comparator offset, the device voltages and the two open
-threshold rows above, the front-end boost at ff and the CTLE's bandwidth
-against the plan, the track-and-hold's pedestal, the hold instants' skew and
-the comparator's decision time at ss against the plan, the termination's pad
-capacitance, and the misses at the crossed corners (design notes, sections
-2, 3 and 5).
+sub-ADC and the DNL on its extracted layout, the logic's OpenROAD flow and
+its five rows, the layout fault, the device voltages and the in-situ ADC
+thresholds at ss above, the front-end boost at ff and the CTLE's bandwidth
+against the plan, the track-and-hold's pedestal, the hold instants' skew,
+the comparator's decision time at ss, its energy and the hold capacitor's
+ratio to the comparators' load against the plan, the termination's pad
+capacitance, and the crossed corners, which are to be run again with the
+new comparator (design notes, sections 2, 3 and 5).
 
 ## 3 Registers
 
@@ -310,7 +321,7 @@ The files are laid out as listed below.
 
 | path | contents |
 |---|---|
-| `xschem/` | leaf schematics and symbols |
+| `xschem/` | leaf schematics, the sub-ADC cell `rx_subadc` and their symbols |
 | `rtl/` | the lane's logic in SystemVerilog and its Yosys script |
 | `spice/bazora_lane.spice` | lane above the leaves, with estimated wire loads |
 | `benches/` | block decks, `lane.tcl` (characterisation, calibration, training and the PRBS run), `term.tcl`, `logic.tcl`, `dnl.sp` (the sub-ADC's trip points), `stress.sp` with its measure `stress.py` (device voltages), the Icarus testbenches in `benches/logic/` and `crossed.toml` for `make crossed` |
