@@ -170,7 +170,6 @@ end
 let trip = vector(7)
 let tap = vector(7)
 let gain = 1
-let offset = 0
 let edges = 0
 let comparator = 0
 

@@ -256,6 +256,9 @@ if {$mode eq "model"} {
 # ------------------------------------------------------------------------------
 # Transistor lane: PRBS7 through TX pad, channel, RX pads and the analog path
 # ------------------------------------------------------------------------------
+# No other bench runs the lane transient, so its segments stay out of the
+# store that the block decks share.
+set deck_store ""
 set symbols [expr {$skip + $compared + $tail}]
 if {[catch {exec $python -m model prbs $symbols} bits]} {
     fail "no PRBS7 from the model: $bits"

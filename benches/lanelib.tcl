@@ -518,38 +518,40 @@ proc start_ngspice {folder name text what {may_fail {}}} {
     return [list $pipe $log $what $may_fail $shared $folder]
 }
 
-proc finish_ngspice {handle} {
+# Waits for the bench that runs a shared deck and copies its folder into
+# FOLDER; returns the log's path there.
+proc await_shared {shared folder name what} {
     global deck_store_polls
+    for {set poll 0} {$poll < $deck_store_polls} {incr poll} {
+        if {[file exists [file join $shared done]] || [file exists [file join $shared failed]]} {
+            break
+        }
+        after 500
+    }
+    if {[file exists [file join $shared failed]]} {
+        fail "ngspice failed on $what in the bench that ran it; see $shared"
+    }
+    if {![file exists [file join $shared done]]} {
+        fail "$what did not finish in the bench that ran it within $deck_store_polls polls; see $shared"
+    }
+    foreach path [glob -nocomplain -directory $shared *] {
+        if {[file tail $path] ni {lock done}} {
+            file copy -force $path $folder
+        }
+    }
+    return [file join $folder $name.log]
+}
+
+proc finish_ngspice {handle} {
     if {[lindex $handle 0] eq "wait"} {
         lassign $handle - shared folder name what may_fail
-        for {set poll 0} {$poll < $deck_store_polls} {incr poll} {
-            if {[file exists [file join $shared done]] || [file exists [file join $shared failed]]} {
-                break
-            }
-            after 500
-        }
-        if {[file exists [file join $shared failed]]} {
-            fail "ngspice failed on $what in the bench that ran it; see $shared"
-        }
-        if {![file exists [file join $shared done]]} {
-            fail "$what did not finish in the bench that ran it within $deck_store_polls polls; see $shared"
-        }
-        foreach path [glob -nocomplain -directory $shared *] {
-            if {[file tail $path] ni {lock done}} {
-                file copy -force $path $folder
-            }
-        }
-        set log [file join $folder $name.log]
-        set output [slurp $log]
-        set problem [spice_problem $output $may_fail]
-        if {$problem ne ""} {
-            fail "ngspice reported on $what: $problem; see $log"
-        }
-        return $output
+        set log [await_shared $shared $folder $name $what]
+        set status 0
+        set shared ""
+    } else {
+        lassign $handle pipe log what may_fail shared folder
+        set status [catch {close $pipe}]
     }
-
-    lassign $handle pipe log what may_fail shared folder
-    set status [catch {close $pipe}]
     set output [slurp $log]
     set problem ""
     if {!$status} {

@@ -2919,7 +2919,8 @@ reach a key runs the deck at full priority and leaves its folder in
 ``build/deck_store``, and the other waits for it and copies the folder,
 log and data files alike, into its own run folder. A deck that fails there
 fails in both benches, and one that does not finish within 14,400
-half-second polls fails the waiting bench. A fault's copy netlists its
+half-second polls fails the waiting bench. The lane transient's segments,
+which no other bench runs, stay out of the store. A fault's copy netlists its
 patch into new keys. In a checkout the store keeps its entries between
 runs, which is safe because the key covers every input; an interrupted run
 can leave a key locked, and ``make clean`` clears it.
