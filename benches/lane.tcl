@@ -47,6 +47,8 @@ set segments    2        ;# lane transients run at once, each on its share of th
 set overlap     6        ;# symbols after a segment's compared ones that it keeps for seam_mv
 set tail        12       ;# symbols sent after the last compared one
 set step_ns     0.010    ;# linearised grid of the lane waveforms
+set capture_ns  1.6      ;# clk250 delay from the lane's pin to rx_retime's flip-flops
+set scan_to_ns  3.5      ;# longest clk250 delay scanned for the capture range
 
 # ------------------------------------------------------------------------------
 # ngspice runs
@@ -285,14 +287,16 @@ foreach node $therm {
 for {set k 0} {$k < 4} {incr k} {
     lappend probes v(xlane.h${k}p) v(xlane.h${k}n)
 }
-lappend probes v(xlane.ctlp) v(xlane.ctln)
+lappend probes v(xlane.ctlp) v(xlane.ctln) v(clk250)
+set clk250_column [llength $probes]
 
-# A segment runs 4.5 ns past the sampling instant of its last kept symbol,
-# whose latches are read within 3.5 ns of that instant.
+# A segment runs 8 ns past the sampling instant of its last kept symbol. The
+# clk250 edge that takes a conversion comes within 3.5 ns of that instant,
+# and the capture range is scanned to 3.5 ns after the edge.
 proc segment_stop_ns {segment} {
     global segments skip per overlap tx_start_ns delay_ns ui_ns
     lassign [segment_symbols $segment $segments $skip $per $overlap] from to
-    return [expr {$tx_start_ns + $delay_ns + $to * $ui_ns + 4.5}]
+    return [expr {$tx_start_ns + $delay_ns + $to * $ui_ns + 8.0}]
 }
 
 # one deck a segment, its PRBS7 from symbol FIRST of the whole pattern
@@ -331,8 +335,10 @@ proc lane_deck {segment} {
         append body "r_$node $node 0 100\n"
     }
     append body "rref rref rref_return 50.0\ncl_cal_out cal_out 0 5f\n"
+    # each comparator output: 5 fF of wire and the 1.98 fF D input of
+    # rx_retime's sky130_fd_sc_hd__dfrtp_1 (typical Liberty)
     foreach node $therm {
-        append body "cl_$node $node 0 5f\n"
+        append body "cl_$node $node 0 7f\n"
     }
     append body "cl_clk250 clk250 0 30f\n"
     # KLU factors the lane matrix about five times faster than Sparse 1.3, and the
@@ -365,6 +371,9 @@ for {set segment 0} {$segment < $segments} {incr segment} {
 set charge 0.0
 set lane_seconds 0.0
 set kept {}
+set kept_captured {}
+set kept_pin {}
+set kept_passes {}
 for {set segment 0} {$segment < $segments} {incr segment} {
     set output [finish_ngspice [lindex $runs $segment]]
     set charge [expr {$charge + [figure $output charge]}]
@@ -381,7 +390,16 @@ for {set segment 0} {$segment < $segments} {incr segment} {
     lassign [segment_symbols $segment $segments $skip $per $overlap] from to
     lassign [read_table [file join $work lane_$segment lane.txt] [expr {1 + [llength $probes]}]] names rows
     check_run_end $rows [expr {[segment_stop_ns $segment] * 1e-9}] [expr {$step_ns * 1e-9}]
+
+    # rx_retime takes sub-ADCs 0 and 3 on the rising edge of clk250 and 1 and
+    # 2 on the falling edge, each at the first such edge after its compare
+    # edge, so that one rising edge closes four consecutive symbols.
+    set rising [clock_edges $rows $clk250_column [expr {$vdd / 2.0}] rise]
+    set falling [clock_edges $rows $clk250_column [expr {$vdd / 2.0}] fall]
     set found {}
+    set captured {}
+    set pin {}
+    set passes [dict create]
     for {set m -2} {4 * $m < $skip + $per + $tail + 8} {incr m} {
         for {set k 0} {$k < 4} {incr k} {
             set edge_ns [expr {$phase + $k + 2.0 + 4.0 * $m}]
@@ -389,18 +407,29 @@ for {set segment 0} {$segment < $segments} {incr segment} {
             if {$n < $from || $n > $to} continue
             set hold_s [expr {($edge_ns + $clock_to_hold + 0.4) * 1e-9}]
             set read_s [expr {($edge_ns + 3.5) * 1e-9}]
-            set levels {}
-            for {set j 0} {$j < 7} {incr j} {
-                lappend levels [sample $rows $read_s [expr {1 + 7 * $k + $j}]]
-            }
-            set column [expr {29 + 2 * $k}]
-            set held [expr {1000.0 * ([sample $rows $hold_s $column] - [sample $rows $hold_s [expr {$column + 1}]])}]
-            lappend found [list [expr {$first + $n}] [thermometer_code $levels $vdd] [format %.3f $held]]
+            set column [expr {1 + 7 * $k}]
+            set reference [latch_bits $rows $read_s $column 7 $vdd]
+            set code [thermometer_code $reference]
+            set held_column [expr {29 + 2 * $k}]
+            set held [expr {1000.0 * ([sample $rows $hold_s $held_column] - [sample $rows $hold_s [expr {$held_column + 1}]])}]
+            lappend found [list [expr {$first + $n}] $code [format %.3f $held]]
+
+            set edges [expr {$k == 0 || $k == 3 ? $rising : $falling}]
+            set edge [own_edge $edges [expr {($edge_ns + 1.0) * 1e-9}]]
+            set at_delay [latch_bits $rows [expr {$edge + $capture_ns * 1e-9}] $column 7 $vdd]
+            set at_pin [latch_bits $rows $edge $column 7 $vdd]
+            lappend captured [list [expr {$first + $n}] [thermometer_code $at_delay] [format %.3f $held]]
+            lappend pin [list [expr {$first + $n}] [thermometer_code $at_pin] [format %.3f $held]]
+            dict set passes [expr {$first + $n}] \
+                [capture_passes $rows $edge $column $reference $vdd 0.0 $scan_to_ns $step_ns]
         }
     }
     set rows [lsort -integer -index 0 $found]
     write_samples [file join $work lane_$segment samples.csv] $rows
     lappend kept $rows
+    lappend kept_captured [lsort -integer -index 0 $captured]
+    lappend kept_pin [lsort -integer -index 0 $pin]
+    lappend kept_passes $passes
 }
 set energy [energy_pj_bit $charge $vdd $compared]
 
@@ -436,47 +465,88 @@ puts [format "adc_threshold_mv = %.2f" [dict get $in_situ error_mv]]
 puts "adc_threshold_codes = [dict get $in_situ disagree]"
 
 # ------------------------------------------------------------------------------
-# Logic with frozen taps on the transistor codes, against the bits sent
+# Capture at clk250: the range of clock-tree delays
 # ------------------------------------------------------------------------------
-# The logic decides whole words, so mid-scale codes follow the last sampled
-# symbol up to the next word. The last compared symbol still has its own
-# successor, and no decision on the padding is compared.
-set first [lindex $ordered 0 0]
-set lane_codes [file join $work lane_codes.txt]
-set lines {}
-foreach row $ordered {
-    lappend lines [lindex $row 1]
+# Every symbol in use is judged, from the segment whose sample it takes.
+set pass_strings {}
+set wrong_at_pin 0
+set segment 0
+foreach range [dict get $joined ranges] {
+    lassign $range from to
+    for {set n $from} {$n <= $to} {incr n} {
+        set passes [dict get [lindex $kept_passes $segment] $n]
+        lappend pass_strings $passes
+        if {[string index $passes 0] eq "0"} {
+            incr wrong_at_pin
+        }
+    }
+    incr segment
 }
-if {[llength $lines] < $skip + $compared + 1} {
-    fail "the lane gave [llength $lines] codes, fewer than $skip settling, $compared compared and one after"
+lassign [capture_range $pass_strings 0.0 $step_ns] least most capture_runs
+if {$most >= $scan_to_ns - $step_ns / 2} {
+    fail "every capture still takes its own conversion at the end of the scan, $scan_to_ns ns"
 }
-set real_words [expr {([llength $lines] - 1) / 16}]
-while {([llength $lines] - 1) % 16} {
-    lappend lines 3
-}
-spit $lane_codes [join $lines "\n"]\n
+puts [format "capture_least_ns = %.2f" $least]
+puts [format "capture_most_ns = %.2f" $most]
+puts "capture_runs = $capture_runs"
+puts "capture_ns = $capture_ns"
+puts "captures_wrong_pin = $wrong_at_pin"
+puts "captures = [llength $pass_strings]"
+
+# ------------------------------------------------------------------------------
+# Logic with frozen taps on the captured codes, against the bits sent
+# ------------------------------------------------------------------------------
 set taps_in_force [dict create]
 foreach name {pre post h1 h2 dlev} {
     dict set taps_in_force $name [dict get $trained $name]
 }
-set frozen [logic_frozen $logic_dir $lane_codes $taps_in_force]
-foreach name {decision_mismatches tap_mismatches code_mismatches} {
-    if {[dict get $frozen $name] != 0} {
-        fail "the logic and the model's equaliser disagree on the lane codes: $name = [dict get $frozen $name]"
+
+# The logic decides whole words, so mid-scale codes follow the last sampled
+# symbol up to the next word. The last compared symbol still has its own
+# successor, and no decision on the padding is compared.
+proc decide_frozen {rows name} {
+    global work skip compared bits logic_dir taps_in_force
+    set first [lindex $rows 0 0]
+    set lines {}
+    foreach row $rows {
+        lappend lines [lindex $row 1]
     }
-}
-set decided [dict get $frozen decisions]
-set errors 0
-set bits_compared 0
-if {[string length $decided] < $skip + $compared} {
-    fail "the logic decided [string length $decided] symbols, fewer than $skip settling and $compared compared"
-}
-for {set i $skip} {$i < $skip + $compared} {incr i} {
-    incr bits_compared
-    if {[string index $decided $i] != [lindex $bits [expr {$first + $i}]]} {
-        incr errors
+    if {[llength $lines] < $skip + $compared + 1} {
+        fail "the lane gave [llength $lines] codes, fewer than $skip settling, $compared compared and one after"
     }
+    set real_words [expr {([llength $lines] - 1) / 16}]
+    while {([llength $lines] - 1) % 16} {
+        lappend lines 3
+    }
+    set codes [file join $work lane_codes_$name.txt]
+    spit $codes [join $lines "\n"]\n
+    set frozen [logic_frozen $logic_dir $codes $taps_in_force frozen_$name]
+    foreach field {decision_mismatches tap_mismatches code_mismatches} {
+        if {[dict get $frozen $field] != 0} {
+            fail "the logic and the model's equaliser disagree on the $name codes: $field = [dict get $frozen $field]"
+        }
+    }
+    set decided [dict get $frozen decisions]
+    if {[string length $decided] < $skip + $compared} {
+        fail "the logic decided [string length $decided] symbols, fewer than $skip settling and $compared compared"
+    }
+    set errors 0
+    set count 0
+    for {set i $skip} {$i < $skip + $compared} {incr i} {
+        incr count
+        if {[string index $decided $i] != [lindex $bits [expr {$first + $i}]]} {
+            incr errors
+        }
+    }
+    return [dict create errors $errors bits $count frozen $frozen real_words $real_words]
 }
+
+set captured [dict get [join_segments $kept_captured] rows]
+write_samples [file join $work samples_captured.csv] $captured
+set decided [decide_frozen $captured captured]
+set errors [dict get $decided errors]
+set bits_compared [dict get $decided bits]
+set at_pin [decide_frozen [dict get [join_segments $kept_pin] rows] pin]
 
 # the model's equaliser on the same codes, with the logic's taps
 set logic_taps [file join $work logic_taps.json]
@@ -486,7 +556,7 @@ dict for {name value} $taps_in_force {
 }
 spit $logic_taps "$text\n\}\n"
 if {[catch {exec $python -m model judge --channel $channel --fe $fe --taps $logic_taps \
-        --samples [file join $work samples.csv] --skip $skip 2>@stderr} judged]} {
+        --samples [file join $work samples_captured.csv] --skip $skip 2>@stderr} judged]} {
     fail "judging the lane failed: $judged"
 }
 if {[figure $judged errors] != $errors || [figure $judged bits] != $bits_compared} {
@@ -494,10 +564,13 @@ if {[figure $judged errors] != $errors || [figure $judged bits] != $bits_compare
 }
 puts "errors = $errors"
 puts "bits = $bits_compared"
+puts "errors_pin = [dict get $at_pin errors]"
+
 # the checker's count after the last word of sampled codes alone
+set frozen [dict get $decided frozen]
+set last [expr {[dict get $frozen first_cycle] + [dict get $decided real_words] - 1}]
 lassign [logic_log [dict get $frozen run]] words
-set rows [rows_of $words [expr {[dict get $frozen first_cycle] + $real_words - 1}] \
-    [expr {[dict get $frozen first_cycle] + $real_words - 1}]]
+set rows [rows_of $words $last $last]
 if {[llength $rows] != 1} {
     fail "no word of the frozen run after its last sampled codes"
 }

@@ -159,15 +159,113 @@ proc segment_symbols {segment segments skip per overlap} {
 # ------------------------------------------------------------------------------
 # Converter and energy
 # ------------------------------------------------------------------------------
-# code = number of SR-latch outputs above half the supply
-proc thermometer_code {levels vdd} {
-    set code 0
-    foreach level $levels {
-        if {$level > $vdd / 2.0} {
-            incr code
+# code = number of SR-latch outputs high, from the bits of latch_bits
+proc thermometer_code {bits} {
+    if {![regexp {^[01]+$} $bits]} {
+        fail "thermometer_code: '$bits' is not a string of bits"
+    }
+    return [regexp -all 1 $bits]
+}
+
+# ------------------------------------------------------------------------------
+# Capture of the comparator outputs at clk250
+# ------------------------------------------------------------------------------
+# Times (s) at which a column crosses LEVEL, rising (rise) or falling (fall),
+# interpolated between grid points
+proc clock_edges {rows column level direction} {
+    if {$direction ni {rise fall}} {
+        fail "clock_edges takes rise or fall, not '$direction'"
+    }
+    set edges {}
+    set before {}
+    foreach row $rows {
+        set time [lindex $row 0]
+        set value [lindex $row $column]
+        if {![is_number $time] || ![is_number $value]} {
+            fail "clock_edges: row '$row' has no number in column $column"
+        }
+        if {[llength $before]} {
+            lassign $before time_before value_before
+            if {$direction eq "rise" ? ($value_before < $level && $value >= $level)
+                                     : ($value_before >= $level && $value < $level)} {
+                lappend edges [expr {$time_before + ($level - $value_before) / ($value - $value_before)
+                    * ($time - $time_before)}]
+            }
+        }
+        set before [list $time $value]
+    }
+    return $edges
+}
+
+# The first of the edges (s, ascending) after INSTANT: rx_retime takes a
+# conversion at the first edge of its polarity after the compare instant.
+proc own_edge {edges instant} {
+    foreach edge $edges {
+        if {$edge > $instant} {
+            return $edge
         }
     }
-    return $code
+    fail [format "no clk250 edge after %.4g s" $instant]
+}
+
+# Latch outputs of one sub-ADC at a time as a string of bits, first latch first
+proc latch_bits {rows time first_column count vdd} {
+    set bits ""
+    for {set j 0} {$j < $count} {incr j} {
+        append bits [expr {[sample $rows $time [expr {$first_column + $j}]] > $vdd / 2.0}]
+    }
+    return $bits
+}
+
+# One character a delay from FROM_NS to TO_NS in steps of STEP_NS after EDGE
+# (s): 1 where the latch outputs read then equal REFERENCE, else 0
+proc capture_passes {rows edge first_column reference vdd from_ns to_ns step_ns} {
+    if {![regexp {^[01]+$} $reference]} {
+        fail "capture_passes: reference '$reference' is not a string of bits"
+    }
+    if {$step_ns <= 0 || $to_ns < $from_ns} {
+        fail "capture_passes: no delays from $from_ns to $to_ns ns in steps of $step_ns ns"
+    }
+    set count [string length $reference]
+    set steps [expr {int(round(($to_ns - $from_ns) / $step_ns))}]
+    set passes ""
+    for {set i 0} {$i <= $steps} {incr i} {
+        set time [expr {$edge + ($from_ns + $i * $step_ns) * 1e-9}]
+        append passes [expr {[latch_bits $rows $time $first_column $count $vdd] eq $reference}]
+    }
+    return $passes
+}
+
+# Least and most delay (ns) of the longest unbroken run of delays at which
+# every capture's pass string holds 1, the first delay being FROM_NS and the
+# grid STEP_NS, and the count of separate runs. The earlier of two equal runs
+# is taken.
+proc capture_range {pass_strings from_ns step_ns} {
+    if {![llength $pass_strings]} {
+        fail "capture_range: no capture"
+    }
+    set length [string length [lindex $pass_strings 0]]
+    set every [string repeat 1 $length]
+    foreach passes $pass_strings {
+        if {[string length $passes] != $length || ![regexp {^[01]+$} $passes]} {
+            fail "capture_range: pass string '$passes' is not $length bits"
+        }
+        for {set i [string first 0 $passes]} {$i >= 0} {set i [string first 0 $passes [expr {$i + 1}]]} {
+            set every [string replace $every $i $i 0]
+        }
+    }
+    set runs [regexp -all -indices -inline {1+} $every]
+    if {![llength $runs]} {
+        fail "no delay at which every capture takes its own conversion"
+    }
+    set best [lindex $runs 0]
+    foreach run $runs {
+        if {[lindex $run 1] - [lindex $run 0] > [lindex $best 1] - [lindex $best 0]} {
+            set best $run
+        }
+    }
+    lassign $best first last
+    return [list [expr {$from_ns + $first * $step_ns}] [expr {$from_ns + $last * $step_ns}] [llength $runs]]
 }
 
 # Rows {n code held_mv} of the samples file that the lane bench writes.

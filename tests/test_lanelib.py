@@ -31,10 +31,100 @@ def test_energy_refuses_charge_into_the_supply_and_no_bits(tmp_path):
 
 
 # converter
-def test_thermometer_code_counts_levels_above_half_supply(tmp_path):
-    assert value("thermometer_code {1.8 1.8 1.7 0.1 0.0 0.0 0.0} 1.8", tmp_path) == "3"
-    assert value("thermometer_code {0.0 0.0 0.0 0.0 0.0 0.0 1.8} 1.8", tmp_path) == "1"
-    assert value("thermometer_code {0.89 0.91 0 0 0 0 0} 1.8", tmp_path) == "1"
+def test_thermometer_code_counts_the_high_latches(tmp_path):
+    assert value("thermometer_code 1110000", tmp_path) == "3"
+    assert value("thermometer_code 0000001", tmp_path) == "1"
+    assert value("thermometer_code 0000000", tmp_path) == "0"
+    for bad in ('""', "11x0000", "1.8"):
+        assert tcl(f"thermometer_code {bad}", tmp_path).returncode != 0, bad
+
+
+# capture at clk250
+def table(tmp_path, columns, name="w.txt", step=1e-11):
+    """A wrdata table with time first, one row a grid step."""
+    path = tmp_path / name
+    lines = [" time " + " ".join(f"v(c{j})" for j in range(len(columns)))]
+    for i, values in enumerate(zip(*columns)):
+        lines.append(f"{i * step:.6e} " + " ".join(str(v) for v in values))
+    path.write_text("\n".join(lines) + "\n")
+    return f"lassign [read_table {path} {len(columns) + 1}] names rows\n"
+
+
+def numbers(script, tmp_path):
+    done = tcl(script, tmp_path)
+    assert done.returncode == 0, done.stderr
+    return [float(word) for word in done.stdout.split()]
+
+
+def test_clock_edges_interpolate_rising_and_falling_crossings(tmp_path):
+    # 0 V to 1.8 V in one step at 20 ps to 30 ps, back down at 60 ps to 70 ps
+    clock = [0.0, 0.0, 0.0, 1.8, 1.8, 1.8, 1.8, 0.0, 0.0]
+    read = table(tmp_path, [clock])
+    assert numbers(read + "puts [clock_edges $rows 1 0.9 rise]", tmp_path) == pytest.approx([2.5e-11])
+    assert numbers(read + "puts [clock_edges $rows 1 0.9 fall]", tmp_path) == pytest.approx([6.5e-11])
+    # a lower level crosses earlier on the rise and later on the fall
+    assert numbers(read + "puts [clock_edges $rows 1 0.45 rise]", tmp_path) == pytest.approx([2.25e-11])
+    assert numbers(read + "puts [clock_edges $rows 1 0.45 fall]", tmp_path) == pytest.approx([6.75e-11])
+
+
+def test_clock_edges_refuse_a_bad_direction_or_column(tmp_path):
+    read = table(tmp_path, [[0.0, 1.8, 0.0]])
+    assert tcl(read + "clock_edges $rows 1 0.9 up", tmp_path).returncode != 0
+    assert tcl(read + "clock_edges $rows 2 0.9 rise", tmp_path).returncode != 0
+
+
+def test_own_edge_is_the_first_edge_after_the_instant(tmp_path):
+    edges = "{1e-9 5e-9 9e-9}"
+    assert float(value(f"own_edge {edges} 4.2e-9", tmp_path)) == pytest.approx(5e-9)
+    assert float(value(f"own_edge {edges} 0", tmp_path)) == pytest.approx(1e-9)
+    assert float(value(f"own_edge {edges} 5e-9", tmp_path)) == pytest.approx(9e-9)
+    assert tcl(f"own_edge {edges} 9.5e-9", tmp_path).returncode != 0
+    assert tcl("own_edge {} 0", tmp_path).returncode != 0
+
+
+def test_latch_bits_read_each_output_at_half_the_supply(tmp_path):
+    read = table(tmp_path, [[1.8, 0.0], [0.91, 0.89], [0.0, 1.8]])
+    assert value(read.strip() + "\nlatch_bits $rows 0 1 3 1.8", tmp_path) == "110"
+    assert value(read.strip() + "\nlatch_bits $rows 1e-11 1 3 1.8", tmp_path) == "001"
+    assert value(read.strip() + "\nlatch_bits $rows 1e-11 2 2 1.8", tmp_path) == "01"
+    assert tcl(read + "latch_bits $rows 5e-11 1 3 1.8", tmp_path).returncode != 0
+
+
+def test_capture_passes_mark_the_delays_that_read_the_reference(tmp_path):
+    # the output holds 1 from 30 ps to 60 ps after an edge at 10 ps
+    output = [0.0, 0.0, 0.0, 0.0, 1.8, 1.8, 1.8, 1.8, 0.0, 0.0, 0.0]
+    read = table(tmp_path, [output])
+    assert value(read.strip() + "\ncapture_passes $rows 1e-11 1 1 1.8 0.0 0.08 0.01", tmp_path) == "000111100"
+    assert value(read.strip() + "\ncapture_passes $rows 1e-11 1 0 1.8 0.0 0.08 0.01", tmp_path) == "111000011"
+    for bad in ("x 1.8 0.0 0.08 0.01", "1 1.8 0.0 0.08 0", "1 1.8 0.08 0.0 0.01"):
+        assert tcl(read + f"capture_passes $rows 1e-11 1 {bad}", tmp_path).returncode != 0, bad
+
+
+def capture_range(strings, tmp_path, start=0.0, step=0.01):
+    done = value(f"capture_range {{{' '.join(strings)}}} {start} {step}", tmp_path)
+    least, most, runs = done.split()
+    return float(least), float(most), int(runs)
+
+
+def test_capture_range_takes_the_delays_that_every_capture_passes(tmp_path):
+    least, most, runs = capture_range(["0011111100", "0001111110"], tmp_path)
+    assert (least, most, runs) == (pytest.approx(0.03), pytest.approx(0.07), 1)
+    least, most, _ = capture_range(["0011111100", "0001111110"], tmp_path, start=0.5, step=0.02)
+    assert (least, most) == (pytest.approx(0.56), pytest.approx(0.64))
+
+
+def test_capture_range_takes_the_longest_run_in_either_order(tmp_path):
+    for passes in ("1100111110", "0111110011"):
+        least, most, runs = capture_range([passes], tmp_path)
+        start = passes.index("11111")
+        assert (least, most, runs) == (pytest.approx(0.01 * start), pytest.approx(0.01 * (start + 4)), 2)
+
+
+def test_capture_range_fails_without_a_common_delay_or_on_garbled_strings(tmp_path):
+    assert tcl("capture_range {1100 0011} 0 0.01", tmp_path).returncode != 0
+    assert tcl("capture_range {} 0 0.01", tmp_path).returncode != 0
+    assert tcl("capture_range {1100 110} 0 0.01", tmp_path).returncode != 0
+    assert tcl("capture_range {1120 1100} 0 0.01", tmp_path).returncode != 0
 
 
 # timing
