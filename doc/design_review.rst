@@ -180,8 +180,9 @@ shortest run that could show it where the part exists.
 3 Findings of the lane runs
 ===========================
 
-The first transistor lane runs showed one fault that neither review found.
-Its figures are from the signoff run ``lane-ci`` on the schematic netlists.
+The first transistor lane runs showed one fault that neither review found,
+L1, whose figures are from the signoff run ``lane-ci`` on the schematic
+netlists. Later runs and readings found the faults below it.
 
 .. list-table::
    :header-rows: 1
@@ -205,6 +206,13 @@ Its figures are from the signoff run ``lane-ci`` on the schematic netlists.
        characterised transient, or the tracking windows stop overlapping so
        that one track-and-hold loads the CTLE at a time.
      - ``lane`` bench, ``eye_error_pct`` at every corner (pending at ss).
+   * - Z2
+     - The README claimed more than its runs showed for termination,
+       comparator offset and device voltages.
+     - margin
+     - It states the calibration temperature, the 6.1 mV expected sigma and
+       the power-up failure.
+     - README section 2, ``signoff/pending``.
 
 4 Review of the first transistor lane
 =====================================

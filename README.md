@@ -67,7 +67,9 @@ track-and-hold behind the CTLE under ±0.2 V pad steps, and the termination,
 replica, ladder and bias at their operating points, through a `pd` toggle
 and a wake. It reads the largest VGS, VGD or VDS and the largest forward
 junction bias of every MOSFET held for 10 ps or more, against the 1.95 V and
-0.3 V within which the kit's 1.8 V models are valid (design note 5.21).
+0.3 V within which the kit's 1.8 V models are valid (design note 5.21). The
+supply is on at its operating point from the first instant of the run, so
+the bench does not cover power-up from a supply ramp.
 
 ## 2 Results
 
@@ -85,12 +87,12 @@ whole PRBS7 period, after 8 settling symbols, at each corner.
 |---|---|---|---|---|---|
 | PRBS7 bit errors, logic's trained taps | 0 | 0 | 0 | 0 | schematic and extracted sub-ADC, logic in FROZEN mode |
 | bits compared | ≥ 127 | 128 | 128 | 128 | schematic |
-| termination after calibration (Ω), worst of 1.1, 1.2, 1.3 V | 94 to 106 | 102.7 | 103.0 | 103.5 | schematic, code from the logic |
+| termination after calibration, at the temperature of calibration (Ω), worst of 1.1, 1.2, 1.3 V | 94 to 106 | 102.7 | 103.0 | 103.5 | schematic, code from the logic |
 | termination, 30 mismatch samples (Ω) | 94 to 106 (project row) | 100.7 to 104.2 | | | schematic, range of the samples |
 | calibration succeeds, 30 mismatch samples | every sample (project row) | 30 of 30 | | | schematic and the logic |
 | return loss, 50 MHz to 1 GHz (dB) | ≤ −16 | −18.3 | −18.1 | −18.5 | schematic |
 | return loss, stretch (dB) | ≤ −20 | −18.3 | −18.1 | −18.5 | schematic, missed |
-| comparator offset sigma (mV) | ≤ 8 | 4.22 | | | schematic, 30 mismatch samples at tt |
+| comparator offset sigma (mV) | ≤ 8 | 4.22 on 30 samples, 6.1 expected | | | schematic comparator, 30 mismatch samples at tt; expected sigma by device group |
 | sub-ADC DNL (LSB) | ≤ 0.5 at ss | | 0.010 | | extracted layout, `dnl` bench |
 | sub-ADC trip points against the ladder taps (mV) | ≤ 5 (project row) | 2.59 | 2.28 | 3.04 | extracted layout, `dnl` bench, no mismatch |
 | sub-ADC alone, decisions wrong 10 mV either side of each tap | 0 (project row) | 0 | 0 | 0 | extracted layout, `subadc` bench |
@@ -104,8 +106,8 @@ whole PRBS7 period, after 8 settling symbols, at each corner.
 | tracking time constant (ns) | ≤ 0.3 (project row) | 0.178 | 0.290 | 0.134 | schematic, clock deck |
 | 1 mV decision before the equaliser takes 1 % (ps) | ≥ 100 (project row) | 433 | 138 | 592 | schematic, clock deck |
 | equaliser pulse while `pd` toggles, against a steady one | ≥ 0.9 (project row) | 0.986 | 0.990 | 0.991 | schematic, clock deck |
-| largest VGS, VGD or VDS of any MOSFET, held 10 ps (V) | ≤ 1.95 (project row) | 2.09 | 2.25 | 2.18 | extracted sub-ADC, stress bench, missed |
-| largest forward junction bias, held 10 ps (V) | ≤ 0.3 (project row) | 0.271 | 0.237 | 0.318 | extracted sub-ADC, stress bench, missed at ff |
+| largest VGS, VGD or VDS of any MOSFET, held 10 ps, supply on from the start (V) | ≤ 1.95 (project row) | 2.09 | 2.25 | 2.18 | extracted sub-ADC, stress bench, missed |
+| largest forward junction bias, held 10 ps, supply on from the start (V) | ≤ 0.3 (project row) | 0.271 | 0.237 | 0.318 | extracted sub-ADC, stress bench, missed at ff |
 | timing margin at 1e-12 (UI), stretch | ≥ 0.2 | 0.268 | 0.266 | 0.316 | model estimate |
 | logic bench failed checks, cases | 0, ≥ 9 | 0, 20 | | | logic in Icarus around the model |
 | calibration time-out flagged, unknown outputs after reset | ≥ 1, 0 | 1, 0 | | | logic in Icarus |
@@ -128,9 +130,13 @@ the CTLE's own output resistance. Each comparator's input devices draw their
 channel charge from the hold capacitor at the compare edge, and a dummy on
 each input gives it back (design notes 5.24, 5.27 and 5.33). Before, every
 outer threshold acted about 9 % outside its tap, 18.5 to 21.3 mV. The
-comparator's offset, estimated at 6.1 mV by device group from the kit's
-mismatch model, read 4.22 mV on 30 samples (7.31 mV in run `lane-ci26`,
-before its drain nodes were fully reset between decisions).
+comparator's offset sigma is expected at 6.1 mV, the estimate by device
+group from the kit's mismatch model, and offsets and the calibration's
+tolerance are to be budgeted on that figure. The `offset` bench reads
+4.22 mV on the schematic comparator, but that is one draw of 30 samples,
+which fixes a sigma only to about a quarter, and it reads low (7.31 mV in
+run `lane-ci26`, before the drain nodes were fully reset between
+decisions).
 
 Four project rows are open and listed in `signoff/pending`. In the lane the worst in-situ threshold error reads 5.45, 9.13 and
 5.05 mV at tt, ss and ff, where the `dnl` bench on the same block reads 2.59,
@@ -143,9 +149,10 @@ the common-mode gap between hold pair and ladder into a gain error, and the
 ladder's centre is lifted above the CTLE's common mode for it (design note
 5.31).
 
-The stress bench finds two start-up cases outside the kit's range, both at
-the equaliser's first pulses after the start, while the hold nodes still sit
-at their leakage level (design notes 3.37, 5.22 and 5.23). The equaliser
+The stress bench holds the supply on from the start of its run. It finds
+two cases outside the kit's range, both at the equaliser's first pulses
+after the clocks start, while the hold nodes still sit at their leakage
+level (design notes 3.37, 5.22 and 5.23). The equaliser
 switch sees 2.09, 2.25 and 2.18 V from gate to drain at tt, ss and ff, and at
 ff the top switch of its boost driver sees its body 0.32 V below its drain on
 vdd. The schematic sub-ADC gave 0.293 V there in run `lane-ci26`; the drawn
@@ -155,7 +162,11 @@ more devices beyond 1.95 V than the worst one: the track switches at 2.137
 and 2.124 V, their dummies up to 2.094 V, the gate and top switches of the
 boost drivers up to about 2.01 V, and two pfets of rx_clkphase at 1.965 and
 1.957 V, whose nfets were already beyond it. The review had found the boost
-drivers at 2.45 V and 0.70 V forward.
+drivers at 2.45 V and 0.70 V forward. Power-up fails both limits by far.
+With the supply ramped from 0 V in 100 ns or less, the top switch of the
+equaliser's boost driver in the drawn track-and-hold is forward-biased well
+beyond 0.3 V and the equaliser switch sees more than 1.95 V in its first
+pulses. Slower ramps were not run.
 
 The CI run and each bench's cost are listed below. Run `lane-ci33` took
 28.08 minutes on 8 cores and 117.68 CPU minutes, within CI's 30 minutes and
@@ -193,7 +204,11 @@ alone at tt on the drawn block of run `lane-ci30`, before the wider fingers.
 | whole `.ci/run`, 8 cores | 117.68 (28.08 wall) | 150 (30 wall) | `lane-ci33` |
 
 The termination is calibrated at each input common mode as the lane would be
-in the field. The codes and figures of the `term` bench are listed below
+in the field, and its figures hold at the temperature of calibration. The
+code is found once, at reset or restart, and nothing tracks temperature
+afterwards, so a large change of temperature after calibration takes the
+termination outside 100 Ω ±6 %. A restart recalibrates it and retrains the
+lane. The codes and figures of the `term` bench are listed below
 (run `lane-ci33`, schematic, pads and CTLE input included).
 
 | corner | codes at 1.1, 1.2, 1.3 V | Rdiff at 1.1, 1.2, 1.3 V (Ω) | worst return loss (dB) | mid code 32 from reset (Ω, dB) | step (%) |
@@ -318,7 +333,7 @@ in `signoff/pending`.
 
 Not yet built or not yet met, and so listed in `signoff/pending`: the
 logic's OpenROAD flow and its five rows, the device voltages and the forward
-junction bias at the equaliser's start-up, the in-situ ADC thresholds at tt,
+junction bias at the equaliser's start-up and at power-up, the in-situ ADC thresholds at tt,
 CI's time and CPU budget, the front-end boost at ff and the CTLE's bandwidth
 against the plan, the track-and-hold's pedestal at ff, the hold instants'
 skew at ss, the comparator's decision time at ss, its energy and the hold
