@@ -3564,6 +3564,40 @@ OpenROAD run beside it for about half its time, gave the same figures in
 28.08 minutes and 117.68 CPU minutes, within CI's 30 minutes and 150 CPU
 minutes.
 
+5.37 Capture of the comparator outputs at clk250
+------------------------------------------------
+The lane bench read each sub-ADC's latches 2.5 ns after its own compare edge
+and handed those codes to the logic, so no run took the outputs at the edges
+of ``clk250``, as rx_retime does. ``clk250`` comes from phase 0, so its rising
+edge leaves the lane one phase, 1 ns, after sub-ADC 0's compare clock, less
+the difference of their buffer delays, and its falling edge as long after
+sub-ADC 2's. The outer comparators of those two sub-ADCs, which decide small
+overdrives, are still settling then, so a capture straight from the pin takes
+some of their outputs from the conversion before. At tt 25 of 137 captures
+took the conversion before, and the logic made 14 bit errors in 128 (design
+run cap-tt2, 7 fF on each comparator output). With 5 fF on each output 23
+captures took the conversion before and the logic made no bit error (design
+run cap-tt1), because no capture of the middle comparator was late, so the
+bit errors depend on the load that the logic puts on the outputs, while the
+wrong captures stay.
+
+The bench now takes the outputs at each ``clk250`` edge delayed by a stated
+clock-tree delay, each sub-ADC at the first edge of its polarity after its
+compare edge, and scans the delay from 0 to 3.5 ns on the 10 ps grid of the
+waveforms. Each segment runs 8 ns past its last kept symbol for the scan.
+The PRBS rows are decided on the codes taken 1.6 ns after the pin, inside the
+range at every corner, which read 0.23 to 2.69 ns at tt, 0.79 to 3.01 ns at ss
+and 0.00 to 2.50 ns at ff in run ``lane-ci34``. Each comparator output carries
+7 fF, 5 fF of wire and the D input of a sky130_fd_sc_hd__dfrtp_1 flip-flop,
+in place of the 5 fF it carried. The range is for an ideal sampling instant,
+so the flip-flops' setup and hold come off its ends, and the logic's flow is
+to give ``therm*`` input delays from it. No change was made to the circuit or
+the logic. In run ``lane-ci34`` 54 of 137 captures with no delay took the
+conversion before at ss, with 33 bit errors, and none at ff. Every other
+row read as in run ``lane-ci33`` but the seam, 0.64, 0.54 and 0.83 mV at tt,
+ss and ff against 0.63, 0.54 and 0.44 mV, with the heavier outputs and the
+longer segments.
+
 6 Logic
 =======
 

@@ -206,6 +206,13 @@ netlists. Later runs and readings found the faults below it.
        characterised transient, or the tracking windows stop overlapping so
        that one track-and-hold loads the CTLE at a time.
      - ``lane`` bench, ``eye_error_pct`` at every corner (pending at ss).
+   * - Z1
+     - No bench took the comparator outputs at ``clk250``'s edges, where
+       sub-ADCs 0 and 2 still settle.
+     - breaks
+     - The lane bench scans the clock-tree delay and decides the PRBS rows
+       at 1.6 ns.
+     - Rows ``capture_least`` and ``capture_most`` (run ``lane-ci34``).
    * - Z2
      - The README claimed more than its runs showed for termination,
        comparator offset and device voltages.

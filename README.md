@@ -56,10 +56,42 @@ half of the compared bits after 8 settling symbols of its own, and their
 samples join into one sequence. Every segment's line, and the model's, rests
 at the common mode before its first symbol, and both segments hold the six
 symbols after the join, where their held samples must agree within 3 mV RMS
-(design note 5.20). The transistor codes go through the logic in FROZEN mode, and
-its words are compared with the bits sent. The model's Python equaliser decides
-the same codes with the same taps as a cross-check, and the bench fails unless
-the two agree bit for bit.
+(design note 5.20). The codes are taken from the comparator outputs at the
+edges of `clk250`, 1.6 ns after the lane's pin, as rx_retime takes them
+(below). They go through the logic in FROZEN mode, and its words are compared
+with the bits sent. The model's Python equaliser decides the same codes with
+the same taps as a cross-check, and the bench fails unless the two agree bit
+for bit. The in-situ ADC thresholds and the seam are read from each
+sub-ADC's latches 2.5 ns after its own compare edge.
+
+rx_logic takes the comparator outputs `therm0..3` in rx_retime on `clk250`,
+which the lane drives from phase 0: sub-ADC 0 on a rising edge, sub-ADCs 1
+and 2 on the falling edge after it and sub-ADC 3 on the next rising edge,
+so that each rising edge closes four consecutive symbols. Each capture is
+meant to take the conversion whose compare edge comes last before its
+`clk250` edge, and the outputs of sub-ADCs 0 and 2 are still settling when
+the edge leaves the lane. The clock tree from the lane's `clk250` pin to
+rx_retime's flip-flops must therefore delay `clk250` by an amount inside the
+range below, within which every capture of the lane run takes its own
+conversion. The lane bench finds the range by taking the outputs at the
+delayed edges on a 10 ps grid from 0 to 3.5 ns, over all 137 symbols in use
+(run `lane-ci34`, schematic blocks and the extracted sub-ADC, 7 fF on each
+comparator output for wire and a flip-flop's D input, 30 fF on `clk250`).
+The range is for an ideal sampling instant, so the flip-flops' setup and
+hold times come off its ends. With `clk250` taken straight from the pin, the
+lane makes errors at tt and ss, and the PRBS rows are decided on the codes
+taken 1.6 ns after the pin at every corner. The SDC of the logic's flow is
+to give `therm*` input delays from this range.
+
+The range and the captures with no delay are listed below. The scan starts
+at no delay, so the 0.00 ns at ff means that every capture there takes its
+own conversion straight from the pin.
+
+| corner | least delay (ns) | most delay (ns) | captures of another conversion with no delay, of 137 | bit errors in 128 with no delay |
+|---|---|---|---|---|
+| tt | 0.23 | 2.69 | 25 | 14 |
+| ss | 0.79 | 3.01 | 54 | 33 |
+| ff | 0.00 | 2.50 | 0 | 0 |
 
 The `stress` bench runs the clock buffers, the boost rail, four
 track-and-holds with their 28 comparators at full swing, a fifth
@@ -75,8 +107,7 @@ the bench does not cover power-up from a supply ramp.
 
 The figures below come from one run of `.ci/run` on a clean clone with an
 empty HOME on 2026-12-22, which runs `signoff run` on `signoff/lane.toml` and
-`signoff/subadc.toml` (run `lane-ci33`; run `lane-ci32` on the same code gave
-the same figures). The sub-ADC is drawn, and every
+`signoff/subadc.toml` (run `lane-ci34`). The sub-ADC is drawn, and every
 bench that holds it (lane, model residue deck, `dnl`, stress, `subadc`)
 simulates its extracted layout, capacitance only. The other blocks are
 schematic netlists with junction areas and estimated wire loads between
@@ -85,8 +116,10 @@ whole PRBS7 period, after 8 settling symbols, at each corner.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, logic's trained taps | 0 | 0 | 0 | 0 | schematic and extracted sub-ADC, logic in FROZEN mode |
+| PRBS7 bit errors, logic's trained taps | 0 | 0 | 0 | 0 | schematic and extracted sub-ADC, codes taken at `clk250` 1.6 ns after the lane's pin, logic in FROZEN mode |
 | bits compared | ≥ 127 | 128 | 128 | 128 | schematic |
+| `clk250` delay at which every capture takes its own conversion, least and most (ns) | ≤ 1.6, ≥ 1.6 (project rows) | 0.23, 2.69 | 0.79, 3.01 | 0.00, 2.50 | schematic and extracted sub-ADC, 137 captures |
+| PRBS7 bit errors with `clk250` straight from the lane's pin | recorded, no limit | 14 | 33 | 0 | schematic and extracted sub-ADC |
 | termination after calibration, at the temperature of calibration (Ω), worst of 1.1, 1.2, 1.3 V | 94 to 106 | 102.7 | 103.0 | 103.5 | schematic, code from the logic |
 | termination, 30 mismatch samples (Ω) | 94 to 106 (project row) | 100.7 to 104.2 | | | schematic, range of the samples |
 | calibration succeeds, 30 mismatch samples | every sample (project row) | 30 of 30 | | | schematic and the logic |
@@ -100,7 +133,7 @@ whole PRBS7 period, after 8 settling symbols, at each corner.
 | training, reset to frozen taps (µs) | ≤ 100 | 18.22 | 18.22 | 18.22 | logic in Icarus on the model's codes |
 | eye height at the ADC input, model against transistors (%) | ≤ 20 | 10.5 | 11.0 | 4.1 | model and transistors, same bits and instants |
 | held samples against the model, RMS (mV) | ≤ 19 (project row) | 9.2 | 8.7 | 7.1 | model and transistors, 128 samples |
-| transient segments at their join, RMS over six symbols (mV) | ≤ 3 (project row) | 0.63 | 0.54 | 0.44 | transistors, both segments' held samples |
+| transient segments at their join, RMS over six symbols (mV) | ≤ 3 (project row) | 0.64 | 0.54 | 0.83 | transistors, both segments' held samples |
 | ladder thresholds at the calibrated code (mV), worst of 1.1, 1.2, 1.3 V | ≤ 3 (project row) | 0.16 | 2.53 | 2.60 | schematic |
 | ADC thresholds in the lane, read from held voltages and codes (mV) | ≤ 5 (project row) | 5.45 | 9.13 | 5.05 | extracted sub-ADC, missed |
 | tracking time constant (ns) | ≤ 0.3 (project row) | 0.178 | 0.290 | 0.134 | schematic, clock deck |
@@ -168,17 +201,17 @@ equaliser's boost driver in the drawn track-and-hold is forward-biased well
 beyond 0.3 V and the equaliser switch sees more than 1.95 V in its first
 pulses. Slower ramps were not run.
 
-The CI run and each bench's cost are listed below. Run `lane-ci33` took
-28.08 minutes on 8 cores and 117.68 CPU minutes, within CI's 30 minutes and
-150 CPU minutes, although an OpenROAD run shared the machine for about half
-of it. Run `lane-ci32`, on the same code, gave the same figures and took
-143.21 CPU minutes and 40.80 minutes with a logic simulation and an OpenROAD
-run beside it for the whole run, so the CPU time grows with the machine's
-load. Run `lane-ci31`, one commit earlier with 16 settling symbols in each
-lane segment, took 29.45 minutes and 153.03 CPU minutes. The two
+The CI run and each bench's cost are listed below. Run `lane-ci34` took
+17.02 minutes on 8 cores and 80.66 CPU minutes with nothing else on the
+machine, within CI's 30 minutes and 150 CPU minutes. The CPU time grows with
+the machine's load: run `lane-ci32`, with a logic simulation and an
+OpenROAD run beside it, took 143.21 CPU minutes and 40.80 minutes, and run
+`lane-ci33`, on the same code with an OpenROAD run beside it for about half
+of it, 117.68 CPU minutes and 28.08 minutes, both before the capture scan. Each lane segment has run
+3.5 ns longer since run `lane-ci34`, for the scan of the capture range. The two
 configurations run at once. The ff lane bench sets the lane
-configuration's wall time, and the drawn sub-ADC's configuration takes about
-1.5 minutes beside it. The lane and model benches at one corner share their
+configuration's wall time, and the drawn sub-ADC's configuration takes under
+2 minutes beside it. The lane and model benches at one corner share their
 block decks: the first to reach a deck runs it and the other copies its
 results (design note 5.29). The model and term benches run ngspice at a
 lower priority, except for the decks that they share. The lane transient's
@@ -190,8 +223,8 @@ alone at tt on the drawn block of run `lane-ci30`, before the wider fingers.
 
 | step | CPU minutes, timed alone | budget (CPU minutes) | run |
 |---|---|---|---|
-| `make test` (pytest, synthesis check, layout) | 2.2 in CI | 3 | `lane-ci33` |
-| `lane`, block decks and two transient segments, a corner | 32.9 at ff, 16 settling symbols | 28 a corner | design run `thf-lane-ff` |
+| `make test` (pytest, synthesis check, layout) | 1.7 in CI | 3 | `lane-ci34` |
+| `lane`, block decks and two transient segments, a corner | 8.1 at tt; 32.9 at ff with 16 settling symbols and no capture scan | 28 a corner | design runs `cap-tt2`, `thf-lane-ff` |
 | `model`, a corner, its block decks shared with `lane` | 7.1 at tt unshared | 6 a corner | design run `tm-model` |
 | `term`, three corners with 30 samples each (CI runs the samples at tt alone) | 6.5 at tt with its 30 samples | 20 | design run `tm-term` |
 | `clock_hold`, a corner | 4.2 at tt | 4 a corner | design run `tm-clock_hold` |
@@ -199,9 +232,9 @@ alone at tt on the drawn block of run `lane-ci30`, before the wider fingers.
 | `stress`, a corner | 3.7 at tt | 3 a corner | design run `tm-stress` |
 | `offset`, 30 samples | 3.9 | 4 | design run `tm-offset` |
 | `logic` | 1.7, 0.7 wall | 2 | design run `logic-children` |
-| faults: the logic bench, the model bench at ss | not timed alone | 10 | `lane-ci33` |
-| `signoff/subadc.toml`: DRC, LVS, extraction, `subadc` at three corners, two faults | 1.81 in CI | 4 | `lane-ci33` |
-| whole `.ci/run`, 8 cores | 117.68 (28.08 wall) | 150 (30 wall) | `lane-ci33` |
+| faults: the logic bench, the model bench at ss | not timed alone | 10 | `lane-ci34` |
+| `signoff/subadc.toml`: DRC, LVS, extraction, `subadc` at three corners, two faults | 1.08 in CI | 4 | `lane-ci34` |
+| whole `.ci/run`, 8 cores | 80.66 (17.02 wall) | 150 (30 wall) | `lane-ci34` |
 
 The termination is calibrated at each input common mode as the lane would be
 in the field, and its figures hold at the temperature of calibration. The
@@ -209,7 +242,7 @@ code is found once, at reset or restart, and nothing tracks temperature
 afterwards, so a large change of temperature after calibration takes the
 termination outside 100 Ω ±6 %. A restart recalibrates it and retrains the
 lane. The codes and figures of the `term` bench are listed below
-(run `lane-ci33`, schematic, pads and CTLE input included).
+(run `lane-ci34`, schematic, pads and CTLE input included).
 
 | corner | codes at 1.1, 1.2, 1.3 V | Rdiff at 1.1, 1.2, 1.3 V (Ω) | worst return loss (dB) | mid code 32 from reset (Ω, dB) | step (%) |
 |---|---|---|---|---|---|
@@ -218,7 +251,7 @@ lane. The codes and figures of the `term` bench are listed below
 | ff | 16, 15, 15 | 103.1, 103.5, 103.1 | −18.5 | 81.5, −17.0 | 2.04 |
 
 The block figures that the lane, model and clock_hold benches measure at each
-corner are listed below (run `lane-ci33`). The clock power and the residue
+corner are listed below (run `lane-ci34`). The clock power and the residue
 come from the residue deck, which holds the drawn sub-ADCs, so they take in
 its compare clock tree and hold-node wiring; the rest are from schematic
 decks.
@@ -262,7 +295,7 @@ alone: no DRC error in the kit's KLayout deck or in Magic's full rules, an
 LVS match, its extraction, one row at tt, ss and ff, and two planted
 faults, one comparator's taps crossed in the wiring and the same slip in the
 schematic, each caught by LVS. It ended in `SIGNOFF PASS` in run
-`lane-ci33`. The track-and-hold is drawn with at most four fingers a device,
+`lane-ci34`. The track-and-hold is drawn with at most four fingers a device,
 6 to 12 µm wide, because the extraction writes one MOSFET for every finger
 and the lane transient's cost follows their number: the block extracts as
 340 MOSFETs against 410 with 4 µm fingers (design note 5.30). The lane, model, `dnl` and stress benches of
@@ -276,13 +309,13 @@ The block's figures are listed below (extracted layout unless stated).
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| worst trip point against its ladder tap, `dnl` bench (mV) | ≤ 5 (project row) | 2.59 | 2.28 | 3.04 | `lane-ci33` |
-| DNL (LSB) | ≤ 0.5 at ss | | 0.010 | | `lane-ci33` |
-| comparator 3, both references on `l0`, trip point (mV) | | −0.66 | −0.22 | −0.94 | `lane-ci33` |
-| decisions wrong 10 mV either side of each tap, block alone | 0 (project row) | 0 | 0 | 0 | `lane-ci33`, `subadc` bench |
+| worst trip point against its ladder tap, `dnl` bench (mV) | ≤ 5 (project row) | 2.59 | 2.28 | 3.04 | `lane-ci34` |
+| DNL (LSB) | ≤ 0.5 at ss | | 0.010 | | `lane-ci34` |
+| comparator 3, both references on `l0`, trip point (mV) | | −0.66 | −0.22 | −0.94 | `lane-ci34` |
+| decisions wrong 10 mV either side of each tap, block alone | 0 (project row) | 0 | 0 | 0 | `lane-ci34`, `subadc` bench |
 | hold nodes `hp`, `hn`, wiring (fF) | | 166.1, 168.9 | | | design run thf-x2 |
 | compare clock `cmp`, wiring (fF) | | 111.6 | | | design run thf-x2 |
-| area (µm²) | | 14,385 | | | `lane-ci33`, analog configuration |
+| area (µm²) | | 14,385 | | | `lane-ci34`, analog configuration |
 
 The `subadc` bench drives the block on ideal clocks at rx_clkbuf's crossings,
 ideal ladder taps and a 222 Ω source, and holds levels 10 mV either side of
